@@ -1,0 +1,41 @@
+FAIT DC trip point before and after calibration
+.include detector.inc
+.include ../circuits/fait_afe.spice
+
+vdd vdd 0 {vdd}
+* reset released at 0.2 us, so calibration starts near 6.2 us and ends near 8 us
+vrst rst_src 0 pwl(0 0 0.2u 0 0.2001u {vdd})
+rrst rst_src rst_n 1k
+vclk clk_src 0 pulse(0 {vdd} 0 0.1n 0.1n 9.9n 20n)
+rclk clk_src clk 1k
+* 10 uA reference; 100 MOhm stands for its output resistance
+iref vdd iref 10u
+rref vdd iref 100meg
+
+xdut vdd 0 in iref clk rst_n count ready dark fait_afe
+xdet in detector
+xload_count count_load count vdd 0 sg13g2_buf_1
+xload_ready ready_load ready vdd 0 sg13g2_buf_1
+xload_dark dark_load dark vdd 0 sg13g2_buf_1
+
+* test current at 10 uA/us: up during the start wait at mid-scale code, then again once calibrated;
+* iramp carries its value in volts for the trip-point script
+viramp iramp 0 pwl(0 0 0.7u 0 2.3u 16e-6 2.6u 0 8.3u 0 9.9u 16e-6)
+bramp 0 in i = v(iramp)
+
+* the clock edges set the step count, so these long runs use the default reltol to stay
+* near a minute
+.options reltol=1e-3
+
+.control
+save v(count) v(ready) v(iramp)
+* the logic object is found from the project root; results go back to the run folder
+cd $ROOT
+tran 0.5n 9.9u 0 2n
+cd $inputdir
+set wr_singlescale
+set wr_vecnames
+set numdgt=12
+wrdata trip.txt v(iramp) v(count) v(ready)
+.endc
+.end

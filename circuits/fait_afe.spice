@@ -1,0 +1,27 @@
+* FAIT channel top level
+.include fait_logic.spice
+
+* analog channel: trim code, reference enable and half-unit select come in as logic levels
+.subckt fait_analog vdd vss in iref ref_en b4 b3 b2 b1 b0 half disc
+xbias vdd vss vbp vbn ithr bias
+xtia vdd vss in in out ref iref ref_en vbp ithr ithr tia
+xpost vdd vss ref out outp outn s1p s1n vbn postamp
+xdac vdd vss b0 b1 b2 b3 b4 half s1p s1n vbn trim_dac
+xdisc vdd vss outp outn disc vbn discriminator
+
+* wire estimates for the runs between blocks
+cw_out out vss 15f
+cw_ref ref vss 15f
+cw_vbn vbn vss 30f
+cw_vbp vbp vss 20f
+cw_ithr ithr vss 10f
+cw_disc disc vss 5f
+.ends fait_analog
+
+* channel with its calibration logic
+.subckt fait_afe vdd vss in iref clk rst_n count ready dark
+xana vdd vss in iref ref_en trim4 trim3 trim2 trim1 trim0 ready disc fait_analog
+xcal vdd vss clk rst_n disc trim4 trim3 trim2 trim1 trim0 ref_en dark ready fait_logic
+* count output driver
+xcount count disc vdd vss sg13g2_buf_1
+.ends fait_afe

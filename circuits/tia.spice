@@ -1,0 +1,54 @@
+* FAIT TIA: main and replica shunt-feedback amplifiers, reference steering
+.subckt tia vdd vss in base out ref iref ref_en vbp ithr rbase
+
+* main amplifier
+* base and rbase are ports so that the loop testbenches can break each loop there;
+* the level above ties base to in and rbase to ithr
+* Nx=8 at 0.6 mA keeps Vbe near 0.81 V at 0 C, leaving the load its headroom at 1.08 V
+xq1 out base vss vss npn13G2 Nx=8
+* Rf = 5 kOhm (74 dBOhm): 19 squares of rppd plus end resistance
+xrf1 out in vss rppd w=1u l=18.9u
+* Cf sets the closed-loop pole near 400 MHz
+xcf1 out in cap_cmim w=7u l=7u
+* 60 x the 10 uA reference; short L keeps the drain capacitance on out small
+xpl1 out vbl vdd vdd sg13_lv_pmos w=120u l=0.5u ng=12
+
+* replica amplifier, input carries ithr
+xq2 rout rbase vss vss npn13G2 Nx=8
+xrf2 rout ithr vss rppd w=1u l=18.9u
+xcf2 rout ithr cap_cmim w=7u l=7u
+xpl2 rout vbl vdd vdd sg13_lv_pmos w=120u l=0.5u ng=12
+* detector and pad dummy, 2.3 pF
+xcd ithr vss cap_cmim w=39u l=39u
+
+* replica low-pass to ref, 50 kOhm and 10 pF (320 kHz); the capacitor sets its kT/C noise,
+* 20 uV or 4 nA at the input, and its 0.5 us time constant settles within the start wait
+xrr rout ref vss rppd w=0.5u l=95u
+xcr ref vss cap_cmim w=82u l=82u
+
+* load reference: 10 uA from vbp re-mirrored to a short-channel pmos diode
+xpu nu vbp vdd vdd sg13_lv_pmos w=8u l=2u
+xnu nu nu vss vss sg13_lv_nmos w=2u l=1u
+xnv vblr nu vss vss sg13_lv_nmos w=2u l=1u
+xpd vblr vblr vdd vdd sg13_lv_pmos w=2u l=0.5u
+* load gate filter, 50 kOhm and 2.4 pF, keeps reference noise out of both loads
+xrb vblr vbl vss rppd w=0.5u l=95u
+xcb vbl vdd cap_cmim w=40u l=40u
+
+* reference steering
+* the off branch parks iref at the input's level: npn diode plus 2 kOhm
+xpon in gon iref iref sg13_lv_pmos w=10u l=1u
+xpoff dum goff iref iref sg13_lv_pmos w=10u l=1u
+xrd dum dumb vss rppd w=1u l=7.4u
+xqd dumb dumb vss vss npn13G2 Nx=1
+* goff at half the supply
+xrg1 vdd goff vss rppd w=0.5u l=110u
+xrg2 goff vss vss rppd w=0.5u l=110u
+* gon falls through 50 kOhm and 1 pF (50 ns) so the reference ramps on over about 20 ns and the
+* TIA follows without overshoot; it is pulled up at once when ref_en falls
+xinp enb ref_en vdd vdd sg13_lv_pmos w=1u l=0.13u
+xinn enb ref_en vss vss sg13_lv_nmos w=0.5u l=0.13u
+xrs enb gon vss rppd w=0.5u l=95u
+xcs gon vss cap_cmim w=26u l=26u
+xpf gon ref_en vdd vdd sg13_lv_pmos w=1u l=0.13u
+.ends tia

@@ -1,0 +1,93 @@
+Design review
+=============
+
+The plan of the channel was reviewed before any circuit was drawn, by three independent reads
+that had only the specification and the plan: one on normal operation, one on limits, errors and
+mode changes, and one against the budgets. A second read of the plan and the specification
+added case S1. Each finding came with a failing case worked by hand. The table keeps what was
+found, how the design answers it, and which testbench and row show that it holds.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - The 10 uA reference was switched onto the input in about 0.1 ns. The TIA overshot by
+       8 to 10%, the discriminator fired on the peak and its hysteresis held it, so the search
+       aimed at about 10.9 uA. The off branch also parked ``iref`` near 0.5 V, and each turn-on
+       pulled about 0.1 pC out of ``in``.
+     - high
+     - The on-gate of the PMOS steering pair falls through 50 kOhm and 1 pF, so the reference
+       ramps on over about 20 ns. The off branch feeds a diode-connected npn13G2 in series with
+       2 kOhm, which holds ``iref`` within 40 mV of the input.
+     - ``trip`` bench, row ``trip_error`` at every corner and mismatch seed.
+   * - R2
+     - The search ends with the threshold 0 to 1 step above the reference, and a fixed half-unit
+       cell shifts every code alike. With ramp lag the error reached +0.95 to +1.45 uA.
+     - high
+     - The half-unit cell is steered by ``ready`` and moves to the other side when calibration
+       ends, which lowers the threshold by half a step.
+     - ``trip`` bench, row ``trip_error`` (signed, both signs seen over the seeds); ``dac``
+       bench prints ``dac_half_ua``.
+   * - R3
+     - In a strong-inversion constant-gm bias, ``ithr`` and the DAC step both follow the bias
+       current, which moves 1.7 times from ss_cold to ss_hot. At ss_cold ``ithr`` is lowest
+       where the range is smallest, and a seed with 1.6 uA more offset drove the code to 00000.
+     - high
+     - Weak-inversion beta multiplier (PTAT over rppd), range sized at ss_cold and step checked
+       at ss_hot.
+     - ``dac`` bench, rows ``dac_step``, ``dac_msb_step``, ``dac_reaches_above`` and
+       ``dac_reaches_below`` at every corner; ``trip_error``.
+   * - R4
+     - The hysteresis node swings one overdrive and follows vdd one for one, while an
+       inverter's threshold moves about half as much. An inverter centred at tt stays low at
+       ff_cold and 1.32 V, so nothing is counted.
+     - high
+     - A self-biased mirror-loaded stage compares the two load currents and drives the output
+       inverter rail to rail.
+     - ``discriminator`` bench, rows ``discriminator_low`` and ``discriminator_high`` at 1.08
+       and 1.32 V at every corner; ``counts_large`` at ff_cold.
+   * - R5
+     - The logic waited 2 us after reset while the bias may take 5 us, and a successive
+       approximation cannot recover a wrong MSB. The trip and count benches started from an
+       operating point, so no row would have shown it.
+     - medium
+     - The logic waits 300 cycles (6 us). The count bench starts from a 1 us supply ramp with
+       reset released at 90% of the supply.
+     - ``counts`` bench, rows ``counts_large``, ``counts_small`` and ``function_typical``;
+       ``startup`` bench, row ``bias_startup``.
+   * - R6
+     - At the trip point both post-amplifier inputs sit 50 mV below the resting TIA output, and
+       Vbe falls faster with temperature than Vgs. At ss_hot and 1.08 V that left the tails
+       about 0.15 V, so gm and gain fell and the DAC step grew.
+     - medium
+     - Both tails are 80u/1u at 0.4 mA (Vdsat near 0.1 V), sized at ss_hot and 1.08 V.
+     - ``zt`` bench prints ``tail1_v`` and ``tail2_v``; rows ``postamp_tail_headroom``,
+       ``transimpedance`` and ``bandwidth`` at ss_hot.
+   * - R7
+     - The model took its transimpedance from the same channel bench it was compared with, so
+       any fault moved both alike and the agreement row could not fail.
+     - medium
+     - The model is to be fitted from block testbenches (the TIA loaded by the post-amplifier
+       input, and the post-amplifier loaded by the discriminator) and compared with the whole
+       channel.
+     - Row ``model_agreement``. The model is not built yet, so the row stands on the pending
+       list.
+   * - S1
+     - The plan raised ``ready`` in the same cycle that removed the reference. The steering RC
+       keeps ``iref`` in ``in`` for tens of ns while ``ready`` moves the half-unit cell at
+       once, so the threshold falls below the current still flowing and the channel fires on
+       release. A count window that opens at the first pulse does not see this.
+     - high
+     - After the last trial the logic applies the final code and drops ``ref_en``, but holds
+       ``dark`` high and ``ready`` low for 8 more cycles. The on-gate of the steering pair is
+       pulled up at once when ``ref_en`` falls. Counts are valid only while ``ready`` is high,
+       and the count script counts from its rising edge, taking an output already high at
+       release as a false count.
+     - ``counts`` bench (``extra_counts`` enters ``miscounts``), rows ``function_typical`` and
+       ``counts_small``; the script's tests cover a false count at release.

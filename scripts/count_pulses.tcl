@@ -1,0 +1,118 @@
+#!/usr/bin/env tclsh
+# Counts FAIT output pulses against the large and small pulse trains of the count bench
+
+source [file join [file dirname [file normalize [info script]]] waveform.tcl]
+
+proc count_argument {option text} {
+    if {![regexp {^[0-9]+$} $text] || [scan $text %d] < 1} {
+        fail "$option: '$text' is not a whole number of 1 or more"
+    }
+    return [scan $text %d]
+}
+
+# Window k is [start + k*spacing, start + (k+1)*spacing), or -1 outside the train
+proc window_index {time start spacing number} {
+    set index [expr {int(floor(($time - $start) / $spacing))}]
+
+    # The division can round an edge that sits on a boundary into the wrong window, so we
+    # settle it against the same window starts that the bench uses.
+    if {$time < $start + $index * $spacing} {
+        incr index -1
+    } elseif {$time >= $start + ($index + 1) * $spacing} {
+        incr index
+    }
+
+    if {$index < 0 || $index >= $number} {
+        return -1
+    }
+    return $index
+}
+
+# Counting
+
+proc main {arguments} {
+    set usage "count_pulses.tcl WAVE -vdd V -large START -small START -spacing T -nlarge N -nsmall N"
+    set options {-vdd 1 -large 1 -small 1 -spacing 1 -nlarge 1 -nsmall 1}
+    lassign [parse_arguments $arguments $options $usage] path values
+    set vdd [positive_argument -vdd [dict get $values -vdd]]
+    set large_start [number_argument -large [dict get $values -large]]
+    set small_start [number_argument -small [dict get $values -small]]
+    set spacing [positive_argument -spacing [dict get $values -spacing]]
+    set large_number [count_argument -nlarge [dict get $values -nlarge]]
+    set small_number [count_argument -nsmall [dict get $values -nsmall]]
+    set large_end [expr {$large_start + $large_number * $spacing}]
+    set small_end [expr {$small_start + $small_number * $spacing}]
+    if {$large_start < $small_end && $small_start < $large_end} {
+        fail "the large windows ([show $large_start] to [show $large_end] s) overlap the small ones ([show $small_start] to [show $small_end] s)"
+    }
+
+    array set wave [read_wave $path {time count ready}]
+    set threshold [expr {$vdd / 2.0}]
+
+    # Release
+    set release [lindex [rising_edges $wave(time) $wave(ready) $threshold] 0]
+    if {$release eq ""} {
+        fail "$path: ready never rises through [show $threshold] V, so there is no release"
+    }
+    foreach train {large small} start [list $large_start $small_start] {
+        if {$start <= $release} {
+            fail "the $train train starts at [show $start] s, not after the release at [show $release] s"
+        }
+    }
+
+    # A train cut short by the end of the data would hide missing or extra counts.
+    set data_end [lindex $wave(time) end]
+    foreach train {large small} end [list $large_end $small_end] {
+        if {$end > $data_end} {
+            fail "$path: the $train windows end at [show $end] s, after the data ends at [show $data_end] s"
+        }
+    }
+
+    set large_windows [lrepeat $large_number 0]
+    set small_counts 0
+    set extra_counts 0
+
+    # A pulse that began before the release and is still high at it has no edge of its own
+    # to count, so it is booked as one extra count here.
+    if {[value_at $wave(time) $wave(count) $release] >= $threshold} {
+        incr extra_counts
+    }
+
+    # Edges after the release
+    foreach edge [rising_edges $wave(time) $wave(count) $threshold] {
+        if {$edge <= $release} {
+            continue
+        }
+        set index [window_index $edge $large_start $spacing $large_number]
+        if {$index >= 0} {
+            lset large_windows $index [expr {[lindex $large_windows $index] + 1}]
+        } elseif {[window_index $edge $small_start $spacing $small_number] >= 0} {
+            incr small_counts
+        } else {
+            incr extra_counts
+        }
+    }
+
+    set large_counts 0
+    set miscounts [expr {$small_counts + $extra_counts}]
+    foreach edges $large_windows {
+        incr large_counts $edges
+        incr miscounts [expr {abs($edges - 1)}]
+    }
+
+    puts "large_counts = $large_counts"
+    puts "small_counts = $small_counts"
+    puts "extra_counts = $extra_counts"
+    puts "miscounts = $miscounts"
+}
+
+try {
+    main $argv
+} trap FAIT {message} {
+    puts stderr "error: $message"
+    exit 1
+} on error {message} {
+    puts stderr "error: internal fault: $message"
+    exit 1
+}
+exit 0

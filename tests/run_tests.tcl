@@ -1,0 +1,233 @@
+#!/usr/bin/env tclsh
+# Tests of scripts/count_pulses.tcl and scripts/trip_point.tcl, run as a bench would run them
+
+set tests [file dirname [file normalize [info script]]]
+set scripts [file join [file dirname $tests] scripts]
+set tclsh [info nameofexecutable]
+set passed 0
+set failed 0
+
+set count_arguments {-vdd 1.2 -large 200e-9 -small 300e-9 -spacing 25e-9 -nlarge 3 -nsmall 2}
+set trip_arguments {-vdd 1.2 -untrimmed 1e-6 2e-6 -trimmed 3e-6 4e-6 -target 10e-6}
+
+# Running a script
+
+# The scripts are started from the case folder, so that relative waveform paths are tried too.
+proc run_script {script arguments} {
+    global scripts tclsh tests
+    close [file tempfile output_path]
+    close [file tempfile error_path]
+
+    set status [catch {
+        cd [file join $tests cases]
+        exec $tclsh [file join $scripts $script] {*}$arguments >$output_path 2>$error_path
+    } message options]
+    set code 0
+    if {$status != 0} {
+        lassign [dict get $options -errorcode] kind process code
+        if {$kind ne "CHILDSTATUS"} {
+            file delete $output_path $error_path
+            error "could not run $script: $message"
+        }
+    }
+
+    set channel [open $output_path]
+    set output [read $channel]
+    close $channel
+    set channel [open $error_path]
+    set errors [read $channel]
+    close $channel
+    file delete $output_path $error_path
+    return [list $code $output $errors]
+}
+
+proc report {name problem} {
+    global passed failed
+    if {$problem eq ""} {
+        puts "pass $name"
+        incr passed
+    } else {
+        puts "FAIL $name: $problem"
+        incr failed
+    }
+}
+
+# Test kinds
+
+# A run that must succeed and print exactly the expected figures, each within 1e-3.
+proc figures {name script arguments expected} {
+    if {[catch {run_script $script $arguments} result]} {
+        report $name $result
+        return
+    }
+    lassign $result code output errors
+    if {$code != 0} {
+        report $name "exit $code, [string trim $errors]"
+        return
+    }
+    if {[string trim $errors] ne ""} {
+        report $name "wrote to stderr: [string trim $errors]"
+        return
+    }
+
+    set printed [dict create]
+    foreach line [split [string trim $output] \n] {
+        if {![regexp {^(\w+) = (\S+)$} $line -> figure value] || ![string is double -strict $value]} {
+            report $name "unexpected output line '$line'"
+            return
+        }
+        if {[dict exists $printed $figure]} {
+            report $name "$figure printed twice"
+            return
+        }
+        dict set printed $figure $value
+    }
+    if {[lsort [dict keys $printed]] ne [lsort [dict keys $expected]]} {
+        report $name "printed [lsort [dict keys $printed]], expected [lsort [dict keys $expected]]"
+        return
+    }
+    dict for {figure value} $expected {
+        set got [dict get $printed $figure]
+        if {abs($got - $value) > 1e-3} {
+            report $name "$figure = $got, expected $value"
+            return
+        }
+    }
+    report $name ""
+}
+
+# A run that must fail with an error line that contains the given words, and print no figure.
+proc fault {name script arguments words} {
+    if {[catch {run_script $script $arguments} result]} {
+        report $name $result
+        return
+    }
+    lassign $result code output errors
+    set errors [string trim $errors]
+    if {$code == 0} {
+        report $name "exit 0, expected an error"
+    } elseif {[string first " = " $output] >= 0} {
+        report $name "printed a figure before failing"
+    } elseif {![string match "error: *" $errors]} {
+        report $name "message does not start with 'error:': $errors"
+    } elseif {[string first $words $errors] < 0} {
+        report $name "expected '$words' in: $errors"
+    } else {
+        report $name ""
+    }
+}
+
+# count_pulses.tcl with known answers
+
+figures counts_known count_pulses.tcl "counts_known.txt $count_arguments" \
+    {large_counts 3 small_counts 1 extra_counts 0 miscounts 1}
+figures counts_interpolated count_pulses.tcl \
+    {counts_interpolated.txt -vdd 1.2 -large 100e-9 -small 200e-9 -spacing 25e-9 -nlarge 3 -nsmall 1} \
+    {large_counts 3 small_counts 0 extra_counts 0 miscounts 0}
+figures counts_release_false count_pulses.tcl "counts_release_false.txt $count_arguments" \
+    {large_counts 3 small_counts 0 extra_counts 2 miscounts 2}
+figures counts_release_false_small_first count_pulses.tcl \
+    {counts_release_false_small_first.txt -vdd 1.2 -large 300e-9 -small 200e-9 -spacing 25e-9 -nlarge 3 -nsmall 2} \
+    {large_counts 3 small_counts 1 extra_counts 3 miscounts 4}
+figures counts_release_first_edge count_pulses.tcl \
+    {counts_release_first_edge.txt -vdd 1.2 -large 200e-9 -small 250e-9 -spacing 25e-9 -nlarge 1 -nsmall 1} \
+    {large_counts 1 small_counts 0 extra_counts 1 miscounts 1}
+figures counts_double_missing count_pulses.tcl \
+    {counts_double_missing.txt -vdd 1.2 -large 200e-9 -small 300e-9 -spacing 25e-9 -nlarge 3 -nsmall 1} \
+    {large_counts 3 small_counts 0 extra_counts 0 miscounts 2}
+figures counts_missing_double count_pulses.tcl \
+    {counts_missing_double.txt -vdd 1.2 -large 200e-9 -small 300e-9 -spacing 25e-9 -nlarge 3 -nsmall 1} \
+    {large_counts 3 small_counts 0 extra_counts 0 miscounts 2}
+figures counts_options_reordered count_pulses.tcl \
+    {counts_known.txt -nsmall 2 -nlarge 3 -spacing 25e-9 -small 300e-9 -large 200e-9 -vdd 1.2} \
+    {large_counts 3 small_counts 1 extra_counts 0 miscounts 1}
+
+# count_pulses.tcl faults
+
+fault counts_no_release count_pulses.tcl "counts_no_release.txt $count_arguments" "no release"
+fault counts_train_before_release count_pulses.tcl \
+    {counts_known.txt -vdd 1.2 -large 90e-9 -small 300e-9 -spacing 25e-9 -nlarge 3 -nsmall 2} "not after the release"
+fault counts_trains_overlap count_pulses.tcl \
+    {counts_known.txt -vdd 1.2 -large 200e-9 -small 270e-9 -spacing 25e-9 -nlarge 3 -nsmall 2} "overlap"
+fault counts_windows_past_data count_pulses.tcl \
+    {counts_known.txt -vdd 1.2 -large 200e-9 -small 300e-9 -spacing 25e-9 -nlarge 3 -nsmall 5} "after the data ends"
+fault counts_no_arguments count_pulses.tcl {} "no arguments"
+fault counts_option_missing count_pulses.tcl \
+    {counts_known.txt -vdd 1.2 -large 200e-9 -small 300e-9 -spacing 25e-9 -nlarge 3} "-nsmall is missing"
+fault counts_option_unknown count_pulses.tcl "counts_known.txt $count_arguments -vss 0" "unknown argument"
+fault counts_option_twice count_pulses.tcl "counts_known.txt $count_arguments -vdd 1.2" "given twice"
+fault counts_value_missing count_pulses.tcl \
+    {counts_known.txt -vdd 1.2 -large 200e-9 -small 300e-9 -spacing 25e-9 -nlarge 3 -nsmall} "needs a value"
+fault counts_wave_not_first count_pulses.tcl "$count_arguments counts_known.txt" "must come first"
+fault counts_spacing_suffix count_pulses.tcl \
+    {counts_known.txt -vdd 1.2 -large 200e-9 -small 300e-9 -spacing 25n -nlarge 3 -nsmall 2} "not a number"
+fault counts_spacing_negative count_pulses.tcl \
+    {counts_known.txt -vdd 1.2 -large 200e-9 -small 300e-9 -spacing -25e-9 -nlarge 3 -nsmall 2} "above zero"
+fault counts_vdd_zero count_pulses.tcl \
+    {counts_known.txt -vdd 0 -large 200e-9 -small 300e-9 -spacing 25e-9 -nlarge 3 -nsmall 2} "above zero"
+fault counts_nlarge_zero count_pulses.tcl \
+    {counts_known.txt -vdd 1.2 -large 200e-9 -small 300e-9 -spacing 25e-9 -nlarge 0 -nsmall 2} "whole number"
+fault counts_nsmall_fraction count_pulses.tcl \
+    {counts_known.txt -vdd 1.2 -large 200e-9 -small 300e-9 -spacing 25e-9 -nlarge 3 -nsmall 2.5} "whole number"
+
+# trip_point.tcl with known answers
+
+figures trip_known trip_point.tcl "trip_known.txt $trip_arguments" \
+    {untrimmed_trip_ua 10.6 trimmed_trip_ua 9.4 untrimmed_error_ua 0.6 trip_error_ua -0.6}
+figures trip_known_swapped trip_point.tcl "trip_known_swapped.txt $trip_arguments" \
+    {untrimmed_trip_ua 9.4 trimmed_trip_ua 10.6 untrimmed_error_ua -0.6 trip_error_ua 0.6}
+figures trip_first_low trip_point.tcl "trip_first_low.txt $trip_arguments" \
+    {untrimmed_trip_ua 9.8 trimmed_trip_ua 10.4 untrimmed_error_ua -0.2 trip_error_ua 0.4}
+figures trip_first_high trip_point.tcl "trip_first_high.txt $trip_arguments" \
+    {untrimmed_trip_ua 10.4 trimmed_trip_ua 9.8 untrimmed_error_ua 0.4 trip_error_ua -0.2}
+figures trip_other_target trip_point.tcl \
+    {trip_known.txt -vdd 1.2 -untrimmed 1e-6 2e-6 -trimmed 3e-6 4e-6 -target 9.4e-6} \
+    {untrimmed_trip_ua 10.6 trimmed_trip_ua 9.4 untrimmed_error_ua 1.2 trip_error_ua 0}
+
+# trip_point.tcl faults
+
+fault trip_untrimmed_high_at_start trip_point.tcl \
+    {trip_known.txt -vdd 1.2 -untrimmed 1.6e-6 2e-6 -trimmed 3e-6 4e-6 -target 10e-6} "already high"
+fault trip_trimmed_high_at_start trip_point.tcl \
+    {trip_known.txt -vdd 1.2 -untrimmed 1e-6 2e-6 -trimmed 3.5e-6 4e-6 -target 10e-6} "already high"
+fault trip_untrimmed_no_crossing trip_point.tcl \
+    {trip_known.txt -vdd 1.2 -untrimmed 1e-6 1.55e-6 -trimmed 3e-6 4e-6 -target 10e-6} "does not rise"
+fault trip_trimmed_no_crossing trip_point.tcl \
+    {trip_known.txt -vdd 1.2 -untrimmed 1e-6 2e-6 -trimmed 3.8e-6 4.1e-6 -target 10e-6} "does not rise"
+fault trip_ready_late trip_point.tcl \
+    {trip_known.txt -vdd 1.2 -untrimmed 1e-6 2e-6 -trimmed 2.4e-6 4e-6 -target 10e-6} "ready is low"
+fault trip_ready_drop trip_point.tcl "trip_ready_drop.txt $trip_arguments" "ready is low at 3.21e-06 s"
+fault trip_window_past_data trip_point.tcl \
+    {trip_known.txt -vdd 1.2 -untrimmed 1e-6 2e-6 -trimmed 3e-6 5e-6 -target 10e-6} "not inside the data"
+fault trip_window_before_data trip_point.tcl \
+    {trip_known.txt -vdd 1.2 -untrimmed -1e-6 2e-6 -trimmed 3e-6 4e-6 -target 10e-6} "not inside the data"
+fault trip_window_reversed trip_point.tcl \
+    {trip_known.txt -vdd 1.2 -untrimmed 2e-6 1e-6 -trimmed 3e-6 4e-6 -target 10e-6} "must end after it starts"
+fault trip_window_one_value trip_point.tcl \
+    {trip_known.txt -vdd 1.2 -untrimmed 1e-6 -trimmed 3e-6 4e-6 -target 10e-6} "needs two values"
+fault trip_target_missing trip_point.tcl \
+    {trip_known.txt -vdd 1.2 -untrimmed 1e-6 2e-6 -trimmed 3e-6 4e-6} "-target is missing"
+fault trip_target_suffix trip_point.tcl \
+    {trip_known.txt -vdd 1.2 -untrimmed 1e-6 2e-6 -trimmed 3e-6 4e-6 -target 10u} "not a number"
+fault trip_no_arguments trip_point.tcl {} "no arguments"
+fault trip_no_iramp_column trip_point.tcl "counts_known.txt $trip_arguments" "no column 'iramp'"
+
+# Waveform faults, for both scripts
+
+foreach {script arguments} [list count_pulses.tcl $count_arguments trip_point.tcl $trip_arguments] {
+    set prefix [file rootname $script]
+    fault $prefix/missing_file $script "no_such_wave.txt $arguments" "no such file"
+    fault $prefix/empty_file $script "bad_empty.txt $arguments" "file is empty"
+    fault $prefix/header_only $script "bad_header_only.txt $arguments" "0 data rows"
+    fault $prefix/no_names $script "bad_no_names.txt $arguments" "not column names"
+    fault $prefix/missing_column $script "bad_no_ready.txt $arguments" "no column 'ready'"
+    fault $prefix/column_twice $script "bad_column_twice.txt $arguments" "'count' appears 2 times"
+    fault $prefix/garbled_number $script "bad_garbled.txt $arguments" "column count: '1.2.0' is not a number"
+    fault $prefix/nan $script "bad_nan.txt $arguments" "'nan' is not a number"
+    fault $prefix/ragged_row $script "bad_ragged.txt $arguments" "line 4 has 3 fields"
+    fault $prefix/time_backwards $script "bad_time_backwards.txt $arguments" "does not increase"
+    fault $prefix/time_repeated $script "bad_time_repeated.txt $arguments" "does not increase"
+}
+
+puts "$passed passed, $failed failed"
+exit [expr {$failed > 0}]

@@ -40,7 +40,7 @@ bphoton 0 in i = 20u*(photon(time-large) + photon(time-large-spacing) + photon(t
 .options reltol=1e-3
 
 .control
-save v(count) v(ready) v(dark) i(vdd) v(vdd)
+save v(count) v(ready) v(dark) i(vdd) v(vdd) v(xdut.xana.outp) v(xdut.xana.outn)
 * the logic object is found from the project root; results go back to the run folder
 cd $ROOT
 tran 0.1n 10u 0 2n
@@ -52,5 +52,9 @@ set wr_singlescale
 set wr_vecnames
 set numdgt=12
 wrdata counts.txt v(count) v(ready)
+
+* waveforms for the datasheet plot
+let postamp_mv = (v(xdut.xana.outp) - v(xdut.xana.outn))*1e3
+wrdata counts_plot.txt postamp_mv v(count) v(ready)
 .endc
 .end

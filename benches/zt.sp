@@ -37,5 +37,10 @@ let zt_3db = zt_dbohm - 3
 meas ac bw_hz when zt=zt_3db fall=1
 let bw_mhz = bw_hz/1e6
 echo "bw_mhz = $&bw_mhz"
+
+* curve for the datasheet plot
+set wr_singlescale
+set wr_vecnames
+wrdata zt_ac.txt zt
 .endc
 .end

@@ -1,0 +1,64 @@
+#!/usr/bin/env tclsh
+# Datasheet plots from the waveforms of the last sign-off run, drawn with gnuplot
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+set runs [file join $root build signoff fait spec]
+set out [file join $root doc]
+
+proc fail {message} {
+    error $message
+}
+
+proc need {path} {
+    if {![file exists $path]} {
+        fail "$path is missing; run the sign-off first (make signoff)"
+    }
+    return $path
+}
+
+proc gnuplot {script} {
+    if {[catch {exec gnuplot << $script} message]} {
+        fail "gnuplot: $message"
+    }
+}
+
+proc main {} {
+    global runs out
+
+    # transimpedance against frequency at each corner
+    set lines {}
+    foreach corner {tt ss_hot ss_cold ff_cold} {
+        set path [need [file join $runs zt $corner zt_ac.txt]]
+        lappend lines "'$path' every ::1 using 1:2 with lines lw 2 title '$corner'"
+    }
+    gnuplot "set terminal pngcairo size 640,400 font ',10'
+set output '[file join $out zt.png]'
+set logscale x
+set xrange \[1e5:3e9\]
+set grid
+set xlabel 'Frequency (Hz)'
+set ylabel 'Transimpedance (dBOhm)'
+set title 'Channel transimpedance about the trip point (schematic, make signoff)'
+plot [join $lines {, }]"
+
+    # pulse train at the typical corner
+    set path [need [file join $runs counts tt counts_plot.txt]]
+    gnuplot "set terminal pngcairo size 640,400 font ',10'
+set output '[file join $out counts.png]'
+set grid
+set xrange \[8.95:9.9\]
+set xlabel 'Time (us)'
+set ylabel 'Post-amplifier output (mV)'
+set y2label 'count (V)'
+set y2tics
+set y2range \[-0.1:4\]
+set ytics nomirror
+set title 'Twenty 20 uA and ten 5 uA pulses after calibration, tt (schematic, make signoff)'
+plot '$path' every ::1 using (\$1*1e6):2 with lines lw 1 title 'outp - outn', \
+     '$path' every ::1 using (\$1*1e6):3 axes x1y2 with lines lw 1 title 'count'"
+}
+
+if {[catch main message]} {
+    puts stderr "error: $message"
+    exit 1
+}

@@ -14,7 +14,7 @@ COSIM_VVP := $(COSIM_DIR)/fait_cal_cosim.vvp
 # The wrapper is listed first so that its timescale carries over to fait_cal.
 COSIM_SOURCES := rtl/fait_cal_cosim.sv rtl/fait_cal.sv
 
-.PHONY: all cosim bench counts test signoff pending check clean
+.PHONY: all cosim bench counts test signoff pending check plots clean
 
 all: cosim
 
@@ -45,11 +45,19 @@ signoff: cosim
 	  $(SIGNOFF) run $$config || status=1; \
 	done; exit $$status
 
+# Datasheet plots from the last sign-off run (needs gnuplot)
+plots:
+	$(TCLSH) scripts/plots.tcl
+
 pending:
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
 
-check: test signoff pending
+# What CI runs: the script tests, the whole sign-off, and the open items, which are printed
+# whatever the verdict
+check: test
+	@status=0; $(MAKE) --no-print-directory signoff || status=1; \
+	$(MAKE) --no-print-directory pending; exit $$status
 
 clean:
 	rm -rf build

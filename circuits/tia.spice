@@ -4,19 +4,22 @@
 * main amplifier
 * base and rbase are ports so that the loop testbenches can break each loop there;
 * the level above ties base to in and rbase to ithr
-* Nx=8 at 0.6 mA keeps Vbe near 0.81 V at 0 C, leaving the load its headroom at 1.08 V
-xq1 out base vss vss npn13G2 Nx=8
+* Nx=8 at 0.6 mA keeps Vbe near 0.81 V at 0 C, leaving the load its headroom at 1.08 V.
+* Self-heating is off (selft=0) in all three npns: it is 0.8 K at 0.5 mW and alike in main and
+* replica, and its thermal node received NaN at the operating point and stalled a transient.
+xq1 out base vss vss npn13G2 Nx=8 selft=0
 * Rf = 5 kOhm (74 dBOhm): 19 squares of rppd plus end resistance
 xrf1 out in vss rppd w=1u l=18.9u
-* Cf sets the closed-loop pole near 400 MHz
-xcf1 out in cap_cmim w=7u l=7u
+* Cf (55 fF) sets the closed-loop pole; 75 fF left the channel at 242 MHz at ss_hot with 80 deg
+* of margin, 55 fF gives about 290 MHz and 74 deg at ff_cold
+xcf1 out in cap_cmim w=6u l=6u
 * 60 x the 10 uA reference; short L keeps the drain capacitance on out small
 xpl1 out vbl vdd vdd sg13_lv_pmos w=120u l=0.5u ng=12
 
 * replica amplifier, input carries ithr
-xq2 rout rbase vss vss npn13G2 Nx=8
+xq2 rout rbase vss vss npn13G2 Nx=8 selft=0
 xrf2 rout ithr vss rppd w=1u l=18.9u
-xcf2 rout ithr cap_cmim w=7u l=7u
+xcf2 rout ithr cap_cmim w=6u l=6u
 xpl2 rout vbl vdd vdd sg13_lv_pmos w=120u l=0.5u ng=12
 * detector and pad dummy, 2.3 pF
 xcd ithr vss cap_cmim w=39u l=39u
@@ -42,7 +45,7 @@ xcb vbl vdd cap_cmim w=40u l=40u
 xpon in gon iref iref sg13_lv_pmos w=3u l=0.3u
 xpoff dum goff iref iref sg13_lv_pmos w=3u l=0.3u
 xrd dum dumb vss rppd w=1u l=7.4u
-xqd dumb dumb vss vss npn13G2 Nx=1
+xqd dumb dumb vss vss npn13G2 Nx=1 selft=0
 * goff at half the supply
 xrg1 vdd goff vss rppd w=0.5u l=110u
 xrg2 goff vss vss rppd w=0.5u l=110u

@@ -13,7 +13,7 @@ Signal path
 The input device is an npn13G2 (Nx = 8) in a common-emitter shunt-feedback TIA. It runs at about
 0.6 mA, a low current density, so its Vbe stays near 0.81 V at 0 C and the PMOS current-source
 load keeps about 0.27 V of headroom at 1.08 V. The feedback is a 5 kOhm rppd resistor shunted by
-a 75 fF MIM capacitor, which sets the closed-loop pole. There is no emitter follower, and the
+a 55 fF MIM capacitor, which sets the closed-loop pole. There is no emitter follower, and the
 output rests one Vbe above ground. Photocurrent flows into ``in`` and pulls ``out`` down by
 Ipeak Rf (about 100 mV for a 20 uA pulse).
 
@@ -96,7 +96,58 @@ Ports
 Characteristics
 ---------------
 
-DATASHEET_TABLE
+Figures from the sign-off run of 2026-12-20 19:46 UTC, on the schematic with estimated wire
+loads, over tt (1.2 V, 27 C), ss_hot (1.08 V, 70 C), ss_cold (1.08 V, 0 C) and ff_cold
+(1.32 V, 0 C).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Least
+     - Greatest
+     - Unit
+   * - Transimpedance at 1 MHz, input to differential output
+     - 87.8
+     - 89.3
+     - dBOhm
+   * - Bandwidth at ss_hot
+     - 289
+     - 289
+     - MHz
+   * - TIA phase margin
+     - 74.1
+     - 81.5
+     - deg
+   * - Input-referred noise, 1 kHz to 200 MHz
+     - 38.2
+     - 45.7
+     - nA rms
+   * - Trip point after calibration, less 10 uA (10 seeds a corner)
+     - -0.25
+     - +0.19
+     - uA
+   * - Trip point before calibration, less 10 uA (10 seeds a corner)
+     - -2.51
+     - +4.55
+     - uA
+   * - Trim DAC step referred to the input
+     - 0.32
+     - 0.44
+     - uA
+   * - Discriminator hysteresis at its input
+     - 85
+     - 102
+     - mV
+   * - Supply power (tt, pulse train)
+     - 2.99
+     - 2.99
+     - mW
+
+.. image:: zt.png
+
+.. image:: counts.png
+
 
 Changes from the capsule front-end
 ----------------------------------

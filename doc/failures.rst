@@ -60,6 +60,15 @@ Discriminator too slow and hysteresis too small
    ss_cold, 1.08 V and a common mode of vdd - 0.15 V, where the input pair nears triode. A 3.5:1
    ratio with a 5u diode keeps 85 to 102 mV over the corners and the supply range.
 
+Transient stalled in the replica npn
+   One of 40 trip runs (ff_cold, mismatch seed 2) stopped with "timestep too small" at the
+   instant the channel fired, with the replica npn13G2 named. The same deck ran through when
+   it was repeated alone, so the step sequence is not repeatable from run to run. Every run had
+   also warned that the npn's self-heating node received NaN at the operating point. Self-heating
+   is now off in the three npns (0.8 K at 0.5 mW, alike in main and replica), and the warning is
+   gone. A single run cannot show that a rare stall is gone, so the trip and count runs of each
+   sign-off are watched for it.
+
 Logic object path lowercased
    ngspice lowercases the path in the d_cosim model's sim_args, so the Icarus object could not
    be found below a folder with capital letters, and a missing object only prints a warning

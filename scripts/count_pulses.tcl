@@ -106,13 +106,4 @@ proc main {arguments} {
     puts "miscounts = $miscounts"
 }
 
-try {
-    main $argv
-} trap FAIT {message} {
-    puts stderr "error: $message"
-    exit 1
-} on error {message} {
-    puts stderr "error: internal fault: $message"
-    exit 1
-}
-exit 0
+run_main $argv

@@ -23,7 +23,11 @@ proc gnuplot {script} {
 }
 
 proc main {} {
-    global runs out
+    global runs out root
+
+    # the run is named by the date of its report
+    set report [need [file join $root build signoff fait report.json]]
+    set run "schematic, signoff run of [clock format [file mtime $report] -format {%Y-%m-%d %H:%M} -gmt 1] UTC"
 
     # transimpedance against frequency at each corner
     set lines {}
@@ -31,19 +35,21 @@ proc main {} {
         set path [need [file join $runs zt $corner zt_ac.txt]]
         lappend lines "'$path' every ::1 using 1:2 with lines lw 2 title '$corner'"
     }
-    gnuplot "set terminal pngcairo size 640,400 font ',10'
+    gnuplot "set terminal pngcairo size 640,400 font ',10' noenhanced
 set output '[file join $out zt.png]'
 set logscale x
+set format x '%.0e'
+set key bottom left
 set xrange \[1e5:3e9\]
 set grid
 set xlabel 'Frequency (Hz)'
 set ylabel 'Transimpedance (dBOhm)'
-set title 'Channel transimpedance about the trip point (schematic, make signoff)'
+set title \"Channel transimpedance about the trip point\\n($run)\"
 plot [join $lines {, }]"
 
     # pulse train at the typical corner
     set path [need [file join $runs counts tt counts_plot.txt]]
-    gnuplot "set terminal pngcairo size 640,400 font ',10'
+    gnuplot "set terminal pngcairo size 640,400 font ',10' noenhanced
 set output '[file join $out counts.png]'
 set grid
 set xrange \[8.95:9.9\]
@@ -53,7 +59,7 @@ set y2label 'count (V)'
 set y2tics
 set y2range \[-0.1:4\]
 set ytics nomirror
-set title 'Twenty 20 uA and ten 5 uA pulses after calibration, tt (schematic, make signoff)'
+set title \"Twenty 20 uA and ten 5 uA pulses after calibration, tt\\n($run)\"
 plot '$path' every ::1 using (\$1*1e6):2 with lines lw 1 title 'outp - outn', \
      '$path' every ::1 using (\$1*1e6):3 axes x1y2 with lines lw 1 title 'count'"
 }

@@ -91,13 +91,4 @@ proc main {arguments} {
     puts "trip_error_ua = [microamps [expr {$current(trimmed) - $target}]]"
 }
 
-try {
-    main $argv
-} trap FAIT {message} {
-    puts stderr "error: $message"
-    exit 1
-} on error {message} {
-    puts stderr "error: internal fault: $message"
-    exit 1
-}
-exit 0
+run_main $argv

@@ -180,3 +180,17 @@ proc value_at {times values time} {
     set fraction [expr {($time - $time_low) / ([lindex $times $high] - $time_low)}]
     return [expr {$value_low + $fraction * ([lindex $values $high] - $value_low)}]
 }
+
+# Entry point: faults found by the script end it with a message and exit 1
+proc run_main {arguments} {
+    try {
+        main $arguments
+    } trap FAIT {message} {
+        puts stderr "error: $message"
+        exit 1
+    } on error {message} {
+        puts stderr "error: internal fault: $message"
+        exit 1
+    }
+    exit 0
+}

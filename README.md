@@ -27,7 +27,33 @@ what changed and why.
 
 ## Results
 
-RESULTS_TABLE
+Figures from the sign-off run of 2026-12-20 19:46 UTC (`make signoff`, report in
+`build/signoff/fait/report.json`), on the schematic with estimated wire loads. Worst is the worst
+value over the four corners (tt, ss_hot, ss_cold, ff_cold), and over the ten mismatch seeds
+where the row has them.
+
+| Row | Specification | Worst | Where | Range over the runs | Source |
+|---|---|---|---|---|---|
+| Transimpedance at 1 MHz | at least 80 dBOhm | 87.8 dBOhm | ff_cold | 87.8 to 89.3 | schematic |
+| Bandwidth with the detector load | at least 150 MHz (stretch 250) | 289 MHz | ss_hot | | schematic |
+| TIA phase margin | at least 50 deg | 74.1 deg | ff_cold | 74.1 to 81.5 | schematic |
+| Replica TIA phase margin | at least 50 deg | 86.5 deg | ff_cold | 86.5 to 89.9 | schematic |
+| Input-referred noise, 1 kHz to 200 MHz | at most 120 nA rms (stretch 80) | 45.7 nA rms | ss_hot | 38.2 to 45.7 | schematic, .noise |
+| Trip point after calibration, less 10 uA | within 1 uA | -0.25 uA | ss_hot, seed 10 | -0.25 to +0.19 | schematic, logic acting |
+| Trip point before calibration, less 10 uA | reported (stretch row within 1 uA, missed) | +4.55 uA | ff_cold, seed 9 | -2.51 to +4.55 | schematic |
+| Counts of twenty 20 uA pulses | exactly 20 | 20 | every corner | 20 | schematic, logic acting |
+| Counts of ten 5 uA pulses | none | 0 | every corner | 0 | schematic, logic acting |
+| Miscounts at tt (function) | none | 0 | tt | | schematic, logic acting |
+| Power at tt | at most 9 mW | 2.99 mW | tt | | schematic |
+| Bias settling after the supply reaches 90% (1 and 100 us ramps) | at most 5 us | 0.01 us | ss_hot, 1 us ramp | 0 to 0.01 | schematic |
+
+The project adds rows of its own for the block testbenches, all met in the same run: trim DAC
+step 0.32 to 0.44 uA (at most 0.6), 10 uA inside the trim range at every corner (code 0 trips at
+12.5 uA or more, code 31 at 3.2 uA or less), first post-amplifier tail at 0.18 V or more at the
+trip point, start-up device at 0.4 nA or less once the bias is up, discriminator output levels
+within 0.1 V of the rails from 1.08 to 1.32 V, hysteresis 85 to 102 mV and a rising delay of
+1.2 ns at most. The plots in `doc/zt.png` and `doc/counts.png` are drawn by `make plots` from the
+waveforms of the same run.
 
 Every figure comes from the schematic with estimated wire loads: no block is drawn yet, so none is
 extracted. Rows still open, and the parts of the design not built yet, are listed in

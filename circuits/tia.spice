@@ -39,11 +39,11 @@ xrb vblr vbl vss rppd w=0.5u l=95u
 xcb vbl vdd cap_cmim w=40u l=40u
 
 * reference steering
-* the off branch parks iref at the input's level: npn diode plus 2 kOhm
 * 3u/0.3u keeps the on-gate's charge small: as gon keeps falling after the handover, its channel
 * capacitance pulls current back out of in, 0.18 uA at sampling time with 10u/1u devices
 xpon in gon iref iref sg13_lv_pmos w=3u l=0.3u
 xpoff dum goff iref iref sg13_lv_pmos w=3u l=0.3u
+* the off branch parks iref at the input's level: npn diode plus 2 kOhm
 xrd dum dumb vss rppd w=1u l=7.4u
 xqd dumb dumb vss vss npn13G2 Nx=1 selft=0
 * goff at half the supply

@@ -35,8 +35,8 @@ bphoton 0 in i = 20u*(photon(time-large) + photon(time-large-spacing) + photon(t
 + + photon(time-small-6*spacing) + photon(time-small-7*spacing) + photon(time-small-8*spacing)
 + + photon(time-small-9*spacing))
 
-* the clock edges set the step count, so these long runs use the default reltol to stay
-* near a minute
+* the clock edges set the step count, so these long runs use the default reltol, which keeps
+* each to a few minutes
 .options reltol=1e-3
 
 .control

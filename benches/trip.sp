@@ -23,8 +23,8 @@ xload_dark dark_load dark vdd 0 sg13g2_buf_1
 viramp iramp 0 pwl(0 0 0.7u 0 2.3u 16e-6 2.6u 0 8.3u 0 9.9u 16e-6)
 bramp 0 in i = v(iramp)
 
-* the clock edges set the step count, so these long runs use the default reltol to stay
-* near a minute
+* the clock edges set the step count, so these long runs use the default reltol, which keeps
+* each to a few minutes
 .options reltol=1e-3
 
 .control

@@ -23,10 +23,11 @@ xb4 iop b4n t4 vss sg13_lv_nmos w=4u l=0.13u
 xah ion half th vss sg13_lv_nmos w=1u l=0.13u
 xbh iop halfn th vss sg13_lv_nmos w=1u l=0.13u
 
-* unit sources, 1u/3u each: about 1.7 uA from the 2u/1u reference, and the long channel keeps
-* unit mismatch near 4%; every unit is its own instance so that each draws its own mismatch
 * half unit, the same width at twice the length
 xsh th vbn vss vss sg13_lv_nmos w=1u l=6u
+
+* unit sources, 1u/3u each: about 1.7 uA from the 2u/1u reference, and the long channel keeps
+* unit mismatch near 4%; every unit is its own instance so that each draws its own mismatch
 
 * bit 0
 xs0a t0 vbn vss vss sg13_lv_nmos w=1u l=3u

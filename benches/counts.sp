@@ -1,22 +1,13 @@
 FAIT pulse counting from a cold start
 .include detector.inc
 .include ../circuits/fait_afe.spice
+.include channel_harness.inc
 
 * supply ramps over 1 us; reset is released at 90% of it
 vdd vdd 0 pwl(0 0 1u {vdd})
 vrst rst_src 0 pwl(0 0 0.9u 0 0.9001u {0.9*vdd} 1u {vdd})
-rrst rst_src rst_n 1k
-vclk clk_src 0 pulse(0 {vdd} 0 0.1n 0.1n 9.9n 20n)
-rclk clk_src clk 1k
-* 10 uA reference, up with the supply; 100 MOhm stands for its output resistance
+* 10 uA reference, up with the supply; its output resistance is in the harness
 iref vdd iref pwl(0 0 1u 10u)
-rref vdd iref 100meg
-
-xdut vdd 0 in iref clk rst_n count ready dark fait_afe
-xdet in detector
-xload_count count_load count vdd 0 sg13g2_buf_1
-xload_ready ready_load ready vdd 0 sg13g2_buf_1
-xload_dark dark_load dark vdd 0 sg13g2_buf_1
 
 * photon pulses: 1 ns linear rise, 10 ns decay; twenty of 20 uA from 9 us, ten of 5 uA from 9.6 us
 .func photon(t) {(t > 0)*(t <= 1n)*t/1n + (t > 1n)*exp(-max(t - 1n, 0)/10n)}
@@ -51,10 +42,8 @@ echo "power_mw = $&power_mw"
 set wr_singlescale
 set wr_vecnames
 set numdgt=12
-wrdata counts.txt v(count) v(ready)
-
-* waveforms for the datasheet plot
+* the post-amplifier output goes along for the datasheet plot
 let postamp_mv = (v(xdut.xana.outp) - v(xdut.xana.outn))*1e3
-wrdata counts_plot.txt postamp_mv v(count) v(ready)
+wrdata counts.txt v(count) v(ready) postamp_mv
 .endc
 .end

@@ -1,22 +1,13 @@
 FAIT DC trip point before and after calibration
 .include detector.inc
 .include ../circuits/fait_afe.spice
+.include channel_harness.inc
 
 vdd vdd 0 {vdd}
 * reset released at 0.2 us, so calibration starts near 6.2 us and ends near 8 us
 vrst rst_src 0 pwl(0 0 0.2u 0 0.2001u {vdd})
-rrst rst_src rst_n 1k
-vclk clk_src 0 pulse(0 {vdd} 0 0.1n 0.1n 9.9n 20n)
-rclk clk_src clk 1k
-* 10 uA reference; 100 MOhm stands for its output resistance
+* 10 uA reference; its output resistance is in the harness
 iref vdd iref 10u
-rref vdd iref 100meg
-
-xdut vdd 0 in iref clk rst_n count ready dark fait_afe
-xdet in detector
-xload_count count_load count vdd 0 sg13g2_buf_1
-xload_ready ready_load ready vdd 0 sg13g2_buf_1
-xload_dark dark_load dark vdd 0 sg13g2_buf_1
 
 * test current at 10 uA/us: up during the start wait at mid-scale code, then again once calibrated;
 * iramp carries its value in volts for the trip-point script

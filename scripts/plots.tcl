@@ -48,7 +48,7 @@ set title \"Channel transimpedance about the trip point\\n($run)\"
 plot [join $lines {, }]"
 
     # pulse train at the typical corner
-    set path [need [file join $runs counts tt counts_plot.txt]]
+    set path [need [file join $runs counts tt counts.txt]]
     gnuplot "set terminal pngcairo size 640,400 font ',10' noenhanced
 set output '[file join $out counts.png]'
 set grid
@@ -60,8 +60,8 @@ set y2tics
 set y2range \[-0.1:4\]
 set ytics nomirror
 set title \"Twenty 20 uA and ten 5 uA pulses after calibration, tt\\n($run)\"
-plot '$path' every ::1 using (\$1*1e6):2 with lines lw 1 title 'outp - outn', \
-     '$path' every ::1 using (\$1*1e6):3 axes x1y2 with lines lw 1 title 'count'"
+plot '$path' every ::1 using (\$1*1e6):4 with lines lw 1 title 'outp - outn', \
+     '$path' every ::1 using (\$1*1e6):2 axes x1y2 with lines lw 1 title 'count'"
 }
 
 if {[catch main message]} {

@@ -7,6 +7,7 @@ CONFIG := signoff/fait.toml
 
 BENCH ?= counts
 CORNER ?= tt
+JOBS ?= 8
 
 COSIM_DIR := build/cosim
 COSIM_VVP := $(COSIM_DIR)/fait_cal_cosim.vvp
@@ -14,9 +15,16 @@ COSIM_VVP := $(COSIM_DIR)/fait_cal_cosim.vvp
 # The wrapper is listed first so that its timescale carries over to fait_cal.
 COSIM_SOURCES := rtl/fait_cal_cosim.sv rtl/fait_cal.sv
 
-.PHONY: all cosim bench counts test signoff pending check plots clean
+# Drawn blocks: one Magic script each, writing build/layout/NAME.gds
+LAYOUT_BLOCKS := tia postamp
+LAYOUT_DIR := build/layout
+MAGIC ?= magic
+PYTHON ?= $(or $(PYTHON_EXE),python3)
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-all: cosim
+.PHONY: all cosim layout bench counts crossings test signoff pending check plots layout-plots clean
+
+all: cosim layout
 
 # Calibration logic for the d_cosim model
 cosim: $(COSIM_VVP)
@@ -27,27 +35,51 @@ $(COSIM_VVP): $(COSIM_SOURCES) | $(COSIM_DIR)
 $(COSIM_DIR):
 	mkdir -p $@
 
+# Layout, one block at a time
+layout: $(LAYOUT_BLOCKS:%=$(LAYOUT_DIR)/%.gds)
+
+$(LAYOUT_DIR)/%.gds: layout/%.tcl | $(LAYOUT_DIR)
+	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) $<
+	test -s $@
+
+$(LAYOUT_DIR):
+	mkdir -p $@
+
 # One testbench at one corner, e.g. make bench BENCH=zt CORNER=ss_hot
-bench: cosim
+bench: cosim layout
 	$(SIGNOFF) sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 # The main job: the whole channel counting pulses at the typical corner
-counts: cosim
+counts: cosim layout
 	$(SIGNOFF) sim $(CONFIG) counts --corner tt
+
+# Block testbenches once at the crossings of the supply, temperature and process ranges, on the
+# schematic with two mismatch samples; not part of CI (results in doc/crossings.rst)
+CROSSINGS := ss_cold_hv,ff_hot_lv,ss_fastpass_hot_lv,ff_slowpass_cold_hv,sf_cold,sf_hot,fs_cold,fs_hot
+CROSSING_BENCHES := zt noise tia_loop replica_loop dac discriminator startup trip counts
+
+crossings: cosim
+	$(SIGNOFF) sim crossings/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) \
+	  --samples 2 --schematic -j $(JOBS) --out build/crossings
 
 # Tests of the measurement scripts
 test:
 	$(TCLSH) tests/run_tests.tcl
 
 # Whole sign-off of every configuration
-signoff: cosim
+signoff: cosim layout
 	@status=0; for config in $$(ls signoff/*.toml | grep -v '\.limits\.toml$$'); do \
 	  $(SIGNOFF) run $$config || status=1; \
 	done; exit $$status
 
-# Datasheet plots from the last sign-off run (needs gnuplot)
+# Datasheet plots from the last sign-off run (needs gnuplot), and pictures of the drawn blocks
 plots:
 	$(TCLSH) scripts/plots.tcl
+
+layout-plots: layout
+	for block in $(LAYOUT_BLOCKS); do \
+	  $(PYTHON) scripts/layout_png.py $(LAYOUT_DIR)/$$block.gds doc/$${block}_layout.png || exit 1; \
+	done
 
 pending:
 	@echo "Open items (signoff/pending):"

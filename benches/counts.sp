@@ -31,14 +31,24 @@ bphoton 0 in i = 20u*(photon(time-large) + photon(time-large-spacing) + photon(t
 .options reltol=1e-3
 
 .control
-save v(count) v(ready) v(dark) i(vdd) v(vdd) v(xdut.xana.outp) v(xdut.xana.outn)
+save v(count) v(ready) v(dark) i(vdd) v(vdd) v(xdut.xana.outp) v(xdut.xana.outn) v(xdut.xana.ref)
++ v(xdut.ref_en)
 * the logic object is found from the project root; results go back to the run folder
 cd $ROOT
-tran 0.1n 10u 0 2n
+* starts from rest, which is the true state with the supply at zero, so no operating point is
+* solved; 1 ns step limit as in the trip testbench
+tran 0.1n 10u 0 1n uic
 cd $inputdir
 meas tran i_avg avg i(vdd) from=9u to=9.85u
 let power_mw = -i_avg*v(vdd)[length(v(vdd))-1]*1e3
 echo "power_mw = $&power_mw"
+
+* replica reference at the first trial against its settled value before the pulses
+meas tran t_first_trial when v(xdut.ref_en)=0.5 rise=1
+meas tran ref_first find v(xdut.xana.ref) at=t_first_trial
+meas tran ref_settled find v(xdut.xana.ref) at=8.9u
+let ref_first_mv = (ref_first - ref_settled)*1e3
+echo "ref_first_mv = $&ref_first_mv"
 set wr_singlescale
 set wr_vecnames
 set numdgt=12

@@ -22,7 +22,9 @@ bramp 0 in i = v(iramp)
 save v(count) v(ready) v(iramp)
 * the logic object is found from the project root; results go back to the run folder
 cd $ROOT
-tran 0.5n 9.9u 0 2n
+* 1 ns step limit: a longer step into the discriminator's regenerative edge gave a Newton
+* iterate with NaN on an npn's self-heating node, and the run stalled there
+tran 0.5n 9.9u 0 1n
 cd $inputdir
 set wr_singlescale
 set wr_vecnames

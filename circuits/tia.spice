@@ -4,10 +4,18 @@
 * main amplifier
 * base and rbase are ports so that the loop testbenches can break each loop there;
 * the level above ties base to in and rbase to ithr
-* Nx=8 at 0.6 mA keeps Vbe near 0.81 V at 0 C, leaving the load its headroom at 1.08 V.
-* Self-heating is off (selft=0) in all three npns: it is 0.8 K at 0.5 mW and alike in main and
-* replica, and its thermal node received NaN at the operating point and stalled a transient.
-xq1 out base vss vss npn13G2 Nx=8 selft=0
+* eight single-emitter units (Nx=8 in all) at 0.6 mA keep Vbe near 0.81 V at 0 C, leaving the
+* load its headroom at 1.08 V; main and replica units share one common-centroid array.
+* le and we give the kit cell's 0.07 by 0.9 um emitter as the layout reads it; the model scales
+* with Nx alone.
+xq1a out base vss vss npn13G2 Nx=1 le=0.9u we=0.07u
+xq1b out base vss vss npn13G2 Nx=1 le=0.9u we=0.07u
+xq1c out base vss vss npn13G2 Nx=1 le=0.9u we=0.07u
+xq1d out base vss vss npn13G2 Nx=1 le=0.9u we=0.07u
+xq1e out base vss vss npn13G2 Nx=1 le=0.9u we=0.07u
+xq1f out base vss vss npn13G2 Nx=1 le=0.9u we=0.07u
+xq1g out base vss vss npn13G2 Nx=1 le=0.9u we=0.07u
+xq1h out base vss vss npn13G2 Nx=1 le=0.9u we=0.07u
 * Rf = 5 kOhm (74 dBOhm): 19 squares of rppd plus end resistance
 xrf1 out in vss rppd w=1u l=18.9u
 * Cf (55 fF) sets the closed-loop pole; 75 fF left the channel at 242 MHz at ss_hot with 80 deg
@@ -17,7 +25,14 @@ xcf1 out in cap_cmim w=6u l=6u
 xpl1 out vbl vdd vdd sg13_lv_pmos w=120u l=0.5u ng=12
 
 * replica amplifier, input carries ithr
-xq2 rout rbase vss vss npn13G2 Nx=8 selft=0
+xq2a rout rbase vss vss npn13G2 Nx=1 le=0.9u we=0.07u
+xq2b rout rbase vss vss npn13G2 Nx=1 le=0.9u we=0.07u
+xq2c rout rbase vss vss npn13G2 Nx=1 le=0.9u we=0.07u
+xq2d rout rbase vss vss npn13G2 Nx=1 le=0.9u we=0.07u
+xq2e rout rbase vss vss npn13G2 Nx=1 le=0.9u we=0.07u
+xq2f rout rbase vss vss npn13G2 Nx=1 le=0.9u we=0.07u
+xq2g rout rbase vss vss npn13G2 Nx=1 le=0.9u we=0.07u
+xq2h rout rbase vss vss npn13G2 Nx=1 le=0.9u we=0.07u
 xrf2 rout ithr vss rppd w=1u l=18.9u
 xcf2 rout ithr cap_cmim w=6u l=6u
 xpl2 rout vbl vdd vdd sg13_lv_pmos w=120u l=0.5u ng=12
@@ -25,9 +40,11 @@ xpl2 rout vbl vdd vdd sg13_lv_pmos w=120u l=0.5u ng=12
 xcd ithr vss cap_cmim w=39u l=39u
 
 * replica low-pass to ref, 50 kOhm and 10 pF (320 kHz); the capacitor sets its kT/C noise,
-* 20 uV or 4 nA at the input, and its 0.5 us time constant settles within the start wait
+* 20 uV or 4 nA at the input, and its 0.5 us time constant settles within the start wait.
+* Two 58 um units, because the kit allows at most 5625 um2 in one MIM device.
 xrr rout ref vss rppd w=0.5u l=95u
-xcr ref vss cap_cmim w=82u l=82u
+xcr1 ref vss cap_cmim w=58u l=58u
+xcr2 ref vss cap_cmim w=58u l=58u
 
 * load reference: 10 uA from vbp re-mirrored to a short-channel pmos diode
 xpu nu vbp vdd vdd sg13_lv_pmos w=8u l=2u
@@ -45,7 +62,7 @@ xpon in gon iref iref sg13_lv_pmos w=3u l=0.3u
 xpoff dum goff iref iref sg13_lv_pmos w=3u l=0.3u
 * the off branch parks iref at the input's level: npn diode plus 2 kOhm
 xrd dum dumb vss rppd w=1u l=7.4u
-xqd dumb dumb vss vss npn13G2 Nx=1 selft=0
+xqd dumb dumb vss vss npn13G2 Nx=1 le=0.9u we=0.07u
 * goff at half the supply
 xrg1 vdd goff vss rppd w=0.5u l=110u
 xrg2 goff vss vss rppd w=0.5u l=110u

@@ -24,51 +24,53 @@ xah ion half th vss sg13_lv_nmos w=1u l=0.13u
 xbh iop halfn th vss sg13_lv_nmos w=1u l=0.13u
 
 * half unit, the same width at twice the length
-xsh th vbn vss vss sg13_lv_nmos w=1u l=6u
+xsh th vbn vss vss sg13_lv_nmos w=1u l=7u
 
-* unit sources, 1u/3u each: about 1.7 uA from the 2u/1u reference, and the long channel keeps
-* unit mismatch near 4%; every unit is its own instance so that each draws its own mismatch
+* unit sources, 1u/3.5u each: about 1.4 uA from the 2u/1u reference, which holds the step under
+* 0.6 uA when hot with low-end resistors (1u/3u gave 0.56 uA nominal and 0.69 uA with mismatch
+* across the MSB at those crossings); the long channel keeps unit mismatch near 4%, and every unit
+* is its own instance so that each draws its own mismatch
 
 * bit 0
-xs0a t0 vbn vss vss sg13_lv_nmos w=1u l=3u
+xs0a t0 vbn vss vss sg13_lv_nmos w=1u l=3.5u
 
 * bit 1
-xs1a t1 vbn vss vss sg13_lv_nmos w=1u l=3u
-xs1b t1 vbn vss vss sg13_lv_nmos w=1u l=3u
+xs1a t1 vbn vss vss sg13_lv_nmos w=1u l=3.5u
+xs1b t1 vbn vss vss sg13_lv_nmos w=1u l=3.5u
 
 * bit 2
-xs2a t2 vbn vss vss sg13_lv_nmos w=1u l=3u
-xs2b t2 vbn vss vss sg13_lv_nmos w=1u l=3u
-xs2c t2 vbn vss vss sg13_lv_nmos w=1u l=3u
-xs2d t2 vbn vss vss sg13_lv_nmos w=1u l=3u
+xs2a t2 vbn vss vss sg13_lv_nmos w=1u l=3.5u
+xs2b t2 vbn vss vss sg13_lv_nmos w=1u l=3.5u
+xs2c t2 vbn vss vss sg13_lv_nmos w=1u l=3.5u
+xs2d t2 vbn vss vss sg13_lv_nmos w=1u l=3.5u
 
 * bit 3
-xs3a t3 vbn vss vss sg13_lv_nmos w=1u l=3u
-xs3b t3 vbn vss vss sg13_lv_nmos w=1u l=3u
-xs3c t3 vbn vss vss sg13_lv_nmos w=1u l=3u
-xs3d t3 vbn vss vss sg13_lv_nmos w=1u l=3u
-xs3e t3 vbn vss vss sg13_lv_nmos w=1u l=3u
-xs3f t3 vbn vss vss sg13_lv_nmos w=1u l=3u
-xs3g t3 vbn vss vss sg13_lv_nmos w=1u l=3u
-xs3h t3 vbn vss vss sg13_lv_nmos w=1u l=3u
+xs3a t3 vbn vss vss sg13_lv_nmos w=1u l=3.5u
+xs3b t3 vbn vss vss sg13_lv_nmos w=1u l=3.5u
+xs3c t3 vbn vss vss sg13_lv_nmos w=1u l=3.5u
+xs3d t3 vbn vss vss sg13_lv_nmos w=1u l=3.5u
+xs3e t3 vbn vss vss sg13_lv_nmos w=1u l=3.5u
+xs3f t3 vbn vss vss sg13_lv_nmos w=1u l=3.5u
+xs3g t3 vbn vss vss sg13_lv_nmos w=1u l=3.5u
+xs3h t3 vbn vss vss sg13_lv_nmos w=1u l=3.5u
 
 * bit 4
-xs4a t4 vbn vss vss sg13_lv_nmos w=1u l=3u
-xs4b t4 vbn vss vss sg13_lv_nmos w=1u l=3u
-xs4c t4 vbn vss vss sg13_lv_nmos w=1u l=3u
-xs4d t4 vbn vss vss sg13_lv_nmos w=1u l=3u
-xs4e t4 vbn vss vss sg13_lv_nmos w=1u l=3u
-xs4f t4 vbn vss vss sg13_lv_nmos w=1u l=3u
-xs4g t4 vbn vss vss sg13_lv_nmos w=1u l=3u
-xs4h t4 vbn vss vss sg13_lv_nmos w=1u l=3u
-xs4i t4 vbn vss vss sg13_lv_nmos w=1u l=3u
-xs4j t4 vbn vss vss sg13_lv_nmos w=1u l=3u
-xs4k t4 vbn vss vss sg13_lv_nmos w=1u l=3u
-xs4l t4 vbn vss vss sg13_lv_nmos w=1u l=3u
-xs4m t4 vbn vss vss sg13_lv_nmos w=1u l=3u
-xs4n t4 vbn vss vss sg13_lv_nmos w=1u l=3u
-xs4o t4 vbn vss vss sg13_lv_nmos w=1u l=3u
-xs4p t4 vbn vss vss sg13_lv_nmos w=1u l=3u
+xs4a t4 vbn vss vss sg13_lv_nmos w=1u l=3.5u
+xs4b t4 vbn vss vss sg13_lv_nmos w=1u l=3.5u
+xs4c t4 vbn vss vss sg13_lv_nmos w=1u l=3.5u
+xs4d t4 vbn vss vss sg13_lv_nmos w=1u l=3.5u
+xs4e t4 vbn vss vss sg13_lv_nmos w=1u l=3.5u
+xs4f t4 vbn vss vss sg13_lv_nmos w=1u l=3.5u
+xs4g t4 vbn vss vss sg13_lv_nmos w=1u l=3.5u
+xs4h t4 vbn vss vss sg13_lv_nmos w=1u l=3.5u
+xs4i t4 vbn vss vss sg13_lv_nmos w=1u l=3.5u
+xs4j t4 vbn vss vss sg13_lv_nmos w=1u l=3.5u
+xs4k t4 vbn vss vss sg13_lv_nmos w=1u l=3.5u
+xs4l t4 vbn vss vss sg13_lv_nmos w=1u l=3.5u
+xs4m t4 vbn vss vss sg13_lv_nmos w=1u l=3.5u
+xs4n t4 vbn vss vss sg13_lv_nmos w=1u l=3.5u
+xs4o t4 vbn vss vss sg13_lv_nmos w=1u l=3.5u
+xs4p t4 vbn vss vss sg13_lv_nmos w=1u l=3.5u
 .ends trim_dac
 
 .subckt trim_dac_inv y a vdd vss

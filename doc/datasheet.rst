@@ -10,17 +10,18 @@ threshold to 10 uA at every power-up.
 Signal path
 -----------
 
-The input device is an npn13G2 (Nx = 8) in a common-emitter shunt-feedback TIA. It runs at about
-0.6 mA, a low current density, so its Vbe stays near 0.81 V at 0 C and the PMOS current-source
-load keeps about 0.27 V of headroom at 1.08 V. The feedback is a 5 kOhm rppd resistor shunted by
-a 55 fF MIM capacitor, which sets the closed-loop pole. There is no emitter follower, and the
-output rests one Vbe above ground. Photocurrent flows into ``in`` and pulls ``out`` down by
-Ipeak Rf (about 100 mV for a 20 uA pulse).
+The input device is an npn13G2, eight single-emitter units with Nx = 8 in all, in a
+common-emitter shunt-feedback TIA. It runs at about 0.6 mA, a low current density, so its Vbe
+stays near 0.81 V at 0 C and the PMOS current-source load keeps about 0.27 V of headroom at
+1.08 V. The feedback is a 5 kOhm rppd resistor shunted by a 55 fF MIM capacitor, which sets the
+closed-loop pole. There is no emitter follower, and the output rests one Vbe above ground.
+Photocurrent flows into ``in`` and pulls ``out`` down by Ipeak Rf (about 100 mV for a 20 uA
+pulse).
 
 A replica TIA in the same cell has a 2.3 pF MIM dummy at its input in place of the detector and
 pad, so both loops have the same dynamics, and it receives the bias block's 10 uA ``ithr``. Its
-output, 50 mV below the main TIA's, reaches ``ref`` through a 50 kOhm and 10 pF low-pass. At the
-trip point both post-amplifier inputs therefore sit at the same level.
+output, 50 mV below the main TIA's, reaches ``ref`` through a 50 kOhm and 10 pF low-pass (two
+5 pF MIM units). At the trip point both post-amplifier inputs therefore sit at the same level.
 
 The post-amplifier has two resistor-loaded NMOS differential stages (20u/0.5u pairs, 1.07 kOhm
 rppd loads, 0.4 mA tails each). The trim DAC injects at the first-stage outputs ``s1p`` and
@@ -147,6 +148,27 @@ loads, over tt (1.2 V, 27 C), ss_hot (1.08 V, 70 C), ss_cold (1.08 V, 0 C) and f
 .. image:: zt.png
 
 .. image:: counts.png
+
+Layout
+------
+
+The TIA cell and the post-amplifier are drawn by the Magic scripts ``layout/tia.tcl`` and
+``layout/postamp.tcl`` from the PDK's device generators, and every row above runs on their
+extracted netlists (capacitance only). The other blocks are still simulated as schematics.
+
+The TIA's sixteen npn units sit in a 4 by 4 common-centroid array (rows ABBA, BAAB, BAAB, ABBA,
+A main and B replica) inside a ring of twenty dummies, with the two PMOS loads and the two Rf and
+Cf pairs placed symmetrically beside it. The MIM capacitors (the two 5 pF filter units, the
+2.3 pF detector dummy, the 2.4 pF load-gate filter and the 1 pF steering capacitor) surround the
+core, and they set the cell's size of about 140 by 164 um. Grounded metal2 shields run between
+the main and replica tracks, which keeps the coupling from ``out`` to ``rout`` under 1 fF.
+
+The post-amplifier's first pair is a cross-quad of four 10u/0.5u units (rows D A B D and
+D B A D, D a dummy) with its four rppd loads side by side above it. The cell is about 33 by 38 um.
+
+.. image:: tia_layout.png
+
+.. image:: postamp_layout.png
 
 
 Changes from the capsule front-end

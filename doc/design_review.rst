@@ -4,7 +4,8 @@ Design review
 The plan of the channel was reviewed before any circuit was drawn, by three independent reads
 that had only the specification and the plan: one on normal operation, one on limits, errors and
 mode changes, and one against the budgets. A second read of the plan and the specification
-added case S1. Each finding came with a failing case worked by hand. The table keeps what was
+added case S1. A read of the first channel as built, and of the plan for the drawn core, added
+R8 to R13, and the runs at the crossings of the ranges added C1 to C3. Each finding came with a failing case worked by hand. The table keeps what was
 found, how the design answers it, and which testbench and row show that it holds.
 
 .. list-table::
@@ -91,3 +92,66 @@ found, how the design answers it, and which testbench and row show that it holds
        release as a false count.
      - ``counts`` bench (``extra_counts`` enters ``miscounts``), rows ``function_typical`` and
        ``counts_small``; the script's tests cover a false count at release.
+   * - R8
+     - One trip run in 40 stopped with "timestep too small" in the replica npn at the instant
+       the channel fired. A check that cannot run fails, so CI could fail at random.
+     - high
+     - The cause was found with self-heating on: a step of 3.6 ns into the discriminator's
+       regenerative edge gave a Newton iterate with NaN on an npn's thermal node, which ngspice
+       repairs only once per run. The trip and count testbenches limit the step to 1 ns, and
+       the count testbench starts from rest.
+     - ``trip`` and ``counts`` benches at every corner; row ``counts_hot_low_supply`` on the
+       case that stalled; the trip bench's 40 runs with two more seed draws (see
+       ``doc/failures.rst``).
+   * - R9
+     - The 10 pF replica filter is 6724 um2 as one MIM device, over the deck's 5625 um2.
+     - high
+     - Two 58 um units (3364 um2 each) in the schematic and the layout.
+     - ``tia`` configuration, DRC and LVS; rows ``input_noise`` and ``replica_phase_margin``
+       on the extracted TIA.
+   * - R10
+     - Extraction gives each npn only ``Nx``, so self-heating comes back in every extracted npn
+       with the NaN at the operating point, and the noise testbench read Rf's noise by a device
+       name that extraction renumbers.
+     - high
+     - The schematic runs with the kit's self-heating. The NaN comes from the single-emitter
+       units' 11 kK/W under ngspice's junction start; it is gone at the typical and cold
+       corners, and at 70 C it appears once at the first operating point, which converges. The
+       DAC testbench solves one operating point instead of six. The Rf share is taken from the
+       TIA's transresistance, and a lone rppd is held to 4kT/R.
+     - Every row of ``fait.toml`` on the extracted TIA and post-amplifier; rows
+       ``feedback_resistor_noise`` and ``rppd_noise``.
+   * - R11
+     - The logic samples the MSB 6.4 us after reset. Had the bias taken the 5 us the locked row
+       allows, the 0.6 us replica filter would have been about 80 mV short at the first trial.
+     - medium
+     - A project row holds the bias settling under 1 us, and the count testbench measures
+       ``ref`` at the first trial against its settled value, from a cold start.
+     - Rows ``bias_settled_early`` (0.41 us worst, at a crossing) and
+       ``ref_settled_first_trial`` (under 0.05 mV at every corner and crossing run).
+   * - R13
+     - The first schematic run took 17 minutes on 8 cores, and the drawn blocks, the model, the
+       flow and the faults add about 55 core-minutes before any slowdown from extraction.
+     - medium
+     - One extracted trip run at ff_cold was timed before the layout keys went in (about
+       5 minutes). Faults are aimed at the discriminator testbench and at the post-amplifier's
+       LVS. The CI wall time is recorded with each issue.
+     - ``.ci/run`` wall time in the closing note of each issue.
+   * - C1
+     - At the crossings with low-end resistors at 70 C and 1.08 V the DAC step grew to 0.56 uA
+       nominal and its step across the MSB to 0.69 uA with mismatch, over the 0.6 uA row.
+     - medium
+     - DAC units 1u/3.5u (1.4 uA). The step is now 0.52 uA nominal at the worst crossing, and
+       0.61 uA across the MSB in one of two mismatch samples there.
+     - Rows ``dac_step_hot_low_supply`` and ``dac_msb_step_hot_low_supply``; ``make crossings``.
+   * - C2
+     - The count run at ff_hot_lv stalled at 9.194 us, repeatably, with self-heating on.
+     - high
+     - As R8.
+     - Row ``counts_hot_low_supply``.
+   * - C3
+     - At ss_fastpass_hot_lv one of the DAC testbench's DC sweeps failed to find an operating
+       point, so the DAC rows were lost there.
+     - medium
+     - The DAC testbench runs its six cases in one transient from one operating point.
+     - ``dac`` bench at every corner, and at the hot crossings by ``make crossings``.

@@ -63,11 +63,69 @@ Discriminator too slow and hysteresis too small
 Transient stalled in the replica npn
    One of 40 trip runs (ff_cold, mismatch seed 2) stopped with "timestep too small" at the
    instant the channel fired, with the replica npn13G2 named. The same deck ran through when
-   it was repeated alone, so the step sequence is not repeatable from run to run. Every run had
-   also warned that the npn's self-heating node received NaN at the operating point. Self-heating
-   is now off in the three npns (0.8 K at 0.5 mW, alike in main and replica), and the warning is
-   gone. A single run cannot show that a rare stall is gone, so the trip and count runs of each
-   sign-off are watched for it.
+   it was repeated alone. Every run had also warned that the npn's self-heating node received
+   NaN at the operating point. Self-heating was first switched off in the three npns, which hid
+   the warning but not its cause, and extraction brings self-heating back in every npn anyway.
+   The entries below record the cause and the fix.
+
+Stall at a discriminator edge with self-heating on
+   With self-heating back on, the count run at the ff_hot_lv crossing (ff, low-end passives,
+   70 C, 1.08 V) stopped with "timestep too small" at 9.194 us in the main npn xq1a, and
+   stopped at the same instant when rerun, so this case is repeatable. The last accepted
+   point was ordinary (thermal node 0.75 K above ambient, ``out`` at 0.72 V). The step before
+   it was 3.6 ns, taken just before the discriminator's regenerative falling edge. A Newton
+   iterate of the next step put NaN on an npn's self-heating node. ngspice replaces such a NaN
+   with zero only once per run, and the operating point at 70 C had already used that once,
+   so the NaN stayed in the solution and every retry failed down to a 2.5e-21 s step. Started
+   from rest (no operating point), the same run printed the NaN at 9.194 us and still stalled.
+   With the step limit at 1 ns in the trip and count testbenches it runs through (4.7 against
+   3.6 minutes), and so does the same run at reltol 1e-4 (7 minutes). The count testbench now
+   also starts from rest (``uic``), which is the true state with the supply at zero, so it
+   solves no operating point at all.
+
+NaN at the operating point with self-heating on
+   A single-emitter npn13G2 unit has a thermal resistance of about 11 kK/W, against 1.75 kK/W
+   for the Nx = 8 device it replaced. ngspice starts every junction at its critical voltage,
+   about 20 mA in one unit, which at 11 kK/W puts some 200 K on the unit's thermal node in
+   the first Newton iterate. A minimal deck of the eight main units, the PMOS load and Rf showed the
+   NaN at 70 C and not at 27 C, and not with one Nx = 8 device. Solving the operating point
+   from gmin stepping (``noopiter``) removed it at the typical and cold corners. At 70 C it
+   still appears once and the operating point still converges, but a fresh operating point
+   after the first, as in a DC sweep per trim code, could then fail outright. The DAC
+   testbench failed so at two hot crossings and was rewritten as one transient that steps
+   through its six codes with a current ramp in each, so it solves a single operating point.
+   The small-signal testbenches still solve two or three in a row. They converged at every
+   corner and crossing run here, but they are exposed to the same failure.
+
+Noise share read by a device name
+   The noise testbench read the feedback resistor's contribution by its instance name, which
+   extraction renumbers, so the figure would have been lost on the drawn TIA. The share is now
+   4kT/Rf, with Rf taken as the TIA's transresistance at 1 MHz, over the input noise density at
+   1 MHz. That figure no longer shows whether the rppd model is noisy, so a lone feedback-size
+   rppd in its own testbench is held to 4kT/R within 10%.
+
+Trim DAC step at the hot crossings
+   At the crossings with low-end resistors at 70 C and 1.08 V the bias current is highest and
+   Rf lowest, so the DAC step referred to the input grew to 0.56 uA nominal (ff_hot_lv) and
+   0.59 uA with mismatch (ss_fastpass_hot_lv), and the step across the MSB reached 0.69 uA
+   with mismatch, over the 0.6 uA of its row. The units are now 1u/3.5u (1.4 uA) and the
+   half-unit 1u/7u. The step is 0.52 uA nominal at the worst crossing, and code 0 still trips
+   at 12.0 uA at ss_cold (row: 11 uA).
+
+EXTBlock missing from Magic's rppd
+   Magic writes no EXTBlock (111/0) over an rppd, and the kit's LVS deck then sees no resistor.
+   Both layout scripts set the MASKHINTS_EXTBLOCK property over each resistor body and its
+   heads, so the layer is written with the GDS.
+
+Metal2 gate pads under the minimum area
+   On the post-amplifier's 0.5 um fingers the generator's metal2 gate pads are 0.081 um2,
+   under the deck's 0.144 um2 (M2.d, 40 errors). The script lengthens each pad away from the
+   device, and the gap between the cross-quad rows was widened to 0.7 um to make room.
+
+Coupling between main and replica tracks
+   The first TIA layout had 7.9 fF between ``out`` and ``rout`` and as much between ``base``
+   and ``rbase``, where the main and replica tracks ran side by side. Grounded metal2 shields
+   between them brought both under 1 fF, at the cost of about 1 degree of TIA phase margin.
 
 Logic object path lowercased
    ngspice lowercases the path in the d_cosim model's sim_args, so the Icarus object could not

@@ -1,0 +1,489 @@
+# FAIT TIA cell: main and replica shunt-feedback amplifiers with the reference steering
+
+# kit npn cell
+gds readonly true
+gds flatten false
+gds read $::env(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_pr/gds/sg13g2_pr.gds
+
+load tia
+
+# drawing helpers, all in um
+
+proc rect {type x1 y1 x2 y2} {
+    box values ${x1}um ${y1}um ${x2}um ${y2}um
+    paint $type
+}
+
+# wire of a given width along a Manhattan path of points
+proc wire {layer width args} {
+    set h [expr {$width / 2.0}]
+    for {set i 0} {$i + 3 < [llength $args]} {incr i 2} {
+        lassign [lrange $args $i [expr {$i + 3}]] x1 y1 x2 y2
+        rect $layer [expr {min($x1, $x2) - $h}] [expr {min($y1, $y2) - $h}] \
+            [expr {max($x1, $x2) + $h}] [expr {max($y1, $y2) + $h}]
+    }
+}
+
+set metals {metal1 metal2 metal3 metal4 metal5 metal6 metal7}
+set cuts {via1 via2 via3 via4 via5 via6}
+
+# one via level over a rectangle, metal on both sides grown by e
+proc via {level x1 y1 x2 y2 {e 0.06}} {
+    foreach m [list [lindex $::metals [expr {$level - 1}]] [lindex $::metals $level]] {
+        rect $m [expr {$x1 - $e}] [expr {$y1 - $e}] [expr {$x2 + $e}] [expr {$y2 + $e}]
+    }
+    rect [lindex $::cuts [expr {$level - 1}]] $x1 $y1 $x2 $y2
+}
+
+# via stack at a point from metal lo up to metal hi
+proc stack {x y lo hi} {
+    for {set level $lo} {$level < $hi} {incr level} {
+        if {$level < 5} {
+            via $level [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}] 0.1
+        } else {
+            # TopVia1 needs 0.42 of TopMetal1 around it and TopMetal1 at least 1.64 wide
+            via $level [expr {$x - 0.4}] [expr {$y - 0.4}] [expr {$x + 0.4}] [expr {$y + 0.4}] 0.06
+            rect metal6 [expr {$x - 0.9}] [expr {$y - 0.9}] [expr {$x + 0.9}] [expr {$y + 0.9}]
+        }
+    }
+}
+
+proc place {cell name x y {orient 0}} {
+    box values ${x}um ${y}um ${x}um ${y}um
+    getcell $cell $orient child 0 0
+    identify $name
+}
+
+# device cell from the kit generator
+proc device {cell kind params} {
+    set cell [string map {. p} $cell]
+    if {[lsearch -exact [cellname list allcells] $cell] >= 0} { return $cell }
+    cellname create $cell
+    pushstack $cell
+    box values 0 0 0 0
+    sg13g2::${kind}_draw [dict merge [sg13g2::${kind}_defaults] $params]
+    popstack
+    return $cell
+}
+
+# rppd: the generator leaves out EXTBlock, so it goes in as a mask hint over the body
+set extblock {}
+proc resistor {name w l x y} {
+    place [device rppd_${w}_${l} rppd [list w $w l $l bar 0 guard 0 doports 0]] $name $x $y
+    set hx [expr {$w / 2.0 + 0.2}]
+    set hy [expr {$l / 2.0 + 0.61}]
+    foreach v [list [expr {$x - $hx}] [expr {$y - $hy}] [expr {$x + $hx}] [expr {$y + $hy}]] {
+        lappend ::extblock ${v}um
+    }
+}
+# M2 pad centre of a vertical rppd end
+proc rend {l y side} { expr {$y + $side * ($l / 2.0 + 0.24)} }
+
+# small single-finger MOS with M1 stubs to its source (west), drain (east) and gate
+# (top or bottom); the stacks end on the metals in levels, and the stub ends are returned
+proc mos {name kind w l x y gate levels} {
+    set top [expr {$gate eq "top"}]
+    set params [list w $w l $l topc $top botc [expr {!$top}] viasrc 0 viadrn 0 viagate 0 doports 0]
+    place [device ${kind}_${w}_${l}_$gate $kind $params] $name $x $y
+    set a [expr {$l / 2.0 + 0.19}]
+    set h [expr {min(0.15, $w / 2.0 - 0.07)}]
+    rect metal1 [expr {$x - $a - 1.2}] [expr {$y - $h}] [expr {$x - $a}] [expr {$y + $h}]
+    rect metal1 [expr {$x + $a}] [expr {$y - $h}] [expr {$x + $a + 1.2}] [expr {$y + $h}]
+    set s [expr {$gate eq "top" ? 1 : -1}]
+    set yg [expr {$y + $s * ($w / 2.0 + 1.1)}]
+    set yp [expr {$y + $s * ($w / 2.0 + 0.14)}]
+    rect metal1 [expr {$x - 0.13}] [expr {min($yg, $yp)}] [expr {$x + 0.13}] [expr {max($yg, $yp)}]
+    set ends [list [expr {$x - $a - 1.0}] $y [expr {$x + $a + 1.0}] $y $x $yg]
+    foreach {xe ye} $ends level $levels { stack $xe $ye 1 $level }
+    return $ends
+}
+
+# substrate and well ties along x at height y
+proc ptap {x1 x2 y} {
+    rect ptap [expr {$x1 - 0.1}] [expr {$y - 0.3}] [expr {$x2 + 0.1}] [expr {$y + 0.3}]
+    rect ptapc $x1 [expr {$y - 0.2}] $x2 [expr {$y + 0.2}]
+    rect metal1 [expr {$x1 - 0.06}] [expr {$y - 0.26}] [expr {$x2 + 0.06}] [expr {$y + 0.26}]
+}
+proc ntap {x1 x2 y} {
+    rect ntap [expr {$x1 - 0.1}] [expr {$y - 0.3}] [expr {$x2 + 0.1}] [expr {$y + 0.3}]
+    rect ntapc $x1 [expr {$y - 0.2}] $x2 [expr {$y + 0.2}]
+    rect metal1 [expr {$x1 - 0.06}] [expr {$y - 0.26}] [expr {$x2 + 0.06}] [expr {$y + 0.26}]
+}
+
+proc pin {name layer x y} {
+    box values ${x}um ${y}um ${x}um ${y}um
+    label $name c $layer
+    port make
+}
+
+# npn array
+# 6 by 6 kit cells: the inner 4 by 4 holds main (A) and replica (B) units in rows
+# ABBA, BAAB, BAAB, ABBA, the outer ring is dummies with every terminal on vss
+set px 6.7
+set py 7.11
+set pattern {ABBA BAAB BAAB ABBA}
+set count(A) 0
+set count(B) 0
+set prefix(A) xq1
+set prefix(B) xq2
+set units {a b c d e f g h}
+
+# M2 tracks above the collectors and below the bases of each active row, with vss
+# shields between main and replica tracks and between the rows
+set track(A,c) 1.85
+set track(B,c) 2.95
+set track(A,b) -1.85
+set track(B,b) -2.95
+set shields {2.4 3.555 4.71}
+
+# M3 buses left (main) and right (replica) of the array
+set xc [expr {2.5 * $px}]
+set bus(A,c) [expr {-$px / 2 - 1.2}]
+set bus(A,b) [expr {-$px / 2 - 3.2}]
+set bus(B,c) [expr {2 * $xc - $bus(A,c)}]
+set bus(B,b) [expr {2 * $xc - $bus(A,b)}]
+set top [expr {5 * $py + 3.78}]
+set bottom -3.33
+
+for {set row 0} {$row < 6} {incr row} {
+    for {set col 0} {$col < 6} {incr col} {
+        set x [expr {$col * $px}]
+        set y [expr {$row * $py}]
+        if {$row == 0 || $row == 5 || $col == 0 || $col == 5} {
+            place npn13G2 qdummy_${row}_${col} $x $y
+            rect metal1 [expr {$x - 0.35}] [expr {$y - 1.26}] [expr {$x + 0.35}] [expr {$y + 1.25}]
+        } else {
+            set kind [string index [lindex $pattern [expr {4 - $row}]] [expr {$col - 1}]]
+            place npn13G2 $prefix($kind)[lindex $units $count($kind)] $x $y
+            incr count($kind)
+            # collector and base jogs to their tracks
+            set yc [expr {$y + $track($kind,c)}]
+            rect metal1 [expr {$x - 0.3}] [expr {$y + 1.1}] [expr {$x + 0.3}] [expr {$yc + 0.2}]
+            via 1 [expr {$x - 0.2}] [expr {$yc - 0.1}] [expr {$x + 0.2}] [expr {$yc + 0.1}]
+            set yb [expr {$y + $track($kind,b)}]
+            rect metal1 [expr {$x - 0.3}] [expr {$yb - 0.2}] [expr {$x + 0.3}] [expr {$y - 1.1}]
+            via 1 [expr {$x - 0.2}] [expr {$yb - 0.1}] [expr {$x + 0.2}] [expr {$yb + 0.1}]
+        }
+        # emitter up to the vss column
+        via 2 [expr {$x - 0.5}] [expr {$y - 0.5}] [expr {$x + 0.5}] [expr {$y + 0.5}]
+    }
+}
+
+# vss columns and bars, substrate ties above and below
+for {set col 0} {$col < 6} {incr col} {
+    set x [expr {$col * $px}]
+    rect metal3 [expr {$x - 0.6}] [expr {$bottom - 2.0}] [expr {$x + 0.6}] [expr {$top + 2.0}]
+    stack $x -4.3 1 3
+    stack $x 40.2 1 3
+}
+ptap -1.0 [expr {5 * $px + 1.0}] -4.3
+ptap -1.0 [expr {5 * $px + 1.0}] 40.2
+rect metal3 -0.6 [expr {$bottom - 3.2}] [expr {5 * $px + 0.6}] [expr {$bottom - 2.0}]
+rect metal3 -0.6 [expr {$top + 2.0}] [expr {5 * $px + 0.6}] [expr {$top + 3.2}]
+
+# track shields, tied to every vss column
+for {set row 0} {$row < 5} {incr row} {
+    foreach dy $shields {
+        set y [expr {$row * $py + $dy}]
+        rect metal2 -0.6 [expr {$y - 0.1}] [expr {5 * $px + 0.6}] [expr {$y + 0.1}]
+        for {set col 0} {$col < 6} {incr col} {
+            set x [expr {$col * $px}]
+            via 2 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+        }
+    }
+}
+
+# collector and base tracks, each run to its own bus
+for {set row 1} {$row < 5} {incr row} {
+    set y [expr {$row * $py}]
+    foreach kind {A B} {
+        foreach node {c b} {
+            set yt [expr {$y + $track($kind,$node)}]
+            if {$kind eq "A"} {
+                set x1 [expr {$bus($kind,$node) - 0.3}]
+                set x2 [expr {4 * $px + 0.3}]
+            } else {
+                set x1 [expr {$px - 0.3}]
+                set x2 [expr {$bus($kind,$node) + 0.3}]
+            }
+            rect metal2 $x1 [expr {$yt - 0.15}] $x2 [expr {$yt + 0.15}]
+            set xb $bus($kind,$node)
+            via 2 [expr {$xb - 0.2}] [expr {$yt - 0.1}] [expr {$xb + 0.2}] [expr {$yt + 0.1}]
+        }
+    }
+}
+foreach kind {A B} {
+    rect metal3 [expr {$bus($kind,c) - 0.3}] [expr {$py - 3.0}] [expr {$bus($kind,c) + 0.3}] [expr {4 * $py + 3.0}]
+    rect metal3 [expr {$bus($kind,b) - 0.3}] -4.0 [expr {$bus($kind,b) + 0.3}] [expr {4 * $py + 3.0}]
+}
+pin out metal3 $bus(A,c) 15.0
+pin base metal3 $bus(A,b) -3.5
+pin rbase metal3 $bus(B,b) -3.5
+
+# power rails: vdd over the core, vss under it
+wire metal4 1.0 -53.0 44.5 57.3 44.5
+wire metal4 1.0 -58.0 -8.5 78.0 -8.5
+foreach x {0 16.75 33.5} {
+    wire metal3 1.2 $x -5.9 $x -8.5
+    via 3 [expr {$x - 0.3}] -8.8 [expr {$x + 0.3}] -8.2
+}
+pin vdd metal4 0.0 44.5
+pin vss metal4 10.0 -8.5
+
+# main (s = -1) and replica (s = 1) amplifiers beside the array
+foreach s {-1 1} name {1 2} {
+    set in [expr {-$s}]
+    set xl [expr {$xc + $s * 32.75}]
+    set xr [expr {$xc + $s * 25.25}]
+    set xb [expr {$xc + $s * 21.3}]
+
+    # load, twelve 10 um fingers with odd strips as drain and even strips as source
+    device pload sg13_lv_pmos {w 10 l 0.5 nf 12 conn_gates 1 botc 0 viagate 0 viasrc 0 viadrn 0 doports 0}
+    place pload xpl$name $xl 31.0
+    for {set k 0} {$k <= 12} {incr k} {
+        set x [expr {$xl - 5.28 + 0.88 * $k}]
+        set y [expr {$k % 2 ? 27.1 : 26.4}]
+        via 1 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+    }
+    wire metal2 0.4 [expr {$xl - 5.5 * $in}] 27.1 [expr {$xl + 6.1 * $in}] 27.1
+    wire metal2 0.4 [expr {$xl - 6.3 * $in}] 26.4 [expr {$xl + 5.5 * $in}] 26.4
+    stack [expr {$xl + 6.1 * $in}] 27.1 2 4
+    wire metal4 0.4 [expr {$xl + 6.1 * $in}] 27.1 $xb 27.1
+    via 3 [expr {$xb - 0.15}] 26.95 [expr {$xb + 0.15}] 27.25
+
+    # gate up to the vbl rail, well tie and supply
+    rect metal1 [expr {$xl - 0.4}] 36.045 [expr {$xl + 0.4}] 36.6
+    via 1 [expr {$xl - 0.1}] 36.3 [expr {$xl + 0.1}] 36.5
+    wire metal2 0.4 $xl 36.4 $xl 43.5
+    ntap [expr {$xl - 5.0}] [expr {$xl + 5.0}] 37.3
+    rect nwell [expr {$xl - 5.74}] 25.69 [expr {$xl + 5.74}] 38.0
+    stack [expr {$xl - 4.6 * $in}] 37.3 1 2
+    wire metal2 0.4 [expr {$xl - 4.6 * $in}] 37.3 [expr {$xl - 6.3 * $in}] 37.3
+    stack [expr {$xl - 6.3 * $in}] 37.3 2 3
+    stack [expr {$xl - 6.3 * $in}] 26.4 2 3
+    wire metal3 0.6 [expr {$xl - 6.3 * $in}] 26.4 [expr {$xl - 6.3 * $in}] 44.5
+    via 3 [expr {$xl - 6.3 * $in - 0.2}] 44.3 [expr {$xl - 6.3 * $in + 0.2}] 44.7
+
+    # feedback resistor
+    resistor xrf$name 1 18.9 $xr 13.0
+    stack $xr [rend 18.9 13.0 1] 2 4
+    wire metal4 0.4 $xr [rend 18.9 13.0 1] $xb [rend 18.9 13.0 1]
+    via 3 [expr {$xb - 0.15}] [expr {[rend 18.9 13.0 1] - 0.15}] [expr {$xb + 0.15}] [expr {[rend 18.9 13.0 1] + 0.15}]
+    stack $xr [rend 18.9 13.0 -1] 2 4
+
+    # feedback capacitor: top plate to the collector bus, bottom plate to the input
+    device cfb cap_cmim {w 6 l 6 doports 0}
+    place cfb xcf$name $xl 13.0
+    rect metal6 [expr {min($xl + 2.0 * $in, $xl + 5.5 * $in)}] 12.0 [expr {max($xl + 2.0 * $in, $xl + 5.5 * $in)}] 14.0
+    stack [expr {$xl + 4.6 * $in}] 13.0 4 6
+    wire metal4 0.4 [expr {$xl + 4.6 * $in}] 13.0 $xb 13.0
+    via 3 [expr {$xb - 0.15}] 12.85 [expr {$xb + 0.15}] 13.15
+    wire metal5 1.0 $xl 9.4 $xl 7.4
+    stack $xl 7.4 4 5
+    wire metal4 0.4 $xl 7.4 $xl 3.0 $xr 3.0
+}
+
+# replica output through the 50 kOhm filter resistor to ref
+resistor xrr 0.5 95 80.0 43.0
+wire metal4 0.4 $bus(B,c) 18.0 81.5 18.0
+via 3 [expr {$bus(B,c) - 0.15}] 17.85 [expr {$bus(B,c) + 0.15}] 18.15
+stack 81.5 18.0 3 4
+wire metal3 0.4 81.5 18.0 81.5 [rend 95 43.0 -1]
+stack 81.5 [rend 95 43.0 -1] 2 3
+wire metal2 0.4 81.5 [rend 95 43.0 -1] 80.0 [rend 95 43.0 -1]
+
+# ref filter, two 58 um units with their top plates joined on TopMetal1
+device cfilter cap_cmim {w 58 l 58 doports 0}
+place cfilter xcr1 -13.75 77.0
+place cfilter xcr2 47.25 77.0
+rect metal6 14.0 74.0 19.5 80.0
+rect metal6 75.0 [expr {[rend 95 43.0 1] - 1.0}] 81.0 [expr {[rend 95 43.0 1] + 1.0}]
+stack 80.0 [rend 95 43.0 1] 2 6
+pin ref metal3 80.0 [rend 95 43.0 1]
+foreach x {10.0 23.5} {
+    wire metal5 1.0 $x 47.4 $x 41.9
+    stack $x 41.9 3 5
+}
+
+# replica input: detector dummy below the core, fed down from the replica feedback pair
+device cdetector cap_cmim {w 39 l 39 doports 0}
+place cdetector xcd 52.95 -36.1
+wire metal4 0.4 [expr {$xc + 32.75}] 3.0 57.0 3.0
+stack 57.0 3.0 3 4
+wire metal3 0.6 57.0 3.0 57.0 -13.6
+stack 57.0 -13.6 3 6
+rect metal6 56.0 -17.3 58.0 -12.6
+pin ithr metal3 57.0 -5.0
+wire metal5 1.0 40.0 -16.0 40.0 -8.5
+stack 40.0 -8.5 4 5
+
+# load gate filter: top plate on vbl, bottom plate on vdd
+device cgate cap_cmim {w 40 l 40 doports 0}
+place cgate xcb 10.25 -36.6
+wire metal2 0.4 -24.5 43.5 [expr {$xc + 32.75}] 43.5
+stack -24.5 43.5 2 3
+wire metal3 0.6 -24.5 43.5 -24.5 -12.0
+stack -24.5 -12.0 3 4
+wire metal4 0.4 -24.5 -12.0 -5.0 -12.0
+stack -5.0 -12.0 4 6
+rect metal6 -6.0 -17.3 -4.0 -11.1
+wire metal5 1.0 25.0 -16.0 25.0 -11.0
+stack 25.0 -11.0 4 5
+wire metal4 0.6 25.0 -11.0 55.8 -11.0
+wire metal3 0.6 55.8 26.4 55.8 -11.0
+via 3 55.6 -11.2 56.0 -10.8
+
+# steering capacitor
+device csteer cap_cmim {w 26 l 26 doports 0}
+place csteer xcs -25.95 -29.6
+wire metal5 1.0 -20.0 -16.0 -20.0 -8.5
+stack -20.0 -8.5 4 5
+
+# long rppd column on the left: vbl/vblr, gon/enb, goff divider
+resistor xrb 0.5 95 -48.0 0.0
+resistor xrs 0.5 95 -50.5 0.0
+resistor xrg1 0.5 110 -53.0 0.0
+resistor xrg2 0.5 110 -55.5 0.0
+
+# load reference
+set pu [mos xpu sg13_lv_pmos 8 2 -40.0 36.0 bottom {4 3 4}]
+set pd [mos xpd sg13_lv_pmos 2 0.5 -31.0 37.0 bottom {4 3 4}]
+rect nwell -43.6 30.9 -27.9 42.3
+ntap -43.0 -28.5 41.5
+set nu [mos xnu sg13_lv_nmos 2 1 -40.0 26.0 top {4 3 4}]
+set nv [mos xnv sg13_lv_nmos 2 1 -31.0 26.0 top {4 3 4}]
+ptap -43.0 -28.5 22.8
+
+# enable inverter and the pull-up on gon
+set pf [mos xpf sg13_lv_pmos 1 0.13 -40.0 17.0 bottom {4 3 4}]
+set pinv [mos xinp sg13_lv_pmos 1 0.13 -31.0 17.0 bottom {4 4 4}]
+rect nwell -42.6 15.9 -28.3 20.5
+ntap -42.0 -29.0 19.5
+set ninv [mos xinn sg13_lv_nmos 0.5 0.13 -31.0 11.0 top {3 3 3}]
+ptap -33.0 -28.5 8.9
+
+# steering pair in its own well on iref, the off branch's diode and resistor
+set pon [mos xpon sg13_lv_pmos 3 0.3 -40.0 3.0 top {3 4 3}]
+set poff [mos xpoff sg13_lv_pmos 3 0.3 -31.0 3.0 top {3 3 4}]
+rect nwell -42.6 -0.1 -28.4 4.9
+ntap -42.0 -29.0 0.5
+resistor xrd 1 7.4 -25.5 3.0
+place npn13G2 xqd -31.0 -5.0
+rect metal1 -29.4 -6.26 -29.1 -3.75
+rect metal1 -30.1 -6.26 -29.1 -6.02
+rect metal1 -30.1 -3.99 -29.1 -3.75
+stack -29.25 -5.0 1 3
+stack -31.0 -5.0 2 4
+wire metal4 0.6 -31.0 -5.0 -31.0 -8.5
+
+# vdd in the left block
+wire metal3 0.4 -44.5 44.5 -44.5 17.0
+wire metal3 0.4 -33.5 44.5 -33.5 17.0
+foreach x {-44.5 -33.5} { via 3 [expr {$x - 0.15}] 44.35 [expr {$x + 0.15}] 44.65 }
+foreach {x y} [list [lindex $pu 0] 36.0 [lindex $pf 0] 17.0] {
+    wire metal4 0.4 -44.5 $y $x $y
+    via 3 -44.65 [expr {$y - 0.15}] -44.35 [expr {$y + 0.15}]
+}
+foreach {x y} [list [lindex $pd 0] 37.0 [lindex $pinv 0] 17.0] {
+    wire metal4 0.4 -33.5 $y $x $y
+    via 3 -33.65 [expr {$y - 0.15}] -33.35 [expr {$y + 0.15}]
+}
+foreach y {41.5 19.5} {
+    rect metal1 -44.7 [expr {$y - 0.26}] -41.9 [expr {$y + 0.26}]
+    stack -44.5 $y 1 3
+}
+
+# vss in the left block
+wire metal3 0.4 -45.5 -8.5 -45.5 26.0
+via 3 -45.65 -8.65 -45.35 -8.35
+wire metal4 0.4 -45.5 26.0 [lindex $nv 0] 26.0
+via 3 -45.65 25.85 -45.35 26.15
+wire metal3 0.4 -34.5 26.0 -34.5 8.9
+via 3 -34.65 25.85 -34.35 26.15
+rect metal1 -34.7 8.64 -32.9 9.16
+stack -34.5 8.9 1 3
+wire metal3 0.4 -34.5 11.0 [lindex $ninv 0] 11.0
+rect metal1 -45.7 22.54 -42.9 23.06
+stack -45.5 22.8 1 3
+
+# nu: mirror node of the load reference
+wire metal3 0.4 [lindex $pu 2] 36.0 -37.81 26.0 [lindex $nu 2] 26.0
+wire metal4 0.4 [lindex $nu 4] [lindex $nu 5] [lindex $nv 4] [lindex $nv 5]
+via 3 -37.96 27.95 -37.66 28.25
+wire metal3 0.4 -37.81 26.0 -37.81 28.1
+
+# vblr: pmos diode, mirror output and the top of rb
+wire metal3 0.4 [lindex $pd 2] 37.0 -29.4 37.0 -29.4 26.0 [lindex $nv 2] 26.0
+wire metal4 0.4 [lindex $pd 4] [lindex $pd 5] -29.4 [lindex $pd 5]
+via 3 -29.55 [expr {[lindex $pd 5] - 0.15}] -29.25 [expr {[lindex $pd 5] + 0.15}]
+wire metal3 0.4 -29.4 37.0 -29.4 [rend 95 0.0 1]
+wire metal2 0.4 -29.4 [rend 95 0.0 1] -48.0 [rend 95 0.0 1]
+stack -29.4 [rend 95 0.0 1] 2 3
+
+# vbp
+wire metal4 0.4 [lindex $pu 4] [lindex $pu 5] -46.5 [lindex $pu 5]
+pin vbp metal4 -46.5 [lindex $pu 5]
+
+# ref_en: inverter and pull-up gates
+wire metal4 0.4 -46.5 15.4 [lindex $pinv 4] 15.4
+wire metal3 0.4 [lindex $pinv 4] 15.4 [lindex $ninv 4] [lindex $ninv 5]
+pin ref_en metal4 -46.5 15.4
+
+# enb: inverter output to the top of rs
+wire metal3 0.4 [lindex $pinv 2] 17.0 [lindex $ninv 2] 11.0
+wire metal4 0.4 [lindex $pinv 2] 17.0 -27.0 17.0
+stack -27.0 17.0 3 4
+wire metal3 0.4 -27.0 17.0 -27.0 46.5
+stack -27.0 46.5 2 3
+wire metal2 0.4 -27.0 46.5 -50.5 46.5 -50.5 [rend 95 0.0 1]
+
+# gon: pull-up drain, on-gate, steering capacitor and the bottom of rs
+wire metal3 0.4 [lindex $pf 2] 17.0 [lindex $pf 2] 5.6 [lindex $pon 4] 5.6 -43.0 5.6 -43.0 -40.0 -50.5 -40.0 -50.5 [rend 95 0.0 -1]
+stack -50.5 [rend 95 0.0 -1] 2 3
+wire metal3 0.4 -43.0 -13.6 -37.5 -13.6
+stack -37.5 -13.6 3 6
+rect metal6 -38.5 -17.3 -36.5 -12.6
+
+# goff: divider tap to the off-gate
+wire metal2 0.4 -53.0 [rend 110 0.0 -1] -55.5 [rend 110 0.0 -1]
+stack -53.0 [rend 110 0.0 -1] 2 3
+wire metal3 0.4 -53.0 [rend 110 0.0 -1] -53.0 7.0
+stack -53.0 7.0 3 4
+wire metal4 0.4 -53.0 7.0 [lindex $poff 4] 7.0 [lindex $poff 4] [lindex $poff 5]
+
+# divider ends on vdd and vss
+wire metal3 0.4 -53.0 44.5 -53.0 [rend 110 0.0 1]
+via 3 -53.15 44.35 -52.85 44.65
+stack -53.0 [rend 110 0.0 1] 2 3
+wire metal3 0.6 -58.0 -8.5 -58.0 [rend 110 0.0 1]
+via 3 -58.2 -8.7 -57.8 -8.3
+stack -58.0 [rend 110 0.0 1] 2 3
+wire metal2 0.4 -58.0 [rend 110 0.0 1] -55.5 [rend 110 0.0 1]
+
+# vbl at the bottom of rb into the load gate capacitor
+stack -48.0 [rend 95 0.0 -1] 2 4
+wire metal4 0.4 -48.0 [rend 95 0.0 -1] -11.3 [rend 95 0.0 -1]
+stack -11.3 [rend 95 0.0 -1] 4 6
+rect metal6 -12.2 [expr {[rend 95 0.0 -1] - 1.0}] -8.0 [expr {[rend 95 0.0 -1] + 1.0}]
+
+# iref: both sources and the well tie
+wire metal3 0.4 [lindex $pon 0] 3.0 [lindex $pon 0] 0.5 [lindex $poff 0] 0.5 [lindex $poff 0] 3.0
+stack -36.0 0.5 1 3
+pin iref metal3 -36.0 0.5
+
+# in: main input to the on-switch
+wire metal4 0.4 [lindex $pon 2] 3.0 [expr {$xc - 32.75}] 3.0
+pin in metal4 -20.0 3.0
+
+# dum and dumb: off branch
+wire metal3 0.4 [lindex $poff 2] 3.0 -25.5 3.0 -25.5 [rend 7.4 3.0 1]
+stack -25.5 [rend 7.4 3.0 1] 2 3
+wire metal3 0.4 -29.25 -5.0 -25.5 -5.0 -25.5 [rend 7.4 3.0 -1]
+stack -25.5 [rend 7.4 3.0 -1] 2 3
+
+# write
+property MASKHINTS_EXTBLOCK [join $extblock]
+select top cell
+file mkdir build/layout
+gds write build/layout/tia.gds
+quit -noprompt

@@ -62,7 +62,8 @@ extracted. Rows still open, and the parts of the design not built yet, are liste
 ## Use
 
 The project needs ngspice 45 (with its XSPICE code models and d_cosim's Icarus shim), Icarus
-Verilog 13, Tcl 8.6, GNU make and the IHP SG13G2 PDK under `$PDK_ROOT`. It also needs `signoff`,
+Verilog 13, Magic 8.3, Netgen 1.5, KLayout 0.30, Tcl 8.6, GNU make and the IHP SG13G2 PDK under
+`$PDK_ROOT`. It also needs `signoff`,
 the sign-off command of this project's machines, which runs the testbenches at every corner and
 judges each figure. The last line that `signoff run` prints is its verdict, and only
 SIGNOFF PASS is signed off. While rows stand on the pending list, a clean run ends in
@@ -78,15 +79,22 @@ configuration in `signoff/`, then the pending list):
     make check
 
 One testbench at one corner while designing, for example `make bench BENCH=zt CORNER=ss_hot`.
+`make layout` draws the TIA and the post-amplifier into `build/layout/` from their Magic
+scripts, and `make layout-plots` redraws the layout pictures in `doc/` from that GDS (KLayout's
+Python module). `make crossings` runs the block testbenches at eight crossings of the supply,
+temperature and process ranges (about 30 minutes on 8 cores, not part of CI); the results are in
+[doc/crossings.rst](doc/crossings.rst).
 
 ## Layout of the project
 
 | Folder | Contents |
 |---|---|
 | `circuits/` | One SPICE subcircuit per block (`bias`, `tia`, `postamp`, `trim_dac`, `discriminator`), the top level `fait_afe.spice` and the logic's co-simulation wrapper `fait_logic.spice` |
+| `layout/` | Magic Tcl scripts that draw the TIA cell and the post-amplifier (`tia.tcl`, `postamp.tcl`) |
 | `rtl/` | Calibration logic (`fait_cal.sv`) and its d_cosim wrapper |
 | `benches/` | Plain ngspice testbenches, one per figure group |
-| `scripts/` | Tcl measurements that read what the trip and count testbenches write |
-| `tests/` | Tests of those scripts, with their inputs in `tests/cases/` |
-| `signoff/` | The locked specification rows, the project's configuration and the pending list |
+| `scripts/` | Tcl measurements that read what the trip and count testbenches write, the datasheet plots, and the layout pictures (`layout_png.py`, run by KLayout's Python module) |
+| `tests/` | Tests of those scripts, with their inputs in `tests/cases/`, and the planted faults in `tests/faults/` |
+| `crossings/` | The configuration that `make crossings` runs, outside CI |
+| `signoff/` | The locked specification rows, the channel's configuration (`fait.toml`), one configuration for each drawn block (`tia.toml`, `postamp.toml`) and the pending list |
 | `doc/` | Datasheet, design review and the record of design failures |

@@ -78,8 +78,8 @@ After the fixes
 The two hot crossings with low-end resistors were run again after the DAC and testbench changes
 (``signoff sim crossings/crossings.toml dac trip counts``, 2026-12-20 23:21 to 23:29 UTC,
 ``build/crossings_hot``, with the 1 ns step limit and the count testbench started from rest, no
-stall and no NaN message in the count runs; and the transient DAC testbench at 23:46 UTC,
-``build/dac_new2``).
+stall and no NaN message in the count runs; and the transient DAC testbench with its 1 ns step limit at 2026-12-21 00:23 UTC,
+``build/dac_new3``).
 
 ====================  ===============  ============  ==============  =======================
 Crossing              Trip error (uA)  Counts        DAC step (uA)   MSB step (uA)

@@ -81,7 +81,9 @@ Stall at a discriminator edge with self-heating on
    With the step limit at 1 ns in the trip and count testbenches it runs through (4.7 against
    3.6 minutes), and so does the same run at reltol 1e-4 (7 minutes). The count testbench now
    also starts from rest (``uic``), which is the true state with the supply at zero, so it
-   solves no operating point at all.
+   solves no operating point at all. The transient DAC testbench (below) stalled the same way
+   at ss_cold with a 2 ns limit, when the discriminator fired in its last case, and runs
+   through with 1 ns.
 
 NaN at the operating point with self-heating on
    A single-emitter npn13G2 unit has a thermal resistance of about 11 kK/W, against 1.75 kK/W

@@ -27,7 +27,7 @@ proc main {} {
 
     # the run is named by the date of its report
     set report [need [file join $root build signoff fait report.json]]
-    set run "schematic, signoff run of [clock format [file mtime $report] -format {%Y-%m-%d %H:%M} -gmt 1] UTC"
+    set run "extracted TIA and post-amplifier, signoff run of [clock format [file mtime $report] -format {%Y-%m-%d %H:%M} -gmt 1] UTC"
 
     # transimpedance against frequency at each corner
     set lines {}

@@ -97,9 +97,10 @@ Ports
 Characteristics
 ---------------
 
-Figures from the sign-off run of 2026-12-20 19:46 UTC, on the schematic with estimated wire
-loads, over tt (1.2 V, 27 C), ss_hot (1.08 V, 70 C), ss_cold (1.08 V, 0 C) and ff_cold
-(1.32 V, 0 C).
+Figures from the sign-off in ``.ci/run`` on a clean clone, 2026-12-21 00:45 to 01:20 UTC, over
+tt (1.2 V, 27 C), ss_hot (1.08 V, 70 C), ss_cold (1.08 V, 0 C) and ff_cold (1.32 V, 0 C). The
+TIA cell and the post-amplifier ran as extracted netlists (capacitance only), the other blocks as
+schematics, which the Source column calls the extracted core.
 
 .. list-table::
    :header-rows: 1
@@ -108,42 +109,77 @@ loads, over tt (1.2 V, 27 C), ss_hot (1.08 V, 70 C), ss_cold (1.08 V, 0 C) and f
      - Least
      - Greatest
      - Unit
+     - Source
    * - Transimpedance at 1 MHz, input to differential output
      - 87.8
      - 89.3
      - dBOhm
+     - extracted core
    * - Bandwidth at ss_hot
-     - 289
-     - 289
+     - 283
+     - 283
      - MHz
+     - extracted core
    * - TIA phase margin
-     - 74.1
-     - 81.5
+     - 70.2
+     - 77.6
      - deg
+     - extracted core
+   * - Replica TIA phase margin
+     - 78.2
+     - 82.3
+     - deg
+     - extracted core
    * - Input-referred noise, 1 kHz to 200 MHz
      - 38.2
-     - 45.7
+     - 45.8
      - nA rms
+     - extracted core, .noise
    * - Trip point after calibration, less 10 uA (10 seeds a corner)
-     - -0.25
-     - +0.19
+     - -0.21
+     - +0.14
      - uA
+     - extracted core, logic acting
    * - Trip point before calibration, less 10 uA (10 seeds a corner)
-     - -2.51
-     - +4.55
+     - -1.73
+     - +3.15
      - uA
+     - extracted core
    * - Trim DAC step referred to the input
-     - 0.32
-     - 0.44
+     - 0.29
+     - 0.39
      - uA
+     - extracted core
    * - Discriminator hysteresis at its input
      - 85
      - 102
      - mV
-   * - Supply power (tt, pulse train)
-     - 2.99
-     - 2.99
+     - schematic
+   * - Supply power (pulse train, tt)
+     - 2.98
+     - 2.98
      - mW
+     - extracted core
+   * - Post-amplifier gain at 1 MHz, loaded by the discriminator
+     - 13.4
+     - 15.1
+     - dB
+     - extracted post-amplifier
+   * - TIA cell area
+     - 22965
+     - 22965
+     - um2
+     - layout
+   * - Post-amplifier area
+     - 1248
+     - 1248
+     - um2
+     - layout
+
+At the eight crossings of the ranges (``doc/crossings.rst``, on the schematic) the trip point
+after calibration stayed within 0.45 uA, and within 0.20 uA at the two hot crossings that were
+run again after the DAC's units were made smaller. Every count run there counted 20 and 0. The
+DAC step reaches 0.52 uA with low-end resistors at 70 C and 1.08 V.
 
 .. image:: zt.png
 
@@ -165,6 +201,12 @@ the main and replica tracks, which keeps the coupling from ``out`` to ``rout`` u
 
 The post-amplifier's first pair is a cross-quad of four 10u/0.5u units (rows D A B D and
 D B A D, D a dummy) with its four rppd loads side by side above it. The cell is about 33 by 38 um.
+
+The extracted TIA holds every device of the schematic, the twenty dummy npns with all terminals
+on ``vss`` (LVS drops them), and the wiring capacitance of each net. The npns carry only their
+emitter count, so the PDK's self-heating is on in every one of them, as it is in the schematic.
+The largest wiring loads are on ``rout`` (62 fF), ``out`` (46 fF), ``rbase`` (44 fF) and
+``base`` (32 fF), against 15 fF estimated for ``out`` before the cell was drawn.
 
 .. image:: tia_layout.png
 

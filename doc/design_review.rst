@@ -101,8 +101,8 @@ found, how the design answers it, and which testbench and row show that it holds
        repairs only once per run. The trip and count testbenches limit the step to 1 ns, and
        the count testbench starts from rest.
      - ``trip`` and ``counts`` benches at every corner; row ``counts_hot_low_supply`` on the
-       case that stalled; the trip bench's 40 runs with two more seed draws (see
-       ``doc/failures.rst``).
+       case that stalled; the trip bench's 40 runs with three seed draws on the extracted core,
+       of which none of the 120 stalled (``doc/failures.rst``).
    * - R9
      - The 10 pF replica filter is 6724 um2 as one MIM device, over the deck's 5625 um2.
      - high
@@ -134,8 +134,10 @@ found, how the design answers it, and which testbench and row show that it holds
        flow and the faults add about 55 core-minutes before any slowdown from extraction.
      - medium
      - One extracted trip run at ff_cold was timed before the layout keys went in (about
-       5 minutes). Faults are aimed at the discriminator testbench and at the post-amplifier's
-       LVS. The CI wall time is recorded with each issue.
+       5 minutes of CPU). Faults are aimed at the discriminator testbench and at the
+       post-amplifier's LVS. With the drawn core and self-heating on, ``.ci/run`` took 35 minutes
+       on 8 cores, over the 30 minute aim, 34 of them in the channel's sign-off, whose 40 trip
+       runs are the largest part.
      - ``.ci/run`` wall time in the closing note of each issue.
    * - C1
      - At the crossings with low-end resistors at 70 C and 1.08 V the DAC step grew to 0.56 uA

@@ -83,7 +83,13 @@ Stall at a discriminator edge with self-heating on
    also starts from rest (``uic``), which is the true state with the supply at zero, so it
    solves no operating point at all. The transient DAC testbench (below) stalled the same way
    at ss_cold with a 2 ns limit, when the discriminator fired in its last case, and runs
-   through with 1 ns.
+   through with 1 ns. The trip testbench's 40 runs were then repeated with two more seed
+   draws on the extracted TIA and post-amplifier (``signoff sim signoff/fait.toml trip --seed
+   2`` and ``--seed 3``, 2026-12-20 23:30 to 2026-12-21 00:44 UTC): none of the 80 stalled,
+   and 27 printed the NaN message at their operating point (all 20 at ss_hot, 7 at the other
+   corners) and converged. The first draw, in the sign-off of
+   ``.ci/run`` on a clean clone (2026-12-21 00:45 to 01:20 UTC), ran its 40 through as well,
+   13 of them with the NaN message, so none of the 120 trip runs stalled.
 
 NaN at the operating point with self-heating on
    A single-emitter npn13G2 unit has a thermal resistance of about 11 kK/W, against 1.75 kK/W

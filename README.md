@@ -27,37 +27,49 @@ what changed and why.
 
 ## Results
 
-Figures from the sign-off run of 2026-12-20 19:46 UTC (`make signoff`, report in
-`build/signoff/fait/report.json`), on the schematic with estimated wire loads. Worst is the worst
-value over the four corners (tt, ss_hot, ss_cold, ff_cold), and over the ten mismatch seeds
-where the row has them.
+Figures from the sign-off in `.ci/run` on a clean clone of commit 0cf9261, 2026-12-21 00:45 to
+01:20 UTC (`make check`, report in `build/signoff/fait/report.json`). The TIA cell and the
+post-amplifier are drawn, so every channel row ran on their extracted netlists (capacitance
+only) with the bias, trim DAC, discriminator and logic buffers still on the schematic. Worst is
+the worst value over the four corners (tt, ss_hot, ss_cold, ff_cold), and over the ten mismatch
+seeds where the row has them.
 
 | Row | Specification | Worst | Where | Range over the runs | Source |
 |---|---|---|---|---|---|
-| Transimpedance at 1 MHz | at least 80 dBOhm | 87.8 dBOhm | ff_cold | 87.8 to 89.3 | schematic |
-| Bandwidth with the detector load | at least 150 MHz (stretch 250) | 289 MHz | ss_hot | | schematic |
-| TIA phase margin | at least 50 deg | 74.1 deg | ff_cold | 74.1 to 81.5 | schematic |
-| Replica TIA phase margin | at least 50 deg | 86.5 deg | ff_cold | 86.5 to 89.9 | schematic |
-| Input-referred noise, 1 kHz to 200 MHz | at most 120 nA rms (stretch 80) | 45.7 nA rms | ss_hot | 38.2 to 45.7 | schematic, .noise |
-| Trip point after calibration, less 10 uA | within 1 uA | -0.25 uA | ss_hot, seed 10 | -0.25 to +0.19 | schematic, logic acting |
-| Trip point before calibration, less 10 uA | reported (stretch row within 1 uA, missed) | +4.55 uA | ff_cold, seed 9 | -2.51 to +4.55 | schematic |
-| Counts of twenty 20 uA pulses | exactly 20 | 20 | every corner | 20 | schematic, logic acting |
-| Counts of ten 5 uA pulses | none | 0 | every corner | 0 | schematic, logic acting |
-| Miscounts at tt (function) | none | 0 | tt | | schematic, logic acting |
-| Power at tt | at most 9 mW | 2.99 mW | tt | | schematic |
-| Bias settling after the supply reaches 90% (1 and 100 us ramps) | at most 5 us | 0.01 us | ss_hot, 1 us ramp | 0 to 0.01 | schematic |
+| Transimpedance at 1 MHz | at least 80 dBOhm | 87.8 dBOhm | ff_cold | 87.8 to 89.3 | extracted core |
+| Bandwidth with the detector load | at least 150 MHz (stretch 250) | 283 MHz | ss_hot | | extracted core |
+| TIA phase margin | at least 50 deg | 70.2 deg | ff_cold | 70.2 to 77.6 | extracted core |
+| Replica TIA phase margin | at least 50 deg | 78.2 deg | ff_cold | 78.2 to 82.3 | extracted core |
+| Input-referred noise, 1 kHz to 200 MHz | at most 120 nA rms (stretch 80) | 45.8 nA rms | ss_hot | 38.2 to 45.8 | extracted core, .noise |
+| Trip point after calibration, less 10 uA | within 1 uA | -0.21 uA | ss_hot, seed 2 | -0.21 to +0.14 | extracted core, logic acting |
+| Trip point before calibration, less 10 uA | reported (stretch row within 1 uA, missed) | +3.15 uA | ff_cold, seed 5 | -1.73 to +3.15 | extracted core |
+| Counts of twenty 20 uA pulses | exactly 20 | 20 | every corner | 20 | extracted core, logic acting |
+| Counts of ten 5 uA pulses | none | 0 | every corner | 0 | extracted core, logic acting |
+| Miscounts at tt (function) | none | 0 | tt | | extracted core, logic acting |
+| Power at tt | at most 9 mW | 2.98 mW | tt | | extracted core |
+| Bias settling after the supply reaches 90% (1 and 100 us ramps) | at most 5 us | 0.01 us | ss_hot, 1 us ramp | 0 to 0.01 | schematic (bias) |
 
-The project adds rows of its own for the block testbenches, all met in the same run: trim DAC
-step 0.32 to 0.44 uA (at most 0.6), 10 uA inside the trim range at every corner (code 0 trips at
-12.5 uA or more, code 31 at 3.2 uA or less), first post-amplifier tail at 0.18 V or more at the
-trip point, start-up device at 0.4 nA or less once the bias is up, discriminator output levels
-within 0.1 V of the rails from 1.08 to 1.32 V, hysteresis 85 to 102 mV and a rising delay of
-1.2 ns at most. The plots in `doc/zt.png` and `doc/counts.png` are drawn by `make plots` from the
-waveforms of the same run.
+The drawn blocks have configurations of their own, which passed in the same run: the TIA cell
+(`signoff/tia.toml`, 22,965 um2, DRC clean, LVS matched, loop phase margin with the detector,
+pad and post-amplifier load 70.4 to 77.8 deg on the extracted cell) and the post-amplifier
+(`signoff/postamp.toml`, 1,248 um2, DRC clean, LVS matched, differential gain at 1 MHz 13.4 to
+15.1 dB on the extracted cell, at least 12 required).
 
-Every figure comes from the schematic with estimated wire loads: no block is drawn yet, so none is
-extracted. Rows still open, and the parts of the design not built yet, are listed in
-[signoff/pending](signoff/pending), which CI prints.
+The project adds rows of its own, all met in the same run: trim DAC step 0.29 to 0.39 uA (at
+most 0.6), and 0.49 uA at ff_cold moved to 70 C and 1.08 V, the crossing where it is largest;
+code 0 trips at 12.0 uA or more and code 31 at 4.1 uA or less; first post-amplifier tail at
+0.18 V or more at the trip point; the feedback resistor's 4kT/Rf at 14 to 18% of the input noise
+at 1 MHz, and a lone rppd within 0.1% of 4kT/R; bias settled within 0.01 us, well inside the
+logic's 6 us wait, and the replica reference within 0.04 mV of its settled value at the first
+calibration trial; 20 and 0 counts at the hot low-supply crossing; start-up device at 0.4 nA
+or less once the bias is up; discriminator output levels within 0.1 V of the rails from 1.08 to
+1.32 V, hysteresis 85 to 102 mV and a rising delay of 1.2 ns at most. The plots in
+`doc/zt.png` and `doc/counts.png` are drawn by `make plots` from the waveforms of the same run.
+
+The block testbenches were also run once at eight crossings of the supply, temperature and
+process ranges, on the schematic ([doc/crossings.rst](doc/crossings.rst)). Rows still open, and
+the parts of the design not built yet, are listed in [signoff/pending](signoff/pending), which
+CI prints.
 
 ## Use
 

@@ -58,7 +58,7 @@ counts: cosim layout
 CROSSINGS := ss_cold_hv,ff_hot_lv,ss_fastpass_hot_lv,ff_slowpass_cold_hv,sf_cold,sf_hot,fs_cold,fs_hot
 CROSSING_BENCHES := zt noise tia_loop replica_loop dac discriminator startup trip counts
 
-crossings: cosim
+crossings: cosim layout
 	$(SIGNOFF) sim crossings/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) \
 	  --samples 2 --schematic -j $(JOBS) --out build/crossings
 

@@ -9,6 +9,10 @@ BENCH ?= counts
 CORNER ?= tt
 JOBS ?= 8
 
+OPENVAF ?= openvaf
+MODEL_DIR := build/model
+MODEL_OSDI := $(MODEL_DIR)/fait_channel.osdi
+
 COSIM_DIR := build/cosim
 COSIM_VVP := $(COSIM_DIR)/fait_cal_cosim.vvp
 
@@ -22,9 +26,9 @@ MAGIC ?= magic
 PYTHON ?= $(or $(PYTHON_EXE),python3)
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all cosim layout bench counts crossings test signoff pending check plots layout-plots clean
+.PHONY: all cosim model layout flow scurve pileup bench counts crossings test signoff pending check plots layout-plots clean
 
-all: cosim layout
+all: cosim model layout
 
 # Calibration logic for the d_cosim model
 cosim: $(COSIM_VVP)
@@ -33,6 +37,15 @@ $(COSIM_VVP): $(COSIM_SOURCES) | $(COSIM_DIR)
 	$(IVERILOG) -g2012 -Wall -Wno-timescale -s fait_cal_cosim -o $@ $(COSIM_SOURCES)
 
 $(COSIM_DIR):
+	mkdir -p $@
+
+# Channel model, compiled from source
+model: $(MODEL_OSDI)
+
+$(MODEL_OSDI): model/fait_channel.va | $(MODEL_DIR)
+	$(OPENVAF) $< -o $@
+
+$(MODEL_DIR):
 	mkdir -p $@
 
 # Layout, one block at a time
@@ -46,7 +59,7 @@ $(LAYOUT_DIR):
 	mkdir -p $@
 
 # One testbench at one corner, e.g. make bench BENCH=zt CORNER=ss_hot
-bench: cosim layout
+bench: cosim model layout
 	$(SIGNOFF) sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 # The main job: the whole channel counting pulses at the typical corner
@@ -62,12 +75,23 @@ crossings: cosim layout
 	$(SIGNOFF) sim crossings/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) \
 	  --samples 2 --schematic -j $(JOBS) --out build/crossings
 
+# Calibration logic through the stock OpenROAD flow (build/flow)
+flow:
+	$(TCLSH) flow/flow.tcl
+
+# Long records on the channel model, not part of CI (results in the datasheet)
+scurve: model
+	$(TCLSH) scripts/scurve.tcl
+
+pileup: model
+	$(TCLSH) scripts/pileup.tcl
+
 # Tests of the measurement scripts
 test:
 	$(TCLSH) tests/run_tests.tcl
 
 # Whole sign-off of every configuration
-signoff: cosim layout
+signoff: cosim model layout
 	@status=0; for config in $$(ls signoff/*.toml | grep -v '\.limits\.toml$$'); do \
 	  $(SIGNOFF) run $$config || status=1; \
 	done; exit $$status

@@ -19,7 +19,7 @@ bramp 0 in i = v(iramp)
 .options reltol=1e-3
 
 .control
-save v(count) v(ready) v(iramp)
+save v(count) v(ready) v(iramp) v(xdut.disc)
 * the logic object is found from the project root; results go back to the run folder
 cd $ROOT
 * 1 ns step limit: a longer step into the discriminator's regenerative edge gave a Newton
@@ -29,6 +29,8 @@ cd $inputdir
 set wr_singlescale
 set wr_vecnames
 set numdgt=12
-wrdata trip.txt v(iramp) v(count) v(ready)
+* count is held low until ready, so the untrimmed trip point is read on the discriminator itself
+let disc = v(xdut.disc)
+wrdata trip.txt v(iramp) v(count) v(ready) disc
 .endc
 .end

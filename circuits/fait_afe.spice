@@ -22,6 +22,6 @@ cw_disc disc vss 5f
 .subckt fait_afe vdd vss in iref clk rst_n count ready dark
 xana vdd vss in iref ref_en trim4 trim3 trim2 trim1 trim0 ready disc fait_analog
 xcal vdd vss clk rst_n disc trim4 trim3 trim2 trim1 trim0 ref_en dark ready fait_logic
-* count output driver
-xcount count disc vdd vss sg13g2_buf_1
+* count output, held low until calibration is done so no counter downstream sees the trials
+xcount count disc ready vdd vss sg13g2_and2_1
 .ends fait_afe

@@ -129,6 +129,18 @@ found, how the design answers it, and which testbench and row show that it holds
        ``ref`` at the first trial against its settled value, from a cold start.
      - Rows ``bias_settled_early`` (0.41 us worst, at a crossing) and
        ``ref_settled_first_trial`` (under 0.05 mV at every corner and crossing run).
+   * - R12
+     - With ``count`` gated by ``ready``, the trip testbench's untrimmed window (during the start
+       wait, ``ready`` low) would see no edge, the trip script would fail, and ``trip_error``
+       would be lost on all 40 runs.
+     - high
+     - The trip testbench writes the ungated discriminator net beside ``count``, and
+       ``scripts/trip_point.tcl`` reads the untrimmed trip point on ``disc`` and the trimmed one
+       on ``count``. The count testbench checks that ``count`` stays low from the reset release
+       until ``ready`` rises.
+     - Script tests ``trip_reads_disc_then_count``, ``trip_untrimmed_disc_silent`` and
+       ``trip_trimmed_count_silent``, and ``counts_early_*``; rows ``trip_error`` and
+       ``count_held_until_ready`` at every corner.
    * - R13
      - The first schematic run took 17 minutes on 8 cores, and the drawn blocks, the model, the
        flow and the faults add about 55 core-minutes before any slowdown from extraction.

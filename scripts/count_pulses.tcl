@@ -31,10 +31,11 @@ proc window_index {time start spacing number} {
 # Counting
 
 proc main {arguments} {
-    set usage "count_pulses.tcl WAVE -vdd V -large START -small START -spacing T -nlarge N -nsmall N"
-    set options {-vdd 1 -large 1 -small 1 -spacing 1 -nlarge 1 -nsmall 1}
+    set usage "count_pulses.tcl WAVE -vdd V -reset T -large START -small START -spacing T -nlarge N -nsmall N"
+    set options {-vdd 1 -reset 1 -large 1 -small 1 -spacing 1 -nlarge 1 -nsmall 1}
     lassign [parse_arguments $arguments $options $usage] path values
     set vdd [positive_argument -vdd [dict get $values -vdd]]
+    set reset [number_argument -reset [dict get $values -reset]]
     set large_start [number_argument -large [dict get $values -large]]
     set small_start [number_argument -small [dict get $values -small]]
     set spacing [positive_argument -spacing [dict get $values -spacing]]
@@ -54,6 +55,9 @@ proc main {arguments} {
     if {$release eq ""} {
         fail "$path: ready never rises through [show $threshold] V, so there is no release"
     }
+    if {$reset < [lindex $wave(time) 0] || $reset >= $release} {
+        fail "the reset release at [show $reset] s is not inside the data before the release at [show $release] s"
+    }
     foreach train {large small} start [list $large_start $small_start] {
         if {$start <= $release} {
             fail "the $train train starts at [show $start] s, not after the release at [show $release] s"
@@ -65,6 +69,17 @@ proc main {arguments} {
     foreach train {large small} end [list $large_end $small_end] {
         if {$end > $data_end} {
             fail "$path: the $train windows end at [show $end] s, after the data ends at [show $data_end] s"
+        }
+    }
+
+    # count must stay low from reset until the release, so no counter sees the calibration
+    set early_counts 0
+    if {[value_at $wave(time) $wave(count) $reset] >= $threshold} {
+        incr early_counts
+    }
+    foreach edge [rising_edges $wave(time) $wave(count) $threshold] {
+        if {$edge > $reset && $edge <= $release} {
+            incr early_counts
         }
     }
 
@@ -104,6 +119,7 @@ proc main {arguments} {
     puts "small_counts = $small_counts"
     puts "extra_counts = $extra_counts"
     puts "miscounts = $miscounts"
+    puts "early_counts = $early_counts"
 }
 
 run_main $argv

@@ -31,18 +31,18 @@ proc microamps {amperes} {
     return $text
 }
 
-# First rising crossing of count inside a window, and iramp at that instant
-proc trip_current {path wave threshold window first last} {
+# First rising crossing of a signal inside a window, and iramp at that instant
+proc trip_current {path wave signal threshold window first last} {
     upvar 1 $wave data
-    if {[value_at $data(time) $data(count) $first] >= $threshold} {
-        fail "$path: count is already high at the start of the $window window ([show $first] s), so the ramp starts above the trip point"
+    if {[value_at $data(time) $data($signal) $first] >= $threshold} {
+        fail "$path: $signal is already high at the start of the $window window ([show $first] s), so the ramp starts above the trip point"
     }
-    foreach edge [rising_edges $data(time) $data(count) $threshold] {
+    foreach edge [rising_edges $data(time) $data($signal) $threshold] {
         if {$edge > $first && $edge <= $last} {
             return [value_at $data(time) $data(iramp) $edge]
         }
     }
-    fail "$path: count does not rise in the $window window ([show $first] to [show $last] s)"
+    fail "$path: $signal does not rise in the $window window ([show $first] to [show $last] s)"
 }
 
 proc main {arguments} {
@@ -61,7 +61,7 @@ proc main {arguments} {
         set bounds($window) [list $first $last]
     }
 
-    array set wave [read_wave $path {time iramp count ready}]
+    array set wave [read_wave $path {time iramp count ready disc}]
     set threshold [expr {$vdd / 2.0}]
 
     # Windows inside the data
@@ -81,9 +81,9 @@ proc main {arguments} {
         fail "$path: ready is low at [show $low] s, inside the trimmed window ([show $first] to [show $last] s)"
     }
 
-    foreach window {untrimmed trimmed} {
-        set current($window) [trip_current $path wave $threshold $window {*}$bounds($window)]
-    }
+    # count is gated by ready, so before calibration only the discriminator shows the trip
+    set current(untrimmed) [trip_current $path wave disc $threshold untrimmed {*}$bounds(untrimmed)]
+    set current(trimmed) [trip_current $path wave count $threshold trimmed {*}$bounds(trimmed)]
 
     puts "untrimmed_trip_ua = [microamps $current(untrimmed)]"
     puts "trimmed_trip_ua = [microamps $current(trimmed)]"

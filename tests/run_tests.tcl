@@ -7,7 +7,7 @@ set tclsh [info nameofexecutable]
 set passed 0
 set failed 0
 
-set count_arguments {-vdd 1.2 -large 200e-9 -small 300e-9 -spacing 25e-9 -nlarge 3 -nsmall 2}
+set count_arguments {-vdd 1.2 -reset 0 -large 200e-9 -small 300e-9 -spacing 25e-9 -nlarge 3 -nsmall 2}
 set trip_arguments {-vdd 1.2 -untrimmed 1e-6 2e-6 -trimmed 3e-6 4e-6 -target 10e-6}
 
 # Running a script
@@ -120,55 +120,67 @@ proc fault {name script arguments words} {
 # count_pulses.tcl with known answers
 
 figures counts_known count_pulses.tcl "counts_known.txt $count_arguments" \
-    {large_counts 3 small_counts 1 extra_counts 0 miscounts 1}
+    {large_counts 3 small_counts 1 extra_counts 0 miscounts 1 early_counts 0}
 figures counts_interpolated count_pulses.tcl \
-    {counts_interpolated.txt -vdd 1.2 -large 100e-9 -small 200e-9 -spacing 25e-9 -nlarge 3 -nsmall 1} \
-    {large_counts 3 small_counts 0 extra_counts 0 miscounts 0}
+    {counts_interpolated.txt -vdd 1.2 -reset 0 -large 100e-9 -small 200e-9 -spacing 25e-9 -nlarge 3 -nsmall 1} \
+    {large_counts 3 small_counts 0 extra_counts 0 miscounts 0 early_counts 0}
 figures counts_release_false count_pulses.tcl "counts_release_false.txt $count_arguments" \
-    {large_counts 3 small_counts 0 extra_counts 2 miscounts 2}
+    {large_counts 3 small_counts 0 extra_counts 2 miscounts 2 early_counts 2}
 figures counts_release_false_small_first count_pulses.tcl \
-    {counts_release_false_small_first.txt -vdd 1.2 -large 300e-9 -small 200e-9 -spacing 25e-9 -nlarge 3 -nsmall 2} \
-    {large_counts 3 small_counts 1 extra_counts 3 miscounts 4}
+    {counts_release_false_small_first.txt -vdd 1.2 -reset 0 -large 300e-9 -small 200e-9 -spacing 25e-9 -nlarge 3 -nsmall 2} \
+    {large_counts 3 small_counts 1 extra_counts 3 miscounts 4 early_counts 1}
 figures counts_release_first_edge count_pulses.tcl \
-    {counts_release_first_edge.txt -vdd 1.2 -large 200e-9 -small 250e-9 -spacing 25e-9 -nlarge 1 -nsmall 1} \
-    {large_counts 1 small_counts 0 extra_counts 1 miscounts 1}
+    {counts_release_first_edge.txt -vdd 1.2 -reset 0 -large 200e-9 -small 250e-9 -spacing 25e-9 -nlarge 1 -nsmall 1} \
+    {large_counts 1 small_counts 0 extra_counts 1 miscounts 1 early_counts 0}
 figures counts_double_missing count_pulses.tcl \
-    {counts_double_missing.txt -vdd 1.2 -large 200e-9 -small 300e-9 -spacing 25e-9 -nlarge 3 -nsmall 1} \
-    {large_counts 3 small_counts 0 extra_counts 0 miscounts 2}
+    {counts_double_missing.txt -vdd 1.2 -reset 0 -large 200e-9 -small 300e-9 -spacing 25e-9 -nlarge 3 -nsmall 1} \
+    {large_counts 3 small_counts 0 extra_counts 0 miscounts 2 early_counts 0}
 figures counts_missing_double count_pulses.tcl \
-    {counts_missing_double.txt -vdd 1.2 -large 200e-9 -small 300e-9 -spacing 25e-9 -nlarge 3 -nsmall 1} \
-    {large_counts 3 small_counts 0 extra_counts 0 miscounts 2}
+    {counts_missing_double.txt -vdd 1.2 -reset 0 -large 200e-9 -small 300e-9 -spacing 25e-9 -nlarge 3 -nsmall 1} \
+    {large_counts 3 small_counts 0 extra_counts 0 miscounts 2 early_counts 0}
 figures counts_options_reordered count_pulses.tcl \
-    {counts_known.txt -nsmall 2 -nlarge 3 -spacing 25e-9 -small 300e-9 -large 200e-9 -vdd 1.2} \
-    {large_counts 3 small_counts 1 extra_counts 0 miscounts 1}
+    {counts_known.txt -nsmall 2 -nlarge 3 -spacing 25e-9 -small 300e-9 -large 200e-9 -reset 0 -vdd 1.2} \
+    {large_counts 3 small_counts 1 extra_counts 0 miscounts 1 early_counts 0}
+
+# count before the release: high at the reset release counts once, then each edge
+figures counts_early_high_at_reset count_pulses.tcl \
+    {counts_release_false.txt -vdd 1.2 -reset 45e-9 -large 200e-9 -small 300e-9 -spacing 25e-9 -nlarge 3 -nsmall 2} \
+    {large_counts 3 small_counts 0 extra_counts 2 miscounts 2 early_counts 2}
+figures counts_early_after_first count_pulses.tcl \
+    {counts_release_false.txt -vdd 1.2 -reset 60e-9 -large 200e-9 -small 300e-9 -spacing 25e-9 -nlarge 3 -nsmall 2} \
+    {large_counts 3 small_counts 0 extra_counts 2 miscounts 2 early_counts 1}
 
 # count_pulses.tcl faults
 
 fault counts_no_release count_pulses.tcl "counts_no_release.txt $count_arguments" "no release"
 fault counts_train_before_release count_pulses.tcl \
-    {counts_known.txt -vdd 1.2 -large 90e-9 -small 300e-9 -spacing 25e-9 -nlarge 3 -nsmall 2} "not after the release"
+    {counts_known.txt -vdd 1.2 -reset 0 -large 90e-9 -small 300e-9 -spacing 25e-9 -nlarge 3 -nsmall 2} "not after the release"
 fault counts_trains_overlap count_pulses.tcl \
-    {counts_known.txt -vdd 1.2 -large 200e-9 -small 270e-9 -spacing 25e-9 -nlarge 3 -nsmall 2} "overlap"
+    {counts_known.txt -vdd 1.2 -reset 0 -large 200e-9 -small 270e-9 -spacing 25e-9 -nlarge 3 -nsmall 2} "overlap"
 fault counts_windows_past_data count_pulses.tcl \
-    {counts_known.txt -vdd 1.2 -large 200e-9 -small 300e-9 -spacing 25e-9 -nlarge 3 -nsmall 5} "after the data ends"
+    {counts_known.txt -vdd 1.2 -reset 0 -large 200e-9 -small 300e-9 -spacing 25e-9 -nlarge 3 -nsmall 5} "after the data ends"
+fault counts_reset_after_release count_pulses.tcl \
+    {counts_known.txt -vdd 1.2 -reset 150e-9 -large 200e-9 -small 300e-9 -spacing 25e-9 -nlarge 3 -nsmall 2} "not inside the data before the release"
+fault counts_reset_before_data count_pulses.tcl \
+    {counts_known.txt -vdd 1.2 -reset -1e-9 -large 200e-9 -small 300e-9 -spacing 25e-9 -nlarge 3 -nsmall 2} "not inside the data before the release"
 fault counts_no_arguments count_pulses.tcl {} "no arguments"
 fault counts_option_missing count_pulses.tcl \
-    {counts_known.txt -vdd 1.2 -large 200e-9 -small 300e-9 -spacing 25e-9 -nlarge 3} "-nsmall is missing"
+    {counts_known.txt -vdd 1.2 -reset 0 -large 200e-9 -small 300e-9 -spacing 25e-9 -nlarge 3} "-nsmall is missing"
 fault counts_option_unknown count_pulses.tcl "counts_known.txt $count_arguments -vss 0" "unknown argument"
 fault counts_option_twice count_pulses.tcl "counts_known.txt $count_arguments -vdd 1.2" "given twice"
 fault counts_value_missing count_pulses.tcl \
-    {counts_known.txt -vdd 1.2 -large 200e-9 -small 300e-9 -spacing 25e-9 -nlarge 3 -nsmall} "needs a value"
+    {counts_known.txt -vdd 1.2 -reset 0 -large 200e-9 -small 300e-9 -spacing 25e-9 -nlarge 3 -nsmall} "needs a value"
 fault counts_wave_not_first count_pulses.tcl "$count_arguments counts_known.txt" "must come first"
 fault counts_spacing_suffix count_pulses.tcl \
-    {counts_known.txt -vdd 1.2 -large 200e-9 -small 300e-9 -spacing 25n -nlarge 3 -nsmall 2} "not a number"
+    {counts_known.txt -vdd 1.2 -reset 0 -large 200e-9 -small 300e-9 -spacing 25n -nlarge 3 -nsmall 2} "not a number"
 fault counts_spacing_negative count_pulses.tcl \
-    {counts_known.txt -vdd 1.2 -large 200e-9 -small 300e-9 -spacing -25e-9 -nlarge 3 -nsmall 2} "above zero"
+    {counts_known.txt -vdd 1.2 -reset 0 -large 200e-9 -small 300e-9 -spacing -25e-9 -nlarge 3 -nsmall 2} "above zero"
 fault counts_vdd_zero count_pulses.tcl \
-    {counts_known.txt -vdd 0 -large 200e-9 -small 300e-9 -spacing 25e-9 -nlarge 3 -nsmall 2} "above zero"
+    {counts_known.txt -vdd 0 -reset 0 -large 200e-9 -small 300e-9 -spacing 25e-9 -nlarge 3 -nsmall 2} "above zero"
 fault counts_nlarge_zero count_pulses.tcl \
-    {counts_known.txt -vdd 1.2 -large 200e-9 -small 300e-9 -spacing 25e-9 -nlarge 0 -nsmall 2} "whole number"
+    {counts_known.txt -vdd 1.2 -reset 0 -large 200e-9 -small 300e-9 -spacing 25e-9 -nlarge 0 -nsmall 2} "whole number"
 fault counts_nsmall_fraction count_pulses.tcl \
-    {counts_known.txt -vdd 1.2 -large 200e-9 -small 300e-9 -spacing 25e-9 -nlarge 3 -nsmall 2.5} "whole number"
+    {counts_known.txt -vdd 1.2 -reset 0 -large 200e-9 -small 300e-9 -spacing 25e-9 -nlarge 3 -nsmall 2.5} "whole number"
 
 # trip_point.tcl with known answers
 
@@ -183,6 +195,15 @@ figures trip_first_high trip_point.tcl "trip_first_high.txt $trip_arguments" \
 figures trip_other_target trip_point.tcl \
     {trip_known.txt -vdd 1.2 -untrimmed 1e-6 2e-6 -trimmed 3e-6 4e-6 -target 9.4e-6} \
     {untrimmed_trip_ua 10.6 trimmed_trip_ua 9.4 untrimmed_error_ua 1.2 trip_error_ua 0}
+
+# count is gated by ready: the untrimmed trip point is read on disc and the trimmed one on count,
+# so an edge on the other signal in either window must not move the answer
+figures trip_reads_disc_then_count trip_point.tcl "trip_disc_count_differ.txt $trip_arguments" \
+    {untrimmed_trip_ua 10.6 trimmed_trip_ua 9.4 untrimmed_error_ua 0.6 trip_error_ua -0.6}
+fault trip_untrimmed_disc_silent trip_point.tcl "trip_untrimmed_disc_silent.txt $trip_arguments" \
+    "disc does not rise in the untrimmed window"
+fault trip_trimmed_count_silent trip_point.tcl "trip_trimmed_count_silent.txt $trip_arguments" \
+    "count does not rise in the trimmed window"
 
 # trip_point.tcl faults
 
@@ -211,6 +232,7 @@ fault trip_target_suffix trip_point.tcl \
     {trip_known.txt -vdd 1.2 -untrimmed 1e-6 2e-6 -trimmed 3e-6 4e-6 -target 10u} "not a number"
 fault trip_no_arguments trip_point.tcl {} "no arguments"
 fault trip_no_iramp_column trip_point.tcl "counts_known.txt $trip_arguments" "no column 'iramp'"
+fault trip_no_disc_column trip_point.tcl "bad_no_disc.txt $trip_arguments" "no column 'disc'"
 
 # Waveform faults, for both scripts
 

@@ -26,7 +26,7 @@ MAGIC ?= magic
 PYTHON ?= $(or $(PYTHON_EXE),python3)
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all cosim model layout flow scurve pileup bench counts crossings test signoff pending check plots layout-plots clean
+.PHONY: all cosim model layout flow scurve pileup characteristics bench counts crossings test signoff pending check plots layout-plots clean
 
 all: cosim model layout
 
@@ -99,6 +99,13 @@ signoff: cosim model layout
 # Datasheet plots from the last sign-off run (needs gnuplot), and pictures of the drawn blocks
 plots:
 	$(TCLSH) scripts/plots.tcl
+
+# Datasheet table of every row from the last sign-off's reports; RUN names that run
+characteristics:
+	test -n "$(RUN)"
+	$(TCLSH) scripts/characteristics.tcl "$(RUN)" build/signoff/fait/report.json \
+	  build/signoff/tia/report.json build/signoff/postamp/report.json > build/characteristics.rst
+	mv build/characteristics.rst doc/characteristics.rst
 
 layout-plots: layout
 	for block in $(LAYOUT_BLOCKS); do \

@@ -37,6 +37,11 @@ if abs(f120/1e6 - 1) > 1e-3
   quit 1
 end
 let in_density = inoise_spectrum[120]
+
+* input-referred density for the datasheet plot
+set wr_singlescale
+set wr_vecnames
+wrdata noise_in.txt inoise_spectrum
 ac lin 1 1e6 1e6
 let rf_ohm = mag(v(xdut.out))
 let rf_share_pct = 100*4*1.380649e-23*dc1.kelvin/rf_ohm/noise1.in_density^2

@@ -47,6 +47,24 @@ set ylabel 'Transimpedance (dBOhm)'
 set title \"Channel transimpedance about the trip point\\n($run)\"
 plot [join $lines {, }]"
 
+    # input-referred noise density at each corner
+    set lines {}
+    foreach corner {tt ss_hot ss_cold ff_cold} {
+        set path [need [file join $runs noise $corner noise_in.txt]]
+        lappend lines "'$path' every ::1 using 1:(\$2*1e12) with lines lw 2 title '$corner'"
+    }
+    gnuplot "set terminal pngcairo size 640,400 font ',10' noenhanced
+set output '[file join $out noise.png]'
+set logscale xy
+set format x '%.0e'
+set key top left
+set xrange \[1e3:2e8\]
+set grid
+set xlabel 'Frequency (Hz)'
+set ylabel 'Input-referred noise (pA/sqrt(Hz))'
+set title \"Input-referred noise density about the trip point\\n($run)\"
+plot [join $lines {, }]"
+
     # pulse train at the typical corner
     set path [need [file join $runs counts tt counts.txt]]
     gnuplot "set terminal pngcairo size 640,400 font ',10' noenhanced

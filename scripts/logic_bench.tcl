@@ -1,10 +1,7 @@
 #!/usr/bin/env tclsh
 # Calibration logic: d_cosim testbench around the channel model, and the Icarus reset test
 
-proc fail {message} {
-    puts stderr "error: $message"
-    exit 1
-}
+source [file join [file dirname [file normalize [info script]]] model_lib.tcl]
 
 proc run {args} {
     if {[catch {exec {*}$args 2>@1} output]} {
@@ -32,49 +29,6 @@ proc read_figures {text wanted where} {
     return $figures
 }
 
-# Channel parameters from the logic card (.param lines)
-proc read_card {path} {
-    if {[catch {open $path} channel]} {
-        fail "cannot open the logic card $path"
-    }
-    set text [read $channel]
-    close $channel
-    set card [dict create]
-    foreach line [split $text \n] {
-        if {![regexp {^\.param\s+(.*)$} $line -> assignments]} {
-            continue
-        }
-        foreach {-> name value} [regexp -all -inline {(\w+)=(\S+)} $assignments] {
-            if {![string is double -strict $value]} {
-                fail "$path: $name = '$value' is not a number"
-            }
-            dict set card $name $value
-        }
-    }
-    foreach name {rt gain v_lim v_hyst i_top w4 w3 w2 w1 w0} {
-        if {![dict exists $card $name]} {
-            fail "$path: no parameter $name"
-        }
-    }
-    return $card
-}
-
-# Input current at which the model's discriminator fires at a code, with no offset. The
-# threshold is subtracted ahead of the limiting stage, so half the hysteresis refers back
-# through atanh (written as its logarithm, which Tcl's expr has).
-proc firing_current {card code} {
-    dict with card {
-        set ratio [expr {$v_hyst / (2.0 * $v_lim)}]
-        set current [expr {$i_top + $v_lim * 0.5 * log((1 + $ratio) / (1 - $ratio)) / ($gain * $rt)}]
-        foreach bit {4 3 2 1 0} weight [list $w4 $w3 $w2 $w1 $w0] {
-            if {$code & (1 << $bit)} {
-                set current [expr {$current - $weight}]
-            }
-        }
-    }
-    return $current
-}
-
 # What the search must find: keep a trial bit while the reference stays below the firing
 # current. Returns the code and the smallest margin met on the way.
 proc expected_code {card offset reference} {
@@ -82,7 +36,7 @@ proc expected_code {card offset reference} {
     set margin Inf
     foreach bit {16 8 4 2 1} {
         set trial [expr {$code | $bit}]
-        set distance [expr {[firing_current $card $trial] + $offset - $reference}]
+        set distance [expr {[firing_level $card $trial 0] + $offset - $reference}]
         set margin [expr {min($margin, abs($distance))}]
         if {$distance > 0} {
             set code $trial
@@ -181,10 +135,10 @@ proc main {} {
     set lsb [dict get $card w0]
     set cases {}
     foreach target {0 5 15 16 22 31} {
-        lappend cases at_$target [expr {$reference + $lsb / 2 - [firing_current $card $target]}]
+        lappend cases at_$target [expr {$reference + $lsb / 2 - [firing_level $card $target 0]}]
     }
-    lappend cases below_range [expr {$reference - 4 * $lsb - [firing_current $card 0]}]
-    lappend cases above_range [expr {$reference + 4 * $lsb - [firing_current $card 31]}]
+    lappend cases below_range [expr {$reference - 4 * $lsb - [firing_level $card 0 0]}]
+    lappend cases above_range [expr {$reference + 4 * $lsb - [firing_level $card 31 0]}]
 
     set wanted {final_code ref_rise_5_s ref_rise_6_s ref_first_s dark_at_first ready_at_first
         ready_rise_s ready_rise_2_s ready_fall_s dark_fall_s ref_last_fall_s reference_at_ready_ua

@@ -1,6 +1,8 @@
-* Channel model parameters for the logic testbench: round values near the channel at tt
-.param vin_dc=0.85 r_in=100 rt=3e3 f_tia=400e6 gain=8 f_post=600e6 v_lim=0.6 v_cm=0.7
-.param in_white=2e-12 en=1e-9 cin=2.5e-12
-.param i_top=15.3e-6 w4=5.3e-6 w3=2.65e-6 w2=1.33e-6 w1=0.66e-6 w0=0.33e-6 w_half=0.165e-6
-.param v_hyst=0.1 v_sharp=0.01 t_disc=0.5e-9
-
+* Channel model parameters for the logic testbench: the card of the tt model run of
+* 2026-12-21 03:03 UTC (signoff sim signoff/fait.toml model --corner tt), without its offset
+.param vin_dc=0.780824 r_in=75.016 rt=4823.8 f_tia=4.62308e+08
+.param gain=5.36984 f_post=8.74334e+08 v_lim=0.606204 v_cm=0.905528
+.param in_white=2.22279e-12 en=1.05099e-09 cin=2.3e-12
+.param i_top=1.5435e-05 w4=5.89006e-06 w3=2.94854e-06 w2=1.47458e-06
+.param w1=7.43563e-07 w0=3.74253e-07 w_half=2.10141e-07
+.param v_hyst=0.101875 v_sharp=10e-3 t_disc=0.5e-9

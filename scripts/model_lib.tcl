@@ -1,0 +1,254 @@
+# Shared by the channel model's fit and its long records: ngspice runs, tables, the model card
+
+proc fail {message} {
+    puts stderr "error: $message"
+    exit 1
+}
+
+proc number {value what} {
+    if {![string is double -strict $value] || [regexp -nocase {nan|inf} $value]} {
+        fail "$what is not a finite number ($value)"
+    }
+    return [expr {double($value)}]
+}
+
+# ngspice
+
+# Runs a deck from its own folder, so that the tables it writes land beside it, and fails on
+# any error in its log. Echoed results, "name = value" one a line, come back as a dict.
+proc run_ngspice {deck} {
+    set folder [file dirname $deck]
+    set name [file rootname [file tail $deck]]
+    set log [file join $folder $name.log]
+    set here [pwd]
+    cd $folder
+    set status [catch {exec ngspice -b -o $log [file tail $deck] >/dev/null 2>@1} message]
+    cd $here
+    if {![file exists $log]} {
+        fail "ngspice wrote no log for $name: $message"
+    }
+    set channel [open $log]
+    set text [read $channel]
+    close $channel
+    foreach line [split $text \n] {
+        if {[regexp -nocase {^\s*error\b|simulation\(s\) aborted|timestep too small|\sfailed!} $line]} {
+            fail "$name: $line (see $log)"
+        }
+    }
+    if {$status != 0} {
+        fail "ngspice stopped on $name: $message (see $log)"
+    }
+
+    # a measure that found no point leaves the -999 that the deck set before it
+    set values [dict create]
+    foreach {- key value} [regexp -all -inline -line {^(\w+) = (\S+)$} $text] {
+        set value [number $value "$name: $key"]
+        if {$value == -999} {
+            fail "$name: the measure behind $key found no point"
+        }
+        dict set values $key $value
+    }
+    return $values
+}
+
+proc value {values key} {
+    if {![dict exists $values $key]} {
+        fail "no value for $key"
+    }
+    return [dict get $values $key]
+}
+
+# CPU time of the finished children (ngspice), from /proc
+proc children_cpu {} {
+    if {[catch {open /proc/self/stat} channel]} {
+        return 0
+    }
+    set fields [split [lindex [split [read $channel] )] end]]
+    close $channel
+    # cutime and cstime are fields 16 and 17 of the line, counted from the pid
+    return [expr {([lindex $fields 14] + [lindex $fields 15])/100.0}]
+}
+
+proc write_file {path text} {
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+}
+
+# Tables
+
+# wrdata with wr_vecnames and wr_singlescale: a header of names, then rows of numbers
+proc read_table {path} {
+    if {![file exists $path]} {
+        fail "[file tail $path] was not written"
+    }
+    set channel [open $path]
+    set lines [split [string trim [read $channel]] \n]
+    close $channel
+    set names [lindex $lines 0]
+    set table [dict create]
+    foreach name $names {
+        dict set table $name {}
+    }
+    foreach line [lrange $lines 1 end] {
+        if {[llength $line] != [llength $names]} {
+            fail "[file tail $path]: ragged row: $line"
+        }
+        foreach name $names item $line {
+            dict lappend table $name [number $item "[file tail $path] $name"]
+        }
+    }
+    if {[llength [dict get $table [lindex $names 0]]] < 2} {
+        fail "[file tail $path] holds no data"
+    }
+    return $table
+}
+
+proc column {table name} {
+    if {![dict exists $table $name]} {
+        fail "no column $name"
+    }
+    return [dict get $table $name]
+}
+
+# Numerics
+
+# y at x on a sampled curve, linear between samples; xs monotonic either way
+proc at {xs ys x} {
+    set n [llength $xs]
+    for {set k 1} {$k < $n} {incr k} {
+        set x0 [lindex $xs [expr {$k - 1}]]
+        set x1 [lindex $xs $k]
+        if {($x - $x0)*($x - $x1) <= 0 && $x0 != $x1} {
+            set y0 [lindex $ys [expr {$k - 1}]]
+            set y1 [lindex $ys $k]
+            return [expr {$y0 + ($y1 - $y0)*($x - $x0)/($x1 - $x0)}]
+        }
+    }
+    fail "[format %.6g $x] lies outside the sampled range [format %.6g [lindex $xs 0]] to [format %.6g [lindex $xs end]]"
+}
+
+# first frequency above start where a magnitude falls through level, interpolated in log f
+proc falls_through {frequencies magnitudes level start} {
+    set previous_f ""
+    foreach f $frequencies m $magnitudes {
+        if {$f >= $start} {
+            if {$previous_f ne "" && $previous_m >= $level && $m < $level} {
+                set fraction [expr {($previous_m - $level)/($previous_m - $m)}]
+                return [expr {$previous_f*pow($f/$previous_f, $fraction)}]
+            }
+            set previous_f $f
+            set previous_m $m
+        }
+    }
+    fail "the response never falls to [format %.4g $level] above [format %.3g $start] Hz"
+}
+
+# trapezoids over the samples that lie inside [from, to]
+proc integrate {xs ys from to} {
+    set sum 0.0
+    set n [llength $xs]
+    for {set k 1} {$k < $n} {incr k} {
+        set x0 [lindex $xs [expr {$k - 1}]]
+        set x1 [lindex $xs $k]
+        if {$x0 >= $from && $x1 <= $to} {
+            set sum [expr {$sum + 0.5*([lindex $ys [expr {$k - 1}]] + [lindex $ys $k])*($x1 - $x0)}]
+        }
+    }
+    return $sum
+}
+
+# Model card
+
+proc read_card {path} {
+    if {![file exists $path]} {
+        fail "no model card at $path"
+    }
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    set card [dict create]
+    foreach line [split $text \n] {
+        if {[string match {\**} $line]} continue
+        foreach {- key value} [regexp -all -inline {(\w+)=(\S+)} $line] {
+            dict set card $key [number $value "$path: $key"]
+        }
+    }
+    foreach key {rt gain v_lim v_hyst i_top w4 w3 w2 w1 w0 w_half} {
+        if {![dict exists $card $key]} {
+            fail "$path has no $key"
+        }
+    }
+    return $card
+}
+
+# Test current at which the model fires for a code, counted from the dark baseline. The
+# post-amplifier's tanh must reach +v_hyst/2 above the code's threshold.
+proc firing_level {card code half} {
+    dict with card {
+        set ratio [expr {$v_hyst/2/$v_lim}]
+        set level [expr {$i_top + $v_lim*0.5*log((1 + $ratio)/(1 - $ratio))/($gain*$rt)}]
+        foreach bit {4 3 2 1 0} {
+            if {$code & (1 << $bit)} {
+                set level [expr {$level - [set w$bit]}]
+            }
+        }
+        if {$half} {
+            set level [expr {$level - $w_half}]
+        }
+    }
+    return $level
+}
+
+# The calibration logic's search on the card: each bit stays while the channel does not fire
+# at the reference, then the half unit moves. Returns the code and the firing level.
+proc calibrate {card reference} {
+    set code 0
+    foreach bit {4 3 2 1 0} {
+        set trial [expr {$code | (1 << $bit)}]
+        if {[firing_level $card $trial 0] > $reference} {
+            set code $trial
+        }
+    }
+    return [list $code [firing_level $card $code 1]]
+}
+
+# The card of a model run at a corner, made by that run if the folder has none
+proc model_card {root corner} {
+    set folder [file join $root build signoff fait.sim.model spec model $corner]
+    set card [file join $folder fait_channel.mod]
+    if {![file exists $card]} {
+        puts "no model card for $corner; running signoff sim signoff/fait.toml model --corner $corner"
+        set here [pwd]
+        cd $root
+        set status [catch {exec signoff sim signoff/fait.toml model --corner $corner >@stdout 2>@stderr} message]
+        cd $here
+        if {$status != 0 || ![file exists $card]} {
+            fail "the model run at $corner made no card ($message); run 'make cosim model layout' and then 'signoff sim signoff/fait.toml model --corner $corner'"
+        }
+    }
+    return $card
+}
+
+# Supply and dark current of the corner, from the run's own header
+proc corner_parameters {card} {
+    set header [file join [file dirname $card] header.spice]
+    if {![file exists $header]} {
+        fail "no header beside $card"
+    }
+    set channel [open $header]
+    set text [read $channel]
+    close $channel
+    set parameters [dict create]
+    foreach key {vdd idark} {
+        if {![regexp -line "^\\.param $key=(\\S+)" $text - value]} {
+            fail "$header sets no $key"
+        }
+        dict set parameters $key [number $value "$header: $key"]
+    }
+    if {![regexp -line {^\.temp (\S+)} $text - temperature]} {
+        fail "$header sets no temperature"
+    }
+    dict set parameters temp [number $temperature "$header: temp"]
+    return $parameters
+}

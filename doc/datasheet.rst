@@ -53,8 +53,52 @@ transient. When off, the reference flows into a diode-connected npn13G2 with 2 k
 which holds ``iref`` near the input's level. After the LSB the logic drops ``ref_en`` and holds
 ``dark`` high and ``ready`` low for 8 more cycles, so that no reference current is left when the
 channel is released. ``ready`` then moves the DAC's half-unit cell to the other side, which
-lowers the threshold by half a step and centres the quantisation error. A count is valid only
-while ``ready`` is high.
+lowers the threshold by half a step and centres the quantisation error. The ``count`` pin is the
+discriminator output through an ``sg13g2_and2_1`` gated by ``ready``, so a counter downstream
+sees none of the calibration trials.
+
+.. list-table:: Calibration sequence (50 MHz clock)
+   :header-rows: 1
+
+   * - Step
+     - Cycles
+     - Time after reset release
+     - ``dark``
+     - ``ref_en``
+     - ``ready``
+   * - Reset synchroniser
+     - 2
+     - 0 to 0.04 us
+     - high
+     - low
+     - low
+   * - Start wait at code 10000
+     - 300
+     - to 6.04 us
+     - high
+     - low
+     - low
+   * - Five trials, MSB first: code settles, then reference on
+     - 5 x (8 + 8)
+     - to 7.64 us
+     - high
+     - 8 of each 16
+     - low
+   * - Reference gone
+     - 8
+     - to 7.80 us
+     - high
+     - low
+     - low
+   * - Released
+     -
+     - from 7.80 us
+     - low
+     - low
+     - high
+
+In the logic testbench the first trial starts 6.18 us and ``ready`` rises 7.78 us after the
+reset release.
 
 The threshold is trimmed with the detector's dark leakage flowing, so that leakage is trimmed out
 with the offsets. The PTAT bias moves ``ithr`` and the DAC together by about 0.3%/K, so the
@@ -86,7 +130,7 @@ Ports
      - Power-on reset, low until the supply is up
    * - ``count``
      - output
-     - One pulse per detected photon burst, valid while ``ready`` is high
+     - One pulse per detected photon burst, held low until ``ready`` rises
    * - ``ready``
      - output
      - High once the threshold is trimmed and the channel is released
@@ -97,84 +141,16 @@ Ports
 Characteristics
 ---------------
 
-Figures from the sign-off in ``.ci/run`` on a clean clone, 2026-12-21 00:45 to 01:20 UTC, over
-tt (1.2 V, 27 C), ss_hot (1.08 V, 70 C), ss_cold (1.08 V, 0 C) and ff_cold (1.32 V, 0 C). The
-TIA cell and the post-amplifier ran as extracted netlists (capacitance only), the other blocks as
-schematics, which the Source column calls the extracted core.
+Every row of the sign-off is listed below with its worst figure, the corner where it falls,
+and the range over the runs, from the reports of the run named in the table's first line. The
+channel's rows ran at tt (1.2 V, 27 C), ss_hot (1.08 V, 70 C), ss_cold (1.08 V, 0 C) and
+ff_cold (1.32 V, 0 C), with ten mismatch seeds a corner for the trip point. In the Source
+column, the extracted core means the TIA cell and the post-amplifier as extracted netlists
+(capacitance only), with the bias, trim DAC, discriminator and logic buffers as schematics. The
+logic's rows stand at one corner because they carry their own: the flow times its slow and fast
+corners, and the logic testbench runs against the model's card.
 
-.. list-table::
-   :header-rows: 1
-
-   * - Figure
-     - Least
-     - Greatest
-     - Unit
-     - Source
-   * - Transimpedance at 1 MHz, input to differential output
-     - 87.8
-     - 89.3
-     - dBOhm
-     - extracted core
-   * - Bandwidth at ss_hot
-     - 283
-     - 283
-     - MHz
-     - extracted core
-   * - TIA phase margin
-     - 70.2
-     - 77.6
-     - deg
-     - extracted core
-   * - Replica TIA phase margin
-     - 78.2
-     - 82.3
-     - deg
-     - extracted core
-   * - Input-referred noise, 1 kHz to 200 MHz
-     - 38.2
-     - 45.8
-     - nA rms
-     - extracted core, .noise
-   * - Trip point after calibration, less 10 uA (10 seeds a corner)
-     - -0.21
-     - +0.14
-     - uA
-     - extracted core, logic acting
-   * - Trip point before calibration, less 10 uA (10 seeds a corner)
-     - -1.73
-     - +3.15
-     - uA
-     - extracted core
-   * - Trim DAC step referred to the input
-     - 0.29
-     - 0.39
-     - uA
-     - extracted core
-   * - Discriminator hysteresis at its input
-     - 85
-     - 102
-     - mV
-     - schematic
-   * - Supply power (pulse train, tt)
-     - 2.98
-     - 2.98
-     - mW
-     - extracted core
-   * - Post-amplifier gain at 1 MHz, loaded by the discriminator
-     - 13.4
-     - 15.1
-     - dB
-     - extracted post-amplifier
-   * - TIA cell area
-     - 22965
-     - 22965
-     - um2
-     - layout
-   * - Post-amplifier area
-     - 1248
-     - 1248
-     - um2
-     - layout
+.. include:: characteristics.rst
 
 At the eight crossings of the ranges (``doc/crossings.rst``, on the schematic) the trip point
 after calibration stayed within 0.45 uA, and within 0.20 uA at the two hot crossings that were
@@ -182,6 +158,8 @@ run again after the DAC's units were made smaller. Every count run there counted
 DAC step reaches 0.52 uA with low-end resistors at 70 C and 1.08 V.
 
 .. image:: zt.png
+
+.. image:: noise.png
 
 .. image:: counts.png
 
@@ -212,6 +190,169 @@ The largest wiring loads are on ``rout`` (62 fF), ``out`` (46 fF), ``rbase`` (44
 
 .. image:: postamp_layout.png
 
+
+Channel model
+-------------
+
+``model/fait_channel.va`` describes the channel in equations for records too long for the
+transistors. The input current, with the input-referred noise added as a white current and a
+voltage noise across the input capacitance, passes the TIA's transresistance and pole. The trim
+threshold, a current at the input set by the five bit weights and the half unit, is taken off
+before the post-amplifier's gain, tanh output limit and pole. A latch with a tanh decision then
+fires at +v_hyst/2 and releases at -v_hyst/2 on the post-amplifier output. OpenVAF compiles it
+(``make model``), and every run of the channel's configuration loads it.
+
+The ``model`` testbench (``scripts/model_fit.tcl``) fits the card at each corner from block runs
+on the same netlists as the channel, extracted TIA and post-amplifier included. The TIA alone,
+loaded by the post-amplifier input, gives the transresistance and bandwidth at 10 uA above dark,
+the input resistance and the input-referred noise. The post-amplifier alone, driven at the TIA's
+levels and loaded by the trim DAC and the discriminator, gives the gain, pole and output limit,
+the trip point of each code bit and the hysteresis. The fit never reads the channel's own
+transimpedance, which is run last and only compared (``model_agreement``). The same testbench
+estimates false counts from noise by Rice's formula, nu = f_rms exp(-u^2 / 2 sigma^2), with
+sigma and f_rms from the model's ``.noise`` at the discriminator input and u the calibrated
+firing level. This is an estimate, because ngspice's devices are silent in transient.
+
+.. list-table:: Model fit (``signoff sim signoff/fait.toml model`` at each corner, 2026-12-21 02:40 to 03:03 UTC)
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+   * - Model less channel transimpedance at 1 MHz (dB)
+     - 0.0006
+     - 0.0030
+     - 0.0080
+     - 0.0001
+   * - Transresistance rt (kOhm)
+     - 4.82
+     - 5.31
+     - 5.25
+     - 4.35
+   * - Post-amplifier gain (dB) and pole (MHz)
+     - 14.6, 874
+     - 13.4, 814
+     - 14.9, 804
+     - 15.1, 958
+   * - Bandwidth, model and channel (MHz)
+     - 338, 354
+     - 277, 284
+     - 277, 279
+     - 407, 434
+   * - MSB weight and step across codes 15 to 16 at the input (uA)
+     - 5.89, 0.35
+     - 6.17, 0.33
+     - 4.64, 0.28
+     - 6.21, 0.37
+   * - Hysteresis at the input (uA)
+     - 3.92
+     - 4.47
+     - 3.00
+     - 3.99
+   * - Calibrated code, firing level (uA)
+     - 20, 9.83
+     - 18, 10.17
+     - 11, 10.09
+     - 21, 9.90
+   * - Input noise, block runs and model, 1 kHz to 200 MHz (nA rms)
+     - 40.8, 31.6
+     -
+     -
+     -
+   * - Firing level over the noise sigma
+     - 211
+     - 220
+     - 253
+     - 200
+   * - False counts, log10 of the rate in 1/s (estimate)
+     - -9623
+     - -10528
+     - -13883
+     - -8715
+
+The noise form (white plus f^2) is fitted from 5 to 300 MHz, so the model leaves out the
+replica filter's bump and the flicker noise below a few MHz, and it has 29 to 34 nA rms over
+the specification's band against 38 to 46 nA in the block runs. The s-curve's width and the
+false-count margin are therefore slightly optimistic. With 200 sigma of margin, false counts
+from the channel's own noise are not a concern at any corner.
+
+The long records run on the tt card:
+
+* ``make scurve`` (card of the tt model run of 2026-12-21 03:03 UTC) steps 25 pulse amplitudes across the threshold, 200 photon pulses each,
+  100 ns apart, with a seeded ``trrandom`` noise source of 50.4 nA rms (the model's input
+  noise up to 500 MHz). The count probability passes 50% at 11.04 uA of pulse peak, and its
+  10 to 90% width is 0.10 uA. The peak lies above the 9.83 uA DC firing level because the
+  channel's bandwidth takes some of the 1 ns pulse's peak.
+* ``make pileup`` feeds 1000 Poisson events at each mean rate (seeds 1 to 5), each of one, two
+  or three photons of 20 uA with odds 0.7, 0.2 and 0.1, with no noise. The channel counts
+  events, not photons: a multi-photon event is one count, and events closer than about 18 ns
+  merge. Up to 30 Mcps the counts follow a paralysable counter with an 18.4 ns dead time, and
+  at 100 Mcps the baseline shift makes them worse than that.
+
+.. list-table:: Pile-up on the tt model (``make pileup``, card of the tt model run of 2026-12-21 03:03 UTC)
+   :header-rows: 1
+
+   * - Mean rate (Mcps)
+     - Events
+     - Photons
+     - Counts
+     - Counts per event
+   * - 1
+     - 1000
+     - 1371
+     - 982
+     - 0.982
+   * - 3
+     - 1000
+     - 1385
+     - 953
+     - 0.953
+   * - 10
+     - 1000
+     - 1380
+     - 829
+     - 0.829
+   * - 30
+     - 1000
+     - 1384
+     - 576
+     - 0.576
+   * - 100
+     - 1000
+     - 1400
+     - 113
+     - 0.113
+
+.. image:: scurve.png
+
+.. image:: pileup.png
+
+Calibration logic
+-----------------
+
+``fait_cal`` is 105 cells after synthesis, 30 of them flip-flops. In the channel's runs it
+acts through ngspice's d_cosim on Icarus, with its inputs and outputs buffered by the PDK's
+``sg13g2_buf_1`` cells. Three checks stand on it alone:
+
+* The logic testbench (``scripts/logic_bench.tcl``, ``benches/logic.sp``) runs ``fait_cal`` in
+  d_cosim around the channel model, with input offsets that put the right code at 0, 5, 15, 16,
+  22 and 31 and past both ends of the range. It predicts each final code from the model's
+  thresholds, and checks the code, five reference pulses each with the detector dark, ``ready``
+  rising once after the last pulse with the reference gone, and ``dark`` falling with it.
+* The reset test (``benches/logic_reset.sv``) starts Icarus from unknown state, with ``rst_n`` and
+  ``disc`` unknown, applies reset, calibrates, resets again half way through a second
+  calibration, and counts every output bit that is X or Z at a clock edge after the first reset.
+* ``flow/flow.tcl`` takes the RTL through the stock OpenROAD flow for the ihp-sg13g2 platform,
+  repaired at its slow (1.08 V, 125 C) and fast (1.32 V, -40 C) corners, and then times the
+  routed design at both corners with a 5% derate. The die is 141.6 by 147.4 um around a core of
+  101.3 by 102.1 um, which the platform's power ring needs. The violation count adds the
+  detailed router's DRC count, antenna violations, setup and hold violating endpoints, and slew,
+  capacitance and fanout violations. The PDK's KLayout DRC deck is not run on the flow's GDS.
+
+A planted slip in the RTL (``tests/faults/cal_last_trial_skipped.patch``, the search ending one
+bit early) must make the logic testbench fail.
 
 Changes from the capsule front-end
 ----------------------------------

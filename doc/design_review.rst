@@ -5,7 +5,8 @@ The plan of the channel was reviewed before any circuit was drawn, by three inde
 that had only the specification and the plan: one on normal operation, one on limits, errors and
 mode changes, and one against the budgets. A second read of the plan and the specification
 added case S1. A read of the first channel as built, and of the plan for the drawn core, added
-R8 to R13, and the runs at the crossings of the ranges added C1 to C3. Each finding came with a failing case worked by hand. The table keeps what was
+R8 to R13, the runs at the crossings of the ranges added C1 to C3, and the work on the model
+and the logic's flow added M1 to M3 and L1. Each finding came with a failing case worked by hand. The table keeps what was
 found, how the design answers it, and which testbench and row show that it holds.
 
 .. list-table::
@@ -151,6 +152,37 @@ found, how the design answers it, and which testbench and row show that it holds
        on 8 cores, over the 30 minute aim, 34 of them in the channel's sign-off, whose 40 trip
        runs are the largest part.
      - ``.ci/run`` wall time in the closing note of each issue.
+   * - M1
+     - The model's latch fired at +30 mV on the post-amplifier output for a 100 mV hysteresis, so
+       a card fitted to the discriminator would have set the threshold 0.8 uA low.
+     - medium
+     - The model iterates its latch's loop gain so that it folds at exactly +v_hyst/2. The fit
+       places the threshold on the discriminator's rising edge, which is what calibration trims.
+     - ``model`` testbench (its calibrated firing level against the 10 uA reference, 9.83 to
+       10.17 uA); the logic testbench, whose expected codes come from the same firing levels.
+   * - M2
+     - The model's noise form (white plus f^2, fitted above 5 MHz) leaves out the noise below a
+       few MHz: 29 to 34 nA rms against 38 to 46 nA in the block runs.
+     - low
+     - None. The s-curve width and the false-count estimate are marked slightly optimistic in
+       the datasheet. The margin is about 200 sigma, so no conclusion changes.
+     - ``model`` testbench prints ``block_noise_na`` and ``model_noise_na`` at every corner.
+   * - M3
+     - A planted fault must move a figure of the model. The transimpedance compared by
+       ``model_agreement`` is set by the TIA and post-amplifier, so a fault in the trim DAC
+       would not move it.
+     - medium
+     - The model carries the threshold as five fitted bit weights. The planted DAC fault (eight
+       of the MSB's sixteen units cut) moves the tt card's MSB weight from 5.89 to 2.96 uA and
+       fails ``dac_msb_step_hot_low_supply``.
+     - Fault ``dac_msb_half_weight``; a ``model`` run at tt on a patched copy.
+   * - L1
+     - The flow's violation count comes from the detailed router, the antenna check and
+       OpenSTA. The flow places fill cells after detailed routing, and the PDK's KLayout DRC
+       deck is not run on its GDS.
+     - low
+     - None yet. The routed design after fill has not been through a DRC run of its own.
+     - Row ``logic_violations``.
    * - C1
      - At the crossings with low-end resistors at 70 C and 1.08 V the DAC step grew to 0.56 uA
        nominal and its step across the MSB to 0.69 uA with mismatch, over the 0.6 uA row.

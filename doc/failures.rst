@@ -141,3 +141,37 @@ Logic object path lowercased
    while every logic output stays low. The path is now relative to the project root, the count
    and trip testbenches change to the root before the transient, and both measurement scripts
    fail when ``ready`` never rises.
+
+Model latch firing short of its hysteresis
+   The model's discriminator, a latch whose tanh decision feeds back v_hyst times its state,
+   fired at +30 mV instead of +50 mV for 100 mV of hysteresis and 10 mV of decision width,
+   because a tanh latch folds over before its loop reaches full swing. The model now iterates
+   for the loop gain that puts the fold exactly at v_hyst/2. A DC sweep of the model fires at
+   +50.0 mV and releases at -50.0 mV.
+
+Model operating point with a sharp decision
+   With a 5 mV decision width the model's operating point failed gmin and source stepping and
+   came only from the transient start. At 10 mV it converges directly, and the hysteresis stays
+   exact through the loop-gain iteration above.
+
+Seeded noise in transient
+   ``trrandom`` repeated only with ``.option seed`` in the netlist, not with ``set rndseed`` in
+   the control section. The s-curve decks set the seed as an option.
+
+Slow PWL sources in the pile-up runs
+   ngspice searches a long PWL source from its start at every time step, so a 1000-event train
+   ran about ten times slower than its circuit. The pile-up runs read their trains through an
+   XSPICE ``filesource`` instead.
+
+Timing derate in one command
+   The OpenSTA in the flow refuses ``set_timing_derate -early 0.95 -late 1.05`` (STA-0110), so
+   the constraints give the early and late derates in two commands.
+
+Fanout count crashing OpenSTA
+   ``sta::max_fanout_violation_count`` crashed openroad unless a check report had run first in
+   the session. The flow's figure step runs ``report_check_types`` before the counts.
+
+Core cut short by the row grid
+   The first floorplan asked for a core of 100 um, and the flow snapped its rows to whole row
+   heights from the die origin, which left a core 98.28 um tall, under what the power ring
+   needs. The core now starts at 22.68 um and is 102.06 um tall.

@@ -348,8 +348,9 @@ acts through ngspice's d_cosim on Icarus, with its inputs and outputs buffered b
   repaired at its slow (1.08 V, 125 C) and fast (1.32 V, -40 C) corners, and then times the
   routed design at both corners with a 5% derate. The die is 141.6 by 147.4 um around a core of
   101.3 by 102.1 um, which the platform's power ring needs. The violation count adds the
-  detailed router's DRC count, antenna violations, setup and hold violating endpoints, and slew,
-  capacitance and fanout violations. The PDK's KLayout DRC deck is not run on the flow's GDS.
+  detailed router's DRC count, the errors of the PDK's KLayout DRC deck on the final GDS (one
+  thread, density rules left to the chip), antenna violations, setup and hold violating
+  endpoints, and slew, capacitance and fanout violations.
 
 A planted slip in the RTL (``tests/faults/cal_last_trial_skipped.patch``, the search ending one
 bit early) must make the logic testbench fail.

@@ -177,11 +177,12 @@ found, how the design answers it, and which testbench and row show that it holds
        fails ``dac_msb_step_hot_low_supply``.
      - Fault ``dac_msb_half_weight``; a ``model`` run at tt on a patched copy.
    * - L1
-     - The flow's violation count comes from the detailed router, the antenna check and
-       OpenSTA. The flow places fill cells after detailed routing, and the PDK's KLayout DRC
-       deck is not run on its GDS.
+     - The flow's own DRC count comes from the detailed router, which runs before the fill cells
+       are placed, so the routed design with its fill had not been checked against the PDK's
+       rules.
      - low
-     - None yet. The routed design after fill has not been through a DRC run of its own.
+     - The flow script runs the PDK's KLayout DRC deck on the final GDS (one thread, density
+       rules left to the chip) and adds its error count to the violations.
      - Row ``logic_violations``.
    * - C1
      - At the crossings with low-end resistors at 70 C and 1.08 V the DAC step grew to 0.56 uA

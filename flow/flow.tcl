@@ -90,22 +90,34 @@ if {[lindex $tallies end] != $drc} {
     fail "the route log counts [lindex $tallies end] DRC violations and its report $drc"
 }
 
+# PDK DRC on the final GDS, one thread
+# Density is left out because the block's metal fill is the chip's, not this macro's.
+set drc_dir $work/drc
+file mkdir $drc_dir
+set python [expr {[info exists env(PYTHON_EXE)] ? $env(PYTHON_EXE) : "python3"}]
+run $drc_dir/drc.log $python $env(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/drc/run_drc.py \
+    --path=$results/6_final.gds --topcell=fait_cal --run_dir=$drc_dir/run --mp=1 --no_density
+set kit_drc [regexp -all -inline -line {^.*Number of DRC errors for maximum rule set: (\d+)\s*$} \
+    [read_text $drc_dir/drc.log]]
+if {[llength $kit_drc] != 2} { fail "no error count in the PDK DRC log $drc_dir/drc.log" }
+set kit_drc [lindex $kit_drc 1]
+
 # Figures
 # The slacks are the worst over the slow and fast corners, timed by OpenSTA on
 # 6_final.odb with the flow's SPEF, the committed constraints and a 5% derate.
-# The violations add the router's DRC count, the antenna nets of check_antennas
+# The violations add the router's DRC count, the PDK deck's DRC count, the antenna nets of check_antennas
 # on the final database, the setup and hold violating endpoints, and the max
 # slew, capacitance and fanout violations of the same timing.
 set setup [expr {min([dict get $figures setup_slack_slow], [dict get $figures setup_slack_fast])}]
 set hold [expr {min([dict get $figures hold_slack_slow], [dict get $figures hold_slack_fast])}]
-set violations $drc
+set violations [expr {$drc + $kit_drc}]
 foreach name {antennas setup_endpoints hold_endpoints max_slew max_capacitance max_fanout} {
     incr violations [dict get $figures $name]
 }
 
 set detail [lmap name $slacks { dict get $figures $name }]
-puts stderr [format "flow: %d cells in %d s, setup %.3f and %.3f ns, hold %.3f and %.3f ns (slow, fast)" \
-    [dict get $figures cells] [expr {[clock seconds] - $start}] {*}$detail]
+puts stderr [format "flow: %d cells in %d s, setup %.3f and %.3f ns, hold %.3f and %.3f ns (slow, fast), PDK DRC %d" \
+    [dict get $figures cells] [expr {[clock seconds] - $start}] {*}$detail $kit_drc]
 puts [format "setup_slack_ns = %.4f" $setup]
 puts [format "hold_slack_ns = %.4f" $hold]
 puts "violations = $violations"

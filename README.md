@@ -74,8 +74,10 @@ CI prints.
 ## Use
 
 The project needs ngspice 45 (with its XSPICE code models and d_cosim's Icarus shim), Icarus
-Verilog 13, Magic 8.3, Netgen 1.5, KLayout 0.30, Tcl 8.6, GNU make and the IHP SG13G2 PDK under
-`$PDK_ROOT`. It also needs `signoff`,
+Verilog 13, OpenVAF, Magic 8.3, Netgen 1.5, KLayout 0.30 (and its Python module for the PDK's
+DRC), Yosys with `read_slang`, OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME`, Tcl 8.6
+with tcllib, GNU make and the IHP SG13G2 PDK under `$PDK_ROOT`. `make plots` and the model's
+records also need gnuplot. It also needs `signoff`,
 the sign-off command of this project's machines, which runs the testbenches at every corner and
 judges each figure. The last line that `signoff run` prints is its verdict, and only
 SIGNOFF PASS is signed off. While rows stand on the pending list, a clean run ends in
@@ -97,6 +99,14 @@ Python module). `make crossings` runs the block testbenches at eight crossings o
 temperature and process ranges (about 30 minutes on 8 cores, not part of CI); the results are in
 [doc/crossings.rst](doc/crossings.rst).
 
+`make model` compiles the channel's Verilog-A model with OpenVAF, and `make flow` takes the
+calibration logic through the stock OpenROAD flow into `build/flow/` and prints its slack and
+violations. Two long records run on the model, outside CI: `make scurve` (count probability
+against pulse amplitude, with seeded noise) and `make pileup` (counts under Poisson trains of
+multi-photon events). Both take their card from a `signoff sim signoff/fait.toml model` run at
+tt, and draw `doc/scurve.png` and `doc/pileup.png`. After a whole sign-off,
+`make characteristics RUN="..."` writes the datasheet's table of every row from its reports.
+
 ## Layout of the project
 
 | Folder | Contents |
@@ -104,8 +114,10 @@ temperature and process ranges (about 30 minutes on 8 cores, not part of CI); th
 | `circuits/` | One SPICE subcircuit per block (`bias`, `tia`, `postamp`, `trim_dac`, `discriminator`), the top level `fait_afe.spice` and the logic's co-simulation wrapper `fait_logic.spice` |
 | `layout/` | Magic Tcl scripts that draw the TIA cell and the post-amplifier (`tia.tcl`, `postamp.tcl`) |
 | `rtl/` | Calibration logic (`fait_cal.sv`) and its d_cosim wrapper |
-| `benches/` | Plain ngspice testbenches, one per figure group |
-| `scripts/` | Tcl measurements that read what the trip and count testbenches write, the datasheet plots, and the layout pictures (`layout_png.py`, run by KLayout's Python module) |
+| `model/` | The channel's Verilog-A model (`fait_channel.va`) |
+| `flow/` | The logic's OpenROAD flow script, its settings and constraints |
+| `benches/` | Plain ngspice testbenches, one per figure group, the model's block decks (`benches/model/`), and the logic's testbench and reset test |
+| `scripts/` | Tcl measurements that read what the trip and count testbenches write, the model's fit and records, the logic testbench's driver, the datasheet plots and table, and the layout pictures (`layout_png.py`, run by KLayout's Python module) |
 | `tests/` | Tests of those scripts, with their inputs in `tests/cases/`, and the planted faults in `tests/faults/` |
 | `crossings/` | The configuration that `make crossings` runs, outside CI |
 | `signoff/` | The locked specification rows, the channel's configuration (`fait.toml`), one configuration for each drawn block (`tia.toml`, `postamp.toml`) and the pending list |

@@ -22,6 +22,27 @@ proc gnuplot {script} {
     }
 }
 
+# One curve a corner against frequency, from each corner's run of a testbench
+proc corner_plot {png bench file columns logscale range key ylabel title} {
+    global runs out
+    set lines {}
+    foreach corner {tt ss_hot ss_cold ff_cold} {
+        set path [need [file join $runs $bench $corner $file]]
+        lappend lines "'$path' every ::1 using $columns with lines lw 2 title '$corner'"
+    }
+    gnuplot "set terminal pngcairo size 640,400 font ',10' noenhanced
+set output '[file join $out $png]'
+set logscale $logscale
+set format x '%.0e'
+set key $key
+set xrange \[$range\]
+set grid
+set xlabel 'Frequency (Hz)'
+set ylabel '$ylabel'
+set title \"$title\"
+plot [join $lines {, }]"
+}
+
 proc main {} {
     global runs out root
 
@@ -30,40 +51,12 @@ proc main {} {
     set run "extracted TIA and post-amplifier, signoff run of [clock format [file mtime $report] -format {%Y-%m-%d %H:%M} -gmt 1] UTC"
 
     # transimpedance against frequency at each corner
-    set lines {}
-    foreach corner {tt ss_hot ss_cold ff_cold} {
-        set path [need [file join $runs zt $corner zt_ac.txt]]
-        lappend lines "'$path' every ::1 using 1:2 with lines lw 2 title '$corner'"
-    }
-    gnuplot "set terminal pngcairo size 640,400 font ',10' noenhanced
-set output '[file join $out zt.png]'
-set logscale x
-set format x '%.0e'
-set key bottom left
-set xrange \[1e5:3e9\]
-set grid
-set xlabel 'Frequency (Hz)'
-set ylabel 'Transimpedance (dBOhm)'
-set title \"Channel transimpedance about the trip point\\n($run)\"
-plot [join $lines {, }]"
+    corner_plot zt.png zt zt_ac.txt {1:2} x {1e5:3e9} {bottom left} \
+        {Transimpedance (dBOhm)} "Channel transimpedance about the trip point\\n($run)"
 
     # input-referred noise density at each corner
-    set lines {}
-    foreach corner {tt ss_hot ss_cold ff_cold} {
-        set path [need [file join $runs noise $corner noise_in.txt]]
-        lappend lines "'$path' every ::1 using 1:(\$2*1e12) with lines lw 2 title '$corner'"
-    }
-    gnuplot "set terminal pngcairo size 640,400 font ',10' noenhanced
-set output '[file join $out noise.png]'
-set logscale xy
-set format x '%.0e'
-set key top left
-set xrange \[1e3:2e8\]
-set grid
-set xlabel 'Frequency (Hz)'
-set ylabel 'Input-referred noise (pA/sqrt(Hz))'
-set title \"Input-referred noise density about the trip point\\n($run)\"
-plot [join $lines {, }]"
+    corner_plot noise.png noise noise_in.txt {1:($2*1e12)} xy {1e3:2e8} {top left} \
+        {Input-referred noise (pA/sqrt(Hz))} "Input-referred noise density about the trip point\\n($run)"
 
     # pulse train at the typical corner
     set path [need [file join $runs counts tt counts.txt]]

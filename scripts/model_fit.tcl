@@ -47,6 +47,9 @@ proc fit_noise {frequencies densities band} {
     set suu 0.0; set suv 0.0; set svv 0.0; set su 0.0; set sv 0.0; set n 0
     foreach f $frequencies density $densities {
         if {$f < $low || $f > $high} continue
+        if {$density <= 0} {
+            fail "the noise density at [format %.4g $f] Hz is not above zero ($density)"
+        }
         set u [expr {1.0/($density*$density)}]
         set v [expr {$f*$f*$u}]
         set suu [expr {$suu + $u*$u}]
@@ -290,4 +293,7 @@ proc main {} {
     figure cpu_s [children_cpu] %.1f
 }
 
-main
+# main only when run as a script, not when the tests source it
+if {[info script] eq $::argv0} {
+    main
+}

@@ -85,16 +85,22 @@ proc read_table {path} {
     set channel [open $path]
     set lines [split [string trim [read $channel]] \n]
     close $channel
-    set names [lindex $lines 0]
+    set names [regexp -all -inline {\S+} [lindex $lines 0]]
+    if {[llength $names] == 0} {
+        fail "[file tail $path] is empty"
+    }
     set table [dict create]
     foreach name $names {
         dict set table $name {}
     }
+    set line_number 1
     foreach line [lrange $lines 1 end] {
-        if {[llength $line] != [llength $names]} {
-            fail "[file tail $path]: ragged row: $line"
+        incr line_number
+        set items [regexp -all -inline {\S+} $line]
+        if {[llength $items] != [llength $names]} {
+            fail "[file tail $path]: line $line_number has [llength $items] fields, the header has [llength $names]"
         }
-        foreach name $names item $line {
+        foreach name $names item $items {
             dict lappend table $name [number $item "[file tail $path] $name"]
         }
     }
@@ -109,6 +115,55 @@ proc column {table name} {
         fail "no column $name"
     }
     return [dict get $table $name]
+}
+
+# Traces
+
+# Times of the rising edges of a two-column trace (time, level) through half the supply, each
+# the time of the first sample on or above it. A trace that starts high has no edge at its start.
+# The file is read a line at a time, because a long record runs to millions of rows.
+proc rising_edge_times {path vdd} {
+    set name [file tail $path]
+    if {![file exists $path]} {
+        fail "$name was not written"
+    }
+    set channel [open $path]
+    set header [regexp -all -inline {\S+} [gets $channel]]
+    if {[llength $header] == 0} {
+        close $channel
+        fail "$name is empty"
+    }
+    if {[llength $header] != 2 || [string is double -strict [lindex $header 0]]} {
+        close $channel
+        fail "$name: the first line must name two columns, time and level, not '[join $header]'"
+    }
+
+    set half [expr {$vdd/2.0}]
+    set edges {}
+    set previous Inf
+    set rows 0
+    while {[gets $channel line] >= 0} {
+        incr rows
+        # nan and inf are the only words that pass as numbers, and both contain an n
+        if {[catch {llength $line} fields] || $fields != 2 || ![string is double -strict [lindex $line 0]]
+                || ![string is double -strict [set level [lindex $line 1]]] || [string match -nocase *n* $line]} {
+            close $channel
+            set fields [regexp -all -inline {\S+} $line]
+            if {[llength $fields] != 2} {
+                fail "$name: line [expr {$rows + 1}] has [llength $fields] fields, the header has 2"
+            }
+            fail "$name: line [expr {$rows + 1}]: '[join $fields]' is not a finite time and level"
+        }
+        if {$previous < $half && $level >= $half} {
+            lappend edges [lindex $line 0]
+        }
+        set previous $level
+    }
+    close $channel
+    if {$rows < 2} {
+        fail "$name holds no data"
+    }
+    return $edges
 }
 
 # Numerics
@@ -147,13 +202,18 @@ proc falls_through {frequencies magnitudes level start} {
 # trapezoids over the samples that lie inside [from, to]
 proc integrate {xs ys from to} {
     set sum 0.0
+    set intervals 0
     set n [llength $xs]
     for {set k 1} {$k < $n} {incr k} {
         set x0 [lindex $xs [expr {$k - 1}]]
         set x1 [lindex $xs $k]
         if {$x0 >= $from && $x1 <= $to} {
             set sum [expr {$sum + 0.5*([lindex $ys [expr {$k - 1}]] + [lindex $ys $k])*($x1 - $x0)}]
+            incr intervals
         }
+    }
+    if {$intervals == 0} {
+        fail "no two samples lie inside [format %.4g $from] to [format %.4g $to]"
     }
     return $sum
 }
@@ -178,6 +238,14 @@ proc read_card {path} {
         if {![dict exists $card $key]} {
             fail "$path has no $key"
         }
+    }
+    foreach key {rt gain v_lim v_hyst} {
+        if {[dict get $card $key] <= 0} {
+            fail "$path: $key must be above zero, not [dict get $card $key]"
+        }
+    }
+    if {[dict get $card v_hyst] >= 2*[dict get $card v_lim]} {
+        fail "$path: v_hyst ([dict get $card v_hyst] V) must be below twice v_lim ([dict get $card v_lim] V)"
     }
     return $card
 }

@@ -87,19 +87,7 @@ proc current_samples {events} {
 }
 
 proc rising_edges {path vdd} {
-    set edges 0
-    set channel [open $path]
-    gets $channel
-    set previous 0.0
-    while {[gets $channel line] >= 0} {
-        set level [lindex $line 1]
-        if {$previous < $vdd/2 && $level >= $vdd/2} {
-            incr edges
-        }
-        set previous $level
-    }
-    close $channel
-    return $edges
+    return [llength [rising_edge_times $path $vdd]]
 }
 
 proc main {corner} {
@@ -188,4 +176,7 @@ plot '[file join $folder pileup.txt]' using 1:6 with points pt 7 ps 0.8 title 'm
     }
 }
 
-main [expr {$argc > 0 ? [lindex $argv 0] : "tt"}]
+# main only when run as a script, not when the tests source it
+if {[info script] eq $::argv0} {
+    main [expr {$argc > 0 ? [lindex $argv 0] : "tt"}]
+}

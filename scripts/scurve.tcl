@@ -61,20 +61,12 @@ proc stimulus {folder code vdd levels pulses noise_rms} {
 proc edges_per_period {path vdd periods} {
     global period
     set counts [lrepeat $periods 0]
-    set channel [open $path]
-    gets $channel
-    set previous 0.0
-    while {[gets $channel line] >= 0} {
-        lassign $line time level
-        if {$previous < $vdd/2 && $level >= $vdd/2} {
-            set index [expr {int(floor($time/$period))}]
-            if {$index >= 0 && $index < $periods} {
-                lset counts $index [expr {[lindex $counts $index] + 1}]
-            }
+    foreach time [rising_edge_times $path $vdd] {
+        set index [expr {int(floor($time/$period))}]
+        if {$index >= 0 && $index < $periods} {
+            lset counts $index [expr {[lindex $counts $index] + 1}]
         }
-        set previous $level
     }
-    close $channel
     return $counts
 }
 
@@ -265,4 +257,7 @@ plot '[file join $folder scurve.txt]' using 1:5 with points pt 7 ps 0.6 title '$
     }
 }
 
-main [expr {$argc > 0 ? [lindex $argv 0] : "tt"}]
+# main only when run as a script, not when the tests source it
+if {[info script] eq $::argv0} {
+    main [expr {$argc > 0 ? [lindex $argv 0] : "tt"}]
+}

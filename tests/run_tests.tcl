@@ -41,16 +41,7 @@ proc run_script {script arguments} {
     return [list $code $output $errors]
 }
 
-proc report {name problem} {
-    global passed failed
-    if {$problem eq ""} {
-        puts "pass $name"
-        incr passed
-    } else {
-        puts "FAIL $name: $problem"
-        incr failed
-    }
-}
+source [file join [file dirname [file normalize [info script]]] report.tcl]
 
 # Test kinds
 
@@ -249,6 +240,23 @@ foreach {script arguments} [list count_pulses.tcl $count_arguments trip_point.tc
     fault $prefix/ragged_row $script "bad_ragged.txt $arguments" "line 4 has 3 fields"
     fault $prefix/time_backwards $script "bad_time_backwards.txt $arguments" "does not increase"
     fault $prefix/time_repeated $script "bad_time_repeated.txt $arguments" "does not increase"
+}
+
+# Channel model measurement procs, in their own interpreter
+
+set channel [open |[list $tclsh [file join $tests model_tests.tcl] 2>@1]]
+set model_passed ""
+while {[gets $channel line] >= 0} {
+    if {![regexp {^(\d+) passed, (\d+) failed$} $line -> model_passed model_failed]} {
+        puts $line
+    }
+}
+catch {close $channel}
+if {$model_passed eq ""} {
+    report model_tests "stopped before its summary"
+} else {
+    incr passed $model_passed
+    incr failed $model_failed
 }
 
 puts "$passed passed, $failed failed"

@@ -1,0 +1,2 @@
+* Channel model card with no parameters
+.model channel_model fait_channel

@@ -1,0 +1,370 @@
+#!/usr/bin/env tclsh
+# Tests of the channel model's measurement procs, run in this interpreter
+
+set tests [file dirname [file normalize [info script]]]
+set scripts [file join [file dirname $tests] scripts]
+set cases [file join $tests cases]
+set passed 0
+set failed 0
+
+foreach script {model_fit.tcl scurve.tcl pileup.tcl} {
+    source [file join $scripts $script]
+}
+
+# The scripts' fail ends the process. Here it raises an error instead, which the fault tests
+# tell from a plain Tcl error by its error code.
+proc fail {message} {
+    return -code error -errorcode FAIT $message
+}
+
+proc case {name} {
+    global cases
+    return [file join $cases $name]
+}
+
+source [file join [file dirname [file normalize [info script]]] report.tcl]
+
+# Test kinds
+
+# A body that returns "" when its checks hold, or else the first problem
+proc test {name body} {
+    if {[catch {apply [list {} $body]} problem]} {
+        report $name "stopped: $problem"
+    } else {
+        report $name $problem
+    }
+}
+
+# A body that must stop through fail, with a message that contains every one of the phrases
+proc fault {name body phrases} {
+    set status [catch {apply [list {} $body]} message options]
+    if {$status == 0} {
+        report $name "returned '$message', expected an error"
+        return
+    }
+    if {[dict get $options -errorcode] ne "FAIT"} {
+        report $name "stopped without a message of its own: $message"
+        return
+    }
+    foreach phrase $phrases {
+        if {[string first $phrase $message] < 0} {
+            report $name "expected '$phrase' in: $message"
+            return
+        }
+    }
+    report $name ""
+}
+
+# Checks
+
+proc near {what got expected {tolerance 1e-9}} {
+    if {abs($got - $expected) <= $tolerance*abs($expected)} {
+        return ""
+    }
+    return "$what = [format %.9g $got], expected [format %.9g $expected]"
+}
+
+proc same {what got expected} {
+    if {$got eq $expected} {
+        return ""
+    }
+    return "$what = '$got', expected '$expected'"
+}
+
+proc below {what got limit} {
+    if {$got < $limit} {
+        return ""
+    }
+    return "$what = [format %.6g $got], expected below [format %.6g $limit]"
+}
+
+proc first {args} {
+    foreach problem $args {
+        if {$problem ne ""} {
+            return $problem
+        }
+    }
+    return ""
+}
+
+# Signals
+
+# An ac dec sweep, written to 11 digits as ngspice writes its tables
+proc log_grid {start stop per_decade} {
+    set points [expr {round(log10($stop/$start)*$per_decade)}]
+    set grid {}
+    for {set k 0} {$k <= $points} {incr k} {
+        lappend grid [expr {double([format %.10e [expr {$start*pow(10, double($k)/$per_decade)}]])}]
+    }
+    return $grid
+}
+
+proc one_pole {frequencies gain pole} {
+    return [lmap f $frequencies {expr {$gain/sqrt(1 + ($f/$pole)**2)}}]
+}
+
+proc noise_densities {frequencies white slope} {
+    return [lmap f $frequencies {expr {sqrt($white + $slope*$f*$f)}}]
+}
+
+# at
+
+# y = 2x + 1 in both x orders, and y = 7 - 2x
+test at_rising_x {
+    first [near "y at 1.5" [at {0 1 2 3} {1 3 5 7} 1.5] 4.0] \
+        [near "y at 3" [at {0 1 2 3} {1 3 5 7} 3] 7.0]
+}
+test at_falling_x {
+    first [near "y at 1.5" [at {3 2 1 0} {7 5 3 1} 1.5] 4.0] \
+        [near "y at 0" [at {3 2 1 0} {7 5 3 1} 0] 1.0]
+}
+test at_falling_y {
+    near "y at 0.25" [at {0 1 2 3} {7 5 3 1} 0.25] 6.5
+}
+test at_uneven_segments {
+    first [near "y at 0.5" [at {0 1 3 4} {0 10 10 0} 0.5] 5.0] \
+        [near "y at 2" [at {0 1 3 4} {0 10 10 0} 2] 10.0] \
+        [near "y at 3.5" [at {0 1 3 4} {0 10 10 0} 3.5] 5.0]
+}
+fault at_below_range {at {0 1 2 3} {1 3 5 7} -0.5} {"-0.5 lies outside the sampled range 0 to 3"}
+fault at_above_range_falling_x {at {3 2 1 0} {7 5 3 1} 3.5} {"3.5 lies outside the sampled range 3 to 0"}
+
+# falls_through
+
+# one pole at 33 MHz on 10 points a decade, a quarter of the deck's density
+test falls_through_one_pole {
+    set frequencies [log_grid 1e3 1e10 10]
+    set magnitudes [one_pole $frequencies 5e3 33e6]
+    near "-3 dB point" [falls_through $frequencies $magnitudes [expr {5e3/sqrt(2)}] 1e3] 33e6 0.01
+}
+
+# half the gain is reached at sqrt(3) times the pole
+test falls_through_half_gain {
+    set frequencies [log_grid 1e3 1e10 10]
+    set magnitudes [one_pole $frequencies 5e3 33e6]
+    near "-6 dB point" [falls_through $frequencies $magnitudes 2.5e3 1e3] [expr {33e6*sqrt(3)}] 0.01
+}
+
+# a magnitude that falls by 0.5 a decade is crossed at 0.75 exactly half a decade above 1 MHz
+test falls_through_log_interpolation {
+    near "crossing" [falls_through {1e6 1e7 1e8} {1.0 0.5 0.0} 0.75 1e6] [expr {sqrt(10)*1e6}]
+}
+
+# a band pass from 100 kHz to 100 MHz rises through the level before it falls through it
+test falls_through_after_rise {
+    set frequencies [log_grid 1e3 1e10 10]
+    set magnitudes [lmap f $frequencies {expr {1e3*($f/1e5)/sqrt(1 + ($f/1e5)**2)/sqrt(1 + ($f/1e8)**2)}}]
+    near "upper -3 dB point" [falls_through $frequencies $magnitudes [expr {1e3/sqrt(2)}] 1e3] 1e8 0.01
+}
+
+# a dip at 3.2 kHz lies below the start and must be passed over
+test falls_through_from_start {
+    set frequencies [log_grid 1e3 1e10 10]
+    set magnitudes [lreplace [one_pole $frequencies 5e3 33e6] 5 5 0.0]
+    near "-3 dB point" [falls_through $frequencies $magnitudes [expr {5e3/sqrt(2)}] 1e6] 33e6 0.01
+}
+
+fault falls_through_never {
+    set frequencies [log_grid 1e3 1e6 10]
+    falls_through $frequencies [one_pole $frequencies 5e3 33e6] [expr {5e3/sqrt(2)}] 1e3
+} {"never falls to 3536 above 1e+03 Hz"}
+
+# integrate
+
+# Trapezoids are exact on a line: 3x + 1 gives 8 from 0 to 2 and 4 from 0.5 to 1.5.
+test integrate_line {
+    set xs [lmap k {0 1 2 3 4 5 6 7 8} {expr {$k*0.25}}]
+    set ys [lmap x $xs {expr {3*$x + 1}}]
+    first [near "0 to 2" [integrate $xs $ys 0 2] 8.0] [near "0.5 to 1.5" [integrate $xs $ys 0.5 1.5] 4.0]
+}
+
+# x^2 from 0 to 1 in 100 steps is 1/3 plus h^2/6
+test integrate_square {
+    set xs {}
+    for {set k 0} {$k <= 100} {incr k} {
+        lappend xs [expr {$k/100.0}]
+    }
+    set ys [lmap x $xs {expr {$x*$x}}]
+    near "0 to 1" [integrate $xs $ys 0 1] [expr {1/3.0 + 1e-4/6}] 1e-9
+}
+
+# a white density of 2 pA/rtHz from 1 kHz to 1 GHz on the noise deck's grid
+test integrate_white_noise {
+    set frequencies [log_grid 1e3 1e9 40]
+    set power [lrepeat [llength $frequencies] 4e-24]
+    near "noise power" [integrate $frequencies $power 1e3 1e9] [expr {4e-24*(1e9 - 1e3)}]
+}
+
+fault integrate_outside_samples {integrate {0 1 2} {1 1 1} 5 10} {"no two samples lie inside 5 to 10"}
+fault integrate_reversed_range {integrate {0 1 2} {1 1 1} 2 0} {"no two samples lie inside 2 to 0"}
+
+# fit_noise
+
+# in^2 = a + b f^2 with a = (2 pA/rtHz)^2 and b = 1e-40, which meet at 200 MHz inside the band
+test fit_noise_known {
+    set frequencies [log_grid 1e3 1e9 40]
+    lassign [fit_noise $frequencies [noise_densities $frequencies 4e-24 1e-40] {5e6 300e6}] a b worst
+    first [near a $a 4e-24 1e-6] [near b $b 1e-40 1e-6] [below worst $worst 1e-9]
+}
+
+# ten times the density outside the band, as a flicker hump would give
+test fit_noise_band_only {
+    set frequencies [log_grid 1e3 1e9 40]
+    set densities [lmap f $frequencies density [noise_densities $frequencies 4e-24 1e-40] {
+        expr {$f < 5e6 || $f > 300e6 ? 10*$density : $density}
+    }]
+    lassign [fit_noise $frequencies $densities {5e6 300e6}] a b worst
+    first [near a $a 4e-24 1e-6] [near b $b 1e-40 1e-6] [below worst $worst 1e-9]
+}
+
+# +2% at the first point in the band and -6% at the last, then the other way round: the
+# worst must come out near 6% both times
+foreach {name low_error high_error} {fit_noise_worst_last 1.02 0.94 fit_noise_worst_first 0.94 1.02} {
+    test $name [string map [list LOW $low_error HIGH $high_error] {
+        set frequencies [log_grid 1e3 1e9 40]
+        set densities [noise_densities $frequencies 4e-24 1e-40]
+        set low_index [expr {[lsearch -bisect -real $frequencies 5e6] + 1}]
+        set high_index [lsearch -bisect -real $frequencies 300e6]
+        lset densities $low_index [expr {LOW*[lindex $densities $low_index]}]
+        lset densities $high_index [expr {HIGH*[lindex $densities $high_index]}]
+        lassign [fit_noise $frequencies $densities {5e6 300e6}] a b worst
+        near worst $worst 0.06 0.15
+    }]
+}
+
+fault fit_noise_few_points {
+    set frequencies [log_grid 1e3 1e9 40]
+    fit_noise $frequencies [noise_densities $frequencies 4e-24 1e-40] {5e6 6e6}
+} {"too few noise points"}
+
+# a density that falls as 1/f has no white floor
+fault fit_noise_falling {
+    set frequencies [log_grid 1e3 1e9 40]
+    fit_noise $frequencies [lmap f $frequencies {expr {2e-12*1e6/$f}}] {5e6 300e6}
+} {"does not fit white plus f^2"}
+
+fault fit_noise_zero_density {
+    set frequencies [log_grid 1e3 1e9 40]
+    set densities [noise_densities $frequencies 4e-24 1e-40]
+    lset densities [lsearch -bisect -real $frequencies 1e7] 0.0
+    fit_noise $frequencies $densities {5e6 300e6}
+} {"not above zero"}
+
+# read_table
+
+test read_table_known {
+    set table [read_table [case model_table.txt]]
+    first [same names [dict keys $table] {frequency v(in) signal}] \
+        [same frequency [column $table frequency] {1000.0 10000.0 100000.0}] \
+        [same v(in) [column $table v(in)] {0.5 0.6 0.7}] \
+        [same signal [column $table signal] {-2.0 -3.0 -4.0}]
+}
+fault read_table_no_column {column [read_table [case model_table.txt]] v(out)} {"no column v(out)"}
+fault read_table_no_names {column [read_table [case model_no_names.txt]] v(disc)} {"no column v(disc)"}
+
+# read_card, firing_level and calibrate
+
+# model_binary.mod by hand: the tanh reaches v_hyst/2 = 0.1 V when its argument is
+# atanh(0.1/0.5) = 0.5 ln 1.5 = 0.20273255, which takes 0.5 V*0.20273255/(5*10 kohm) =
+# 2.0273255 uA above the threshold. Code 0 then fires at 15 + 2.0273255 = 17.0273255 uA,
+# every code unit takes 0.4 uA off, and the half unit takes 0.2 uA.
+test read_card_known {
+    set card [read_card [case model_binary.mod]]
+    first [same keys [lsort [dict keys $card]] {gain i_top rt v_hyst v_lim w0 w1 w2 w3 w4 w_half}] \
+        [near rt [dict get $card rt] 10e3] [near i_top [dict get $card i_top] 15e-6] \
+        [near w4 [dict get $card w4] 6.4e-6] [near w0 [dict get $card w0] 0.4e-6] \
+        [near w_half [dict get $card w_half] 0.2e-6]
+}
+foreach {name code half expected} {
+    firing_level_code_0 0 0 17.0273255e-6
+    firing_level_lsb 1 0 16.6273255e-6
+    firing_level_msb 16 0 10.6273255e-6
+    firing_level_half 0 1 16.8273255e-6
+    firing_level_full 31 1 4.4273255e-6
+} {
+    test $name [string map [list CODE $code HALF $half EXPECTED $expected] {
+        near "level of code CODE, half HALF" [firing_level [read_card [case model_binary.mod]] CODE HALF] EXPECTED 1e-7
+    }]
+}
+
+# At 10 uA the search keeps 16 (10.627 uA) and 1 (10.227 uA) and drops 8, 4 and 2, so code
+# 17 fires at 10.027 uA with the half unit moved. At 11 uA it drops 16 and keeps the rest,
+# which gives code 15 at 10.827 uA.
+foreach {name reference code firing} {
+    calibrate_10ua 10e-6 17 10.0273255e-6
+    calibrate_11ua 11e-6 15 10.8273255e-6
+    calibrate_above_top 20e-6 0 16.8273255e-6
+    calibrate_below_bottom 1e-6 31 4.4273255e-6
+} {
+    test $name [string map [list REFERENCE $reference CODE $code FIRING $firing] {
+        lassign [calibrate [read_card [case model_binary.mod]] REFERENCE] code firing
+        first [same code $code CODE] [near "firing level" $firing FIRING 1e-7]
+    }]
+}
+
+fault read_card_missing {read_card [case model_no_such_card.mod]} {"no model card at" model_no_such_card.mod}
+fault read_card_empty {read_card [case model_empty.txt]} {"has no rt"}
+fault read_card_header_only {read_card [case model_card_header_only.mod]} {"has no rt"}
+fault read_card_garbled {read_card [case model_card_garbled.mod]} {"w0 is not a finite number (0.4u)"}
+fault read_card_spaced {read_card [case model_card_spaced.mod]} {"has no rt"}
+fault read_card_zero_gain {read_card [case model_card_zero_gain.mod]} {"gain must be above zero"}
+fault read_card_wide_hysteresis {read_card [case model_card_wide_hysteresis.mod]} {"must be below twice v_lim"}
+
+# edges_per_period and rising_edges
+
+# model_disc.txt in 100 ns periods, with half of 1.2 V at 0.6 V: a rise at 12 ns, one that
+# reaches exactly 0.6 V at 120 ns, a dip to 0.59 V and back at 160 ns, and a rise exactly on
+# the boundary at 300 ns, which belongs to the period that starts there. The trace ends high,
+# so it has 4 rising edges and 3 falling ones.
+test edges_per_period_known {
+    same counts [edges_per_period [case model_disc.txt] 1.2 4] {1 2 0 1}
+}
+test rising_edges_known {
+    same edges [rising_edges [case model_disc.txt] 1.2] 4
+}
+
+# at 2.4 V the level is 1.2 V, which the rises to 0.6 V and 0.61 V do not reach
+test edges_per_period_other_supply {
+    same counts [edges_per_period [case model_disc.txt] 2.4 4] {1 1 0 1}
+}
+test rising_edges_other_supply {
+    same edges [rising_edges [case model_disc.txt] 2.4] 3
+}
+
+# high from the start, low at 60 ns, high again at 110 ns: one edge
+test edges_per_period_starts_high {
+    same counts [edges_per_period [case model_disc_starts_high.txt] 1.2 2] {0 1}
+}
+test rising_edges_starts_high {
+    same edges [rising_edges [case model_disc_starts_high.txt] 1.2] 1
+}
+
+foreach {name call} {
+    edges_per_period {edges_per_period $path 1.2 4}
+    rising_edges {rising_edges $path 1.2}
+} {
+    fault $name/no_names "[list set path [case model_no_names.txt]]; $call" {"must name two columns"}
+    fault $name/three_columns "[list set path [case model_table.txt]]; $call" {"must name two columns"}
+}
+
+# Faults of every reader
+
+foreach {name call} {
+    read_table {read_table $path}
+    edges_per_period {edges_per_period $path 1.2 4}
+    rising_edges {rising_edges $path 1.2}
+} {
+    foreach {fault file phrases} {
+        missing_file model_no_such_file.txt {"model_no_such_file.txt was not written"}
+        empty_file model_empty.txt {"model_empty.txt is empty"}
+        header_only model_header_only.txt {"model_header_only.txt holds no data"}
+        garbled_number model_garbled.txt {model_garbled.txt 1.2.0 "not a finite"}
+        nan model_nan.txt {model_nan.txt nan "not a finite"}
+        ragged_row model_ragged.txt {"model_ragged.txt: line 4 has 3 fields, the header has 2"}
+    } {
+        fault $name/$fault "[list set path [case $file]]; $call" $phrases
+    }
+}
+
+puts "$passed passed, $failed failed"
+exit [expr {$failed > 0}]

@@ -142,7 +142,8 @@ Characteristics
 ---------------
 
 Every row of the sign-off is listed below with its worst figure, the corner where it falls,
-and the range over the runs, from the reports of the run named in the table's first line. The
+and the range over the runs, from the reports of the clean-clone ``.ci/run`` of commit 319ecd6
+(2026-12-21 03:24 to 04:05 UTC), which ended in SIGNOFF PASS for all three configurations. The
 channel's rows ran at tt (1.2 V, 27 C), ss_hot (1.08 V, 70 C), ss_cold (1.08 V, 0 C) and
 ff_cold (1.32 V, 0 C), with ten mismatch seeds a corner for the trip point. In the Source
 column, the extracted core means the TIA cell and the post-amplifier as extracted netlists
@@ -213,7 +214,7 @@ estimates false counts from noise by Rice's formula, nu = f_rms exp(-u^2 / 2 sig
 sigma and f_rms from the model's ``.noise`` at the discriminator input and u the calibrated
 firing level. This is an estimate, because ngspice's devices are silent in transient.
 
-.. list-table:: Model fit (``signoff sim signoff/fait.toml model`` at each corner, 2026-12-21 02:40 to 03:03 UTC)
+.. list-table:: Model fit (``model`` testbench in the clean-clone .ci/run of commit 319ecd6, 2026-12-21 03:24 to 04:05 UTC)
    :header-rows: 1
 
    * - Figure
@@ -258,9 +259,9 @@ firing level. This is an estimate, because ngspice's devices are silent in trans
      - 21, 9.90
    * - Input noise, block runs and model, 1 kHz to 200 MHz (nA rms)
      - 40.8, 31.6
-     -
-     -
-     -
+     - 45.6, 33.8
+     - 40.2, 29.1
+     - 38.2, 31.2
    * - Firing level over the noise sigma
      - 211
      - 220

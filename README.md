@@ -27,12 +27,13 @@ what changed and why.
 
 ## Results
 
-Figures from the sign-off in `.ci/run` on a clean clone of commit 0cf9261, 2026-12-21 00:45 to
-01:20 UTC (`make check`, report in `build/signoff/fait/report.json`). The TIA cell and the
-post-amplifier are drawn, so every channel row ran on their extracted netlists (capacitance
-only) with the bias, trim DAC, discriminator and logic buffers still on the schematic. Worst is
-the worst value over the four corners (tt, ss_hot, ss_cold, ff_cold), and over the ten mismatch
-seeds where the row has them.
+Figures from the sign-off in `.ci/run` on a clean clone of commit 319ecd6, 2026-12-21 03:24 to
+04:05 UTC (`make check`, reports in `build/signoff/*/report.json`), which ended in SIGNOFF PASS
+for the channel, the TIA cell and the post-amplifier. The TIA cell and the post-amplifier are
+drawn, so every channel row ran on their extracted netlists (capacitance only) with the bias,
+trim DAC, discriminator and logic buffers still on the schematic. Worst is the worst value over
+the four corners (tt, ss_hot, ss_cold, ff_cold), and over the ten mismatch seeds where the row
+has them. The datasheet lists every row of that run.
 
 | Row | Specification | Worst | Where | Range over the runs | Source |
 |---|---|---|---|---|---|
@@ -48,6 +49,12 @@ seeds where the row has them.
 | Miscounts at tt (function) | none | 0 | tt | | extracted core, logic acting |
 | Power at tt | at most 9 mW | 2.98 mW | tt | | extracted core |
 | Bias settling after the supply reaches 90% (1 and 100 us ramps) | at most 5 us | 0.01 us | ss_hot, 1 us ramp | 0 to 0.01 | schematic (bias) |
+| Model less channel transimpedance at 1 MHz | within 1 dB | +0.008 dB | ss_cold | 0.0001 to 0.008 | model against the extracted core |
+| Logic testbench around the model: failed checks | none | 0 | one run | | RTL, d_cosim |
+| Reset test: outputs unknown after reset | none | 0 | one run | | RTL, Icarus |
+| Setup slack, slow and fast corners, 5% derate | at least 0 | 3.62 ns | slow | | routed logic |
+| Hold slack, slow and fast corners, 5% derate | at least 0 | 0.114 ns | fast | | routed logic |
+| Routing, antenna, DRC and timing violations | none | 0 | | | routed logic |
 
 The drawn blocks have configurations of their own, which passed in the same run: the TIA cell
 (`signoff/tia.toml`, 22,965 um2, DRC clean, LVS matched, loop phase margin with the detector,
@@ -55,7 +62,15 @@ pad and post-amplifier load 70.4 to 77.8 deg on the extracted cell) and the post
 (`signoff/postamp.toml`, 1,248 um2, DRC clean, LVS matched, differential gain at 1 MHz 13.4 to
 15.1 dB on the extracted cell, at least 12 required).
 
-The project adds rows of its own, all met in the same run: trim DAC step 0.29 to 0.39 uA (at
+The planted faults were all caught in the same run: the discriminator's cross-coupled loads
+copied from its diodes (row `discriminator_hysteresis`), a via left out of the post-amplifier's
+layout (LVS), eight of the trim DAC's sixteen MSB units cut (row `dac_msb_step_hot_low_supply`; a
+`signoff sim` of the model at tt on a patched copy, 2026-12-21 02:55 UTC, fitted an MSB weight
+of 2.96 uA against 5.89 uA), and the calibration
+search ending one bit early (row `logic_bench`, 20 failed checks).
+
+The project adds rows of its own, all met in the same run: `count` held low from the reset
+release until `ready` (no edge at any corner); trim DAC step 0.29 to 0.39 uA (at
 most 0.6), and 0.49 uA at ff_cold moved to 70 C and 1.08 V, the crossing where it is largest;
 code 0 trips at 12.0 uA or more and code 31 at 4.1 uA or less; first post-amplifier tail at
 0.18 V or more at the trip point; the feedback resistor's 4kT/Rf at 14 to 18% of the input noise
@@ -64,12 +79,21 @@ logic's 6 us wait, and the replica reference within 0.04 mV of its settled value
 calibration trial; 20 and 0 counts at the hot low-supply crossing; start-up device at 0.4 nA
 or less once the bias is up; discriminator output levels within 0.1 V of the rails from 1.08 to
 1.32 V, hysteresis 85 to 102 mV and a rising delay of 1.2 ns at most. The plots in
-`doc/zt.png` and `doc/counts.png` are drawn by `make plots` from the waveforms of the same run.
+`doc/zt.png`, `doc/noise.png` and `doc/counts.png` are drawn by `make plots` from the waveforms
+of the same run.
+
+On the model, with the tt card of a model run of 2026-12-21 03:03 UTC (the same figures as
+this run's), the threshold s-curve passes 50% at 11.04 uA of
+pulse peak with a 10 to 90% width of 0.10 uA, and Poisson trains of one to three photons give
+0.98 counts per event at 1 Mcps and 0.58 at 30 Mcps (`make scurve`, `make pileup`; the
+datasheet has the runs). False counts from the channel's noise are estimated by Rice's formula
+at about 200 sigma or more of threshold at every corner, a rate below 10^-8000 per second.
 
 The block testbenches were also run once at eight crossings of the supply, temperature and
 process ranges, on the schematic ([doc/crossings.rst](doc/crossings.rst)). Rows still open, and
-the parts of the design not built yet, are listed in [signoff/pending](signoff/pending), which
-CI prints.
+parts of the design not built yet, would stand in [signoff/pending](signoff/pending), which CI
+prints. After this run it is empty. The untrimmed trip-point row is a stretch row, printed as
+missed and gating nothing.
 
 ## Use
 

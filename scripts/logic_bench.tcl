@@ -10,39 +10,15 @@ proc run {args} {
     return $output
 }
 
-# Figures printed as "name = value"; each wanted one must appear with a number
+# Printed figures, each wanted one present
 proc read_figures {text wanted where} {
-    set figures [dict create]
-    foreach line [split $text \n] {
-        if {[regexp {^\s*(\w+) = (\S+)\s*$} $line -> name value]} {
-            dict set figures $name $value
-        }
-    }
+    set figures [printed_values $text $where]
     foreach name $wanted {
         if {![dict exists $figures $name]} {
             fail "$where: no figure '$name'"
         }
-        if {![string is double -strict [dict get $figures $name]]} {
-            fail "$where: '$name' is '[dict get $figures $name]', not a number"
-        }
     }
     return $figures
-}
-
-# What the search must find: keep a trial bit while the reference stays below the firing
-# current. Returns the code and the smallest margin met on the way.
-proc expected_code {card offset reference} {
-    set code 0
-    set margin Inf
-    foreach bit {16 8 4 2 1} {
-        set trial [expr {$code | $bit}]
-        set distance [expr {[firing_level $card $trial 0] + $offset - $reference}]
-        set margin [expr {min($margin, abs($distance))}]
-        if {$distance > 0} {
-            set code $trial
-        }
-    }
-    return [list $code $margin]
 }
 
 # Checks of one case against the search's expected answer and the calibration sequence
@@ -144,7 +120,8 @@ proc main {} {
         ready_rise_s ready_rise_2_s ready_fall_s dark_fall_s ref_last_fall_s reference_at_ready_ua
         ref_after dark_after}
     foreach {name offset} $cases {
-        lassign [expected_code $card $offset $reference] expected margin
+        # an offset that raises every firing level is a reference as much lower
+        lassign [calibrate $card [expr {$reference - $offset}]] expected - margin
         if {$margin < $lsb / 4} {
             fail "case $name: the reference comes within [expr {$margin * 1e9}] nA of a trial's threshold"
         }
@@ -170,12 +147,12 @@ proc main {} {
         }
         set figures [read_figures $log $wanted "case $name"]
         set case_failures [check_case $name $figures $expected]
-        puts stderr "case $name: offset [format %.3f [expr {$offset * 1e6}]] uA, code [dict get $figures final_code], expected $expected, $case_failures failed checks"
+        puts stderr "case $name: offset [format %.3f [expr {$offset * 1e6}]] uA, code [format %g [dict get $figures final_code]], expected $expected, $case_failures failed checks"
         incr failures $case_failures
     }
 
     puts "failures = $failures"
-    puts "unknown_outputs = [dict get $reset_figures unknown_outputs]"
+    puts "unknown_outputs = [format %g [dict get $reset_figures unknown_outputs]]"
 }
 
 main

@@ -40,13 +40,20 @@ proc run_ngspice {deck} {
     }
 
     # a measure that found no point leaves the -999 that the deck set before it
-    set values [dict create]
-    foreach {- key value} [regexp -all -inline -line {^(\w+) = (\S+)$} $text] {
-        set value [number $value "$name: $key"]
+    set values [printed_values $text $name]
+    dict for {key value} $values {
         if {$value == -999} {
             fail "$name: the measure behind $key found no point"
         }
-        dict set values $key $value
+    }
+    return $values
+}
+
+# Results echoed as "name = value", one a line, each a finite number
+proc printed_values {text where} {
+    set values [dict create]
+    foreach {- key value} [regexp -all -inline -line {^(\w+) = (\S+)$} $text] {
+        dict set values $key [number $value "$where: $key"]
     }
     return $values
 }
@@ -269,16 +276,20 @@ proc firing_level {card code half} {
 }
 
 # The calibration logic's search on the card: each bit stays while the channel does not fire
-# at the reference, then the half unit moves. Returns the code and the firing level.
+# at the reference, then the half unit moves. Returns the code, its firing level, and the
+# closest that any trial's firing level came to the reference.
 proc calibrate {card reference} {
     set code 0
+    set margin Inf
     foreach bit {4 3 2 1 0} {
         set trial [expr {$code | (1 << $bit)}]
-        if {[firing_level $card $trial 0] > $reference} {
+        set distance [expr {[firing_level $card $trial 0] - $reference}]
+        set margin [expr {min($margin, abs($distance))}]
+        if {$distance > 0} {
             set code $trial
         }
     }
-    return [list $code [firing_level $card $code 1]]
+    return [list $code [firing_level $card $code 1] $margin]
 }
 
 # The card of a model run at a corner, made by that run if the folder has none

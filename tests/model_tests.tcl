@@ -288,17 +288,20 @@ foreach {name code half expected} {
 }
 
 # At 10 uA the search keeps 16 (10.627 uA) and 1 (10.227 uA) and drops 8, 4 and 2, so code
-# 17 fires at 10.027 uA with the half unit moved. At 11 uA it drops 16 and keeps the rest,
-# which gives code 15 at 10.827 uA.
-foreach {name reference code firing} {
-    calibrate_10ua 10e-6 17 10.0273255e-6
-    calibrate_11ua 11e-6 15 10.8273255e-6
-    calibrate_above_top 20e-6 0 16.8273255e-6
-    calibrate_below_bottom 1e-6 31 4.4273255e-6
+# 17 fires at 10.027 uA with the half unit moved. Its closest trial is 18, at 9.827 uA. At
+# 11 uA it drops 16 and keeps the rest, which gives code 15 at 10.827 uA, and its last trial
+# (15, at 11.027 uA) comes within 0.027 uA. Above the top every trial fires, the last (code 1,
+# 16.627 uA) closest; below the bottom none does, the last (code 31, 4.627 uA) closest.
+foreach {name reference code firing margin} {
+    calibrate_10ua 10e-6 17 10.0273255e-6 0.172674459e-6
+    calibrate_11ua 11e-6 15 10.8273255e-6 0.027325541e-6
+    calibrate_above_top 20e-6 0 16.8273255e-6 3.372674459e-6
+    calibrate_below_bottom 1e-6 31 4.4273255e-6 3.627325541e-6
 } {
-    test $name [string map [list REFERENCE $reference CODE $code FIRING $firing] {
-        lassign [calibrate [read_card [case model_binary.mod]] REFERENCE] code firing
-        first [same code $code CODE] [near "firing level" $firing FIRING 1e-7]
+    test $name [string map [list REFERENCE $reference CODE $code FIRING $firing MARGIN $margin] {
+        lassign [calibrate [read_card [case model_binary.mod]] REFERENCE] code firing margin
+        first [same code $code CODE] [near "firing level" $firing FIRING 1e-7] \
+            [near margin $margin MARGIN 1e-7]
     }]
 }
 

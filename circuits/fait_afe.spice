@@ -8,15 +8,18 @@ xtia vdd vss in in out ref iref ref_en vbp ithr ithr tia
 xpost vdd vss ref out outp outn s1p s1n vbn postamp
 xdac vdd vss b0 b1 b2 b3 b4 half s1p s1n vbn trim_dac
 xdisc vdd vss outp outn disc vbn discriminator
+xwires vss out ref vbn vbp ithr disc fait_wires
+.ends fait_analog
 
-* wire estimates for the runs between blocks
+* wire estimates for the runs between blocks, shared with the model's block testbenches
+.subckt fait_wires vss out ref vbn vbp ithr disc
 cw_out out vss 15f
 cw_ref ref vss 15f
 cw_vbn vbn vss 30f
 cw_vbp vbp vss 20f
 cw_ithr ithr vss 10f
 cw_disc disc vss 5f
-.ends fait_analog
+.ends fait_wires
 
 * channel with its calibration logic
 .subckt fait_afe vdd vss in iref clk rst_n count ready dark

@@ -2,6 +2,7 @@ FAIT model fit: post-amplifier alone, with the trim DAC and loaded by the discri
 .include $SIGNOFF_HEADER
 .include $SIGNOFF_NETLIST
 .include $STDCELLS
+.include $ROOT/circuits/fait_afe.spice
 .include levels.inc
 .csparam supply={vdd}
 .csparam ref_level={ref_level}
@@ -12,10 +13,7 @@ xpost vdd 0 inp inn outp outn s1p s1n vbn postamp
 xdac vdd 0 b0 b1 b2 b3 b4 half s1p s1n vbn trim_dac
 xdisc vdd 0 outp outn disc vbn discriminator
 xload count disc vdd 0 sg13g2_buf_1
-cw_vbn vbn 0 30f
-cw_vbp vbp 0 20f
-cw_ithr ithr 0 10f
-cw_disc disc 0 5f
+xwires 0 inn inp vbn vbp ithr disc fait_wires
 * the threshold current flows into the replica input level, as in the channel
 vithr ithr 0 dc {in_level}
 

@@ -4,17 +4,15 @@ FAIT model fit: TIA alone, loaded by the post-amplifier input
 .include $STDCELLS
 .include $ROOT/benches/detector.inc
 .include $ROOT/benches/code_mid.inc
+.include $ROOT/circuits/fait_afe.spice
 
-* TIA with its bias, the post-amplifier inputs on out and ref, wire estimates as in the channel
+* TIA with its bias, the post-amplifier inputs on out and ref, the channel's wire estimates
 vdd vdd 0 {vdd}
 xbias vdd 0 vbp vbn ithr bias
 xtia vdd 0 in in out ref iref ref_en vbp ithr ithr tia
 xpost vdd 0 ref out outp outn s1p s1n vbn postamp
-cw_out out 0 15f
-cw_ref ref 0 15f
-cw_vbn vbn 0 30f
-cw_vbp vbp 0 20f
-cw_ithr ithr 0 10f
+* no discriminator here, so its wire estimate goes to ground rather than float
+xwires 0 out ref vbn vbp ithr 0 fait_wires
 
 xdet in detector
 iin 0 in dc 0 ac 1

@@ -142,8 +142,8 @@ Characteristics
 ---------------
 
 Every row of the sign-off is listed below with its worst figure, the corner where it falls,
-and the range over the runs, from the reports of the clean-clone ``.ci/run`` of commit 319ecd6
-(2026-12-21 03:24 to 04:05 UTC), which ended in SIGNOFF PASS for all three configurations. The
+and the range over the runs, from the reports of the clean-clone ``.ci/run`` of commit e3e2514
+(2026-12-21 04:12 to 04:49 UTC), which ended in SIGNOFF PASS for all three configurations. The
 channel's rows ran at tt (1.2 V, 27 C), ss_hot (1.08 V, 70 C), ss_cold (1.08 V, 0 C) and
 ff_cold (1.32 V, 0 C), with ten mismatch seeds a corner for the trip point. In the Source
 column, the extracted core means the TIA cell and the post-amplifier as extracted netlists
@@ -214,7 +214,7 @@ estimates false counts from noise by Rice's formula, nu = f_rms exp(-u^2 / 2 sig
 sigma and f_rms from the model's ``.noise`` at the discriminator input and u the calibrated
 firing level. This is an estimate, because ngspice's devices are silent in transient.
 
-.. list-table:: Model fit (``model`` testbench in the clean-clone .ci/run of commit 319ecd6, 2026-12-21 03:24 to 04:05 UTC)
+.. list-table:: Model fit (``model`` testbench in the clean-clone .ci/run of commit e3e2514, 2026-12-21 04:12 to 04:49 UTC)
    :header-rows: 1
 
    * - Figure

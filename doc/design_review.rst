@@ -152,9 +152,9 @@ found, how the design answers it, and which testbench and row show that it holds
        on 8 cores, over the 30 minute aim, 34 of them in the channel's sign-off, whose 40 trip
        runs are the largest part. With the model, the logic testbench, the flow and two more
        faults (the logic fault on the logic testbench, the DAC fault on one DAC run), it took
-       41 minutes (clean clone of 319ecd6). The faults took 67 s and the flow about 4 minutes.
-       The 40 extracted trip runs, about 5.4 minutes each, are 86% of the channel's CPU time,
-       so the aim is missed by them alone, and they are not cut, because each is a seed and
+       37 minutes (clean clone of e3e2514). The faults took 70 s and the flow about 4 minutes.
+       In the run before it (319ecd6, 41 minutes) the 40 extracted trip runs took about
+       5.4 minutes each, 86% of the channel's CPU time, so the aim is missed by them alone, and they are not cut, because each is a seed and
        corner that the locked trip row names.
      - ``.ci/run`` wall time in the closing note of each issue.
    * - M1

@@ -27,8 +27,8 @@ what changed and why.
 
 ## Results
 
-Figures from the sign-off in `.ci/run` on a clean clone of commit 319ecd6, 2026-12-21 03:24 to
-04:05 UTC (`make check`, reports in `build/signoff/*/report.json`), which ended in SIGNOFF PASS
+Figures from the sign-off in `.ci/run` on a clean clone of commit e3e2514, 2026-12-21 04:12 to
+04:49 UTC (`make check`, reports in `build/signoff/*/report.json`), which ended in SIGNOFF PASS
 for the channel, the TIA cell and the post-amplifier. The TIA cell and the post-amplifier are
 drawn, so every channel row ran on their extracted netlists (capacitance only) with the bias,
 trim DAC, discriminator and logic buffers still on the schematic. Worst is the worst value over

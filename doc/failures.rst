@@ -175,3 +175,10 @@ Core cut short by the row grid
    The first floorplan asked for a core of 100 um, and the flow snapped its rows to whole row
    heights from the die origin, which left a core 98.28 um tall, under what the power ring
    needs. The core now starts at 22.68 um and is 102.06 um tall.
+
+Floating wire estimate in a block testbench
+   When the wire estimates moved into one subcircuit, the model's TIA testbench, which has no
+   discriminator, left that subcircuit's ``disc`` pin on a node of its own. The capacitor alone
+   made the operating point singular, ngspice fell back to a transient start, and the fitted
+   transresistance moved by 0.3%. The pin is tied to ground there, and the fit's figures are
+   again those of the run before the change.

@@ -22,9 +22,10 @@ cw_disc disc vss 5f
 .ends fait_wires
 
 * channel with its calibration logic
-.subckt fait_afe vdd vss in iref clk rst_n count ready dark
-xana vdd vss in iref ref_en trim4 trim3 trim2 trim1 trim0 ready disc fait_analog
-xcal vdd vss clk rst_n disc trim4 trim3 trim2 trim1 trim0 ref_en dark ready fait_logic
+.subckt fait_afe vdd vss in iref clk rst_n count ready dark cal_fail
+xana vdd vss in iref ref_en trim4 trim3 trim2 trim1 trim0 half disc fait_analog
+xcal vdd vss clk rst_n disc trim4 trim3 trim2 trim1 trim0 half ref_en dark ready cal_fail
++ fait_logic
 * count output, held low until calibration is done so no counter downstream sees the trials
 xcount count disc ready vdd vss sg13g2_and2_1
 .ends fait_afe

@@ -1,6 +1,7 @@
 * FAIT calibration logic, fait_cal in Icarus through the XSPICE d_cosim model
 
-.subckt fait_logic vdd vss clk rst_n disc trim4 trim3 trim2 trim1 trim0 ref_en dark ready
+.subckt fait_logic vdd vss clk rst_n disc trim4 trim3 trim2 trim1 trim0 half ref_en dark ready
++ cal_fail
 
 * Input buffers
 xbuf_clk clk_in clk vdd vss sg13g2_buf_1
@@ -17,20 +18,21 @@ abridge_in [clk_in rst_n_in disc_in] [clk_d rst_n_d disc_d] fait_logic_adc
 * Calibration logic
 * The Icarus shim maps the first bit of each list to the MSB of the vector, so
 * the input is digital_in[2:0] = {clk, rst_n, disc} and the output is
-* digital_out[7:0] = {trim4, trim3, trim2, trim1, trim0, ref_en, dark, ready}.
+* digital_out[9:0] = {trim4, trim3, trim2, trim1, trim0, half, ref_en, dark, ready, cal_fail}.
 * The object is built by "make cosim". Note that d_cosim holds every output low
 * through the DC operating point, and the reset values (trim 10000, dark high)
 * only appear about 0.1 ns into a transient.
 * ngspice lowercases the path in sim_args, so it is given relative to the project
 * root, and a testbench must cd to the root before its first analysis.
 acal [clk_d rst_n_d disc_d]
-+ [trim4_d trim3_d trim2_d trim1_d trim0_d ref_en_d dark_d ready_d] fait_logic_cal
++ [trim4_d trim3_d trim2_d trim1_d trim0_d half_d ref_en_d dark_d ready_d cal_fail_d] fait_logic_cal
 .model fait_logic_cal d_cosim simulation="ivlng"
 + sim_args=["build/cosim/fait_cal_cosim.vvp"] delay=50p
 
 * Digital to analog
-abridge_out [trim4_d trim3_d trim2_d trim1_d trim0_d ref_en_d dark_d ready_d]
-+ [trim4_out trim3_out trim2_out trim1_out trim0_out ref_en_out dark_out ready_out]
+abridge_out [trim4_d trim3_d trim2_d trim1_d trim0_d half_d ref_en_d dark_d ready_d cal_fail_d]
++ [trim4_out trim3_out trim2_out trim1_out trim0_out half_out ref_en_out dark_out ready_out
++ cal_fail_out]
 + fait_logic_dac
 .model fait_logic_dac dac_bridge out_low=0 out_high={vdd} t_rise=50p t_fall=50p
 
@@ -40,8 +42,10 @@ xbuf_trim3 trim3 trim3_out vdd vss sg13g2_buf_1
 xbuf_trim2 trim2 trim2_out vdd vss sg13g2_buf_1
 xbuf_trim1 trim1 trim1_out vdd vss sg13g2_buf_1
 xbuf_trim0 trim0 trim0_out vdd vss sg13g2_buf_1
+xbuf_half half half_out vdd vss sg13g2_buf_1
 xbuf_ref_en ref_en ref_en_out vdd vss sg13g2_buf_1
 xbuf_dark dark dark_out vdd vss sg13g2_buf_1
 xbuf_ready ready ready_out vdd vss sg13g2_buf_1
+xbuf_cal_fail cal_fail cal_fail_out vdd vss sg13g2_buf_1
 
 .ends fait_logic

@@ -1,37 +1,60 @@
-// Trip-point calibration for the FAIT channel. After power-on reset we hold the
-// detector dark, let the bias settle for 300 cycles, then run a five-bit
-// successive-approximation search on the trim DAC code with the 10 uA reference
-// current switched onto the input for each trial. A bit is kept when the
-// discriminator stays quiet, and the channel is released 8 cycles after the
-// reference is switched off.
+// Trip-point calibration for the FAIT channel. After power-on reset we hold the detector
+// dark, let the bias and the replica filter settle, then run a five-bit successive-approximation
+// search on the trim DAC code with the 10 uA reference switched onto the input for each trial.
+// A trial that stays quiet keeps its bit at once; one that fires must fire again in every
+// confirmation window, with the reference off in between, because a dark count can only make
+// the discriminator fire. A search that ends at either end of the code range is checked once
+// more there, and a channel that fails the check raises cal_fail and is never released.
 
 module fait_cal (
     input  logic       clk,
     input  logic       rst_n,
     input  logic       disc,
     output logic [4:0] trim,
+    output logic       half,
     output logic       ref_en,
     output logic       dark,
-    output logic       ready
+    output logic       ready,
+    output logic       cal_fail
 );
 
-    localparam logic [2:0] SETTLE      = 3'd0;
-    localparam logic [2:0] CODE_SETTLE = 3'd1;
-    localparam logic [2:0] REF_ON      = 3'd2;
-    localparam logic [2:0] RELEASE     = 3'd3;
-    localparam logic [2:0] DONE        = 3'd4;
+    typedef enum logic [2:0] {
+        SETTLE,
+        CODE_SETTLE,
+        WINDOW,
+        GAP,
+        RELEASE,
+        DONE,
+        FAILED
+    } state_t;
 
-    localparam logic [8:0] SETTLE_CYCLES = 9'd300;
-    localparam logic [8:0] STEP_CYCLES   = 9'd8;
-    localparam logic [4:0] MID_SCALE     = 5'b10000;
+    // what the windows decide: a search bit, or one of the two end checks
+    typedef enum logic [1:0] {
+        SEARCH,
+        CHECK_LOW,
+        CHECK_HIGH
+    } phase_t;
+
+    localparam logic [7:0] SETTLE_CYCLES  = 8'd128;
+    localparam logic [7:0] CODE_CYCLES    = 8'd8;
+    localparam logic [7:0] WINDOW_CYCLES  = 8'd7;
+    localparam logic [7:0] GAP_CYCLES     = 8'd2;
+    localparam logic [7:0] RELEASE_CYCLES = 8'd8;
+    localparam logic [1:0] WINDOWS        = 2'd3;
+    localparam logic [4:0] MID_SCALE      = 5'b10000;
 
     logic [1:0] reset_sync;
     logic       reset_local_n;
     logic [1:0] disc_sync;
-    logic [2:0] state;
-    logic [8:0] count;
+    state_t     state;
+    phase_t     phase;
+    logic [7:0] count;
+    logic [1:0] fired_windows;
     logic [4:0] bit_select;
-    logic [4:0] decided;
+    logic [4:0] kept;
+    logic [4:0] cleared;
+    logic       fired;
+    logic       confirmed;
 
     // Reset synchroniser
     // rst_n comes from the power-on detector with no relation to clk. We assert
@@ -49,56 +72,121 @@ module fait_cal (
         else                disc_sync <= {disc_sync[0], disc};
     end
 
-    // Clear the trial bit if the discriminator fired
-    assign decided = disc_sync[1] ? (trim & ~bit_select) : trim;
+    // Window decision
+    // The window's last edge reads disc as it was two cycles earlier, five cycles after the
+    // reference came on. By then the reference has finished its ramp, and a dark pulse can
+    // only count if it lands in the 80 ns or so before that sample.
+    assign fired     = disc_sync[1];
+    assign confirmed = fired && (fired_windows == WINDOWS - 2'd1);
+
+    // codes after a trial: the bit kept, or the bit cleared, with the next trial bit set
+    assign kept    = trim | (bit_select >> 1);
+    assign cleared = (trim & ~bit_select) | (bit_select >> 1);
 
     // Sequencer
     always_ff @(posedge clk or negedge reset_local_n) begin
         if (!reset_local_n) begin
-            state      <= SETTLE;
-            count      <= SETTLE_CYCLES - 9'd1;
-            bit_select <= 5'b10000;
-            trim       <= MID_SCALE;
-            ref_en     <= 1'b0;
-            dark       <= 1'b1;
-            ready      <= 1'b0;
+            state         <= SETTLE;
+            phase         <= SEARCH;
+            count         <= SETTLE_CYCLES - 8'd1;
+            fired_windows <= 2'd0;
+            bit_select    <= 5'b10000;
+            trim          <= MID_SCALE;
+            half          <= 1'b0;
+            ref_en        <= 1'b0;
+            dark          <= 1'b1;
+            ready         <= 1'b0;
+            cal_fail      <= 1'b0;
         end else begin
-            if (count != 9'd0)
-                count <= count - 9'd1;
+            if (count != 8'd0)
+                count <= count - 8'd1;
 
             case (state)
                 SETTLE:
-                    if (count == 9'd0) begin
+                    if (count == 8'd0) begin
                         state <= CODE_SETTLE;
-                        count <= STEP_CYCLES - 9'd1;
+                        count <= CODE_CYCLES - 8'd1;
                     end
 
                 CODE_SETTLE:
-                    if (count == 9'd0) begin
-                        state  <= REF_ON;
-                        count  <= STEP_CYCLES - 9'd1;
+                    if (count == 8'd0) begin
+                        state         <= WINDOW;
+                        count         <= WINDOW_CYCLES - 8'd1;
+                        fired_windows <= 2'd0;
+                        ref_en        <= 1'b1;
+                    end
+
+                // A fired window that is not yet the last one is repeated after a gap in which
+                // the reference is off and the latch releases.
+                WINDOW:
+                    if (count == 8'd0) begin
+                        ref_en <= 1'b0;
+                        if (fired && !confirmed) begin
+                            state         <= GAP;
+                            count         <= GAP_CYCLES - 8'd1;
+                            fired_windows <= fired_windows + 2'd1;
+                        end else begin
+                            case (phase)
+                                // The final code and the next trial code are both written
+                                // here, because shifting bit_select past the LSB leaves zero.
+                                SEARCH: begin
+                                    trim       <= confirmed ? cleared : kept;
+                                    bit_select <= bit_select >> 1;
+                                    count      <= CODE_CYCLES - 8'd1;
+                                    state      <= CODE_SETTLE;
+                                    if (bit_select[0]) begin
+                                        if (confirmed && trim == 5'b00001) begin
+                                            phase <= CHECK_LOW;
+                                        end else if (!confirmed && trim == 5'b11111) begin
+                                            phase <= CHECK_HIGH;
+                                            half  <= 1'b1;
+                                        end else begin
+                                            count <= RELEASE_CYCLES - 8'd1;
+                                            state <= RELEASE;
+                                        end
+                                    end
+                                end
+
+                                // 00000 must not fire, and 11111 with the half unit moved must
+                                CHECK_LOW:
+                                    if (confirmed) begin
+                                        state <= FAILED;
+                                    end else begin
+                                        count <= RELEASE_CYCLES - 8'd1;
+                                        state <= RELEASE;
+                                    end
+
+                                default:
+                                    if (confirmed) begin
+                                        count <= RELEASE_CYCLES - 8'd1;
+                                        state <= RELEASE;
+                                    end else begin
+                                        state <= FAILED;
+                                    end
+                            endcase
+                        end
+                    end
+
+                GAP:
+                    if (count == 8'd0) begin
+                        state  <= WINDOW;
+                        count  <= WINDOW_CYCLES - 8'd1;
                         ref_en <= 1'b1;
                     end
 
-                // The final code and the next trial code are both written here,
-                // because shifting bit_select past the LSB leaves zero to add.
-                REF_ON:
-                    if (count == 9'd0) begin
-                        count      <= STEP_CYCLES - 9'd1;
-                        ref_en     <= 1'b0;
-                        trim       <= decided | (bit_select >> 1);
-                        bit_select <= bit_select >> 1;
-                        state      <= bit_select[0] ? RELEASE : CODE_SETTLE;
-                    end
-
-                // The reference current takes tens of ns to ramp off in the
-                // steering circuit, so the channel stays dark until it has gone.
+                // The reference takes tens of ns to ramp off in the steering circuit, so the
+                // channel stays dark until it has gone.
                 RELEASE:
-                    if (count == 9'd0) begin
+                    if (count == 8'd0) begin
                         state <= DONE;
+                        half  <= 1'b1;
                         dark  <= 1'b0;
                         ready <= 1'b1;
                     end
+
+                // The reference is already off and ready stays low, so count stays gated.
+                FAILED:
+                    cal_fail <= 1'b1;
 
                 default:
                     state <= DONE;

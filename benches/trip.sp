@@ -1,30 +1,58 @@
-FAIT DC trip point before and after calibration
+FAIT DC trip point before and after calibration, with a dark pulse in every trial
 .include detector.inc
 .include ../circuits/fait_afe.spice
 .include channel_harness.inc
 
 vdd vdd 0 {vdd}
-* reset released at 0.2 us, so calibration starts near 6.2 us and ends near 8 us
+* reset released at 0.2 us, so the first trial starts near 2.8 us
 vrst rst_src 0 pwl(0 0 0.2u 0 0.2001u {vdd})
 * 10 uA reference; its output resistance is in the harness
 iref vdd iref 10u
 
-* test current at 10 uA/us: up during the start wait at mid-scale code, then again once calibrated;
-* iramp carries its value in volts for the trip-point script
-viramp iramp 0 pwl(0 0 0.7u 0 2.3u 16e-6 2.6u 0 8.3u 0 9.9u 16e-6)
+* bench clocks in V at 1 V/us: time since the release, since ref_en rose, and since it fell
+* The last saturates at 2 V so that it has an operating point.
+bsince 0 since i = v(ready) > {vdd/2} ? 1e-6 : 0
+csince since 0 1p
+rsince since 0 1e15
+bwindow 0 window i = v(xdut.ref_en) > {vdd/2} ? 1e-6 : -1e-3*v(window)
+cwindow window 0 1p
+bgap 0 gap i = v(xdut.ref_en) > {vdd/2} ? -1e-3*v(gap) : 1e-6*(1 - v(gap)/2)
+cgap gap 0 1p
+bcounted 0 counted i = v(count) > {vdd/2} ? 1e-6 : 0
+ccounted counted 0 1p
+rcounted counted 0 1e15
+
+* test current at 10 uA/us, from 4 uA up to 25 uA during the start wait at mid-scale code, and
+* from 6 uA after the release; iramp carries its value in volts for the trip-point script
+* The B-source pwl extends its first and last segments, so each table ends on a flat one.
+biramp iramp 0 v = pwl(time, -1, 0, 0.25u, 0, 0.35u, 4u, 2.45u, 25u, 2.55u, 0, 1, 0)
++ + pwl(v(since), -1, 0, 0.1, 0, 0.2, 6u, 1.2, 16u, 1e3, 16u)
 bramp 0 in i = v(iramp)
+
+* dark pulse: 20 uA, 1 ns rise and 10 ns decay, in the first window of every trial and end check
+* A window after the 8-cycle code settle is armed, one after a 2-cycle confirmation gap is not.
+* The pulse starts 94 ns after ref_en rises, late enough that the discriminator is still high from
+* it at the sample 100 ns in whatever the trial's threshold, so every kept bit has to be confirmed.
+barm 0 armed i = (v(gap) > 0.1 ? 1e-3*(1 - v(armed)) : 0) - (v(window) > 0.12 ? 1e-3*v(armed) : 0)
+carm armed 0 1p
+rarm armed 0 1e15
+.func photon(t) {(t > 0)*(t <= 1n)*t/1n + (t > 1n)*exp(-max(t - 1n, 0)/10n)}
+bdark 0 in i = 20u*v(armed)*photon(v(window)*1e-6 - 94n)
 
 * the clock edges set the step count, so these long runs use the default reltol, which keeps
 * each to a few minutes
 .options reltol=1e-3
 
 .control
-save v(count) v(ready) v(iramp) v(xdut.disc)
+save v(count) v(ready) v(iramp) v(xdut.disc) v(since) v(counted) v(armed) v(xdut.ref_en)
 * the logic object is found from the project root; results go back to the run folder
 cd $ROOT
+* stop 20 ns after count rises on the trimmed ramp, or at the ramp's end
+stop when v(counted) > 0.02
+stop when v(since) > 1.25
 * 1 ns step limit: a longer step into the discriminator's regenerative edge gave a Newton
 * iterate with NaN on an npn's self-heating node, and the run stalled there
-tran 0.5n 9.9u 0 1n
+tran 0.5n 9.5u 0 1n
 cd $inputdir
 set wr_singlescale
 set wr_vecnames

@@ -8,17 +8,22 @@ xtia vdd vss in in out ref iref ref_en vbp ithr ithr tia
 xpost vdd vss ref out outp outn s1p s1n vbn postamp
 xdac vdd vss b0 b1 b2 b3 b4 half s1p s1n vbn trim_dac
 xdisc vdd vss outp outn disc vbn discriminator
-xwires vss out ref vbn vbp ithr disc fait_wires
+xwires vss out ref vbn vbp ithr disc s1p s1n outp outn fait_wires
 .ends fait_analog
 
 * wire estimates for the runs between blocks, shared with the model's block testbenches
-.subckt fait_wires vss out ref vbn vbp ithr disc
+.subckt fait_wires vss out ref vbn vbp ithr disc s1p s1n outp outn
 cw_out out vss 15f
 cw_ref ref vss 15f
 cw_vbn vbn vss 30f
 cw_vbp vbp vss 20f
 cw_ithr ithr vss 10f
 cw_disc disc vss 5f
+* post-amplifier to the trim DAC and to the discriminator
+cw_s1p s1p vss 10f
+cw_s1n s1n vss 10f
+cw_outp outp vss 10f
+cw_outn outn vss 10f
 .ends fait_wires
 
 * channel with its calibration logic

@@ -31,26 +31,27 @@ proc window_index {time start spacing number} {
 # Counting
 
 proc main {arguments} {
-    set usage "count_pulses.tcl WAVE -vdd V -reset T -large START -small START -spacing T -nlarge N -nsmall N"
+    set usage "count_pulses.tcl WAVE -vdd V -reset T -large DELAY -small DELAY -spacing T -nlarge N -nsmall N"
     set options {-vdd 1 -reset 1 -large 1 -small 1 -spacing 1 -nlarge 1 -nsmall 1}
     lassign [parse_arguments $arguments $options $usage] path values
     set vdd [positive_argument -vdd [dict get $values -vdd]]
     set reset [number_argument -reset [dict get $values -reset]]
-    set large_start [number_argument -large [dict get $values -large]]
-    set small_start [number_argument -small [dict get $values -small]]
+    set large_delay [positive_argument -large [dict get $values -large]]
+    set small_delay [positive_argument -small [dict get $values -small]]
     set spacing [positive_argument -spacing [dict get $values -spacing]]
     set large_number [count_argument -nlarge [dict get $values -nlarge]]
     set small_number [count_argument -nsmall [dict get $values -nsmall]]
-    set large_end [expr {$large_start + $large_number * $spacing}]
-    set small_end [expr {$small_start + $small_number * $spacing}]
-    if {$large_start < $small_end && $small_start < $large_end} {
-        fail "the large windows ([show $large_start] to [show $large_end] s) overlap the small ones ([show $small_start] to [show $small_end] s)"
+    set large_end [expr {$large_delay + $large_number * $spacing}]
+    set small_end [expr {$small_delay + $small_number * $spacing}]
+    if {$large_delay < $small_end && $small_delay < $large_end} {
+        fail "the large windows ([show $large_delay] to [show $large_end] s after the release) overlap the small ones ([show $small_delay] to [show $small_end] s)"
     }
 
     array set wave [read_wave $path {time count ready}]
     set threshold [expr {$vdd / 2.0}]
 
-    # Release
+    # Release: the trains start at fixed delays after it, because calibration takes longer for
+    # some codes than for others
     set release [lindex [rising_edges $wave(time) $wave(ready) $threshold] 0]
     if {$release eq ""} {
         fail "$path: ready never rises through [show $threshold] V, so there is no release"
@@ -58,11 +59,10 @@ proc main {arguments} {
     if {$reset < [lindex $wave(time) 0] || $reset >= $release} {
         fail "the reset release at [show $reset] s is not inside the data before the release at [show $release] s"
     }
-    foreach train {large small} start [list $large_start $small_start] {
-        if {$start <= $release} {
-            fail "the $train train starts at [show $start] s, not after the release at [show $release] s"
-        }
-    }
+    set large_start [expr {$release + $large_delay}]
+    set small_start [expr {$release + $small_delay}]
+    set large_end [expr {$release + $large_end}]
+    set small_end [expr {$release + $small_end}]
 
     # A train cut short by the end of the data would hide missing or extra counts.
     set data_end [lindex $wave(time) end]

@@ -46,49 +46,60 @@ proc trip_current {path wave signal threshold window first last} {
 }
 
 proc main {arguments} {
-    set usage "trip_point.tcl WAVE -vdd V -untrimmed T0 T1 -trimmed T2 T3 -target AMPERES"
-    set options {-vdd 1 -untrimmed 2 -trimmed 2 -target 1}
+    set usage "trip_point.tcl WAVE -vdd V -untrimmed T0 T1 -target AMPERES"
+    set options {-vdd 1 -untrimmed 2 -target 1}
     lassign [parse_arguments $arguments $options $usage] path values
     set vdd [positive_argument -vdd [dict get $values -vdd]]
     set target [number_argument -target [dict get $values -target]]
-    foreach window {untrimmed trimmed} {
-        lassign [dict get $values -$window] first last
-        set first [number_argument -$window $first]
-        set last [number_argument -$window $last]
-        if {$first >= $last} {
-            fail "-$window: the window must end after it starts ([show $first] to [show $last] s)"
-        }
-        set bounds($window) [list $first $last]
+    lassign [dict get $values -untrimmed] first last
+    set first [number_argument -untrimmed $first]
+    set last [number_argument -untrimmed $last]
+    if {$first >= $last} {
+        fail "-untrimmed: the window must end after it starts ([show $first] to [show $last] s)"
     }
 
     array set wave [read_wave $path {time iramp count ready disc}]
     set threshold [expr {$vdd / 2.0}]
-
-    # Windows inside the data
     set data_start [lindex $wave(time) 0]
     set data_end [lindex $wave(time) end]
-    foreach window {untrimmed trimmed} {
-        lassign $bounds($window) first last
-        if {$first < $data_start || $last > $data_end} {
-            fail "$path: the $window window ([show $first] to [show $last] s) is not inside the data ([show $data_start] to [show $data_end] s)"
-        }
+    if {$first < $data_start || $last > $data_end} {
+        fail "$path: the untrimmed window ([show $first] to [show $last] s) is not inside the data ([show $data_start] to [show $data_end] s)"
     }
 
-    # Ready high through the trimmed window
-    lassign $bounds(trimmed) first last
-    set low [first_low $wave(time) $wave(ready) $threshold $first $last]
+    # The trimmed window runs from the release to the end of the data, because calibration
+    # takes longer for some codes than for others.
+    set release [lindex [rising_edges $wave(time) $wave(ready) $threshold] 0]
+    if {$release eq ""} {
+        fail "$path: ready never rises through [show $threshold] V, so there is no trimmed window"
+    }
+    if {$release <= $last} {
+        fail "$path: ready rises at [show $release] s, before the untrimmed window ends at [show $last] s"
+    }
+    set after [lsearch -bisect -real $wave(time) $release]
+    set low [first_low $wave(time) $wave(ready) $threshold [lindex $wave(time) [expr {$after + 1}]] $data_end]
     if {$low ne ""} {
-        fail "$path: ready is low at [show $low] s, inside the trimmed window ([show $first] to [show $last] s)"
+        fail "$path: ready is low at [show $low] s, after the release at [show $release] s"
     }
 
-    # count is gated by ready, so before calibration only the discriminator shows the trip
-    set current(untrimmed) [trip_current $path wave disc $threshold untrimmed {*}$bounds(untrimmed)]
-    set current(trimmed) [trip_current $path wave count $threshold trimmed {*}$bounds(trimmed)]
+    # count is gated by ready, so before calibration only the discriminator shows the trip, and a
+    # discriminator already high at the release would raise count with ready
+    if {[value_at $wave(time) $wave(disc) $release] >= $threshold} {
+        fail "$path: disc is already high at the release ([show $release] s), so the trimmed ramp starts above the trip point"
+    }
+    set trimmed [trip_current $path wave count $threshold trimmed $release $data_end]
+    puts "trimmed_trip_ua = [microamps $trimmed]"
+    puts "trip_error_ua = [microamps [expr {$trimmed - $target}]]"
 
-    puts "untrimmed_trip_ua = [microamps $current(untrimmed)]"
-    puts "trimmed_trip_ua = [microamps $current(trimmed)]"
-    puts "untrimmed_error_ua = [microamps [expr {$current(untrimmed) - $target}]]"
-    puts "trip_error_ua = [microamps [expr {$current(trimmed) - $target}]]"
+    # The untrimmed figure is reported only, so a window that shows no trip leaves it out and
+    # says why, and the trimmed figure above still stands.
+    try {
+        set untrimmed [trip_current $path wave disc $threshold untrimmed $first $last]
+    } trap FAIT {message} {
+        puts stderr "no untrimmed figure: $message"
+        return
+    }
+    puts "untrimmed_trip_ua = [microamps $untrimmed]"
+    puts "untrimmed_error_ua = [microamps [expr {$untrimmed - $target}]]"
 }
 
 run_main $argv

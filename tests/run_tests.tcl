@@ -7,8 +7,8 @@ set tclsh [info nameofexecutable]
 set passed 0
 set failed 0
 
-set count_arguments {-vdd 1.2 -reset 0 -large 200e-9 -small 300e-9 -spacing 25e-9 -nlarge 3 -nsmall 2}
-set trip_arguments {-vdd 1.2 -untrimmed 1e-6 2e-6 -trimmed 3e-6 4e-6 -target 10e-6}
+set count_arguments {-vdd 1.2 -reset 0 -large 99e-9 -small 199e-9 -spacing 25e-9 -nlarge 3 -nsmall 2}
+set trip_arguments {-vdd 1.2 -untrimmed 1e-6 2e-6 -target 10e-6}
 
 # Running a script
 
@@ -45,7 +45,31 @@ source [file join [file dirname [file normalize [info script]]] report.tcl]
 
 # Test kinds
 
-# A run that must succeed and print exactly the expected figures, each within 1e-3.
+# Problem with the printed figures against the expected ones, each within 1e-3, or ""
+proc figure_problem {output expected} {
+    set printed [dict create]
+    foreach line [split [string trim $output] \n] {
+        if {![regexp {^(\w+) = (\S+)$} $line -> figure value] || ![string is double -strict $value]} {
+            return "unexpected output line '$line'"
+        }
+        if {[dict exists $printed $figure]} {
+            return "$figure printed twice"
+        }
+        dict set printed $figure $value
+    }
+    if {[lsort [dict keys $printed]] ne [lsort [dict keys $expected]]} {
+        return "printed [lsort [dict keys $printed]], expected [lsort [dict keys $expected]]"
+    }
+    dict for {figure value} $expected {
+        set got [dict get $printed $figure]
+        if {abs($got - $value) > 1e-3} {
+            return "$figure = $got, expected $value"
+        }
+    }
+    return ""
+}
+
+# A run that must succeed and print exactly the expected figures, and nothing on stderr
 proc figures {name script arguments expected} {
     if {[catch {run_script $script $arguments} result]} {
         report $name $result
@@ -54,37 +78,31 @@ proc figures {name script arguments expected} {
     lassign $result code output errors
     if {$code != 0} {
         report $name "exit $code, [string trim $errors]"
-        return
-    }
-    if {[string trim $errors] ne ""} {
+    } elseif {[string trim $errors] ne ""} {
         report $name "wrote to stderr: [string trim $errors]"
-        return
+    } else {
+        report $name [figure_problem $output $expected]
     }
+}
 
-    set printed [dict create]
-    foreach line [split [string trim $output] \n] {
-        if {![regexp {^(\w+) = (\S+)$} $line -> figure value] || ![string is double -strict $value]} {
-            report $name "unexpected output line '$line'"
-            return
-        }
-        if {[dict exists $printed $figure]} {
-            report $name "$figure printed twice"
-            return
-        }
-        dict set printed $figure $value
-    }
-    if {[lsort [dict keys $printed]] ne [lsort [dict keys $expected]]} {
-        report $name "printed [lsort [dict keys $printed]], expected [lsort [dict keys $expected]]"
+# A run that must succeed with the expected figures and a note on stderr, not an error, that
+# contains the given words: a reported figure it could not take
+proc figures_and_note {name script arguments expected words} {
+    if {[catch {run_script $script $arguments} result]} {
+        report $name $result
         return
     }
-    dict for {figure value} $expected {
-        set got [dict get $printed $figure]
-        if {abs($got - $value) > 1e-3} {
-            report $name "$figure = $got, expected $value"
-            return
-        }
+    lassign $result code output errors
+    set errors [string trim $errors]
+    if {$code != 0} {
+        report $name "exit $code, $errors"
+    } elseif {[string match "error*" $errors]} {
+        report $name "the note reads as an error: $errors"
+    } elseif {[string first $words $errors] < 0} {
+        report $name "expected '$words' on stderr, got: $errors"
+    } else {
+        report $name [figure_problem $output $expected]
     }
-    report $name ""
 }
 
 # A run that must fail with an error line that contains the given words, and print no figure.
@@ -112,66 +130,69 @@ proc fault {name script arguments words} {
 
 figures counts_known count_pulses.tcl "counts_known.txt $count_arguments" \
     {large_counts 3 small_counts 1 extra_counts 0 miscounts 1 early_counts 0}
+# the same run with everything 50 ns later: the trains follow the release, not the clock
+figures counts_late_release count_pulses.tcl "counts_late_release.txt $count_arguments" \
+    {large_counts 3 small_counts 1 extra_counts 0 miscounts 1 early_counts 0}
 figures counts_interpolated count_pulses.tcl \
-    {counts_interpolated.txt -vdd 1.2 -reset 0 -large 100e-9 -small 200e-9 -spacing 25e-9 -nlarge 3 -nsmall 1} \
+    {counts_interpolated.txt -vdd 1.2 -reset 0 -large 48e-9 -small 148e-9 -spacing 25e-9 -nlarge 3 -nsmall 1} \
     {large_counts 3 small_counts 0 extra_counts 0 miscounts 0 early_counts 0}
 figures counts_release_false count_pulses.tcl "counts_release_false.txt $count_arguments" \
     {large_counts 3 small_counts 0 extra_counts 2 miscounts 2 early_counts 2}
 figures counts_release_false_small_first count_pulses.tcl \
-    {counts_release_false_small_first.txt -vdd 1.2 -reset 0 -large 300e-9 -small 200e-9 -spacing 25e-9 -nlarge 3 -nsmall 2} \
+    {counts_release_false_small_first.txt -vdd 1.2 -reset 0 -large 199e-9 -small 99e-9 -spacing 25e-9 -nlarge 3 -nsmall 2} \
     {large_counts 3 small_counts 1 extra_counts 3 miscounts 4 early_counts 1}
 figures counts_release_first_edge count_pulses.tcl \
-    {counts_release_first_edge.txt -vdd 1.2 -reset 0 -large 200e-9 -small 250e-9 -spacing 25e-9 -nlarge 1 -nsmall 1} \
+    {counts_release_first_edge.txt -vdd 1.2 -reset 0 -large 150e-9 -small 200e-9 -spacing 25e-9 -nlarge 1 -nsmall 1} \
     {large_counts 1 small_counts 0 extra_counts 1 miscounts 1 early_counts 0}
 figures counts_double_missing count_pulses.tcl \
-    {counts_double_missing.txt -vdd 1.2 -reset 0 -large 200e-9 -small 300e-9 -spacing 25e-9 -nlarge 3 -nsmall 1} \
+    {counts_double_missing.txt -vdd 1.2 -reset 0 -large 100e-9 -small 200e-9 -spacing 25e-9 -nlarge 3 -nsmall 1} \
     {large_counts 3 small_counts 0 extra_counts 0 miscounts 2 early_counts 0}
 figures counts_missing_double count_pulses.tcl \
-    {counts_missing_double.txt -vdd 1.2 -reset 0 -large 200e-9 -small 300e-9 -spacing 25e-9 -nlarge 3 -nsmall 1} \
+    {counts_missing_double.txt -vdd 1.2 -reset 0 -large 100e-9 -small 200e-9 -spacing 25e-9 -nlarge 3 -nsmall 1} \
     {large_counts 3 small_counts 0 extra_counts 0 miscounts 2 early_counts 0}
 figures counts_options_reordered count_pulses.tcl \
-    {counts_known.txt -nsmall 2 -nlarge 3 -spacing 25e-9 -small 300e-9 -large 200e-9 -reset 0 -vdd 1.2} \
+    {counts_known.txt -nsmall 2 -nlarge 3 -spacing 25e-9 -small 199e-9 -large 99e-9 -reset 0 -vdd 1.2} \
     {large_counts 3 small_counts 1 extra_counts 0 miscounts 1 early_counts 0}
 
 # count before the release: high at the reset release counts once, then each edge
 figures counts_early_high_at_reset count_pulses.tcl \
-    {counts_release_false.txt -vdd 1.2 -reset 45e-9 -large 200e-9 -small 300e-9 -spacing 25e-9 -nlarge 3 -nsmall 2} \
+    {counts_release_false.txt -vdd 1.2 -reset 45e-9 -large 99e-9 -small 199e-9 -spacing 25e-9 -nlarge 3 -nsmall 2} \
     {large_counts 3 small_counts 0 extra_counts 2 miscounts 2 early_counts 2}
 figures counts_early_after_first count_pulses.tcl \
-    {counts_release_false.txt -vdd 1.2 -reset 60e-9 -large 200e-9 -small 300e-9 -spacing 25e-9 -nlarge 3 -nsmall 2} \
+    {counts_release_false.txt -vdd 1.2 -reset 60e-9 -large 99e-9 -small 199e-9 -spacing 25e-9 -nlarge 3 -nsmall 2} \
     {large_counts 3 small_counts 0 extra_counts 2 miscounts 2 early_counts 1}
 
 # count_pulses.tcl faults
 
 fault counts_no_release count_pulses.tcl "counts_no_release.txt $count_arguments" "no release"
 fault counts_train_before_release count_pulses.tcl \
-    {counts_known.txt -vdd 1.2 -reset 0 -large 90e-9 -small 300e-9 -spacing 25e-9 -nlarge 3 -nsmall 2} "not after the release"
+    {counts_known.txt -vdd 1.2 -reset 0 -large -11e-9 -small 199e-9 -spacing 25e-9 -nlarge 3 -nsmall 2} "above zero"
 fault counts_trains_overlap count_pulses.tcl \
-    {counts_known.txt -vdd 1.2 -reset 0 -large 200e-9 -small 270e-9 -spacing 25e-9 -nlarge 3 -nsmall 2} "overlap"
+    {counts_known.txt -vdd 1.2 -reset 0 -large 99e-9 -small 169e-9 -spacing 25e-9 -nlarge 3 -nsmall 2} "overlap"
 fault counts_windows_past_data count_pulses.tcl \
-    {counts_known.txt -vdd 1.2 -reset 0 -large 200e-9 -small 300e-9 -spacing 25e-9 -nlarge 3 -nsmall 5} "after the data ends"
+    {counts_known.txt -vdd 1.2 -reset 0 -large 99e-9 -small 199e-9 -spacing 25e-9 -nlarge 3 -nsmall 5} "after the data ends"
 fault counts_reset_after_release count_pulses.tcl \
-    {counts_known.txt -vdd 1.2 -reset 150e-9 -large 200e-9 -small 300e-9 -spacing 25e-9 -nlarge 3 -nsmall 2} "not inside the data before the release"
+    {counts_known.txt -vdd 1.2 -reset 150e-9 -large 99e-9 -small 199e-9 -spacing 25e-9 -nlarge 3 -nsmall 2} "not inside the data before the release"
 fault counts_reset_before_data count_pulses.tcl \
-    {counts_known.txt -vdd 1.2 -reset -1e-9 -large 200e-9 -small 300e-9 -spacing 25e-9 -nlarge 3 -nsmall 2} "not inside the data before the release"
+    {counts_known.txt -vdd 1.2 -reset -1e-9 -large 99e-9 -small 199e-9 -spacing 25e-9 -nlarge 3 -nsmall 2} "not inside the data before the release"
 fault counts_no_arguments count_pulses.tcl {} "no arguments"
 fault counts_option_missing count_pulses.tcl \
-    {counts_known.txt -vdd 1.2 -reset 0 -large 200e-9 -small 300e-9 -spacing 25e-9 -nlarge 3} "-nsmall is missing"
+    {counts_known.txt -vdd 1.2 -reset 0 -large 99e-9 -small 199e-9 -spacing 25e-9 -nlarge 3} "-nsmall is missing"
 fault counts_option_unknown count_pulses.tcl "counts_known.txt $count_arguments -vss 0" "unknown argument"
 fault counts_option_twice count_pulses.tcl "counts_known.txt $count_arguments -vdd 1.2" "given twice"
 fault counts_value_missing count_pulses.tcl \
-    {counts_known.txt -vdd 1.2 -reset 0 -large 200e-9 -small 300e-9 -spacing 25e-9 -nlarge 3 -nsmall} "needs a value"
+    {counts_known.txt -vdd 1.2 -reset 0 -large 99e-9 -small 199e-9 -spacing 25e-9 -nlarge 3 -nsmall} "needs a value"
 fault counts_wave_not_first count_pulses.tcl "$count_arguments counts_known.txt" "must come first"
 fault counts_spacing_suffix count_pulses.tcl \
-    {counts_known.txt -vdd 1.2 -reset 0 -large 200e-9 -small 300e-9 -spacing 25n -nlarge 3 -nsmall 2} "not a number"
+    {counts_known.txt -vdd 1.2 -reset 0 -large 99e-9 -small 199e-9 -spacing 25n -nlarge 3 -nsmall 2} "not a number"
 fault counts_spacing_negative count_pulses.tcl \
-    {counts_known.txt -vdd 1.2 -reset 0 -large 200e-9 -small 300e-9 -spacing -25e-9 -nlarge 3 -nsmall 2} "above zero"
+    {counts_known.txt -vdd 1.2 -reset 0 -large 99e-9 -small 199e-9 -spacing -25e-9 -nlarge 3 -nsmall 2} "above zero"
 fault counts_vdd_zero count_pulses.tcl \
-    {counts_known.txt -vdd 0 -reset 0 -large 200e-9 -small 300e-9 -spacing 25e-9 -nlarge 3 -nsmall 2} "above zero"
+    {counts_known.txt -vdd 0 -reset 0 -large 99e-9 -small 199e-9 -spacing 25e-9 -nlarge 3 -nsmall 2} "above zero"
 fault counts_nlarge_zero count_pulses.tcl \
-    {counts_known.txt -vdd 1.2 -reset 0 -large 200e-9 -small 300e-9 -spacing 25e-9 -nlarge 0 -nsmall 2} "whole number"
+    {counts_known.txt -vdd 1.2 -reset 0 -large 99e-9 -small 199e-9 -spacing 25e-9 -nlarge 0 -nsmall 2} "whole number"
 fault counts_nsmall_fraction count_pulses.tcl \
-    {counts_known.txt -vdd 1.2 -reset 0 -large 200e-9 -small 300e-9 -spacing 25e-9 -nlarge 3 -nsmall 2.5} "whole number"
+    {counts_known.txt -vdd 1.2 -reset 0 -large 99e-9 -small 199e-9 -spacing 25e-9 -nlarge 3 -nsmall 2.5} "whole number"
 
 # trip_point.tcl with known answers
 
@@ -184,43 +205,44 @@ figures trip_first_low trip_point.tcl "trip_first_low.txt $trip_arguments" \
 figures trip_first_high trip_point.tcl "trip_first_high.txt $trip_arguments" \
     {untrimmed_trip_ua 10.4 trimmed_trip_ua 9.8 untrimmed_error_ua 0.4 trip_error_ua -0.2}
 figures trip_other_target trip_point.tcl \
-    {trip_known.txt -vdd 1.2 -untrimmed 1e-6 2e-6 -trimmed 3e-6 4e-6 -target 9.4e-6} \
+    {trip_known.txt -vdd 1.2 -untrimmed 1e-6 2e-6 -target 9.4e-6} \
     {untrimmed_trip_ua 10.6 trimmed_trip_ua 9.4 untrimmed_error_ua 1.2 trip_error_ua 0}
 
 # count is gated by ready: the untrimmed trip point is read on disc and the trimmed one on count,
 # so an edge on the other signal in either window must not move the answer
 figures trip_reads_disc_then_count trip_point.tcl "trip_disc_count_differ.txt $trip_arguments" \
     {untrimmed_trip_ua 10.6 trimmed_trip_ua 9.4 untrimmed_error_ua 0.6 trip_error_ua -0.6}
-fault trip_untrimmed_disc_silent trip_point.tcl "trip_untrimmed_disc_silent.txt $trip_arguments" \
-    "disc does not rise in the untrimmed window"
+figures_and_note trip_untrimmed_disc_silent trip_point.tcl "trip_untrimmed_disc_silent.txt $trip_arguments" \
+    {trimmed_trip_ua 9.4 trip_error_ua -0.6} "disc does not rise in the untrimmed window"
 fault trip_trimmed_count_silent trip_point.tcl "trip_trimmed_count_silent.txt $trip_arguments" \
     "count does not rise in the trimmed window"
 
 # trip_point.tcl faults
 
-fault trip_untrimmed_high_at_start trip_point.tcl \
-    {trip_known.txt -vdd 1.2 -untrimmed 1.6e-6 2e-6 -trimmed 3e-6 4e-6 -target 10e-6} "already high"
-fault trip_trimmed_high_at_start trip_point.tcl \
-    {trip_known.txt -vdd 1.2 -untrimmed 1e-6 2e-6 -trimmed 3.5e-6 4e-6 -target 10e-6} "already high"
-fault trip_untrimmed_no_crossing trip_point.tcl \
-    {trip_known.txt -vdd 1.2 -untrimmed 1e-6 1.55e-6 -trimmed 3e-6 4e-6 -target 10e-6} "does not rise"
-fault trip_trimmed_no_crossing trip_point.tcl \
-    {trip_known.txt -vdd 1.2 -untrimmed 1e-6 2e-6 -trimmed 3.8e-6 4.1e-6 -target 10e-6} "does not rise"
-fault trip_ready_late trip_point.tcl \
-    {trip_known.txt -vdd 1.2 -untrimmed 1e-6 2e-6 -trimmed 2.4e-6 4e-6 -target 10e-6} "ready is low"
+figures_and_note trip_untrimmed_high_at_start trip_point.tcl \
+    {trip_known.txt -vdd 1.2 -untrimmed 1.6e-6 2e-6 -target 10e-6} \
+    {trimmed_trip_ua 9.4 trip_error_ua -0.6} "already high"
+figures_and_note trip_untrimmed_no_crossing trip_point.tcl \
+    {trip_known.txt -vdd 1.2 -untrimmed 1e-6 1.55e-6 -target 10e-6} \
+    {trimmed_trip_ua 9.4 trip_error_ua -0.6} "does not rise"
+fault trip_trimmed_high_at_release trip_point.tcl "trip_count_high_at_release.txt $trip_arguments" \
+    "already high at the release"
+fault trip_no_release trip_point.tcl "trip_no_release.txt $trip_arguments" "ready never rises"
+fault trip_release_in_untrimmed trip_point.tcl \
+    {trip_known.txt -vdd 1.2 -untrimmed 1e-6 2.6e-6 -target 10e-6} "before the untrimmed window ends"
 fault trip_ready_drop trip_point.tcl "trip_ready_drop.txt $trip_arguments" "ready is low at 3.21e-06 s"
 fault trip_window_past_data trip_point.tcl \
-    {trip_known.txt -vdd 1.2 -untrimmed 1e-6 2e-6 -trimmed 3e-6 5e-6 -target 10e-6} "not inside the data"
+    {trip_known.txt -vdd 1.2 -untrimmed 1e-6 5e-6 -target 10e-6} "not inside the data"
 fault trip_window_before_data trip_point.tcl \
-    {trip_known.txt -vdd 1.2 -untrimmed -1e-6 2e-6 -trimmed 3e-6 4e-6 -target 10e-6} "not inside the data"
+    {trip_known.txt -vdd 1.2 -untrimmed -1e-6 2e-6 -target 10e-6} "not inside the data"
 fault trip_window_reversed trip_point.tcl \
-    {trip_known.txt -vdd 1.2 -untrimmed 2e-6 1e-6 -trimmed 3e-6 4e-6 -target 10e-6} "must end after it starts"
+    {trip_known.txt -vdd 1.2 -untrimmed 2e-6 1e-6 -target 10e-6} "must end after it starts"
 fault trip_window_one_value trip_point.tcl \
-    {trip_known.txt -vdd 1.2 -untrimmed 1e-6 -trimmed 3e-6 4e-6 -target 10e-6} "needs two values"
+    {trip_known.txt -vdd 1.2 -untrimmed 1e-6 -target 10e-6} "needs two values"
 fault trip_target_missing trip_point.tcl \
-    {trip_known.txt -vdd 1.2 -untrimmed 1e-6 2e-6 -trimmed 3e-6 4e-6} "-target is missing"
+    {trip_known.txt -vdd 1.2 -untrimmed 1e-6 2e-6} "-target is missing"
 fault trip_target_suffix trip_point.tcl \
-    {trip_known.txt -vdd 1.2 -untrimmed 1e-6 2e-6 -trimmed 3e-6 4e-6 -target 10u} "not a number"
+    {trip_known.txt -vdd 1.2 -untrimmed 1e-6 2e-6 -target 10u} "not a number"
 fault trip_no_arguments trip_point.tcl {} "no arguments"
 fault trip_no_iramp_column trip_point.tcl "counts_known.txt $trip_arguments" "no column 'iramp'"
 fault trip_no_disc_column trip_point.tcl "bad_no_disc.txt $trip_arguments" "no column 'disc'"

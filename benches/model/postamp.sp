@@ -13,7 +13,7 @@ xpost vdd 0 inp inn outp outn s1p s1n vbn postamp
 xdac vdd 0 b0 b1 b2 b3 b4 half s1p s1n vbn trim_dac
 xdisc vdd 0 outp outn disc vbn discriminator
 xload count disc vdd 0 sg13g2_buf_1
-xwires 0 inn inp vbn vbp ithr disc fait_wires
+xwires 0 inn inp vbn vbp ithr disc s1p s1n outp outn fait_wires
 * the threshold current flows into the replica input level, as in the channel
 vithr ithr 0 dc {in_level}
 

@@ -12,7 +12,7 @@ xbias vdd 0 vbp vbn ithr bias
 xtia vdd 0 in in out ref iref ref_en vbp ithr ithr tia
 xpost vdd 0 ref out outp outn s1p s1n vbn postamp
 * no discriminator here, so its wire estimate goes to ground rather than float
-xwires 0 out ref vbn vbp ithr 0 fait_wires
+xwires 0 out ref vbn vbp ithr 0 s1p s1n outp outn fait_wires
 
 xdet in detector
 iin 0 in dc 0 ac 1

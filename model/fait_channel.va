@@ -6,7 +6,7 @@
 module fait_channel(in, outp, outn, disc, b4, b3, b2, b1, b0, half, vdd, vss);
     inout in, outp, outn, disc, b4, b3, b2, b1, b0, half, vdd, vss;
     electrical in, outp, outn, disc, b4, b3, b2, b1, b0, half, vdd, vss;
-    electrical tia, post, state, white, voltage;
+    electrical tia, post, state;
 
     // TIA input: virtual ground
     parameter real vin_dc = 0.85 from [0:inf);          // V
@@ -22,7 +22,7 @@ module fait_channel(in, outp, outn, disc, b4, b3, b2, b1, b0, half, vdd, vss);
     parameter real v_lim = 0.6 from (0:inf);            // V, differential
     parameter real v_cm = 0.7;                          // V
 
-    // input-referred noise: white current and voltage noise across the input capacitance
+    // input-referred noise: white current, and voltage noise across the input capacitance
     parameter real in_white = 2e-12 from [0:inf);       // A/sqrt(Hz)
     parameter real en = 1e-9 from [0:inf);              // V/sqrt(Hz)
     parameter real cin = 2.5e-12 from [0:inf);          // F
@@ -38,7 +38,7 @@ module fait_channel(in, outp, outn, disc, b4, b3, b2, b1, b0, half, vdd, vss);
     parameter real v_sharp = 10e-3 from (0:inf);         // V
     parameter real t_disc = 0.5e-9 from (0:inf);        // s
 
-    real i_signal, i_noise, i_threshold, v_supply;
+    real i_signal, i_threshold, v_supply;
     real loop, fold;
     integer step;
     real code4, code3, code2, code1, code0, code_half;
@@ -56,15 +56,15 @@ module fait_channel(in, outp, outn, disc, b4, b3, b2, b1, b0, half, vdd, vss);
         I(in, vss) <+ (V(in, vss) - vin_dc)/r_in;
         i_signal = (V(in, vss) - vin_dc)/r_in;
 
-        // noise sources as 1-ohm nodes: V(white) carries amperes, V(voltage) volts
-        I(white) <+ V(white);
-        I(white) <+ white_noise(in_white*in_white, "input_current");
-        I(voltage) <+ V(voltage);
-        I(voltage) <+ white_noise(en*en, "input_voltage");
-        i_noise = V(white) + cin*ddt(V(voltage));
+        // Input noise enters as a current beside the signal, so it meets the same input pole.
+        // en across cin is a current density rising with f^2, written as a flicker term of
+        // exponent -2, because ngspice's noise analysis gives nothing for a source seen only
+        // through ddt.
+        I(in, vss) <+ white_noise(in_white*in_white, "input_current");
+        I(in, vss) <+ flicker_noise(pow(2*`M_PI*cin*en, 2), -2, "input_voltage");
 
         // TIA output change, positive for current into the input
-        I(tia) <+ V(tia) - rt*(i_signal + i_noise);
+        I(tia) <+ V(tia) - rt*i_signal;
         I(tia) <+ ddt(V(tia))/(2*`M_PI*f_tia);
 
         // trim code sets the threshold; each bit lowers it

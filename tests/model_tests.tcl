@@ -369,5 +369,96 @@ foreach {name call} {
     }
 }
 
+# Model noise in ngspice's .noise against figures worked by hand
+
+# The model is compiled from its source into a folder of the test's own, so that the test
+# judges the source as it stands rather than an older build.
+proc compile_model {source folder} {
+    file mkdir $folder
+    set osdi [file join $folder fait_channel.osdi]
+    if {[catch {exec openvaf $source -o $osdi 2>@1} message] || ![file exists $osdi]} {
+        fail "openvaf could not compile $source: $message"
+    }
+    file copy -force [case model_noise.sp] [file join $folder model_noise.sp]
+    return $folder
+}
+
+# The input-referred spectrum and its total over the sweep, with the card's noise parameters
+proc model_noise {folder in_white en cin} {
+    write_file [file join $folder card.mod] [join [list \
+        "* written by tests/model_tests.tcl" \
+        ".model channel_model fait_channel" \
+        "+ vin_dc=0.8 r_in=100 rt=5e3 f_tia=400e6 gain=5 f_post=800e6 v_lim=0.6 v_cm=0.7" \
+        "+ in_white=$in_white en=$en cin=$cin i_top=0 i_offset=0 v_hyst=0.1" ""] \n]
+    set printed [run_ngspice [file join $folder model_noise.sp]]
+    set table [read_table [file join $folder noise.txt]]
+    return [dict create frequency [column $table frequency] density [column $table inoise_spectrum] \
+        total [value $printed inoise_total]]
+}
+
+# in^2 = in_white^2 + (2 pi cin en f)^2, at 1, 10 and 100 MHz and integrated over the sweep,
+# each within 1%
+proc hand_noise_check {noise in_white en cin} {
+    set pi [expr {acos(-1)}]
+    set slope [expr {pow(2*$pi*$cin*$en, 2)}]
+    set frequencies [dict get $noise frequency]
+    foreach f {1e6 1e7 1e8} {
+        set expected [expr {sqrt($in_white*$in_white + $slope*$f*$f)}]
+        set problem [near "density at [format %g $f] Hz" [at $frequencies [dict get $noise density] $f] $expected 0.01]
+        if {$problem ne ""} {
+            return $problem
+        }
+    }
+    set low [lindex $frequencies 0]
+    set high [lindex $frequencies end]
+    set expected [expr {sqrt($in_white*$in_white*($high - $low) + $slope*($high**3 - $low**3)/3)}]
+    return [near "total from [format %g $low] to [format %.4g $high] Hz" [dict get $noise total] $expected 0.01]
+}
+
+set model_source [file join [file dirname $tests] model fait_channel.va]
+# a scratch folder in the place of a fresh temporary file
+close [file tempfile noise_scratch]
+file delete $noise_scratch
+file mkdir $noise_scratch
+set noise_folder [file join $noise_scratch model]
+
+# 2 pA/rtHz white gives 28.2 nA over the sweep. en = 1 nV/rtHz across 2 pF gives 1.26 pA/rtHz at
+# 100 MHz and 20.5 nA over the sweep, and the two together 34.9 nA. The last case changes every
+# parameter, so that a swapped or missing factor cannot pass by chance.
+foreach {name in_white en cin} {
+    model_noise_white 2e-12 0 2e-12
+    model_noise_f_squared 0 1e-9 2e-12
+    model_noise_both 2e-12 1e-9 2e-12
+    model_noise_other_values 1.5e-12 1.5e-9 3e-12
+} {
+    test $name [string map [list IN_WHITE $in_white EN $en CIN $cin] {
+        global model_source noise_folder
+        if {![file exists [file join $noise_folder fait_channel.osdi]]} {
+            compile_model $model_source $noise_folder
+        }
+        hand_noise_check [model_noise $noise_folder IN_WHITE EN CIN] IN_WHITE EN CIN
+    }]
+}
+
+# The planted bug carries en through ddt, which the noise analysis leaves silent: the check
+# must then report a miss on the f^2 term.
+test model_noise_planted_ddt {
+    global model_source noise_scratch
+    set folder [file join $noise_scratch planted]
+    file mkdir $folder
+    file copy -force $model_source [file join $folder fait_channel.va]
+    if {[catch {exec patch -s -d $folder fait_channel.va < [case model_noise_through_ddt.patch] 2>@1} message]} {
+        return "the planted bug did not apply: $message"
+    }
+    compile_model [file join $folder fait_channel.va] $folder
+    set problem [hand_noise_check [model_noise $folder 0 1e-9 2e-12] 0 1e-9 2e-12]
+    if {$problem eq ""} {
+        return "the noise check passed the model with its voltage noise through ddt"
+    }
+    return ""
+}
+
+file delete -force $noise_scratch
+
 puts "$passed passed, $failed failed"
 exit [expr {$failed > 0}]

@@ -460,5 +460,21 @@ test model_noise_planted_ddt {
 
 file delete -force $noise_scratch
 
+# model_errors (model_fit.tcl): model less channel for the trip point, ratios less one for
+# the rest, with the signs checked both ways round
+
+test model_errors_model_high {
+    set errors [model_errors [dict create zt 2000.0 itrip 9.6e-6 bandwidth 330e6 input_noise 44e-9] \
+        [dict create zt 1000.0 itrip 9.5e-6 bandwidth 300e6] [dict create block_noise 40e-9]]
+    first [near zt_db [dict get $errors zt_db] 6.02059991] [near itrip [dict get $errors itrip] 0.1e-6 1e-6] \
+        [near bandwidth [dict get $errors bandwidth] 0.1] [near noise [dict get $errors noise] 0.1]
+}
+test model_errors_model_low {
+    set errors [model_errors [dict create zt 1000.0 itrip 9.5e-6 bandwidth 300e6 input_noise 36e-9] \
+        [dict create zt 2000.0 itrip 9.6e-6 bandwidth 330e6] [dict create block_noise 40e-9]]
+    first [near zt_db [dict get $errors zt_db] -6.02059991] [near itrip [dict get $errors itrip] -0.1e-6 1e-6] \
+        [near bandwidth [dict get $errors bandwidth] -0.0909090909] [near noise [dict get $errors noise] -0.1]
+}
+
 puts "$passed passed, $failed failed"
 exit [expr {$failed > 0}]

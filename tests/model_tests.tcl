@@ -460,6 +460,36 @@ test model_noise_planted_ddt {
 
 file delete -force $noise_scratch
 
+# noise_sources and source_density (scurve.tcl)
+
+# Held 0.25 ns steps: 2 pA/rtHz needs 2e-12/sqrt(0.5 ns) = 89.44 nA rms, and 1 nV/rtHz needs
+# 44.72 uV rms. The 2 GHz pole across 2 pF takes 39.79 ohm.
+test noise_sources_known {
+    set sources [noise_sources [dict create in_white 2e-12 en 1e-9 cin 2e-12]]
+    first [near white_rms [dict get $sources white_rms] 89.4427191e-9 1e-6] \
+        [near slope_rms [dict get $sources slope_rms] 44.7213595e-6 1e-6] \
+        [near resistor [dict get $sources resistor] 39.7887358 1e-6]
+}
+
+# At 1 kHz the density is the card's own (in_white^2 = 4e-24, and the f^2 term of 1 nV across
+# 2 pF only 1.58e-34). At 2 GHz the held steps' sinc^2 is (2/pi)^2 = 0.40528 and the pole
+# halves the f^2 term (2 pi 2 GHz 2 pF 1 nV)^2 = 6.3165e-22, so white alone gives 1.6211e-24
+# and f^2 alone 1.2800e-22.
+foreach {name in_white en f expected} {
+    source_density_white_low 2e-12 0 1e3 4e-24
+    source_density_both_low 2e-12 1e-9 1e3 4e-24
+    source_density_white_pole 2e-12 0 2e9 1.62114e-24
+    source_density_f_squared_pole 0 1e-9 2e9 1.28004e-22
+} {
+    test $name [string map [list IN_WHITE $in_white EN $en F $f EXPECTED $expected] {
+        set sources [noise_sources [dict create in_white IN_WHITE en EN cin 2e-12]]
+        near density [source_density $sources F] EXPECTED 1e-4
+    }]
+}
+
+fault noise_sources_no_noise_keys {noise_sources [read_card [case model_binary.mod]]} {"the model card has no in_white"}
+fault noise_sources_zero_cin {noise_sources [dict create in_white 2e-12 en 1e-9 cin 0]} {"cin must be above zero"}
+
 # model_errors (model_fit.tcl): model less channel for the trip point, ratios less one for
 # the rest, with the signs checked both ways round
 

@@ -196,25 +196,55 @@ Channel model
 -------------
 
 ``model/fait_channel.va`` describes the channel in equations for records too long for the
-transistors. The input current, with the input-referred noise added as a white current and a
-voltage noise across the input capacitance, passes the TIA's transresistance and pole. The trim
-threshold, a current at the input set by the five bit weights and the half unit, is taken off
-before the post-amplifier's gain, tanh output limit and pole. A latch with a tanh decision then
-fires at +v_hyst/2 and releases at -v_hyst/2 on the post-amplifier output. OpenVAF compiles it
+transistors. The input current passes the TIA's transresistance and pole. The trim threshold, a
+current at the input set by the five bit weights and the half unit, is taken off before the
+post-amplifier's gain, tanh output limit and pole. A latch with a tanh decision then fires at
++v_hyst/2 and releases at -v_hyst/2 on the post-amplifier output. OpenVAF compiles it
 (``make model``), and every run of the channel's configuration loads it.
+
+The input-referred noise is a current into the input beside the signal, so it sees the same
+input pole. It has a white part (``in_white``) and a part that rises with frequency, the voltage
+noise ``en`` across the input capacitance ``cin``, with a density of (2 pi f cin en)^2. That part
+is written as a flicker term of exponent -2, because ngspice's noise analysis gives nothing for
+a source that reaches the input only through a time derivative. The script tests (``make test``)
+run ngspice's ``.noise`` on the compiled model with white noise alone, the f^2 term alone and
+both, and compare the input-referred density at 1, 10 and 100 MHz and the integrated noise
+with figures worked by hand, within 1%. A planted copy that carries ``en`` through a time
+derivative must fail that check.
 
 The ``model`` testbench (``scripts/model_fit.tcl``) fits the card at each corner from block runs
 on the same netlists as the channel, extracted TIA and post-amplifier included. The TIA alone,
 loaded by the post-amplifier input, gives the transresistance and bandwidth at 10 uA above dark,
 the input resistance and the input-referred noise. The post-amplifier alone, driven at the TIA's
 levels and loaded by the trim DAC and the discriminator, gives the gain, pole and output limit,
-the trip point of each code bit and the hysteresis. The fit never reads the channel's own
-transimpedance, which is run last and only compared (``model_agreement``). The same testbench
-estimates false counts from noise by Rice's formula, nu = f_rms exp(-u^2 / 2 sigma^2), with
-sigma and f_rms from the model's ``.noise`` at the discriminator input and u the calibrated
-firing level. This is an estimate, because ngspice's devices are silent in transient.
+the trip point of each code bit and the hysteresis. The model then runs, and the channel runs
+last, for comparison only. The fit never reads the channel. Four rows judge the model:
 
-.. list-table:: Model fit (``model`` testbench in the clean-clone .ci/run of commit e3e2514, 2026-12-21 04:12 to 04:49 UTC)
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Figure
+     - Limit
+   * - ``model_agreement``
+     - Model less channel transimpedance at 1 MHz
+     - within 1 dB
+   * - ``model_trip_point``
+     - Model less channel DC trip point (zero post-amplifier output, mid-scale code, same detector)
+     - within 0.2 uA
+   * - ``model_bandwidth``
+     - Model bandwidth against the channel's
+     - within 10%
+   * - ``model_noise``
+     - Model input noise, 1 kHz to 200 MHz, against the block runs'
+     - within 10%
+
+The same testbench estimates false counts from noise by Rice's formula,
+nu = f_rms exp(-u^2 / 2 sigma^2), with sigma and f_rms from the model's ``.noise`` at the
+discriminator input from 1 kHz to 1 GHz and u the calibrated firing level. This is an estimate,
+because ngspice's devices are silent in transient.
+
+.. list-table:: Model fit (``signoff sim signoff/fait.toml model --corner tt,ss_hot,ss_cold,ff_cold -j 2`` at commit 3f77b2f, 2026-12-21 08:10 to 08:11 UTC, runs in build/signoff/fait.sim.model; TIA and post-amplifier extracted, the other blocks on the schematic)
    :header-rows: 1
 
    * - Figure
@@ -229,7 +259,7 @@ firing level. This is an estimate, because ngspice's devices are silent in trans
      - 0.0001
    * - Transresistance rt (kOhm)
      - 4.82
-     - 5.31
+     - 5.30
      - 5.25
      - 4.35
    * - Post-amplifier gain (dB) and pole (MHz)
@@ -242,6 +272,21 @@ firing level. This is an estimate, because ngspice's devices are silent in trans
      - 277, 284
      - 277, 279
      - 407, 434
+   * - Model bandwidth against the channel's (%)
+     - -4.5
+     - -2.5
+     - -0.8
+     - -6.1
+   * - DC trip point at mid-scale code, model and channel (uA)
+     - 9.545, 9.554
+     - 8.933, 8.943
+     - 7.319, 7.326
+     - 10.060, 10.069
+   * - Model less channel DC trip point (uA)
+     - -0.009
+     - -0.010
+     - -0.007
+     - -0.009
    * - MSB weight and step across codes 15 to 16 at the input (uA)
      - 5.89, 0.35
      - 6.17, 0.33
@@ -257,42 +302,66 @@ firing level. This is an estimate, because ngspice's devices are silent in trans
      - 18, 10.17
      - 11, 10.09
      - 21, 9.90
+   * - Noise card: in_white (pA/rtHz), en (nV/rtHz) across cin = 2.3 pF
+     - 2.22, 1.05
+     - 2.36, 1.28
+     - 2.03, 1.16
+     - 2.20, 0.88
    * - Input noise, block runs and model, 1 kHz to 200 MHz (nA rms)
-     - 40.8, 31.6
-     - 45.6, 33.8
-     - 40.2, 29.1
-     - 38.2, 31.2
+     - 40.8, 40.0
+     - 45.6, 44.9
+     - 40.2, 39.5
+     - 38.2, 37.3
+   * - Model input noise against the block runs' (%)
+     - -2.0
+     - -1.7
+     - -1.6
+     - -2.4
+   * - Noise sigma at the discriminator, referred to the input (nA), and f_rms (MHz)
+     - 111, 575
+     - 107, 532
+     - 96, 533
+     - 114, 607
    * - Firing level over the noise sigma
-     - 211
-     - 220
-     - 253
-     - 200
+     - 88
+     - 95
+     - 105
+     - 87
    * - False counts, log10 of the rate in 1/s (estimate)
-     - -9623
-     - -10528
-     - -13883
-     - -8715
+     - -1687
+     - -1936
+     - -2384
+     - -1638
 
-The noise form (white plus f^2) is fitted from 5 to 300 MHz, so the model leaves out the
-replica filter's bump and the flicker noise below a few MHz, and it has 29 to 34 nA rms over
-the specification's band against 38 to 46 nA in the block runs. The s-curve's width and the
-false-count margin are therefore slightly optimistic. With 200 sigma of margin, false counts
-from the channel's own noise are not a concern at any corner.
+The noise form (white plus f^2) is fitted from 5 to 300 MHz, so it leaves out the replica
+filter's bump and the flicker noise below a few MHz. Over the specification's band that costs
+1.6 to 2.4% of the rms. Most of the noise at the discriminator lies above 200 MHz, where the
+f^2 term dominates, so sigma there is 2.4 to 3.0 times the input noise over the specification's
+band. The firing level is still 87 sigma or more at every corner, so false counts from the
+channel's own noise are not a concern.
 
-The long records run on the tt card:
+The long records run on the tt card of that run, at the same commit:
 
-* ``make scurve`` (card of the tt model run of 2026-12-21 03:03 UTC) steps 25 pulse amplitudes across the threshold, 200 photon pulses each,
-  100 ns apart, with a seeded ``trrandom`` noise source of 50.4 nA rms (the model's input
-  noise up to 500 MHz). The count probability passes 50% at 11.04 uA of pulse peak, and its
-  10 to 90% width is 0.10 uA. The peak lies above the 9.83 uA DC firing level because the
-  channel's bandwidth takes some of the 1 ns pulse's peak.
-* ``make pileup`` feeds 1000 Poisson events at each mean rate (seeds 1 to 5), each of one, two
-  or three photons of 20 uA with odds 0.7, 0.2 and 0.1, with no noise. The channel counts
-  events, not photons: a multi-photon event is one count, and events closer than about 18 ns
-  merge. Up to 30 Mcps the counts follow a paralysable counter with an 18.4 ns dead time, and
-  at 100 Mcps the baseline shift makes them worse than that.
+* ``make scurve`` (2026-12-21 08:11 to 08:17 UTC, build/scurve/tt) steps 25 pulse amplitudes
+  across the threshold, 200 photon pulses each, 100 ns apart. Two seeded ``trrandom`` sources,
+  each held for 0.25 ns, carry the card's noise: a white current of 99.4 nA rms (2.22 pA/rtHz)
+  and a voltage of 47.0 uV rms (1.05 nV/rtHz) across cin, whose current is smoothed by a 2 GHz
+  pole and mirrored into the input. They give 39.9 nA rms at the input from 1 kHz to 200 MHz,
+  and 112.5 nA at the discriminator referred to the input, against 111.2 nA from the model's
+  ``.noise``. The count probability passes 50% at 11.04 uA of pulse peak, and its 10 to 90%
+  width is 0.23 uA (normal fit 11.044 uA and 0.219 uA). The peak lies above the 9.83 uA DC
+  firing level because the channel's bandwidth takes some of the 1 ns pulse's peak. The fitted
+  sigma, 86 nA of pulse peak, is below what the sources give at the discriminator. The causes
+  were not separated. The likely one is the latch's 0.5 ns decision time, which does not
+  follow much of the noise above 300 MHz.
+* ``make pileup`` (2026-12-21 08:11 to 08:12 UTC, build/pileup/tt) feeds 1000 Poisson events
+  at each mean rate (seeds 1 to 5), each of one, two or three photons of 20 uA with odds 0.7,
+  0.2 and 0.1, with no noise. The channel counts events, not photons: a multi-photon event is
+  one count, and events closer than about 18 ns merge. Up to 30 Mcps the counts follow a
+  paralysable counter with an 18.4 ns dead time, and at 100 Mcps the baseline shift makes them
+  worse than that.
 
-.. list-table:: Pile-up on the tt model (``make pileup``, card of the tt model run of 2026-12-21 03:03 UTC)
+.. list-table:: Pile-up on the tt model (``make pileup``, 2026-12-21 08:11 UTC, card of the tt model run of 2026-12-21 08:11 UTC)
    :header-rows: 1
 
    * - Mean rate (Mcps)

@@ -48,12 +48,17 @@ $(MODEL_OSDI): model/fait_channel.va | $(MODEL_DIR)
 $(MODEL_DIR):
 	mkdir -p $@
 
-# Layout, one block at a time
+# Layout, one block at a time. Magic's own EXTBlock output changed with the environment, so
+# scripts/extblock.py redraws it over every rppd body and fails when the count of shapes differs
+# from the schematic's rppd devices; a failed check removes the GDS.
 layout: $(LAYOUT_BLOCKS:%=$(LAYOUT_DIR)/%.gds)
 
-$(LAYOUT_DIR)/%.gds: layout/%.tcl | $(LAYOUT_DIR)
+$(LAYOUT_DIR)/%.gds: layout/%.tcl circuits/%.spice scripts/extblock.py | $(LAYOUT_DIR)
+	rm -f $@
 	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) $<
 	test -s $@
+	$(PYTHON) scripts/extblock.py add $@ || { rm -f $@; exit 1; }
+	$(PYTHON) scripts/extblock.py check $@ circuits/$*.spice || { rm -f $@; exit 1; }
 
 $(LAYOUT_DIR):
 	mkdir -p $@

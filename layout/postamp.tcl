@@ -277,18 +277,7 @@ pin s1p metal4 $x_s1p [expr {$y_row2 + 3.0}]
 pin s1n metal4 $x_s1n [expr {$y_row2 + 3.0}]
 pin vbn metal3 [expr {$tail2_x - 2.0}] $y_vbn
 
-# EXTBlock over every rppd: the generator leaves it out, so it goes in as a mask hint
-set extblock {}
-foreach name {xr1 xr2 xr3 xr4} {
-    set x $load($name)
-    set y [expr {$load_y + 4.53}]
-    foreach v [list [expr {$x - 1.2}] [expr {$y - 4.71}] [expr {$x + 1.2}] [expr {$y + 4.71}]] {
-        lappend extblock ${v}um
-    }
-}
-property MASKHINTS_EXTBLOCK [join $extblock]
-
-# write
+# write, EXTBlock over the loads is added afterwards by scripts/extblock.py
 select top cell
 file mkdir build/layout
 gds write build/layout/postamp.gds

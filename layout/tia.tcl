@@ -66,15 +66,9 @@ proc device {cell kind params} {
     return $cell
 }
 
-# rppd: the generator leaves out EXTBlock, so it goes in as a mask hint over the body
-set extblock {}
+# rppd, its EXTBlock added to the GDS afterwards by scripts/extblock.py
 proc resistor {name w l x y} {
     place [device rppd_${w}_${l} rppd [list w $w l $l bar 0 guard 0 doports 0]] $name $x $y
-    set hx [expr {$w / 2.0 + 0.2}]
-    set hy [expr {$l / 2.0 + 0.61}]
-    foreach v [list [expr {$x - $hx}] [expr {$y - $hy}] [expr {$x + $hx}] [expr {$y + $hy}]] {
-        lappend ::extblock ${v}um
-    }
 }
 # M2 pad centre of a vertical rppd end
 proc rend {l y side} { expr {$y + $side * ($l / 2.0 + 0.24)} }
@@ -482,7 +476,6 @@ wire metal3 0.4 -29.25 -5.0 -25.5 -5.0 -25.5 [rend 7.4 3.0 -1]
 stack -25.5 [rend 7.4 3.0 -1] 2 3
 
 # write
-property MASKHINTS_EXTBLOCK [join $extblock]
 select top cell
 file mkdir build/layout
 gds write build/layout/tia.gds

@@ -1,5 +1,5 @@
 #!/usr/bin/env tclsh
-# Tests of scripts/count_pulses.tcl and scripts/trip_point.tcl, run as a bench would run them
+# Tests of the measurement and layout scripts, run as a bench or make would run them
 
 set tests [file dirname [file normalize [info script]]]
 set scripts [file join [file dirname $tests] scripts]
@@ -240,6 +240,67 @@ foreach {script arguments} [list count_pulses.tcl $count_arguments trip_point.tc
     fault $prefix/ragged_row $script "bad_ragged.txt $arguments" "line 4 has 3 fields"
     fault $prefix/time_backwards $script "bad_time_backwards.txt $arguments" "does not increase"
     fault $prefix/time_repeated $script "bad_time_repeated.txt $arguments" "does not increase"
+}
+
+# scripts/extblock.py on a small GDS that the test draws itself
+
+# Runs a KLayout script with the given arguments and returns its exit code and output
+proc run_python {script arguments} {
+    set status [catch {exec $::env(PYTHON_EXE) $script {*}$arguments 2>@1} output options]
+    set code 0
+    if {$status != 0} {
+        lassign [dict get $options -errorcode] kind process code
+        if {$kind ne "CHILDSTATUS"} {
+            error "could not run $script: $output"
+        }
+    }
+    return [list $code $output]
+}
+
+proc extblock_test {name variant steps} {
+    global tests scripts
+    close [file tempfile placeholder]
+    file delete $placeholder
+    set gds [file join [file dirname $placeholder] fait_extblock_[pid]_$variant.gds]
+    set problem ""
+    if {[catch {
+        lassign [run_python [file join $tests cases extblock_layout.py] [list $variant $gds]] code output
+        if {$code != 0} {
+            error "could not draw the case: $output"
+        }
+        foreach {command arguments expected_code words} $steps {
+            lassign [run_python [file join $scripts extblock.py] [list $command $gds {*}$arguments]] code output
+            if {$code != $expected_code} {
+                set problem "$command exit $code, expected $expected_code: $output"
+                break
+            }
+            if {[string first $words $output] < 0} {
+                set problem "$command: expected '$words' in: $output"
+                break
+            }
+        }
+    } message]} {
+        set problem $message
+    }
+    file delete $gds
+    report $name $problem
+}
+
+set pair [file join $tests cases extblock_pair.spice]
+if {![info exists env(PYTHON_EXE)]} {
+    report extblock "PYTHON_EXE is not set, so KLayout cannot run"
+} else {
+    extblock_test extblock/added bare [list \
+        add {} 0 "EXTBlock -0.200 -0.780 1.200 4.780\nEXTBlock 2.800 -0.780 4.200 4.780" \
+        check [list $pair] 0 "2 EXTBlock shapes, 2 rppd devices"]
+    extblock_test extblock/correct correct [list check [list $pair] 0 "2 EXTBlock shapes, 2 rppd devices"]
+    extblock_test extblock/one_removed one_removed [list \
+        check [list $pair] 1 "1 EXTBlock shapes against 2 rppd devices"]
+    extblock_test extblock/none bare [list check [list $pair] 1 "has no EXTBlock of its own"]
+    extblock_test extblock/no_schematic correct [list check [list [file join $tests cases no_such.spice]] 1 \
+        "error: no schematic"]
+    extblock_test extblock/garbled_schematic correct [list \
+        check [list [file join $tests cases extblock_garbled.spice]] 1 "line 4: cannot read 'xr2 rppd'"]
 }
 
 # Channel model measurement procs, in their own interpreter

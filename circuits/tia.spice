@@ -39,10 +39,11 @@ xpl2 rout vbl vdd vdd sg13_lv_pmos w=120u l=0.5u ng=12
 * detector and pad dummy, 2.3 pF
 xcd ithr vss cap_cmim w=39u l=39u
 
-* replica low-pass to ref, 50 kOhm and 10 pF (320 kHz); the capacitor sets its kT/C noise,
-* 20 uV or 4 nA at the input, and its 0.5 us time constant settles within the start wait.
+* replica low-pass to ref, 20 kOhm and 10 pF (800 kHz); the capacitor sets its kT/C noise,
+* 20 uV or 4 nA at the input. The 0.2 us time constant brings ref from cold to within 0.5 mV in
+* about 1.5 us, inside the 2.56 us start wait before the first trial.
 * Two 58 um units, because the kit allows at most 5625 um2 in one MIM device.
-xrr rout ref vss rppd w=0.5u l=95u
+xrr rout ref vss rppd w=0.5u l=38u
 xcr1 ref vss cap_cmim w=58u l=58u
 xcr2 ref vss cap_cmim w=58u l=58u
 

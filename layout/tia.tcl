@@ -123,11 +123,16 @@ set prefix(B) xq2
 set units {a b c d e f g h}
 
 # M2 tracks above the collectors and below the bases of each active row, with vss
-# shields between main and replica tracks and between the rows
-set track(A,c) 1.85
-set track(B,c) 2.95
-set track(A,b) -1.85
-set track(B,b) -2.95
+# shields between main and replica tracks and between the rows. Main and replica take the
+# inner tracks in turn, row by row, so that out and rout (base and rbase) see the same
+# neighbours and the same jog lengths.
+set inner 1.85
+set outer 2.95
+proc track {kind node row} {
+    set first [expr {$row % 2 ? "A" : "B"}]
+    set offset [expr {$kind eq $first ? $::inner : $::outer}]
+    expr {$node eq "c" ? $offset : -$offset}
+}
 set shields {2.4 3.555 4.71}
 
 # M3 buses left (main) and right (replica) of the array
@@ -151,10 +156,10 @@ for {set row 0} {$row < 6} {incr row} {
             place npn13G2 $prefix($kind)[lindex $units $count($kind)] $x $y
             incr count($kind)
             # collector and base jogs to their tracks
-            set yc [expr {$y + $track($kind,c)}]
+            set yc [expr {$y + [track $kind c $row]}]
             rect metal1 [expr {$x - 0.3}] [expr {$y + 1.1}] [expr {$x + 0.3}] [expr {$yc + 0.2}]
             via 1 [expr {$x - 0.2}] [expr {$yc - 0.1}] [expr {$x + 0.2}] [expr {$yc + 0.1}]
-            set yb [expr {$y + $track($kind,b)}]
+            set yb [expr {$y + [track $kind b $row]}]
             rect metal1 [expr {$x - 0.3}] [expr {$yb - 0.2}] [expr {$x + 0.3}] [expr {$y - 1.1}]
             via 1 [expr {$x - 0.2}] [expr {$yb - 0.1}] [expr {$x + 0.2}] [expr {$yb + 0.1}]
         }
@@ -192,7 +197,7 @@ for {set row 1} {$row < 5} {incr row} {
     set y [expr {$row * $py}]
     foreach kind {A B} {
         foreach node {c b} {
-            set yt [expr {$y + $track($kind,$node)}]
+            set yt [expr {$y + [track $kind $node $row]}]
             if {$kind eq "A"} {
                 set x1 [expr {$bus($kind,$node) - 0.3}]
                 set x2 [expr {4 * $px + 0.3}]
@@ -210,7 +215,6 @@ foreach kind {A B} {
     rect metal3 [expr {$bus($kind,c) - 0.3}] [expr {$py - 3.0}] [expr {$bus($kind,c) + 0.3}] [expr {4 * $py + 3.0}]
     rect metal3 [expr {$bus($kind,b) - 0.3}] -4.0 [expr {$bus($kind,b) + 0.3}] [expr {4 * $py + 3.0}]
 }
-pin out metal3 $bus(A,c) 15.0
 pin base metal3 $bus(A,b) -3.5
 pin rbase metal3 $bus(B,b) -3.5
 
@@ -277,23 +281,37 @@ foreach s {-1 1} name {1 2} {
     wire metal4 0.4 $xl 7.4 $xl 3.0 $xr 3.0
 }
 
-# replica output through the 50 kOhm filter resistor to ref
-resistor xrr 0.5 95 80.0 43.0
-wire metal4 0.4 $bus(B,c) 18.0 81.5 18.0
-via 3 [expr {$bus(B,c) - 0.15}] 17.85 [expr {$bus(B,c) + 0.15}] 18.15
-stack 81.5 18.0 3 4
-wire metal3 0.4 81.5 18.0 81.5 [rend 95 43.0 -1]
-stack 81.5 [rend 95 43.0 -1] 2 3
-wire metal2 0.4 81.5 [rend 95 43.0 -1] 80.0 [rend 95 43.0 -1]
+# replica output through the 20 kOhm filter resistor to ref
+set rr_l 38
+set rr_x 60.0
+set rr_y [expr {46.0 - $rr_l / 2.0 - 0.24}]
+resistor xrr 0.5 $rr_l $rr_x $rr_y
+set rr_low [rend $rr_l $rr_y -1]
+
+# rout leaves its bus on M4 and drops on M3 to the resistor; out leaves on the mirror image of
+# that run and ends on its pin, so that the two collector nets keep equal wiring
+proc output_run {x_bus x_end y_end} {
+    wire metal4 0.4 $x_bus 18.0 $x_end 18.0
+    via 3 [expr {$x_bus - 0.15}] 17.85 [expr {$x_bus + 0.15}] 18.15
+    stack $x_end 18.0 3 4
+    wire metal3 0.4 $x_end 18.0 $x_end $y_end
+}
+set run_end [expr {$rr_x + 1.5}]
+output_run $bus(B,c) $run_end $rr_low
+stack $run_end $rr_low 2 3
+wire metal2 0.4 $run_end $rr_low $rr_x $rr_low
+output_run $bus(A,c) [expr {2 * $xc - $run_end}] $rr_low
+pin out metal3 [expr {2 * $xc - $run_end}] $rr_low
 
 # ref filter, two 58 um units with their top plates joined on TopMetal1
 device cfilter cap_cmim {w 58 l 58 doports 0}
 place cfilter xcr1 -13.75 77.0
 place cfilter xcr2 47.25 77.0
 rect metal6 14.0 74.0 19.5 80.0
-rect metal6 75.0 [expr {[rend 95 43.0 1] - 1.0}] 81.0 [expr {[rend 95 43.0 1] + 1.0}]
-stack 80.0 [rend 95 43.0 1] 2 6
-pin ref metal3 80.0 [rend 95 43.0 1]
+set rr_high [rend $rr_l $rr_y 1]
+stack $rr_x $rr_high 2 6
+rect metal6 [expr {$rr_x - 0.9}] $rr_high [expr {$rr_x + 0.9}] 50.0
+pin ref metal3 $rr_x $rr_high
 foreach x {10.0 23.5} {
     wire metal5 1.0 $x 47.4 $x 41.9
     stack $x 41.9 3 5

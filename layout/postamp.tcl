@@ -152,12 +152,23 @@ set x_t2 29.3
 set x_outp 30.3
 set x_outn 31.3
 
-# Stage 1 rows: tracks at the centre +1.8 s1n, +0.6 s1p, -0.6 t1, -1.8 vss
+# Stage 1 rows: tracks at the centre +1.8 and +0.6 for the outputs, -0.6 t1, -1.8 vss. The
+# outputs swap places between the rows, so that s1p and s1n each run once beside the gate line
+# and once beside t1.
 foreach row {1 2} {
     set ref [expr {$row == 1 ? $dev(xm1a) : $dev(xm2b)}]
     set yc [centre_y $ref]
-    set y_s1n [expr {$yc + 1.8}]
-    set y_s1p [expr {$yc + 0.6}]
+    set outer [expr {$yc + 1.8}]
+    set inner [expr {$yc + 0.6}]
+    if {$row == 1} {
+        set y_s1n $outer
+        set y_s1p $inner
+    } else {
+        set y_s1p $outer
+        set y_s1n $inner
+        set y_row2_s1p $y_s1p
+        set y_row2_s1n $y_s1n
+    }
     set y_t1 [expr {$yc - 0.6}]
     set y_vss [expr {$yc - 1.8}]
     set x_first [expr {$quad_x + $unit_pitch}]
@@ -256,8 +267,8 @@ foreach {name x_strap} [list xr1 $x_s1n xr3 $x_outn] {
 
 # Inter-stage straps
 set y_row2 [centre_y $dev(xm2b)]
-vline metal4 $x_s1p [expr {$y_row2 + 0.6 - 0.2}] [expr {$head_low + 0.25}] 0.6
-vline metal4 $x_s1n [expr {$y_row2 + 1.8 - 0.2}] [expr {$low_y + 0.15}] 0.6
+vline metal4 $x_s1p [expr {$y_row2_s1p - 0.2}] [expr {$head_low + 0.25}] 0.6
+vline metal4 $x_s1n [expr {$y_row2_s1n - 0.2}] [expr {$low_y + 0.15}] 0.6
 vline metal4 $x_outp [expr {$y_outp - 0.2}] [expr {$head_low + 0.25}] 0.6
 vline metal4 $x_outn [expr {$y_outn - 0.2}] [expr {$low_y + 0.15}] 0.6
 

@@ -225,6 +225,21 @@ fault trip_no_arguments trip_point.tcl {} "no arguments"
 fault trip_no_iramp_column trip_point.tcl "counts_known.txt $trip_arguments" "no column 'iramp'"
 fault trip_no_disc_column trip_point.tcl "bad_no_disc.txt $trip_arguments" "no column 'disc'"
 
+# matched_caps.tcl with known sums, a pair in both orders and broken inputs
+
+figures matched_known matched_caps.tcl {matched_known.spice tia out rout postamp s1p s1n} \
+    {out_ff 13 rout_ff 14.5 out_rout_ratio 1.1154 s1p_ff 5 s1n_ff 6 s1p_s1n_ratio 1.2}
+figures matched_swapped matched_caps.tcl {matched_known.spice tia rout out postamp s1n s1p} \
+    {rout_ff 14.5 out_ff 13 rout_out_ratio 0.8966 s1n_ff 6 s1p_ff 5 s1n_s1p_ratio 0.8333}
+fault matched_missing_net matched_caps.tcl {matched_known.spice tia out nosuch} "no capacitor on net nosuch in tia"
+fault matched_garbled matched_caps.tcl {matched_garbled.spice postamp s1p s1n} \
+    "line 4: cannot read capacitor 'Cw1 s1n vss 5.0e-'"
+fault matched_missing_cell matched_caps.tcl {matched_known.spice bias out rout} "no subcircuit bias"
+fault matched_missing_file matched_caps.tcl {no_such.spice tia out rout} "no such file"
+fault matched_pair_cut matched_caps.tcl {matched_known.spice tia out} "give each pair as CELL NET NET"
+fault matched_net_twice matched_caps.tcl {matched_known.spice tia out rout tia out rout} "net out given twice"
+fault matched_no_arguments matched_caps.tcl {} "no arguments"
+
 # Waveform faults, for both scripts
 
 foreach {script arguments} [list count_pulses.tcl $count_arguments trip_point.tcl $trip_arguments] {

@@ -112,10 +112,14 @@ characteristics:
 	  build/signoff/tia/report.json build/signoff/postamp/report.json > build/characteristics.rst
 	mv build/characteristics.rst doc/characteristics.rst
 
+# Whole blocks, then their matched arrays (windows in um: the TIA's npn array, the post-amplifier's
+# cross-quad)
 layout-plots: layout
 	for block in $(LAYOUT_BLOCKS); do \
 	  $(PYTHON) scripts/layout_png.py $(LAYOUT_DIR)/$$block.gds doc/$${block}_layout.png || exit 1; \
 	done
+	$(PYTHON) scripts/layout_png.py $(LAYOUT_DIR)/tia.gds doc/tia_array.png --window -8 -7.5 42 42.5
+	$(PYTHON) scripts/layout_png.py $(LAYOUT_DIR)/postamp.gds doc/postamp_quad.png --window 0 10.3 17 27.3
 
 pending:
 	@echo "Open items (signoff/pending):"

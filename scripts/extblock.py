@@ -1,8 +1,4 @@
-# EXTBlock over the rppd bodies of a GDS written by Magic, and its count against the schematic
-#   add GDS              redraw EXTBlock (111/0): one box over each rppd, in the top cell, and
-#                        print each box in um
-#   check GDS SCHEMATIC  fail unless every rppd body has its own EXTBlock shape and the number of
-#                        shapes equals the number of rppd devices in the schematic
+# EXTBlock over the rppd bodies of a GDS from Magic: extblock.py add GDS | extblock.py check GDS SCHEMATIC
 import os
 import sys
 

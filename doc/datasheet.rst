@@ -173,23 +173,68 @@ extracted netlists (capacitance only). The other blocks are still simulated as s
 
 The TIA's sixteen npn units sit in a 4 by 4 common-centroid array (rows ABBA, BAAB, BAAB, ABBA,
 A main and B replica) inside a ring of twenty dummies, with the two PMOS loads and the two Rf and
-Cf pairs placed symmetrically beside it. The MIM capacitors (the two 5 pF filter units, the
+Cf pairs placed symmetrically beside it. Each active row has two metal2 tracks above it for the
+collectors and two below it for the bases, with grounded metal2 shields between them. Main and
+replica take the inner tracks (1.85 um from the units) and the outer ones (2.95 um) in turn, row
+by row, so ``out`` and ``rout``, and ``base`` and ``rbase``, each run twice inside and twice
+outside and see the same neighbours. ``rout`` leaves its bus on metal4 and drops on metal3 to the
+20 kOhm filter resistor, and ``out`` leaves on the mirror image of that run to its pin, so that
+the two collector nets carry the same wiring outside the array too. The shields keep the
+coupling from ``out`` to ``rout`` under 1 fF. The MIM capacitors (the two 5 pF filter units, the
 2.3 pF detector dummy, the 2.4 pF load-gate filter and the 1 pF steering capacitor) surround the
-core, and they set the cell's size of about 140 by 164 um. Grounded metal2 shields run between
-the main and replica tracks, which keeps the coupling from ``out`` to ``rout`` under 1 fF.
+core, and they set the cell's size of about 137 by 164 um (22,441 um2).
 
 The post-amplifier's first pair is a cross-quad of four 10u/0.5u units (rows D A B D and
-D B A D, D a dummy) with its four rppd loads side by side above it. The cell is about 33 by 38 um.
+D B A D, D a dummy) with its four rppd loads side by side above it. The first-stage outputs
+``s1p`` and ``s1n`` swap their two tracks between the rows, so each runs once beside the gate
+line of its own pair half and once beside the tail node ``t1``. The cell is about 33 by 38 um
+(1,248 um2).
+
+Magic writes the rppd bodies without EXTBlock (111/0), and its mask-hint property for that layer
+gave a GDS that changed with the environment of the build. ``make layout`` therefore draws
+EXTBlock after Magic with a KLayout pass (``scripts/extblock.py``). The pass finds each rppd body
+as PolyRes under SalBlock and pSD, removes any EXTBlock already there, and draws one box over the
+resistor's poly grown by 0.18 um and its SalBlock. The build then fails, and deletes the GDS,
+unless every body has its own shape and the number of shapes equals the number of rppd devices
+in the block's schematic (eight in the TIA, four in the post-amplifier).
 
 The extracted TIA holds every device of the schematic, the twenty dummy npns with all terminals
 on ``vss`` (LVS drops them), and the wiring capacitance of each net. The npns carry only their
 emitter count, so the PDK's self-heating is on in every one of them, as it is in the schematic.
-The largest wiring loads are on ``rout`` (62 fF), ``out`` (46 fF), ``rbase`` (44 fF) and
-``base`` (32 fF), against 15 fF estimated for ``out`` before the cell was drawn.
+The ``matched`` testbench (``scripts/matched_caps.tcl``) sums the extracted capacitance of each
+matched net, and project rows hold the second net of each pair within 5% of the first.
+
+.. list-table:: Extracted capacitance of the matched nets (``signoff sim signoff/fait.toml matched``, commit b9ee992, 2026-12-21 08:25 UTC)
+   :header-rows: 1
+
+   * - Pair
+     - First net (fF)
+     - Second net (fF)
+     - Ratio, second over first
+   * - ``out``, ``rout``
+     - 53.9
+     - 54.0
+     - 1.001
+   * - ``base``, ``rbase``
+     - 38.1
+     - 38.1
+     - 0.9996
+   * - ``s1p``, ``s1n``
+     - 16.0
+     - 15.8
+     - 0.985
+
+In the earlier layout of commit 579bf65, with the main tracks always inside, ``signoff extract``
+gave ``out`` 46 fF against 62 fF on ``rout``, and ``base`` 32 fF against 44 fF on ``rbase``.
+About 15 fF was estimated for ``out`` before the cell was drawn.
 
 .. image:: tia_layout.png
 
+.. image:: tia_array.png
+
 .. image:: postamp_layout.png
+
+.. image:: postamp_quad.png
 
 
 Channel model

@@ -281,7 +281,8 @@ foreach s {-1 1} name {1 2} {
     wire metal4 0.4 $xl 7.4 $xl 3.0 $xr 3.0
 }
 
-# replica output through the 20 kOhm filter resistor to ref
+# replica output through the 20 kOhm filter resistor to ref. Its ref end stays just below the
+# filter capacitor, because a via stack under the MIM would meet the bottom plate on Metal5.
 set rr_l 38
 set rr_x 60.0
 set rr_y [expr {46.0 - $rr_l / 2.0 - 0.24}]

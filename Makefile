@@ -48,12 +48,17 @@ $(MODEL_OSDI): model/fait_channel.va | $(MODEL_DIR)
 $(MODEL_DIR):
 	mkdir -p $@
 
-# Layout, one block at a time
+# Layout, one block at a time. Magic's own EXTBlock output changed with the environment, so
+# scripts/extblock.py redraws it over every rppd body and fails when the count of shapes differs
+# from the schematic's rppd devices; a failed check removes the GDS.
 layout: $(LAYOUT_BLOCKS:%=$(LAYOUT_DIR)/%.gds)
 
-$(LAYOUT_DIR)/%.gds: layout/%.tcl | $(LAYOUT_DIR)
+$(LAYOUT_DIR)/%.gds: layout/%.tcl circuits/%.spice scripts/extblock.py | $(LAYOUT_DIR)
+	rm -f $@
 	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) $<
 	test -s $@
+	$(PYTHON) scripts/extblock.py add $@ || { rm -f $@; exit 1; }
+	$(PYTHON) scripts/extblock.py check $@ circuits/$*.spice || { rm -f $@; exit 1; }
 
 $(LAYOUT_DIR):
 	mkdir -p $@
@@ -107,10 +112,14 @@ characteristics:
 	  build/signoff/tia/report.json build/signoff/postamp/report.json > build/characteristics.rst
 	mv build/characteristics.rst doc/characteristics.rst
 
+# Whole blocks, then their matched arrays (windows in um: the TIA's npn array, the post-amplifier's
+# cross-quad)
 layout-plots: layout
 	for block in $(LAYOUT_BLOCKS); do \
 	  $(PYTHON) scripts/layout_png.py $(LAYOUT_DIR)/$$block.gds doc/$${block}_layout.png || exit 1; \
 	done
+	$(PYTHON) scripts/layout_png.py $(LAYOUT_DIR)/tia.gds doc/tia_array.png --window -8 -7.5 42 42.5
+	$(PYTHON) scripts/layout_png.py $(LAYOUT_DIR)/postamp.gds doc/postamp_quad.png --window 0 10.3 17 27.3
 
 pending:
 	@echo "Open items (signoff/pending):"

@@ -1,5 +1,5 @@
 #!/usr/bin/env tclsh
-# Tests of scripts/count_pulses.tcl and scripts/trip_point.tcl, run as a bench would run them
+# Tests of the measurement and layout scripts, run as a bench or make would run them
 
 set tests [file dirname [file normalize [info script]]]
 set scripts [file join [file dirname $tests] scripts]
@@ -247,6 +247,21 @@ fault trip_no_arguments trip_point.tcl {} "no arguments"
 fault trip_no_iramp_column trip_point.tcl "counts_known.txt $trip_arguments" "no column 'iramp'"
 fault trip_no_disc_column trip_point.tcl "bad_no_disc.txt $trip_arguments" "no column 'disc'"
 
+# matched_caps.tcl with known sums, a pair in both orders and broken inputs
+
+figures matched_known matched_caps.tcl {matched_known.spice tia out rout postamp s1p s1n} \
+    {out_ff 13 rout_ff 14.5 out_rout_ratio 1.1154 s1p_ff 5 s1n_ff 6 s1p_s1n_ratio 1.2}
+figures matched_swapped matched_caps.tcl {matched_known.spice tia rout out postamp s1n s1p} \
+    {rout_ff 14.5 out_ff 13 rout_out_ratio 0.8966 s1n_ff 6 s1p_ff 5 s1n_s1p_ratio 0.8333}
+fault matched_missing_net matched_caps.tcl {matched_known.spice tia out nosuch} "no capacitor on net nosuch in tia"
+fault matched_garbled matched_caps.tcl {matched_garbled.spice postamp s1p s1n} \
+    "line 4: cannot read capacitor 'Cw1 s1n vss 5.0e-'"
+fault matched_missing_cell matched_caps.tcl {matched_known.spice bias out rout} "no subcircuit bias"
+fault matched_missing_file matched_caps.tcl {no_such.spice tia out rout} "no such file"
+fault matched_pair_cut matched_caps.tcl {matched_known.spice tia out} "give each pair as CELL NET NET"
+fault matched_net_twice matched_caps.tcl {matched_known.spice tia out rout tia out rout} "net out given twice"
+fault matched_no_arguments matched_caps.tcl {} "no arguments"
+
 # Waveform faults, for both scripts
 
 foreach {script arguments} [list count_pulses.tcl $count_arguments trip_point.tcl $trip_arguments] {
@@ -262,6 +277,67 @@ foreach {script arguments} [list count_pulses.tcl $count_arguments trip_point.tc
     fault $prefix/ragged_row $script "bad_ragged.txt $arguments" "line 4 has 3 fields"
     fault $prefix/time_backwards $script "bad_time_backwards.txt $arguments" "does not increase"
     fault $prefix/time_repeated $script "bad_time_repeated.txt $arguments" "does not increase"
+}
+
+# scripts/extblock.py on a small GDS that the test draws itself
+
+# Runs a KLayout script with the given arguments and returns its exit code and output
+proc run_python {script arguments} {
+    set status [catch {exec $::env(PYTHON_EXE) $script {*}$arguments 2>@1} output options]
+    set code 0
+    if {$status != 0} {
+        lassign [dict get $options -errorcode] kind process code
+        if {$kind ne "CHILDSTATUS"} {
+            error "could not run $script: $output"
+        }
+    }
+    return [list $code $output]
+}
+
+proc extblock_test {name variant steps} {
+    global tests scripts
+    close [file tempfile placeholder]
+    file delete $placeholder
+    set gds [file join [file dirname $placeholder] fait_extblock_[pid]_$variant.gds]
+    set problem ""
+    if {[catch {
+        lassign [run_python [file join $tests cases extblock_layout.py] [list $variant $gds]] code output
+        if {$code != 0} {
+            error "could not draw the case: $output"
+        }
+        foreach {command arguments expected_code words} $steps {
+            lassign [run_python [file join $scripts extblock.py] [list $command $gds {*}$arguments]] code output
+            if {$code != $expected_code} {
+                set problem "$command exit $code, expected $expected_code: $output"
+                break
+            }
+            if {[string first $words $output] < 0} {
+                set problem "$command: expected '$words' in: $output"
+                break
+            }
+        }
+    } message]} {
+        set problem $message
+    }
+    file delete $gds
+    report $name $problem
+}
+
+set pair [file join $tests cases extblock_pair.spice]
+if {![info exists env(PYTHON_EXE)]} {
+    report extblock "PYTHON_EXE is not set, so KLayout cannot run"
+} else {
+    extblock_test extblock/added bare [list \
+        add {} 0 "EXTBlock -0.200 -0.780 1.200 4.780\nEXTBlock 2.800 -0.780 4.200 4.780" \
+        check [list $pair] 0 "2 EXTBlock shapes, 2 rppd devices"]
+    extblock_test extblock/correct correct [list check [list $pair] 0 "2 EXTBlock shapes, 2 rppd devices"]
+    extblock_test extblock/one_removed one_removed [list \
+        check [list $pair] 1 "1 EXTBlock shapes against 2 rppd devices"]
+    extblock_test extblock/none bare [list check [list $pair] 1 "has no EXTBlock of its own"]
+    extblock_test extblock/no_schematic correct [list check [list [file join $tests cases no_such.spice]] 1 \
+        "error: no schematic"]
+    extblock_test extblock/garbled_schematic correct [list \
+        check [list [file join $tests cases extblock_garbled.spice]] 1 "line 4: cannot read 'xr2 rppd'"]
 }
 
 # Channel model measurement procs, in their own interpreter

@@ -1,13 +1,12 @@
 FAIT pulse counting from a cold start
 .include detector.inc
+.include reference.inc
 .include ../circuits/fait_afe.spice
 .include channel_harness.inc
 
 * supply ramps over 1 us; reset is released at 90% of it
 vdd vdd 0 pwl(0 0 1u {vdd})
 vrst rst_src 0 pwl(0 0 0.9u 0 0.9001u {0.9*vdd} 1u {vdd})
-* 10 uA reference, up with the supply; its output resistance is in the harness
-iref vdd iref pwl(0 0 1u 10u)
 
 * time since the release in V, 1 V per us
 bsince 0 since i = v(ready) > {vdd/2} ? 1e-6 : 0

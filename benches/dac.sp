@@ -1,5 +1,6 @@
 FAIT trim DAC range and step referred to the input
 .include detector.inc
+.include reference.inc
 .include ../circuits/fait_afe.spice
 
 vdd vdd 0 {vdd}
@@ -7,7 +8,7 @@ xdut vdd 0 in iref ref_en b4 b3 b2 b1 b0 half disc fait_analog
 xdet in detector
 * test current ramps carry their value in volts on iramp
 bin 0 in i = v(iramp)
-iref vdd iref 10u
+xref vdd iref reference
 xload count disc vdd 0 sg13g2_buf_1
 
 * code through the logic's output buffers. The six cases (codes 0, 1, 15, 16 and 31, then 31

@@ -8,4 +8,4 @@ cw_ref ref 0 15f
 cw_vbn vbn 0 30f
 cw_vbp vbp 0 20f
 cw_disc disc 0 5f
-iref vdd iref 10u
+xref vdd iref reference

@@ -1,5 +1,6 @@
 FAIT input-referred noise about the trip point
 .include detector.inc
+.include reference.inc
 .include code_mid.inc
 .include ../circuits/fait_afe.spice
 
@@ -7,7 +8,7 @@ vdd vdd 0 {vdd}
 xdut vdd 0 in iref ref_en b4 b3 b2 b1 b0 half disc fait_analog
 xdet in detector
 iin 0 in dc 0 ac 1
-iref vdd iref 10u
+xref vdd iref reference
 xload count disc vdd 0 sg13g2_buf_1
 * device temperature in kelvin, for the resistor's thermal noise
 btemp tk 0 v = temper + 273.15

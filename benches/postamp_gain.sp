@@ -1,5 +1,6 @@
 FAIT post-amplifier differential gain at 1 MHz, driven by the TIA and loaded by the discriminator
 .include detector.inc
+.include reference.inc
 .include code_mid.inc
 .include ../circuits/bias.spice
 .include ../circuits/tia.spice
@@ -13,7 +14,7 @@ xdut vdd 0 in iref ref_en b4 b3 b2 b1 b0 half disc fait_analog
 xdet in detector
 iin 0 in dc 0 ac 1
 * reference current held off by ref_en, parked on its dummy
-iref vdd iref 10u
+xref vdd iref reference
 xload count disc vdd 0 sg13g2_buf_1
 
 .control

@@ -1,5 +1,6 @@
 FAIT replica TIA loop gain, broken at the npn base
 .include detector.inc
+.include reference.inc
 .include code_mid.inc
 .include loop_channel.inc
 

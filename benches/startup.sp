@@ -1,5 +1,6 @@
 FAIT bias start-up on a supply ramp
 .include detector.inc
+.include reference.inc
 .include ../circuits/fait_afe.spice
 
 .csparam t_end = {ramp_us*1u + 15u}
@@ -7,7 +8,7 @@ FAIT bias start-up on a supply ramp
 vdd vdd 0 pwl(0 0 {ramp_us*1u} {vdd})
 xdut vdd 0 in iref ref_en b4 b3 b2 b1 b0 half disc fait_analog
 xdet in detector
-iref vdd iref 10u
+xref vdd iref reference
 xload count disc vdd 0 sg13g2_buf_1
 
 * mid-scale code through the logic's output buffers

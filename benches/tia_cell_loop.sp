@@ -4,6 +4,7 @@ FAIT TIA cell loop gain with the detector, pad and post-amplifier load, broken a
 .include ../circuits/trim_dac.spice
 .include ../circuits/discriminator.spice
 .include detector.inc
+.include reference.inc
 .include code_mid.inc
 .include loop_channel.inc
 

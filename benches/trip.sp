@@ -1,13 +1,12 @@
 FAIT DC trip point before and after calibration, with a dark pulse in every trial
 .include detector.inc
+.include reference.inc
 .include ../circuits/fait_afe.spice
 .include channel_harness.inc
 
 vdd vdd 0 {vdd}
 * reset released at 0.2 us, so the first trial starts near 2.8 us
 vrst rst_src 0 pwl(0 0 0.2u 0 0.2001u {vdd})
-* 10 uA reference; its output resistance is in the harness
-iref vdd iref 10u
 
 * bench clocks in V at 1 V/us: time since the release, since ref_en rose, and since it fell
 * The last saturates at 2 V so that it has an operating point.

@@ -1,5 +1,6 @@
 FAIT transimpedance and bandwidth about the trip point
 .include detector.inc
+.include reference.inc
 .include code_mid.inc
 .include ../circuits/fait_afe.spice
 
@@ -8,7 +9,7 @@ xdut vdd 0 in iref ref_en b4 b3 b2 b1 b0 half disc fait_analog
 xdet in detector
 iin 0 in dc 0 ac 1
 * reference current held off by ref_en, parked on its dummy
-iref vdd iref 10u
+xref vdd iref reference
 xload count disc vdd 0 sg13g2_buf_1
 
 * a second post-amplifier with its own bias, DAC and discriminator, held at the channel's levels

@@ -3,6 +3,7 @@ FAIT model fit: the channel's own transimpedance about its trip point, for compa
 .include $SIGNOFF_NETLIST
 .include $STDCELLS
 .include $ROOT/benches/detector.inc
+.include $ROOT/benches/reference.inc
 .include $ROOT/benches/code_mid.inc
 .include $ROOT/circuits/fait_afe.spice
 
@@ -11,7 +12,7 @@ xdut vdd 0 in iref ref_en b4 b3 b2 b1 b0 half disc fait_analog
 xdet in detector
 iin 0 in dc 0 ac 1
 * reference current held off by ref_en, parked on its dummy
-iref vdd iref 10u
+xref vdd iref reference
 xload count disc vdd 0 sg13g2_buf_1
 
 .control

@@ -3,6 +3,7 @@ FAIT model fit: TIA alone, loaded by the post-amplifier input
 .include $SIGNOFF_NETLIST
 .include $STDCELLS
 .include $ROOT/benches/detector.inc
+.include $ROOT/benches/reference.inc
 .include $ROOT/benches/code_mid.inc
 .include $ROOT/circuits/fait_afe.spice
 
@@ -17,7 +18,7 @@ xwires 0 out ref vbn vbp ithr 0 s1p s1n outp outn fait_wires
 xdet in detector
 iin 0 in dc 0 ac 1
 * reference current held off by ref_en, parked on its dummy
-iref vdd iref 10u
+xref vdd iref reference
 
 .control
 set wr_singlescale

@@ -1,7 +1,5 @@
 # FAIT post-amplifier layout, written to build/layout/postamp.gds
 
-# fixed seed, so that the generated cell names repeat
-random seed 1
 load postamp
 box values 0 0 0 0
 
@@ -23,14 +21,65 @@ proc vline {layer x y1 y2 w} {
     rect $layer [expr {$x - $w/2}] $y1 [expr {$x + $w/2}] $y2
 }
 
-proc place {name device params x y} {
-    box values [format %.3f $x] [format %.3f $y] [format %.3f $x] [format %.3f $y]
-    magic::gencell sg13g2::$device $name {*}[dict merge [sg13g2::${device}_defaults] $params]
+# kit device cell, drawn once for each size; its bounding box is kept in ::size
+proc device {kind params} {
+    set cell [string map {. p} "${kind}_[join [dict values $params] _]"]
+    if {[lsearch -exact [cellname list allcells] $cell] >= 0} { return $cell }
+    cellname create $cell
+    pushstack $cell
+    box values 0 0 0 0
+    sg13g2::${kind}_draw [dict merge [sg13g2::${kind}_defaults] $params {doports 0}]
+    select top cell
+    lassign [box values] x1 y1 x2 y2
+    set ::size($cell) [list [expr {$x2 - $x1}] [expr {$y2 - $y1}]]
+    popstack
+    return $cell
 }
 
+# instance with its lower left corner at x y
+proc place {cell name x y} {
+    box values [format %.3f $x] [format %.3f $y] [format %.3f $x] [format %.3f $y]
+    getcell $cell child ll
+    identify $name
+}
+
+proc width {cell} { lindex $::size($cell) 0 }
+proc height {cell} { lindex $::size($cell) 1 }
+
+# MOS device as {x y w l nf right top}, x being its first strip's outer edge, which lies inside
+# the box on a pmos by the well's margin
+proc mos {name kind x y w l nf} {
+    set cell [device $kind [list w $w l $l nf $nf]]
+    place $cell $name $x $y
+    set inset [expr {([width $cell] - $nf*($l + 0.38) - 0.3)/2}]
+    set dev [list [expr {$x + $inset}] $y $w $l $nf [expr {$x + [width $cell]}] [expr {$y + [height $cell]}]]
+
+    # The gate pads of the 0.5 um fingers hold too little metal2 for its minimum area (M2.d),
+    # so each one is lengthened away from the device.
+    if {$l < 1} {
+        for {set j 0} {$j < $nf} {incr j} {
+            set gx [gate_x $dev $j]
+            rect metal2 [expr {$gx - 0.14}] [expr {$y + $w + 0.445}] [expr {$gx + 0.14}] [expr {$y + $w + 0.965}]
+            rect metal2 [expr {$gx - 0.14}] [expr {$y - 0.225}] [expr {$gx + 0.14}] [expr {$y + 0.295}]
+        }
+    }
+    return $dev
+}
+
+proc right {dev} { lindex $dev 5 }
+proc top {dev} { lindex $dev 6 }
+
+# The generator puts finger k's source or drain strip (even k drain, odd k source) at
+# x + 0.15 + k (l + 0.38), and finger j's gate pads between strips j and j + 1, 0.15 above the
+# device's bottom edge and 0.15 below its top edge.
 proc strip_x {dev k} {
     lassign $dev x y w l nf
     expr {$x + 0.15 + $k*($l + 0.38)}
+}
+
+proc gate_x {dev j} {
+    lassign $dev x y w l nf
+    expr {[strip_x $dev $j] + ($l + 0.38)/2}
 }
 
 proc centre_y {dev} {
@@ -43,36 +92,19 @@ proc pad_y {dev side} {
     expr {$side eq "top" ? $y + $w + 0.59 : $y + 0.15}
 }
 
-# The generator puts finger k's source or drain strip (even k drain, odd k source) at
-# x + 0.15 + k (l + 0.38), and finger j's gate pads between strips j and j + 1, 0.15 above the
-# device's bottom edge and 0.15 below its top edge.
-proc nmos {name x y w l nf} {
-    place $name sg13_lv_nmos [list w $w l $l nf $nf] $x $y
-    set dev [list $x $y $w $l $nf]
-
-    # The gate pads of the 0.5 um fingers hold too little metal2 for its minimum area (M2.d),
-    # so each one is lengthened away from the device.
-    if {$l < 1} {
-        for {set j 0} {$j < $nf} {incr j} {
-            set gx [expr {[strip_x $dev $j] + ($l + 0.38)/2}]
-            rect metal2 [expr {$gx - 0.14}] [expr {$y + $w + 0.445}] [expr {$gx + 0.14}] [expr {$y + $w + 0.965}]
-            rect metal2 [expr {$gx - 0.14}] [expr {$y - 0.225}] [expr {$gx + 0.14}] [expr {$y + 0.295}]
-        }
-    }
-    return $dev
-}
-
 # via2 from every drain strip to the track at drain_y, every source strip to source_y, and
 # every gate pad on one side to the line at pad_y
 proc connect {dev drain_y source_y {side ""}} {
     lassign $dev x y w l nf
     for {set k 0} {$k <= $nf} {incr k} {
         set track [expr {$k % 2 ? $source_y : $drain_y}]
-        via via2 [strip_x $dev $k] $track
+        if {$track ne ""} {
+            via via2 [strip_x $dev $k] $track
+        }
     }
     if {$side ne ""} {
         for {set j 0} {$j < $nf} {incr j} {
-            via via2 [expr {[strip_x $dev $j] + ($l + 0.38)/2}] [pad_y $dev $side]
+            via via2 [gate_x $dev $j] [pad_y $dev $side]
         }
     }
 }
@@ -84,73 +116,121 @@ proc dummy {dev vss_y} {
     rect metal2 [expr {$x + 0.05}] [expr {$y + $w + 0.30}] [expr {[strip_x $dev $nf] + 0.1}] [expr {$y + $w + 0.735}]
 }
 
-# ptap strip: diffusion and metal1 0.3 wide, contacts 0.16 wide along its middle
-proc ptap {x1 y1 x2 y2} {
-    rect psubdiff $x1 $y1 $x2 $y2
-    rect metal1 $x1 $y1 $x2 $y2
-    rect psubdiffcont [expr {$x1 + 0.07}] [expr {$y1 + 0.07}] [expr {$x2 - 0.07}] [expr {$y2 - 0.07}]
+# Diode: the first drain strip to the gate pads over the top, clear of the source strip
+proc diode {dev} {
+    lassign $dev x y w l nf
+    rect metal2 [expr {$x + 0.05}] [expr {$y + $w + 0.30}] [gate_x $dev 0] [expr {$y + $w + 0.735}]
 }
 
-# vss track down to a ptap strip
-proc to_ptap {x y} {
+# substrate or well tie strip: diffusion and metal1 0.3 wide, contacts 0.16 wide along its middle
+proc tie {kind x1 y1 x2 y2} {
+    rect ${kind}diff $x1 $y1 $x2 $y2
+    rect metal1 $x1 $y1 $x2 $y2
+    rect ${kind}diffcont [expr {$x1 + 0.07}] [expr {$y1 + 0.07}] [expr {$x2 - 0.07}] [expr {$y2 - 0.07}]
+}
+
+proc ptap {x1 y1 x2 y2} { tie psub $x1 $y1 $x2 $y2 }
+
+# metal3 track down to a tie strip
+proc to_tie {x y} {
     via via1 $x $y
     via metal2 $x $y 0.3 0.6
     via via2 $x $y
 }
 
-# Floorplan
-set unit_w 2.06
-set unit_pitch 2.76
-set tail_y 1.3
-set row2_y 12.84
-set row1_y 19.28
-set quad_x 1.8
-set quad_right [expr {$quad_x + 3*$unit_pitch + $unit_w}]
-set tail2_x 17.0
-set ring_mid 26.17
-set ring_top 37.93
-set ring_right 32.5
-set low_y 25.75
+# via2 and via3 on a metal3 pad large enough for its minimum area
+proc stack23 {x y} {
+    via via2 $x $y
+    via metal3 $x $y 0.4 0.4
+    via via3 $x $y
+}
+
+# Floorplan, bottom to top: the first tail, a band with the cross-quad, the second pair and the
+# tail bias, the second tail, a substrate strip and the loads. Each tail lies along the stage it
+# feeds, so t1 and t2 stay short.
+set ring 0.3
+set margin 1.0
+set gap 0.7
+set strap_pitch 1.0
+set x_inp 0.8
+set quad_x [expr {$x_inp + 1.0}]
+set x_left [expr {$ring + $margin}]
 
 # Stage 1 tail
-set xt1 [nmos xt1 1.3 $tail_y 10 1 8]
+set tail_w 10
+set tail_l 1
+set tail_nf 32
+set xt1 [mos xt1 sg13_lv_nmos $x_left [expr {$ring + $margin}] $tail_w $tail_l $tail_nf]
 
 # Cross-quad, dummies at the row ends: row 1 D A B D, row 2 D B A D.
 # A is xm1 (s1n, inp), B is xm2 (s1p, inn).
+set unit_w 5
+set unit_l 0.5
+set unit_nf 3
+set unit [device sg13_lv_nmos [list w $unit_w l $unit_l nf $unit_nf]]
+set unit_pitch [expr {[width $unit] + $gap}]
+set row2_y [expr {[top $xt1] + $margin}]
+set row1_y [expr {$row2_y + [height $unit] + $gap}]
 foreach {name col row} {xd1 0 1 xm1a 1 1 xm2a 2 1 xd2 3 1 xd3 0 2 xm2b 1 2 xm1b 2 2 xd4 3 2} {
     set y [expr {$row == 1 ? $row1_y : $row2_y}]
-    set dev($name) [nmos $name [expr {$quad_x + $col*$unit_pitch}] $y 5 0.5 2]
+    set dev($name) [mos $name sg13_lv_nmos [expr {$quad_x + $col*$unit_pitch}] $y $unit_w $unit_l $unit_nf]
 }
+set quad_right [right $dev(xd2)]
 
-# Stage 2 pair and tail
-set xt2 [nmos xt2 $tail2_x $tail_y 10 1 8]
-set xm3 [nmos xm3 18.5 $row1_y 5 0.5 4]
-set xm4 [nmos xm4 23.02 $row1_y 5 0.5 4]
+# Straps on metal4 right of the quad, t1 between the outputs so that both have it as a neighbour
+set x_s1p [expr {$quad_right + 1.46}]
+set x_t1 [expr {$x_s1p + $strap_pitch}]
+set x_s1n [expr {$x_t1 + $strap_pitch}]
 
-# Loads side by side, heads 4.38 above and below the centre
-set load_y 27.52
-foreach {name x} {xr1 5.22 xr2 8.72 xr3 20.92 xr4 24.42} {
-    place $name rppd {w 2 l 8.2 bar 0 guard 0} [expr {$x - 1.0}] $load_y
-    set load($name) $x
+# Stage 2 pair in the upper row, next to its tail
+set xm3 [mos xm3 sg13_lv_nmos [expr {$x_s1n + 2.9}] $row1_y 5 0.5 4]
+set xm4 [mos xm4 sg13_lv_nmos [expr {[right $xm3] + $gap}] $row1_y 5 0.5 4]
+set x_t2 [expr {[right $xm4] + 1.46}]
+set x_outp [expr {$x_t2 + $strap_pitch}]
+set x_outn [expr {$x_outp + $strap_pitch}]
+
+# Tail bias right of the second pair: xbt under xbn, then the pmos pair in its well with the
+# ntap below it
+set x_vbt [expr {$x_outn + $strap_pitch}]
+set xbt [mos xbt sg13_lv_nmos [expr {$x_vbt + 1.0}] $row2_y 8 1 1]
+set xbn_cell [device sg13_lv_nmos {w 2 l 1 nf 1}]
+set band_top [expr {max([top $dev(xd2)], [top $xbt] + $gap + [height $xbn_cell])}]
+set xbn [mos xbn sg13_lv_nmos [lindex $xbt 0] [expr {$band_top - [height $xbn_cell]}] 2 1 1]
+set pmos_cell [device sg13_lv_pmos {w 8 l 2 nf 1}]
+set pmos_y [expr {$band_top - [height $pmos_cell]}]
+set xbq [mos xbq sg13_lv_pmos [expr {[right $xbt] + $margin}] $pmos_y 8 2 1]
+set xbp [mos xbp sg13_lv_pmos [expr {[right $xbq] + $gap}] $pmos_y 8 2 1]
+set x_vdd [expr {[right $xbp] + 0.6}]
+set ntap_y [expr {$pmos_y - 0.9}]
+
+# Stage 2 tail
+set xt2 [mos xt2 sg13_lv_nmos $x_left [expr {$band_top + $margin}] $tail_w $tail_l $tail_nf]
+
+# Loads side by side above the second tail, each pair left of its straps; the heads' pads sit
+# 0.19 inside the resistor's ends
+set res [device rppd {w 2 l 8.2 bar 0 guard 0}]
+set ring_mid [expr {[top $xt2] + $margin}]
+set low_y [expr {$ring_mid - 0.42}]
+set load_y [expr {$ring_mid + 1.35}]
+set load_pitch [expr {[width $res] + 1.5}]
+set load(xr1) [expr {$x_s1p - 1.8 - [width $res]/2}]
+set load(xr2) [expr {$load(xr1) - $load_pitch}]
+set load(xr4) [expr {$x_t2 - 1.8 - [width $res]/2}]
+set load(xr3) [expr {$load(xr4) - $load_pitch}]
+foreach name {xr1 xr2 xr3 xr4} {
+    place $res $name [expr {$load($name) - [width $res]/2}] $load_y
 }
-set head_low [expr {$load_y + 4.53 - 4.38}]
-set head_high [expr {$load_y + 4.53 + 4.38}]
+set head_low [expr {$load_y + 0.19}]
+set head_high [expr {$load_y + [height $res] - 0.19}]
 
-# Substrate ring, with a strip between the loads and the transistors
+# Substrate ring, with a strip between the second tail and the loads
+set ring_right [expr {max([right $xt1], [right $xt2], $x_vdd + 0.6) + $margin}]
+set ring_top [expr {$load_y + [height $res] + $margin}]
 ptap 0 0 [expr {$ring_right + 0.15}] 0.3
 ptap 0 [expr {$ring_top - 0.15}] [expr {$ring_right + 0.15}] [expr {$ring_top + 0.15}]
 ptap 0 0 0.3 [expr {$ring_top + 0.15}]
 ptap [expr {$ring_right - 0.15}] 0 [expr {$ring_right + 0.15}] [expr {$ring_top + 0.15}]
 ptap 0 [expr {$ring_mid - 0.15}] [expr {$ring_right + 0.15}] [expr {$ring_mid + 0.15}]
-
-# Straps on metal4
-set x_inp 0.8
-set x_t1 13.6
-set x_s1p 14.6
-set x_s1n 15.6
-set x_t2 29.3
-set x_outp 30.3
-set x_outn 31.3
 
 # Stage 1 rows: tracks at the centre +1.8 and +0.6 for the outputs, -0.6 t1, -1.8 vss. The
 # outputs swap places between the rows, so that s1p and s1n each run once beside the gate line
@@ -168,10 +248,14 @@ foreach row {1 2} {
         set y_s1n $inner
         set y_row2_s1p $y_s1p
         set y_row2_s1n $y_s1n
+        set y_row2_t1 [expr {$yc - 0.6}]
     }
     set y_t1 [expr {$yc - 0.6}]
+    if {$row == 1} {
+        set y_row1_t1 $y_t1
+    }
     set y_vss [expr {$yc - 1.8}]
-    set x_first [expr {$quad_x + $unit_pitch}]
+    set x_first [lindex $ref 0]
     hline metal3 $x_first [expr {$x_s1n + 0.3}] $y_s1n 0.4
     hline metal3 $x_first [expr {$x_s1p + 0.3}] $y_s1p 0.4
     hline metal3 $x_first [expr {$x_t1 + 0.3}] $y_t1 0.4
@@ -179,7 +263,7 @@ foreach row {1 2} {
     via via3 $x_s1n $y_s1n
     via via3 $x_s1p $y_s1p
     via via3 $x_t1 $y_t1
-    to_ptap 0.15 $y_vss
+    to_tie 0.15 $y_vss
     if {$row == 1} {
         connect $dev(xm1a) $y_s1n $y_t1 top
         connect $dev(xm2a) $y_s1p $y_t1 bottom
@@ -193,11 +277,13 @@ foreach row {1 2} {
     }
 }
 
-# Stage 1 gates: inp above row 1 and below row 2, inn between the rows
+# Stage 1 gates: inp above row 1 and below row 2, inn between the rows. The inp lines run the
+# whole row, as the inn plate does, so that the outer output track of each row sees the same
+# length of its own half's gate.
 set y_inp_top [pad_y $dev(xm1a) top]
 set y_inp_bottom [pad_y $dev(xm1b) bottom]
-hline metal3 [expr {$x_inp - 0.3}] [expr {$quad_x + 2*$unit_pitch}] $y_inp_top 0.3
-hline metal3 [expr {$x_inp - 0.3}] [expr {$quad_x + 3*$unit_pitch}] $y_inp_bottom 0.3
+hline metal3 [expr {$x_inp - 0.3}] $quad_right $y_inp_top 0.3
+hline metal3 [expr {$x_inp - 0.3}] $quad_right $y_inp_bottom 0.3
 via via3 $x_inp $y_inp_top
 via via3 $x_inp $y_inp_bottom
 vline metal4 $x_inp [expr {$y_inp_bottom - 0.15}] [expr {$y_inp_top + 0.15}] 0.6
@@ -205,17 +291,24 @@ set y_inn_low [pad_y $dev(xm2b) top]
 set y_inn_high [pad_y $dev(xm2a) bottom]
 rect metal3 $quad_x [expr {$y_inn_low - 0.2}] $quad_right [expr {$y_inn_high + 0.2}]
 
-# Stage 1 tail: drains to t1, sources to vss, gates to vbn along the bottom
-set yc [centre_y $xt1]
-set y_tail_t [expr {$yc + 1.5}]
-set y_tail_vss [expr {$yc - 1.5}]
-set y_vbn [pad_y $xt1 bottom]
-hline metal3 [expr {[strip_x $xt1 0] - 0.2}] [expr {$x_t1 + 0.3}] $y_tail_t 0.5
-hline metal3 0 [expr {[strip_x $xt1 8] + 0.2}] $y_tail_vss 0.5
-via via3 $x_t1 $y_tail_t
-to_ptap 0.15 $y_tail_vss
-connect $xt1 $y_tail_t $y_tail_vss bottom
-vline metal4 $x_t1 [expr {$y_tail_t - 0.25}] [expr {[centre_y $dev(xm1a)] - 0.4}] 0.6
+# Tails: drains to the track facing the band, sources to vss, gates to vbt on the band side
+proc tail {dev up} {
+    set yc [centre_y $dev]
+    set y_drain [expr {$yc + ($up ? 1.5 : -1.5)}]
+    set y_vss [expr {$yc - ($up ? 1.5 : -1.5)}]
+    set nf [lindex $dev 4]
+    hline metal3 [expr {[strip_x $dev 0] - 0.2}] [expr {[strip_x $dev $nf] + 0.2}] $y_drain 0.5
+    hline metal3 0 [expr {[strip_x $dev $nf] + 0.2}] $y_vss 0.5
+    to_tie 0.15 $y_vss
+    set side [expr {$up ? "top" : "bottom"}]
+    connect $dev $y_drain $y_vss $side
+    hline metal3 [expr {[strip_x $dev 0] - 0.1}] [expr {[strip_x $dev $nf] + 0.1}] [pad_y $dev $side] 0.4
+    list $y_drain $y_vss [pad_y $dev $side]
+}
+lassign [tail $xt1 1] y_t1_tail y_vss_tail1 y_vbt_low
+lassign [tail $xt2 0] y_t2_tail y_vss_tail2 y_vbt_high
+vline metal4 $x_t1 [expr {$y_t1_tail - 0.25}] [expr {$y_row1_t1 + 0.2}] 0.6
+via via3 $x_t1 $y_t1_tail
 
 # Stage 2 pair: tracks +1.8 outn, +0.6 outp, -0.6 t2; gates s1p on top, s1n below
 set yc [centre_y $xm3]
@@ -236,29 +329,71 @@ hline metal3 [expr {$x_s1p - 0.3}] [expr {[strip_x $xm3 4] - 0.1}] $y_gate3 0.3
 hline metal3 [expr {$x_s1n - 0.3}] [expr {[strip_x $xm4 4] - 0.1}] $y_gate4 0.3
 via via3 $x_s1p $y_gate3
 via via3 $x_s1n $y_gate4
+vline metal4 $x_t2 [expr {$y_t2 - 0.2}] [expr {$y_t2_tail + 0.25}] 0.6
+via via3 $x_t2 $y_t2_tail
 
-# Stage 2 tail
-set yc [centre_y $xt2]
-hline metal3 [expr {[strip_x $xt2 0] - 0.2}] [expr {$x_t2 + 0.3}] $y_tail_t 0.5
-hline metal3 [expr {[strip_x $xt2 0] - 0.2}] [expr {$ring_right + 0.15}] $y_tail_vss 0.5
-via via3 $x_t2 $y_tail_t
-to_ptap $ring_right $y_tail_vss
-connect $xt2 $y_tail_t $y_tail_vss bottom
-vline metal4 $x_t2 [expr {$y_tail_t - 0.25}] [expr {$y_t2 + 0.2}] 0.6
-hline metal3 [strip_x $xt1 0] [strip_x $xt2 8] $y_vbn 0.4
+# Tail bias. vbt: the xbt diode, the xbq drain, and a strap between the two tails' gate lines.
+diode $xbt
+set yc [centre_y $xbq]
+set y_vbt [expr {$yc - 1.8}]
+hline metal3 [expr {$x_vbt - 0.3}] [expr {[strip_x $xbq 0] + 0.2}] $y_vbt 0.4
+connect $xbt $y_vbt ""
+connect $xbq $y_vbt ""
+via via3 $x_vbt $y_vbt
+vline metal4 $x_vbt [expr {$y_vbt_low - 0.2}] [expr {$y_vbt_high + 0.2}] 0.6
+via via3 $x_vbt $y_vbt_low
+via via3 $x_vbt $y_vbt_high
+
+# pb: the xbp diode and both pmos gates over the top, down to the xbn drain
+diode $xbp
+set y_pb [pad_y $xbq top]
+set x_pb [strip_x $xbn 0]
+hline metal3 [expr {$x_pb - 0.15}] [expr {[gate_x $xbp 0] + 0.3}] $y_pb 0.3
+vline metal3 $x_pb [expr {[centre_y $xbn] - 0.2}] $y_pb 0.4
+via via2 $x_pb [centre_y $xbn]
+connect $xbq "" "" top
+connect $xbp "" "" top
+
+# vdd: pmos sources and the ntap, strapped up to the loads
+hline metal3 [expr {[strip_x $xbq 1] - 0.2}] [expr {$x_vdd + 0.3}] $yc 0.4
+connect $xbq "" $yc
+connect $xbp "" $yc
+via via3 $x_vdd $yc
+set ntap_left [lindex $xbq 0]
+tie nsub $ntap_left [expr {$ntap_y - 0.15}] [expr {$x_vdd + 0.3}] [expr {$ntap_y + 0.15}]
+to_tie $x_vdd $ntap_y
+stack23 $x_vdd $ntap_y
+rect nwell [expr {$ntap_left - 0.31}] [expr {$ntap_y - 0.6}] [expr {$x_vdd + 0.75}] [expr {$band_top - 0.06}]
+
+# vss: xbn and xbt sources, strapped down to the first tail's source track
+set x_vss [strip_x $xbt 1]
+stack23 $x_vss [centre_y $xbn]
+set y_vss_bias [expr {[lindex $xbt 1] + 1.5}]
+stack23 $x_vss $y_vss_bias
+vline metal4 $x_vss [expr {$y_vss_tail1 - 0.25}] [expr {[centre_y $xbn] + 0.2}] 0.4
+via via3 $x_vss $y_vss_tail1
+
+# vbn: the xbn gate, along the bottom pads to the right edge
+set y_vbn [pad_y $xbn bottom]
+connect $xbn "" "" bottom
+hline metal3 [expr {[gate_x $xbn 0] - 0.3}] [expr {$ring_right - 0.6}] $y_vbn 0.3
 
 # Loads: vdd across the top heads; the right load of each pair leaves at its head, the left one
-# is brought down on metal2 below the ptap strip so that the two runs do not cross
-hline metal3 [expr {$load(xr1) - 1.0}] [expr {$load(xr4) + 1.0}] $head_high 0.5
+# is brought down on metal2 below the ptap strip so that the two runs do not cross. In stage 1
+# the right load goes to the farther strap, which evens out the lengths of s1p and s1n.
+set res_pad [expr {[width $res] - 0.4}]
+hline metal3 [expr {$load(xr2) - 1.0}] [expr {$x_vdd + 0.3}] $head_high 0.5
 foreach name {xr1 xr2 xr3 xr4} {
-    via via2 $load($name) $head_high 1.6 0.2
+    via via2 $load($name) $head_high $res_pad 0.2
 }
-foreach {name x_strap} [list xr2 $x_s1p xr4 $x_outp] {
-    via via2 $load($name) $head_low 1.6 0.2
+via via3 $x_vdd $head_high
+vline metal4 $x_vdd [expr {$ntap_y - 0.2}] [expr {$head_high + 0.25}] 0.6
+foreach {name x_strap} [list xr1 $x_s1n xr4 $x_outp] {
+    via via2 $load($name) $head_low $res_pad 0.2
     hline metal3 [expr {$load($name) - 0.9}] [expr {$x_strap + 0.3}] $head_low 0.5
     via via3 $x_strap $head_low
 }
-foreach {name x_strap} [list xr1 $x_s1n xr3 $x_outn] {
+foreach {name x_strap} [list xr2 $x_s1p xr3 $x_outn] {
     vline metal2 $load($name) [expr {$low_y - 0.2}] [expr {$head_low + 0.1}] 0.6
     via via2 $load($name) $low_y
     hline metal3 [expr {$load($name) - 0.3}] [expr {$x_strap + 0.3}] $low_y 0.3
@@ -266,27 +401,33 @@ foreach {name x_strap} [list xr1 $x_s1n xr3 $x_outn] {
 }
 
 # Inter-stage straps
-set y_row2 [centre_y $dev(xm2b)]
-vline metal4 $x_s1p [expr {$y_row2_s1p - 0.2}] [expr {$head_low + 0.25}] 0.6
-vline metal4 $x_s1n [expr {$y_row2_s1n - 0.2}] [expr {$low_y + 0.15}] 0.6
+vline metal4 $x_s1p [expr {$y_row2_s1p - 0.2}] [expr {$low_y + 0.15}] 0.6
+vline metal4 $x_s1n [expr {$y_row2_s1n - 0.2}] [expr {$head_low + 0.25}] 0.6
 vline metal4 $x_outp [expr {$y_outp - 0.2}] [expr {$head_low + 0.25}] 0.6
 vline metal4 $x_outn [expr {$y_outn - 0.2}] [expr {$low_y + 0.15}] 0.6
 
-# Ports
+# Ports, and names for the inner nets that the testbenches probe
 proc pin {name layer x y} {
     box values [format %.3f $x] [format %.3f $y] [format %.3f $x] [format %.3f $y]
     label $name center $layer
     port make
 }
-pin vdd metal3 [expr {$load(xr2) + 1.75}] $head_high
-pin vss metal3 0.6 $y_tail_vss
+proc name {net layer x y} {
+    box values [format %.3f $x] [format %.3f $y] [format %.3f $x] [format %.3f $y]
+    label $net center $layer
+}
+pin vdd metal3 [expr {$load(xr1) + 1.75}] $head_high
+pin vss metal3 0.6 $y_vss_tail1
 pin inp metal4 $x_inp [expr {($y_inp_top + $y_inp_bottom)/2}]
-pin inn metal3 [expr {$quad_x + 2*$unit_pitch - 0.35}] [expr {($y_inn_low + $y_inn_high)/2}]
+pin inn metal3 [expr {[right $dev(xm2a)] - 0.35}] [expr {($y_inn_low + $y_inn_high)/2}]
 pin outp metal4 $x_outp [expr {$y_outp + 1.5}]
 pin outn metal4 $x_outn [expr {$y_outn + 0.8}]
-pin s1p metal4 $x_s1p [expr {$y_row2 + 3.0}]
-pin s1n metal4 $x_s1n [expr {$y_row2 + 3.0}]
-pin vbn metal3 [expr {$tail2_x - 2.0}] $y_vbn
+pin s1p metal4 $x_s1p [expr {[centre_y $dev(xm2b)] + 3.0}]
+pin s1n metal4 $x_s1n [expr {[centre_y $dev(xm2b)] + 3.0}]
+pin vbn metal3 [expr {$ring_right - 1.0}] $y_vbn
+name t1 metal4 $x_t1 [expr {($y_t1_tail + $y_row2_t1)/2}]
+name t2 metal4 $x_t2 [expr {($y_t2 + $y_t2_tail)/2}]
+name vbt metal4 $x_vbt [expr {($y_vbt_low + $y_vbt_high)/2}]
 
 # write, EXTBlock over the loads is added afterwards by scripts/extblock.py
 select top cell

@@ -184,11 +184,27 @@ coupling from ``out`` to ``rout`` under 1 fF. The MIM capacitors (the two 5 pF f
 2.3 pF detector dummy, the 2.4 pF load-gate filter and the 1 pF steering capacitor) surround the
 core, and they set the cell's size of about 137 by 164 um (22,441 um2).
 
-The post-amplifier's first pair is a cross-quad of four 10u/0.5u units (rows D A B D and
-D B A D, D a dummy) with its four rppd loads side by side above it. The first-stage outputs
-``s1p`` and ``s1n`` swap their two tracks between the rows, so each runs once beside the gate
-line of its own pair half and once beside the tail node ``t1``. The cell is about 33 by 38 um
-(1,248 um2).
+The post-amplifier is drawn in rows, each tail beside the stage that it feeds. The first tail
+(320u/1u, 32 fingers of 10 um) runs along the bottom of the cell, and the first pair sits
+directly above it as a cross-quad of four 15u/0.5u units of three fingers each (rows D A B D and
+D B A D, D a dummy with every terminal on ``vss``). Beside the cross-quad are the second pair
+(two 20u/0.5u devices of four fingers) and the tail bias: ``xbn`` on ``vbn``, the pmos mirror
+``xbp`` and ``xbq`` in their own n-well with an ntap on ``vdd``, and the diode ``xbt``, whose
+node ``vbt`` is strapped to the gate rows of both tails. The second tail lies above the second
+pair, and the four rppd loads sit side by side at the top, behind a substrate strip. The tail drains face the pairs, so ``t1`` reaches both
+rows of the cross-quad with one 14 um strap and ``t2`` reaches the second pair with a 9 um one.
+
+The first-stage outputs ``s1p`` and ``s1n`` swap their two tracks between the rows, so each
+runs once beside the gate line of its own pair half and once beside ``t1``. Their straps leave
+the cross-quad with the ``t1`` strap between them, and the nearer load goes to the farther strap,
+which evens out the lengths of the two nets. The ``inp`` gate lines span the whole row, as the
+``inn`` plate between the rows does, so that each output's outer track runs beside the same
+length of its own half's gate. The cell is about 48 by 50 um (2,390 um2), of which the two tails
+take 40%. Its own configuration (``signoff run signoff/postamp.toml``, layout of commit 204f646,
+2026-12-21 08:44 UTC) passed DRC and LVS, caught the planted missing via by LVS, and gave a
+differential gain at 1 MHz of 13.4 to 16.4 dB over the four corners, lowest at ss_hot (at least
+12 dB is required). The extraction holds 286 fF of wiring capacitance, most of it on ``vss`` and
+on the tails' gate rows (``vbt``, 149 fF).
 
 Magic writes the rppd bodies without EXTBlock (111/0), and its mask-hint property for that layer
 gave a GDS that changed with the environment of the build. ``make layout`` therefore draws
@@ -204,7 +220,7 @@ emitter count, so the PDK's self-heating is on in every one of them, as it is in
 The ``matched`` testbench (``scripts/matched_caps.tcl``) sums the extracted capacitance of each
 matched net, and project rows hold the second net of each pair within 5% of the first.
 
-.. list-table:: Extracted capacitance of the matched nets (``signoff sim signoff/fait.toml matched``, commit b9ee992, 2026-12-21 08:25 UTC)
+.. list-table:: Extracted capacitance of the matched nets (``signoff sim signoff/fait.toml matched``, commit 204f646, 2026-12-21 08:48 UTC)
    :header-rows: 1
 
    * - Pair
@@ -220,9 +236,9 @@ matched net, and project rows hold the second net of each pair within 5% of the 
      - 38.1
      - 0.9996
    * - ``s1p``, ``s1n``
-     - 16.0
-     - 15.8
-     - 0.985
+     - 17.7
+     - 17.8
+     - 1.003
 
 In the earlier layout of commit 579bf65, with the main tracks always inside, ``signoff extract``
 gave ``out`` 46 fF against 62 fF on ``rout``, and ``base`` 32 fF against 44 fF on ``rbase``.
@@ -232,9 +248,15 @@ About 15 fF was estimated for ``out`` before the cell was drawn.
 
 .. image:: tia_array.png
 
-.. image:: postamp_layout.png
+.. figure:: postamp_layout.png
 
-.. image:: postamp_quad.png
+   The post-amplifier, bottom to top: first tail, cross-quad with the second pair and the tail
+   bias, second tail, loads (``scripts/layout_png.py`` as ``make layout-plots`` calls it, layout
+   of commit 204f646, 2026-12-21 09:07 UTC).
+
+.. figure:: postamp_quad.png
+
+   The cross-quad with its alternated output tracks, between the two tails (same run).
 
 
 Channel model

@@ -183,8 +183,11 @@ set x_t1 [expr {$x_s1p + $strap_pitch}]
 set x_s1n [expr {$x_t1 + $strap_pitch}]
 
 # Stage 2 pair in the upper row, next to its tail
-set xm3 [mos xm3 sg13_lv_nmos [expr {$x_s1n + 2.9}] $row1_y 5 0.5 4]
-set xm4 [mos xm4 sg13_lv_nmos [expr {[right $xm3] + $gap}] $row1_y 5 0.5 4]
+set pair2_w 5
+set pair2_l 0.5
+set pair2_nf 4
+set xm3 [mos xm3 sg13_lv_nmos [expr {$x_s1n + 2.9}] $row1_y $pair2_w $pair2_l $pair2_nf]
+set xm4 [mos xm4 sg13_lv_nmos [expr {[right $xm3] + $gap}] $row1_y $pair2_w $pair2_l $pair2_nf]
 set x_t2 [expr {[right $xm4] + 1.46}]
 set x_outp [expr {$x_t2 + $strap_pitch}]
 set x_outn [expr {$x_outp + $strap_pitch}]
@@ -215,8 +218,8 @@ set load_y [expr {$ring_mid + 1.35}]
 set load_pitch [expr {[width $res] + 1.5}]
 set load(xr1) [expr {$x_s1p - 1.8 - [width $res]/2}]
 set load(xr2) [expr {$load(xr1) - $load_pitch}]
-set load(xr4) [expr {$x_t2 - 1.8 - [width $res]/2}]
-set load(xr3) [expr {$load(xr4) - $load_pitch}]
+set load(xr3) [expr {$x_t2 - 1.8 - [width $res]/2}]
+set load(xr4) [expr {$load(xr3) - $load_pitch}]
 foreach name {xr1 xr2 xr3 xr4} {
     place $res $name [expr {$load($name) - [width $res]/2}] $load_y
 }
@@ -325,8 +328,8 @@ connect $xm3 $y_outn $y_t2 top
 connect $xm4 $y_outp $y_t2 bottom
 set y_gate3 [pad_y $xm3 top]
 set y_gate4 [pad_y $xm4 bottom]
-hline metal3 [expr {$x_s1p - 0.3}] [expr {[strip_x $xm3 4] - 0.1}] $y_gate3 0.3
-hline metal3 [expr {$x_s1n - 0.3}] [expr {[strip_x $xm4 4] - 0.1}] $y_gate4 0.3
+hline metal3 [expr {$x_s1p - 0.3}] [expr {[strip_x $xm3 $pair2_nf] - 0.1}] $y_gate3 0.3
+hline metal3 [expr {$x_s1n - 0.3}] [expr {[strip_x $xm4 $pair2_nf] - 0.1}] $y_gate4 0.3
 via via3 $x_s1p $y_gate3
 via via3 $x_s1n $y_gate4
 vline metal4 $x_t2 [expr {$y_t2 - 0.2}] [expr {$y_t2_tail + 0.25}] 0.6
@@ -379,8 +382,8 @@ connect $xbn "" "" bottom
 hline metal3 [expr {[gate_x $xbn 0] - 0.3}] [expr {$ring_right - 0.6}] $y_vbn 0.3
 
 # Loads: vdd across the top heads; the right load of each pair leaves at its head, the left one
-# is brought down on metal2 below the ptap strip so that the two runs do not cross. In stage 1
-# the right load goes to the farther strap, which evens out the lengths of s1p and s1n.
+# is brought down on metal2 below the ptap strip so that the two runs do not cross. The right
+# load goes to the farther strap, which evens out the lengths of the two outputs.
 set res_pad [expr {[width $res] - 0.4}]
 hline metal3 [expr {$load(xr2) - 1.0}] [expr {$x_vdd + 0.3}] $head_high 0.5
 foreach name {xr1 xr2 xr3 xr4} {
@@ -388,12 +391,12 @@ foreach name {xr1 xr2 xr3 xr4} {
 }
 via via3 $x_vdd $head_high
 vline metal4 $x_vdd [expr {$ntap_y - 0.2}] [expr {$head_high + 0.25}] 0.6
-foreach {name x_strap} [list xr1 $x_s1n xr4 $x_outp] {
+foreach {name x_strap} [list xr1 $x_s1n xr3 $x_outn] {
     via via2 $load($name) $head_low $res_pad 0.2
     hline metal3 [expr {$load($name) - 0.9}] [expr {$x_strap + 0.3}] $head_low 0.5
     via via3 $x_strap $head_low
 }
-foreach {name x_strap} [list xr2 $x_s1p xr3 $x_outn] {
+foreach {name x_strap} [list xr2 $x_s1p xr4 $x_outp] {
     vline metal2 $load($name) [expr {$low_y - 0.2}] [expr {$head_low + 0.1}] 0.6
     via via2 $load($name) $low_y
     hline metal3 [expr {$load($name) - 0.3}] [expr {$x_strap + 0.3}] $low_y 0.3
@@ -403,8 +406,8 @@ foreach {name x_strap} [list xr2 $x_s1p xr3 $x_outn] {
 # Inter-stage straps
 vline metal4 $x_s1p [expr {$y_row2_s1p - 0.2}] [expr {$low_y + 0.15}] 0.6
 vline metal4 $x_s1n [expr {$y_row2_s1n - 0.2}] [expr {$head_low + 0.25}] 0.6
-vline metal4 $x_outp [expr {$y_outp - 0.2}] [expr {$head_low + 0.25}] 0.6
-vline metal4 $x_outn [expr {$y_outn - 0.2}] [expr {$low_y + 0.15}] 0.6
+vline metal4 $x_outp [expr {$y_outp - 0.2}] [expr {$low_y + 0.15}] 0.6
+vline metal4 $x_outn [expr {$y_outn - 0.2}] [expr {$head_low + 0.25}] 0.6
 
 # Ports, and names for the inner nets that the testbenches probe
 proc pin {name layer x y} {

@@ -177,6 +177,25 @@ foreach {name col row} {xd1 0 1 xm1a 1 1 xm2a 2 1 xd2 3 1 xd3 0 2 xm2b 1 2 xm1b 
 }
 set quad_right [right $dev(xd2)]
 
+# The two halves must share one centroid; stop before writing any GDS if they do not.
+proc centroid {names} {
+    upvar dev dev
+    set sx 0
+    set sy 0
+    foreach name $names {
+        lassign $dev($name) x y w l nf right top
+        set sx [expr {$sx + ($x + $right)/2.0}]
+        set sy [expr {$sy + ($y + $top)/2.0}]
+    }
+    list [expr {$sx/[llength $names]}] [expr {$sy/[llength $names]}]
+}
+lassign [centroid {xm1a xm1b}] ax ay
+lassign [centroid {xm2a xm2b}] bx by
+if {abs($ax - $bx) > 0.001 || abs($ay - $by) > 0.001} {
+    puts stderr "error: cross-quad halves off centre: xm1 at $ax $ay, xm2 at $bx $by"
+    quit -noprompt
+}
+
 # Straps on metal4 right of the quad, t1 between the outputs so that both have it as a neighbour
 set x_s1p [expr {$quad_right + 1.46}]
 set x_t1 [expr {$x_s1p + $strap_pitch}]

@@ -200,8 +200,8 @@ the cross-quad with the ``t1`` strap between them, and the nearer load goes to t
 which evens out the lengths of the two nets. The ``inp`` gate lines span the whole row, as the
 ``inn`` plate between the rows does, so that each output's outer track runs beside the same
 length of its own half's gate. The cell is about 48 by 50 um (2,390 um2), of which the two tails
-take 40%. Its own configuration (``signoff run signoff/postamp.toml``, layout of commit d6857f4,
-2026-12-21 09:09 UTC) passed DRC and LVS, caught the planted missing via by LVS, and gave a
+take 40%. Its own configuration (``signoff run signoff/postamp.toml``, layout of commit f0723a0,
+2026-12-21 09:12 UTC) passed DRC and LVS, caught the planted missing via by LVS, and gave a
 differential gain at 1 MHz of 13.4 to 16.4 dB over the four corners, lowest at ss_hot (at least
 12 dB is required). The extraction holds 286 fF of wiring capacitance, most of it on ``vss`` and
 on the tails' gate rows (``vbt``, 149 fF).
@@ -220,7 +220,7 @@ emitter count, so the PDK's self-heating is on in every one of them, as it is in
 The ``matched`` testbench (``scripts/matched_caps.tcl``) sums the extracted capacitance of each
 matched net, and project rows hold the second net of each pair within 5% of the first.
 
-.. list-table:: Extracted capacitance of the matched nets (``signoff sim signoff/fait.toml matched``, commit d6857f4, 2026-12-21 09:09 UTC)
+.. list-table:: Extracted capacitance of the matched nets (``signoff sim signoff/fait.toml matched``, commit f0723a0, 2026-12-21 09:13 UTC)
    :header-rows: 1
 
    * - Pair
@@ -252,7 +252,7 @@ About 15 fF was estimated for ``out`` before the cell was drawn.
 
    The post-amplifier, bottom to top: first tail, cross-quad with the second pair and the tail
    bias, second tail, loads (``scripts/layout_png.py`` as ``make layout-plots`` calls it, layout
-   of commit d6857f4, 2026-12-21 09:11 UTC).
+   of commit f0723a0, 2026-12-21 09:13 UTC).
 
 .. figure:: postamp_quad.png
 

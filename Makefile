@@ -119,7 +119,7 @@ layout-plots: layout
 	  $(PYTHON) scripts/layout_png.py $(LAYOUT_DIR)/$$block.gds doc/$${block}_layout.png || exit 1; \
 	done
 	$(PYTHON) scripts/layout_png.py $(LAYOUT_DIR)/tia.gds doc/tia_array.png --window -8 -7.5 42 42.5
-	$(PYTHON) scripts/layout_png.py $(LAYOUT_DIR)/postamp.gds doc/postamp_quad.png --window 0 10.3 17 27.3
+	$(PYTHON) scripts/layout_png.py $(LAYOUT_DIR)/postamp.gds doc/postamp_quad.png --window 0 10.3 21 27.3
 
 pending:
 	@echo "Open items (signoff/pending):"

@@ -20,12 +20,19 @@ pulse).
 
 A replica TIA in the same cell has a 2.3 pF MIM dummy at its input in place of the detector and
 pad, so both loops have the same dynamics, and it receives the bias block's 10 uA ``ithr``. Its
-output, 50 mV below the main TIA's, reaches ``ref`` through a 50 kOhm and 10 pF low-pass (two
-5 pF MIM units). At the trip point both post-amplifier inputs therefore sit at the same level.
+output, 50 mV below the main TIA's, reaches ``ref`` through a 20 kOhm and 10 pF low-pass (two
+5 pF MIM units). Its 0.2 us time constant lets ``ref`` settle within the calibration's start
+wait from a cold start, and its kT/C noise is 20 uV whatever the resistor. At the trip point both
+post-amplifier inputs sit at the same level.
 
-The post-amplifier has two resistor-loaded NMOS differential stages (20u/0.5u pairs, 1.07 kOhm
-rppd loads, 0.4 mA tails each). The trim DAC injects at the first-stage outputs ``s1p`` and
-``s1n``. The discriminator is an NMOS pair with a cross-coupled PMOS load for about 90 mV of
+The post-amplifier has two resistor-loaded NMOS differential stages (30u/0.5u and 20u/0.5u
+pairs, 1.07 kOhm rppd loads, 0.4 mA tails each). The tails are 320u/1u devices on a gate of
+their own, a local mirror at a fortieth of their current. At the bias block's ``vbn`` density
+their Vdsat was 0.23 V at ss_hot, more than the 0.18 V that the first tail had there, so it sat
+in triode. Now each tail has at least 78 mV above its Vdsat at every corner on the schematic
+(104 mV at the hot low-supply crossing), and the first stage's common-mode gain, about 0.14,
+shows on the extracted netlist that the tail stays in saturation. The trim DAC injects at the
+first-stage outputs ``s1p`` and ``s1n``. The discriminator is an NMOS pair with a cross-coupled PMOS load for about 90 mV of
 hysteresis at its input, a self-biased mirror stage that compares the two load currents and
 swings rail to rail at any supply, and a CMOS inverter. Its output reaches the logic and the
 ``count`` pin through ``sg13g2_buf_1`` cells.

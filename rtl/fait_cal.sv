@@ -40,7 +40,7 @@ module fait_cal (
     localparam logic [7:0] WINDOW_CYCLES  = 8'd7;
     localparam logic [7:0] GAP_CYCLES     = 8'd2;
     localparam logic [7:0] RELEASE_CYCLES = 8'd8;
-    localparam logic [1:0] WINDOWS        = 2'd3;
+    localparam int         WINDOWS        = 3;
     localparam logic [4:0] MID_SCALE      = 5'b10000;
 
     logic [1:0] reset_sync;
@@ -49,7 +49,7 @@ module fait_cal (
     state_t     state;
     phase_t     phase;
     logic [7:0] count;
-    logic [1:0] fired_windows;
+    logic [$clog2(WINDOWS)-1:0] fired_windows;
     logic [4:0] bit_select;
     logic [4:0] kept;
     logic [4:0] cleared;
@@ -77,7 +77,7 @@ module fait_cal (
     // reference came on. By then the reference has finished its ramp, and a dark pulse can
     // only count if it lands in the 80 ns or so before that sample.
     assign fired     = disc_sync[1];
-    assign confirmed = fired && (fired_windows == WINDOWS - 2'd1);
+    assign confirmed = fired && (fired_windows == WINDOWS - 1);
 
     // codes after a trial: the bit kept, or the bit cleared, with the next trial bit set
     assign kept    = trim | (bit_select >> 1);
@@ -89,7 +89,7 @@ module fait_cal (
             state         <= SETTLE;
             phase         <= SEARCH;
             count         <= SETTLE_CYCLES - 8'd1;
-            fired_windows <= 2'd0;
+            fired_windows <= '0;
             bit_select    <= 5'b10000;
             trim          <= MID_SCALE;
             half          <= 1'b0;
@@ -112,7 +112,7 @@ module fait_cal (
                     if (count == 8'd0) begin
                         state         <= WINDOW;
                         count         <= WINDOW_CYCLES - 8'd1;
-                        fired_windows <= 2'd0;
+                        fired_windows <= '0;
                         ref_en        <= 1'b1;
                     end
 
@@ -124,7 +124,7 @@ module fait_cal (
                         if (fired && !confirmed) begin
                             state         <= GAP;
                             count         <= GAP_CYCLES - 8'd1;
-                            fired_windows <= fired_windows + 2'd1;
+                            fired_windows <= fired_windows + 1'b1;
                         end else begin
                             case (phase)
                                 // The final code and the next trial code are both written
@@ -150,7 +150,8 @@ module fait_cal (
                                 // 00000 must not fire, and 11111 with the half unit moved must
                                 CHECK_LOW:
                                     if (confirmed) begin
-                                        state <= FAILED;
+                                        state    <= FAILED;
+                                        cal_fail <= 1'b1;
                                     end else begin
                                         count <= RELEASE_CYCLES - 8'd1;
                                         state <= RELEASE;
@@ -161,7 +162,8 @@ module fait_cal (
                                         count <= RELEASE_CYCLES - 8'd1;
                                         state <= RELEASE;
                                     end else begin
-                                        state <= FAILED;
+                                        state    <= FAILED;
+                                        cal_fail <= 1'b1;
                                     end
                             endcase
                         end
@@ -174,8 +176,8 @@ module fait_cal (
                         ref_en <= 1'b1;
                     end
 
-                // The reference takes tens of ns to ramp off in the steering circuit, so the
-                // channel stays dark until it has gone.
+                // The reference's turn-off kicks the discriminator for a few ns, and the latch of
+                // a fired window takes a few ns more to release, so count stays gated past both.
                 RELEASE:
                     if (count == 8'd0) begin
                         state <= DONE;
@@ -185,11 +187,15 @@ module fait_cal (
                     end
 
                 // The reference is already off and ready stays low, so count stays gated.
-                FAILED:
-                    cal_fail <= 1'b1;
+                DONE, FAILED: ;
 
-                default:
-                    state <= DONE;
+                // An encoding outside the sequence is treated as a failed calibration, so a
+                // channel is never released on an upset state.
+                default: begin
+                    state    <= FAILED;
+                    ref_en   <= 1'b0;
+                    cal_fail <= 1'b1;
+                end
             endcase
         end
     end

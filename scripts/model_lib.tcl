@@ -275,21 +275,77 @@ proc firing_level {card code half} {
     return $level
 }
 
-# The calibration logic's search on the card: each bit stays while the channel does not fire
-# at the reference, then the half unit moves. Returns the code, its firing level, and the
-# closest that any trial's firing level came to the reference.
-proc calibrate {card reference} {
+# The calibration sequence of the datasheet on the card. A window fires when the reference is
+# above the trial's firing level, or when a dark pulse hits it (hits holds window numbers, counted
+# from 1 over the whole calibration). A trial that stays quiet keeps its bit at once, and one that
+# fires clears it only when all three of its windows fire. A search that ends at 00000 tries that
+# code once more and fails if it is confirmed; one that ends at 11111 tries it once more with the
+# half unit moved and fails unless it is confirmed.
+# Returns the code, its firing level with the half unit moved, the closest that any trial's
+# firing level came to the reference, the outcome (ready or fail), the windows as
+# {edge code half fired}, and the edge at which ready or cal_fail rises. Edges are the clock's
+# rising edges counted from the first one after the reset release, and a window's edge is the
+# one that switches the reference on.
+proc calibrate {card reference {hits {}}} {
+    # reset synchroniser 2, start wait 128, code settling 8
+    set edge 138
+    set window_cycles 7
+    set gap_cycles 2
+    set code_cycles 8
+    set release_cycles 8
+    set windows_per_trial 3
+
     set code 0
     set margin Inf
-    foreach bit {4 3 2 1 0} {
-        set trial [expr {$code | (1 << $bit)}]
-        set distance [expr {[firing_level $card $trial 0] - $reference}]
-        set margin [expr {min($margin, abs($distance))}]
-        if {$distance > 0} {
-            set code $trial
+    set outcome ready
+    set windows {}
+    foreach step {4 3 2 1 0 check} {
+        set half 0
+        if {$step ne "check"} {
+            set trial [expr {$code | (1 << $step)}]
+        } elseif {$code == 0} {
+            set trial 0
+        } elseif {$code == 31} {
+            set trial 31
+            set half 1
+        } else {
+            break
+        }
+        set level [firing_level $card $trial $half]
+        set margin [expr {min($margin, abs($level - $reference))}]
+
+        set fired 0
+        while {$fired < $windows_per_trial} {
+            set number [expr {[llength $windows] + 1}]
+            set fires [expr {$reference > $level || $number in $hits}]
+            lappend windows [list $edge $trial $half $fires]
+            if {!$fires} {
+                break
+            }
+            incr fired
+            if {$fired < $windows_per_trial} {
+                incr edge [expr {$window_cycles + $gap_cycles}]
+            }
+        }
+        set confirmed [expr {$fired == $windows_per_trial}]
+        set last $edge
+        incr edge [expr {$window_cycles + $code_cycles}]
+
+        if {$step ne "check"} {
+            if {!$confirmed} {
+                set code $trial
+            }
+        } elseif {$confirmed != ($code == 31)} {
+            set outcome fail
         }
     }
-    return [list $code [firing_level $card $code 1] $margin]
+
+    if {$outcome eq "ready"} {
+        set end [expr {$last + $window_cycles + $release_cycles}]
+    } else {
+        set end [expr {$last + $window_cycles}]
+    }
+    return [list $code [firing_level $card $code 1] $margin $outcome $windows $end]
 }
 
 # The card of a model run at a corner, made by that run if the folder has none

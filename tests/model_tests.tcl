@@ -290,18 +290,62 @@ foreach {name code half expected} {
 # At 10 uA the search keeps 16 (10.627 uA) and 1 (10.227 uA) and drops 8, 4 and 2, so code
 # 17 fires at 10.027 uA with the half unit moved. Its closest trial is 18, at 9.827 uA. At
 # 11 uA it drops 16 and keeps the rest, which gives code 15 at 10.827 uA, and its last trial
-# (15, at 11.027 uA) comes within 0.027 uA. Above the top every trial fires, the last (code 1,
-# 16.627 uA) closest; below the bottom none does, the last (code 31, 4.627 uA) closest.
-foreach {name reference code firing margin} {
-    calibrate_10ua 10e-6 17 10.0273255e-6 0.172674459e-6
-    calibrate_11ua 11e-6 15 10.8273255e-6 0.027325541e-6
-    calibrate_above_top 20e-6 0 16.8273255e-6 3.372674459e-6
-    calibrate_below_bottom 1e-6 31 4.4273255e-6 3.627325541e-6
+# (15, at 11.027 uA) comes within 0.027 uA. Above the top every trial fires, and so does the
+# check at 00000 (17.027 uA, 2.97 uA under the reference). Below the bottom none does, nor the
+# check at 11111 with the half unit moved (4.427 uA, 3.43 uA over the reference). At 16.8 uA
+# every trial fires and the check at 00000 does not, 0.227 uA over it; the closest trial is
+# code 1 at 16.627 uA. At 4.5 uA the search ends at 11111 (4.627 uA), and the check with the
+# half unit moved fires, 0.073 uA under the reference.
+foreach {name reference code firing margin outcome} {
+    calibrate_10ua 10e-6 17 10.0273255e-6 0.172674459e-6 ready
+    calibrate_11ua 11e-6 15 10.8273255e-6 0.027325541e-6 ready
+    calibrate_above_top 20e-6 0 16.8273255e-6 2.972674459e-6 fail
+    calibrate_below_bottom 1e-6 31 4.4273255e-6 3.427325541e-6 fail
+    calibrate_bottom_code 16.8e-6 0 16.8273255e-6 0.172674459e-6 ready
+    calibrate_top_code 4.5e-6 31 4.4273255e-6 0.072674459e-6 ready
 } {
-    test $name [string map [list REFERENCE $reference CODE $code FIRING $firing MARGIN $margin] {
-        lassign [calibrate [read_card [case model_binary.mod]] REFERENCE] code firing margin
+    test $name [string map [list REFERENCE $reference CODE $code FIRING $firing MARGIN $margin \
+            OUTCOME $outcome] {
+        lassign [calibrate [read_card [case model_binary.mod]] REFERENCE] code firing margin outcome
         first [same code $code CODE] [near "firing level" $firing FIRING 1e-7] \
-            [near margin $margin MARGIN 1e-7]
+            [near margin $margin MARGIN 1e-7] [same outcome $outcome OUTCOME]
+    }]
+}
+
+# Windows at 10 uA: the first at edge 138 (2 + 128 + 8), 15 edges a trial that stays quiet, 9
+# edges a confirmation, and ready 15 edges after the last window comes on
+test calibrate_windows_10ua {
+    lassign [calibrate [read_card [case model_binary.mod]] 10e-6] - - - - windows end
+    first [same windows $windows [lrange {{138 16 0 0} {153 24 0 1} {162 24 0 1} {171 24 0 1} \
+            {186 20 0 1} {195 20 0 1} {204 20 0 1} {219 18 0 1} {228 18 0 1} {237 18 0 1} \
+            {252 17 0 0}} 0 end]] [same end $end 267]
+}
+
+# Dark pulses in the MSB trial at 10 uA: one or two add a window each and keep the code, three
+# clear the MSB, after which every lower trial stays quiet and the code is 15
+foreach {name hits code count end} {
+    calibrate_hit_one {1} 17 12 276
+    calibrate_hit_two {1 2} 17 13 285
+    calibrate_hit_three {1 2 3} 15 7 231
+    calibrate_hit_fired_trial {2} 17 11 267
+} {
+    test $name [string map [list HITS $hits CODE $code COUNT $count END $end] {
+        lassign [calibrate [read_card [case model_binary.mod]] 10e-6 {HITS}] code - - - windows end
+        first [same code $code CODE] [same windows [llength $windows] COUNT] [same end $end END]
+    }]
+}
+
+# The checks at either end: the check at 11111 carries the half unit, and a failure ends 7
+# edges after its last window comes on
+foreach {name reference last end} {
+    calibrate_top_check 4.5e-6 {231 31 1 1} 246
+    calibrate_below_check 1e-6 {213 31 1 0} 220
+    calibrate_above_check 20e-6 {321 0 0 1} 328
+    calibrate_bottom_check 16.8e-6 {303 0 0 0} 318
+} {
+    test $name [string map [list REFERENCE $reference LAST $last END $end] {
+        lassign [calibrate [read_card [case model_binary.mod]] REFERENCE] - - - - windows end
+        first [same "last window" [lindex $windows end] {LAST}] [same end $end END]
     }]
 }
 

@@ -8,26 +8,30 @@ module logic_reset;
     logic       rst_n;
     logic       disc;
     logic [4:0] trim;
+    logic       half;
     logic       ref_en;
     logic       dark;
     logic       ready;
+    logic       cal_fail;
 
-    logic [7:0] outputs;
+    logic [9:0] outputs;
     logic       reset_seen;
-    logic [7:0] unknown;
+    logic [9:0] unknown;
     integer     edges;
 
     fait_cal calibration (
-        .clk    (clk),
-        .rst_n  (rst_n),
-        .disc   (disc),
-        .trim   (trim),
-        .ref_en (ref_en),
-        .dark   (dark),
-        .ready  (ready)
+        .clk      (clk),
+        .rst_n    (rst_n),
+        .disc     (disc),
+        .trim     (trim),
+        .half     (half),
+        .ref_en   (ref_en),
+        .dark     (dark),
+        .ready    (ready),
+        .cal_fail (cal_fail)
     );
 
-    assign outputs = {trim, ref_en, dark, ready};
+    assign outputs = {trim, half, ref_en, dark, ready, cal_fail};
 
     // 50 MHz clock from an unknown level
     initial begin
@@ -46,7 +50,7 @@ module logic_reset;
     always @(posedge clk) begin
         if (reset_seen) begin
             edges = edges + 1;
-            for (int bit_index = 0; bit_index < 8; bit_index++)
+            for (int bit_index = 0; bit_index < 10; bit_index++)
                 if ($isunknown(outputs[bit_index]))
                     unknown[bit_index] = 1'b1;
         end
@@ -64,7 +68,7 @@ module logic_reset;
         wait (ready === 1'b1);
         #200 rst_n = 1'b0;
         #45 rst_n = 1'b1;
-        #7000;
+        #3500;
         rst_n = 1'b0;
         #30 rst_n = 1'b1;
         wait (ready === 1'b1);
@@ -72,6 +76,8 @@ module logic_reset;
 
         if (trim !== 5'd11)
             $display("error: final code %b, expected 01011", trim);
+        if (half !== 1'b1 || cal_fail !== 1'b0 || dark !== 1'b0)
+            $display("error: released with half %b, cal_fail %b, dark %b", half, cal_fail, dark);
         finish_test();
     end
 

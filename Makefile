@@ -26,7 +26,7 @@ MAGIC ?= magic
 PYTHON ?= $(or $(PYTHON_EXE),python3)
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all cosim model layout flow scurve pileup characteristics bench counts crossings test signoff pending check plots layout-plots clean
+.PHONY: all cosim model layout flow scurve pileup calyield characteristics bench counts crossings test signoff pending check plots layout-plots clean
 
 all: cosim model layout
 
@@ -85,6 +85,11 @@ scurve: model
 
 pileup: model
 	$(TCLSH) scripts/pileup.tcl
+
+# 1000 calibrations a dark-count rate on the model, against the single-sample search
+CALYIELD_JOBS ?= 3
+calyield: cosim model
+	$(TCLSH) scripts/cal_yield.tcl $(CALYIELD_JOBS)
 
 # Tests of the measurement scripts
 test:

@@ -8,7 +8,7 @@ source [file join $root scripts model_lib.tcl]
 
 set reference_current 10e-6
 set calibrations 1000
-set rates {1e6 3e6 10e6}
+set dark_rates {1e6 3e6 10e6}
 # The untrimmed trip point (code 10000) is drawn evenly over 8 to 13.5 uA, which takes in the
 # -1.73 to +3.15 uA about 10 uA of the clean-clone sign-off of e3e2514 with some room.
 set untrimmed_low 8e-6
@@ -218,48 +218,66 @@ proc window_hit_probability {card rows} {
     return [expr {($low + $high)/2}]
 }
 
+# Figures of one design at one rate: calibrations released more than 1 uA off, failed, or neither,
+# the worst error of a released one, the mean number of windows and the range of release times
+proc statistics {rows} {
+    set off 0
+    set failed 0
+    set neither 0
+    set worst 0.0
+    set windows 0
+    set end_min Inf
+    set end_max 0.0
+    foreach row $rows {
+        lassign $row - - - - outcome count end error
+        incr windows $count
+        if {$outcome eq "ready"} {
+            if {abs($error) > 1.0} {
+                incr off
+            }
+            if {abs($error) > abs($worst)} {
+                set worst $error
+            }
+            set end_min [expr {min($end_min, $end)}]
+            set end_max [expr {max($end_max, $end)}]
+        } elseif {$outcome eq "fail"} {
+            incr failed
+        } else {
+            incr neither
+        }
+    }
+    return [dict create off $off failed $failed neither $neither worst $worst \
+        windows_mean [expr {double($windows)/[llength $rows]}] end_min $end_min end_max $end_max]
+}
+
+# The law of independent windows: a kept bit is lost only when all its windows are hit, so the
+# fraction off scales with the window hit probability to the power of the windows a trial has.
+# Returns the exposure of one window and the fraction carried from the rate to 1 Mcps.
+proc carried_to_1mcps {off_fraction hit_probability rate windows} {
+    set exposure [expr {-log(1 - $hit_probability)/$rate}]
+    set hit_1mcps [expr {1 - exp(-1e6*$exposure)}]
+    return [list $exposure [expr {$off_fraction*pow($hit_1mcps/$hit_probability, $windows)}]]
+}
+
 proc summary {} {
-    global folder rates calibrations card_path window_count
+    global folder dark_rates calibrations card_path window_count
     set card [read_card $card_path]
     set lines [list "design rate_mcps calibrations off_1ua off_fraction cal_fail neither worst_error_ua windows_mean end_min_us end_max_us"]
-    set off_counts [dict create]
-    set hit_probability [dict create]
+    set carried [list "" "carried to 1 Mcps by the law of independent windows (confirming search)" \
+        "from_mcps window_hit exposure_ns off_fraction_1mcps"]
     foreach design {confirming single} {
-        foreach rate $rates {
+        foreach rate $dark_rates {
             set name [format "%s_%gmcps" $design [expr {$rate/1e6}]]
             set rows [read_results [file join $folder $name results.txt]]
             if {[llength $rows] != $calibrations} {
                 fail "$name: [llength $rows] calibrations, expected $calibrations"
             }
-            set off 0
-            set failed 0
-            set neither 0
-            set worst 0.0
-            set windows 0
-            set end_min Inf
-            set end_max 0.0
-            foreach row $rows {
-                lassign $row - - - - outcome count end error
-                incr windows $count
-                if {$outcome eq "ready"} {
-                    if {abs($error) > 1.0} {
-                        incr off
-                    }
-                    if {abs($error) > abs($worst)} {
-                        set worst $error
-                    }
-                    set end_min [expr {min($end_min, $end)}]
-                    set end_max [expr {max($end_max, $end)}]
-                } elseif {$outcome eq "fail"} {
-                    incr failed
-                } else {
-                    incr neither
-                }
-            }
-            dict set off_counts $design $rate $off
+            set figures [statistics $rows]
+            dict with figures {}
+            set fraction [expr {double($off)/$calibrations}]
             lappend lines [format "%s %g %d %d %.4f %d %d %+.3f %.2f %.3f %.3f" $design \
-                [expr {$rate/1e6}] $calibrations $off [expr {double($off)/$calibrations}] \
-                $failed $neither $worst [expr {double($windows)/$calibrations}] $end_min $end_max]
+                [expr {$rate/1e6}] $calibrations $off $fraction $failed $neither $worst \
+                $windows_mean $end_min $end_max]
             puts "${name}_off_1ua = $off"
             puts "${name}_cal_fail = $failed"
             puts "${name}_neither = $neither"
@@ -268,27 +286,19 @@ proc summary {} {
             puts "${name}_end_max_us = [format %.3f $end_max]"
             if {$design eq "confirming"} {
                 set p [window_hit_probability $card $rows]
-                dict set hit_probability $rate $p
+                lassign [carried_to_1mcps $fraction $p $rate $window_count] exposure to_1mcps
                 puts "${name}_window_hit = [format %.4f $p]"
-                puts "${name}_exposure_ns = [format %.1f [expr {-log(1 - $p)/$rate*1e9}]]"
+                puts "${name}_exposure_ns = [format %.1f [expr {$exposure*1e9}]]"
+                if {$rate > 1e6} {
+                    lappend carried [format "%g %.4f %.1f %.2e" [expr {$rate/1e6}] $p \
+                        [expr {$exposure*1e9}] $to_1mcps]
+                    puts "${name}_carried_off_fraction = [format %.3e $to_1mcps]"
+                }
             }
         }
     }
-
-    # the law of independent windows: a kept bit is lost when all its windows are hit, so the
-    # fraction off scales with the third power of the window hit probability
-    lappend lines "" "carried to 1 Mcps by the law of independent windows (confirming search)"
-    lappend lines "from_mcps window_hit exposure_ns window_hit_1mcps off_fraction_1mcps"
-    foreach rate [lrange $rates 1 end] {
-        set p [dict get $hit_probability $rate]
-        set exposure [expr {-log(1 - $p)/$rate}]
-        set p1 [expr {1 - exp(-1e6*$exposure)}]
-        set carried [expr {[dict get $off_counts confirming $rate]/double($calibrations)*pow($p1/$p, $window_count)}]
-        lappend lines [format "%g %.4f %.1f %.4f %.2e" [expr {$rate/1e6}] $p [expr {$exposure*1e9}] $p1 $carried]
-        puts "confirming_carried_from_[format %g [expr {$rate/1e6}]]mcps_off_fraction = [format %.3e $carried]"
-    }
-    write_file [file join $folder summary.txt] "[join $lines \n]\n"
-    puts [join $lines \n]
+    write_file [file join $folder summary.txt] "[join [concat $lines $carried] \n]\n"
+    puts [join [concat $lines $carried] \n]
 }
 
 # Jobs, a few at a time
@@ -318,40 +328,49 @@ proc job_output {channel} {
     }
 }
 
-set script [file normalize [info script]]
-if {[lindex $argv 0] eq "run"} {
-    lassign $argv - design rate seed
-    run_design $design $rate $seed
-    exit 0
+proc main {arguments} {
+    global folder dark_rates script running failures
+    if {[lindex $arguments 0] eq "run"} {
+        lassign $arguments - design rate seed
+        run_design $design $rate $seed
+        return
+    }
+
+    set jobs [expr {[llength $arguments] > 0 ? [lindex $arguments 0] : 3}]
+    if {![string is integer -strict $jobs] || $jobs < 1} {
+        fail "the number of jobs must be a whole number above zero, not '$jobs'"
+    }
+    file mkdir $folder
+    set queue {}
+    set seed 0
+    foreach rate $dark_rates {
+        incr seed
+        foreach design {confirming single} {
+            lappend queue [list $design $rate $seed]
+        }
+    }
+    set running [dict create]
+    set failures 0
+    set started [clock seconds]
+    set cpu [children_cpu]
+    while {[llength $queue] > 0 || [dict size $running] > 0} {
+        while {[llength $queue] > 0 && [dict size $running] < $jobs} {
+            start_job [lindex $queue 0]
+            set queue [lrange $queue 1 end]
+        }
+        vwait ::job_done
+    }
+    if {$failures > 0} {
+        fail "$failures jobs failed"
+    }
+    puts "wall_s = [expr {[clock seconds] - $started}]"
+    puts "cpu_s = [format %.0f [expr {[children_cpu] - $cpu}]]"
+    summary
 }
 
-set jobs [expr {[llength $argv] > 0 ? [lindex $argv 0] : 3}]
-if {![string is integer -strict $jobs] || $jobs < 1} {
-    fail "the number of jobs must be a whole number above zero, not '$jobs'"
+set script [file normalize [info script]]
+
+# main only when run as a script, not when the tests source it
+if {[info script] eq $::argv0} {
+    main $argv
 }
-file mkdir $folder
-set queue {}
-set seed 0
-foreach rate $rates {
-    incr seed
-    foreach design {confirming single} {
-        lappend queue [list $design $rate $seed]
-    }
-}
-set running [dict create]
-set failures 0
-set started [clock seconds]
-set cpu [children_cpu]
-while {[llength $queue] > 0 || [dict size $running] > 0} {
-    while {[llength $queue] > 0 && [dict size $running] < $jobs} {
-        start_job [lindex $queue 0]
-        set queue [lrange $queue 1 end]
-    }
-    vwait ::job_done
-}
-if {$failures > 0} {
-    fail "$failures jobs failed"
-}
-puts "wall_s = [expr {[clock seconds] - $started}]"
-puts "cpu_s = [format %.0f [expr {[children_cpu] - $cpu}]]"
-summary

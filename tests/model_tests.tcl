@@ -7,7 +7,7 @@ set cases [file join $tests cases]
 set passed 0
 set failed 0
 
-foreach script {model_fit.tcl scurve.tcl pileup.tcl} {
+foreach script {model_fit.tcl scurve.tcl pileup.tcl cal_yield.tcl} {
     source [file join $scripts $script]
 }
 
@@ -348,6 +348,90 @@ foreach {name reference last end} {
         first [same "last window" [lindex $windows end] {LAST}] [same end $end END]
     }]
 }
+
+# Calibration record: dark pulses, the window hit probability and the figures of a run
+
+# 10000 pulses are expected at 100 Mcps over 100 us, within 3% for this seed
+test poisson_times_count {
+    expr {srand(5)}
+    set times [poisson_times 1e8 1e-4]
+    set sorted [expr {[lsort -real $times] eq $times}]
+    first [near count [llength $times] 10000 0.03] [same "in order" $sorted 1] \
+        [below "last start" [lindex $times end] 1e-4] [below "minus the first start" [expr {-[lindex $times 0]}] 0]
+}
+
+# A pulse at 10 ns peaks at 11 ns and has fallen to 1/e 10 ns later. A second one at 15 ns adds
+# its 1 ns peak at 16 ns to the first one's 20 exp(-0.5) = 12.131 uA.
+proc pwl_at {source time} {
+    set points {}
+    foreach line [lrange [split $source \n] 1 end-1] {
+        lappend points {*}[lrange $line 1 2]
+    }
+    foreach {t i} $points {
+        if {abs($t - $time) < 1e-13} {
+            return $i
+        }
+    }
+    return "none"
+}
+test pulse_source_one {
+    set source [pulse_source {10e-9}]
+    first [near "at the peak" [pwl_at $source 11e-9] 20e-6 1e-5] \
+        [near "one decay later" [pwl_at $source 21e-9] 7.35759e-6 1e-5] \
+        [near "at the start" [pwl_at $source 10e-9] 0 0]
+}
+test pulse_source_two {
+    near "on the second peak" [pwl_at [pulse_source {10e-9 15e-9}] 16e-9] 32.1306e-6 1e-5
+}
+test pulse_source_none {
+    same source [pulse_source {}] "* no dark pulse in this calibration"
+}
+
+# At 10 uA on the hand-written card the search opens 11 windows, two of them in quiet trials.
+# Eight extra windows over seven such calibrations is 8/14 = p(1 + 2p)/(1 + p + p^2) at p = 0.5.
+# A calibration that ended on another code or failed is left out.
+test window_hit_half {
+    set rows {}
+    foreach extra {2 1 1 1 1 1 1} {
+        lappend rows [list 1 0 0 17 ready [expr {11 + $extra}] 5.0 0.0]
+    }
+    lappend rows {1 0 0 15 ready 20 5.0 0.8} {1 0 0 17 fail 20 5.0 0.0}
+    near p [window_hit_probability [read_card [case model_binary.mod]] $rows] 0.5 1e-6
+}
+fault window_hit_none {
+    window_hit_probability [read_card [case model_binary.mod]] {{1 0 0 15 ready 11 5.0 0.8}}
+} {"no quiet trial"}
+
+# The worst error is -1.2 uA whichever comes first, and two released calibrations are off by
+# more than 1 uA. The failed one and the one that did neither count apart, and their times not.
+foreach {name rows} {
+    statistics_forward {{1 0 0 17 ready 11 5.0 0.5} {2 0 0 17 ready 12 5.2 -1.2}
+        {3 0 0 17 ready 13 5.4 1.1} {4 0 0 0 fail 18 6.7 3.0} {5 0 0 0 neither 4 8.0 0.0}}
+    statistics_reverse {{5 0 0 0 neither 4 8.0 0.0} {4 0 0 0 fail 18 6.7 3.0}
+        {3 0 0 17 ready 13 5.4 1.1} {2 0 0 17 ready 12 5.2 -1.2} {1 0 0 17 ready 11 5.0 0.5}}
+} {
+    test $name [string map [list ROWS $rows] {
+        set figures [statistics {ROWS}]
+        first [same off [dict get $figures off] 2] [same failed [dict get $figures failed] 1] \
+            [same neither [dict get $figures neither] 1] [near worst [dict get $figures worst] -1.2] \
+            [near "mean windows" [dict get $figures windows_mean] 11.6] \
+            [near "first release" [dict get $figures end_min] 5.0] \
+            [near "last release" [dict get $figures end_max] 5.4]
+    }]
+}
+
+# p = 0.5 at 10 Mcps is an exposure of ln 2/10^7 = 69.31 ns, so p = 0.066967 at 1 Mcps; three
+# windows carry 10% off to 0.1 (0.066967/0.5)^3 = 2.4026e-4, one window to 1.3393e-2
+test carried_three_windows {
+    lassign [carried_to_1mcps 0.1 0.5 1e7 3] exposure carried
+    first [near exposure $exposure 69.3147e-9 1e-5] [near carried $carried 2.4026e-4 1e-4]
+}
+test carried_one_window {
+    near carried [lindex [carried_to_1mcps 0.1 0.5 1e7 1] 1] 1.33934e-2 1e-4
+}
+
+fault read_results_missing {read_results [case calyield_no_such_file.txt]} {"was not written"}
+fault read_results_garbled {read_results [case calyield_garbled.txt]} {"unreadable line" released}
 
 fault read_card_missing {read_card [case model_no_such_card.mod]} {"no model card at" model_no_such_card.mod}
 fault read_card_empty {read_card [case model_empty.txt]} {"has no rt"}

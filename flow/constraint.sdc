@@ -21,7 +21,7 @@ set_driving_cell -lib_cell sg13g2_buf_1 -pin X [get_ports {rst_n disc}]
 set_load 0.01 [all_outputs]
 
 # Outputs to the analog switch buffers
-set outputs [get_ports {trim[*] ref_en dark ready}]
+set outputs [get_ports {trim[*] half ref_en dark ready cal_fail}]
 set outside [at_mean_arrival clk]
 set_output_delay {*}$outside -max [expr {0.3 * $clk_period}] $outputs
 set_output_delay {*}$outside -min 0.0 $outputs

@@ -43,62 +43,137 @@ noise stays out of the input.
 Threshold calibration
 ---------------------
 
-After reset the logic holds ``dark`` high and waits 300 cycles of the 50 MHz clock (6 us) for
-the bias and the replica filter to settle. It then tries each trim bit from the MSB down. For
-each trial the reference is off for 8 cycles while the code settles, then on for 8 cycles, and
-the synchronised discriminator output is sampled. A bit is kept when the discriminator did not
-fire. The reference reaches the input through a PMOS steering pair whose on-gate falls through
-50 kOhm and 1 pF, so it ramps on without overshoot and the discriminator cannot latch on a
-transient. When off, the reference flows into a diode-connected npn13G2 with 2 kOhm in series,
-which holds ``iref`` near the input's level. After the LSB the logic drops ``ref_en`` and holds
-``dark`` high and ``ready`` low for 8 more cycles, so that no reference current is left when the
-channel is released. ``ready`` then moves the DAC's half-unit cell to the other side, which
-lowers the threshold by half a step and centres the quantisation error. The ``count`` pin is the
-discriminator output through an ``sg13g2_and2_1`` gated by ``ready``, so a counter downstream
-sees none of the calibration trials.
+After reset the logic holds ``dark`` high and waits 128 cycles of the 50 MHz clock (2.56 us) at
+code 10000 for the bias and the replica filter to settle. It then tries each trim bit from the MSB
+down. For each trial the new code is written and the reference stays off for 8 cycles, so that
+the DAC settles and the discriminator starts low. The reference then comes on for a window of 7
+cycles. It reaches the input through a PMOS steering pair whose on-gate falls through 50 kOhm and
+1 pF, and the current moves across as that gate passes half the supply, about 37 ns after
+``ref_en`` rises. The reference therefore ramps on without overshoot and the discriminator cannot
+latch on a transient. The discriminator output is sampled 5 cycles (100 ns) after the window
+opens, when the ramp has ended even with the RC 20% slow, and the logic reads that sample through
+its two-flop synchroniser on the window's last edge. When off, the reference flows into a
+diode-connected npn13G2 with 2 kOhm in series, which holds ``iref`` near the input's level.
+
+A trial whose window does not fire keeps its bit at once, because the threshold is still above
+the reference and a higher code moves it down. A trial that fires is confirmed before its bit is
+cleared. The reference goes off for 2 cycles, long enough for the discriminator to release, and
+comes on for another window, and the bit is cleared only when three windows in a row fire. The
+confirmation is there for the detector's dark counts. A silicon photomultiplier gives about 0.1 to
+1 Mcps of single-photon pulses (20 uA) in the dark, and a pulse that lands in a window fires the
+discriminator, which the reference then holds until the sample. Clearing a kept bit that way
+moves the threshold by several steps, for example from code 22 to 15 (+2.6 uA). A dark pulse can
+only make a window fire, never keep it quiet, so a quiet window needs no confirmation.
+
+The search ends with the threshold between 0 and 1 step above 10 uA. Two final codes get one more
+trial. A search that ends at 00000 tries 00000 again, and fails if that fires and is confirmed (a
+discriminator stuck high, or an offset past that end of the range). A search that ends at 11111
+tries 11111 again with the half-unit cell already moved, and fails unless that fires and is
+confirmed (an open reference, or an offset past the other end). If it fires, the threshold is
+within half a step of 10 uA and the channel is released. A healthy channel ends well inside the
+range, because code 11111 trips near 4 uA and code 00000 above 12 uA.
+
+After the last trial the reference stays off for 8 more cycles with ``dark`` high, which covers
+the discriminator's release and the small kick that the reference's turn-off gives it. Then
+``dark`` falls, ``ready`` rises, and ``half`` moves the DAC's half-unit cell to the other side,
+which lowers the threshold by half a step and centres the quantisation error. On a failure
+``cal_fail`` rises as the failed check's last window ends. The reference is then off, ``ready``
+stays low and ``dark`` stays high, so the channel is never released with a wrong threshold. The
+``count`` pin is the discriminator output through an ``sg13g2_and2_1`` gated by ``ready``, so a
+counter downstream sees none of the trials, and none of a failed channel's output.
 
 .. list-table:: Calibration sequence (50 MHz clock)
    :header-rows: 1
 
    * - Step
      - Cycles
-     - Time after reset release
-     - ``dark``
      - ``ref_en``
+     - ``dark``
      - ``ready``
    * - Reset synchroniser
      - 2
-     - 0 to 0.04 us
-     - high
      - low
+     - high
      - low
    * - Start wait at code 10000
-     - 300
-     - to 6.04 us
+     - 128
+     - low
      - high
      - low
-     - low
-   * - Five trials, MSB first: code settles, then reference on
-     - 5 x (8 + 8)
-     - to 7.64 us
-     - high
-     - 8 of each 16
-     - low
-   * - Reference gone
+   * - Trial: code settles
      - 8
-     - to 7.80 us
+     - low
      - high
      - low
+   * - Trial: window, sampled 5 cycles after it opens
+     - 7
+     - high
+     - high
      - low
-   * - Released
+   * - Confirmation of a fired window: gap, then window
+     - 2 + 7
+     - low, then high
+     - high
+     - low
+   * - After the last trial
+     - 8
+     - low
+     - high
+     - low
+   * - Released (``half`` high)
      -
-     - from 7.80 us
      - low
      - low
      - high
+   * - Failed (``cal_fail`` high)
+     -
+     - low
+     - high
+     - low
 
-In the logic testbench the first trial starts 6.18 us and ``ready`` rises 7.78 us after the
-reset release.
+A trial therefore takes 15 cycles when it stays quiet and 33 when it fires, and each window that
+a dark pulse fires in a quiet trial adds 9. The length of a calibration depends on its code, so
+nothing downstream may assume a fixed release time. The trip and count testbenches start their
+trimmed windows from the rise of ``ready``. Counted in clock edges from the reset release, a
+channel with z cleared bits (1 to 4) is released on edge 213 + 18z. The table gives each length as
+edges times 20 ns, and the first edge comes up to one cycle after the release.
+
+.. list-table:: Calibration length from the reset release
+   :header-rows: 1
+
+   * - Case
+     - Windows
+     - Cycles
+     - Time
+   * - Released, fastest (one bit cleared: codes 15, 23, 27, 29, 30)
+     - 7
+     - 231
+     - 4.62 us
+   * - Code 11111, released by its check
+     - 8
+     - 246
+     - 4.92 us
+   * - Released, slowest without dark counts (code 00000, its check quiet)
+     - 16
+     - 318
+     - 6.36 us
+   * - Released, slowest with dark counts (every trial takes three windows)
+     - 18
+     - 336
+     - 6.72 us
+   * - Failed at 11111, without dark counts
+     - 6
+     - 220
+     - 4.40 us
+   * - Failed at 00000
+     - 18
+     - 328
+     - 6.56 us
+
+In the logic testbench the reset is released 10 ns before a clock edge. ``ready`` rose 4.61 us
+after the release for code 15, 4.91 us for code 11111 and 6.35 us for code 00000, and
+``cal_fail`` 4.39 us and 6.55 us after it for offsets past either end, each within 1 ns of the
+edge that the sequence gives.
 
 The threshold is trimmed with the detector's dark leakage flowing, so that leakage is trimmed out
 with the offsets. The PTAT bias moves ``ithr`` and the DAC together by about 0.3%/K, so the
@@ -136,7 +211,48 @@ Ports
      - High once the threshold is trimmed and the channel is released
    * - ``dark``
      - output
-     - High while the detector must be held dark
+     - High while the detector must be held dark, and on after a failed calibration
+   * - ``cal_fail``
+     - output
+     - High when calibration could not place the threshold. ``ready`` then stays low, so
+       ``count`` stays gated.
+
+Inside the channel the calibration logic ``fait_cal`` drives the analog blocks through
+``sg13g2_buf_1`` cells and reads the discriminator through another.
+
+.. list-table:: Calibration logic ports
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Function
+   * - ``clk``, ``rst_n``
+     - input
+     - The channel's clock and power-on reset. Reset is asserted at once and released on a
+       clock edge through a two-flop synchroniser.
+   * - ``disc``
+     - input
+     - Discriminator output, asynchronous, taken through a two-flop synchroniser
+   * - ``trim[4:0]``
+     - output
+     - Trim DAC code, 10000 during reset and the start wait
+   * - ``half``
+     - output
+     - Moves the DAC's half-unit cell, which lowers the threshold by half a step. Rises with
+       ``ready``, or for the check of code 11111.
+   * - ``ref_en``
+     - output
+     - Steers the 10 uA reference onto the input
+   * - ``dark``
+     - output
+     - High until the channel is released
+   * - ``ready``
+     - output
+     - High once the code is final and checked
+   * - ``cal_fail``
+     - output
+     - High when the search ended at 00000 and the reference still fired there, or ended at
+       11111 and the reference did not fire with the half-unit cell moved
 
 Characteristics
 ---------------
@@ -333,15 +449,23 @@ The long records run on the tt card:
 Calibration logic
 -----------------
 
-``fait_cal`` is 105 cells after synthesis, 30 of them flip-flops. In the channel's runs it
-acts through ngspice's d_cosim on Icarus, with its inputs and outputs buffered by the PDK's
-``sg13g2_buf_1`` cells. Three checks stand on it alone:
+``fait_cal`` is 170 cells after synthesis, 38 of them flip-flops, and 199 once placed and routed.
+In the channel's runs it acts through ngspice's d_cosim on Icarus, with its inputs and outputs
+buffered by the PDK's ``sg13g2_buf_1`` cells. Three checks stand on it alone:
 
 * The logic testbench (``scripts/logic_bench.tcl``, ``benches/logic.sp``) runs ``fait_cal`` in
-  d_cosim around the channel model, with input offsets that put the right code at 0, 5, 15, 16,
-  22 and 31 and past both ends of the range. It predicts each final code from the model's
-  thresholds, and checks the code, five reference pulses each with the detector dark, ``ready``
-  rising once after the last pulse with the reference gone, and ``dark`` falling with it.
+  d_cosim around the channel model with the tt card. Its reference ramps as the steering pair
+  does (``benches/reference_steering.inc``): the steering gate falls with a 52 ns time constant
+  and the current moves across as it passes half the supply, over about 20 ns, and it is gone at
+  once when ``ref_en`` falls. The testbench runs until ``ready`` or ``cal_fail`` rises and
+  400 ns beyond. The cases are listed below. For each, the testbench predicts the code, the
+  outcome, the number of reference windows and the clock edges of the first window, of
+  ``ready`` or ``cal_fail`` and of ``half`` from the model's firing levels and the sequence
+  above, and checks them against the run. It also checks that the first window starts dark and
+  unreleased, that the reference is gone when the calibration ends, that ``dark`` falls with
+  ``ready``, and that a failed channel keeps the reference off, ``ready`` low and ``dark`` high.
+  For each dark pulse it checks that the pulse came while ``ref_en`` was high and the
+  discriminator low, and that the discriminator was high from the pulse to that window's sample.
 * The reset test (``benches/logic_reset.sv``) starts Icarus from unknown state, with ``rst_n`` and
   ``disc`` unknown, applies reset, calibrates, resets again half way through a second
   calibration, and counts every output bit that is X or Z at a clock edge after the first reset.
@@ -353,8 +477,137 @@ acts through ngspice's d_cosim on Icarus, with its inputs and outputs buffered b
   thread, density rules left to the chip), antenna violations, setup and hold violating
   endpoints, and slew, capacitance and fanout violations.
 
+.. list-table:: Logic testbench cases
+   :header-rows: 1
+
+   * - Case
+     - Input
+     - Expected
+   * - ``at_0``, ``at_5``, ``at_15``, ``at_16``, ``at_22``
+     - Offset that puts the search's answer half a step inside the named code
+     - That code, released
+   * - ``at_31``
+     - Code 11111 trips half a half unit above 10 uA
+     - Code 11111, released by its check
+   * - ``below_range``, ``above_range``
+     - Offset 4 steps past code 00000 or code 11111
+     - ``cal_fail`` at code 00000 or 11111
+   * - ``open_reference``
+     - No reference current
+     - ``cal_fail`` at code 11111
+   * - ``disc_stuck_high``
+     - Discriminator held high at the logic's input
+     - ``cal_fail`` at code 00000
+   * - ``slow_reference``
+     - Offset of ``at_16``, steering gate 20% slower
+     - Code 16, released
+   * - ``dark_one``
+     - Offset of ``at_22``, a dark pulse 90 ns into the MSB trial's window, which must stay quiet
+     - Code 22, one more window
+   * - ``dark_two``
+     - Offset of ``at_22``, dark pulses 30 ns into the MSB trial's first window and 90 ns into
+       its second
+     - Code 22, two more windows
+   * - ``dark_fired``
+     - Offset of ``at_22``, a dark pulse 20 ns into the first window of trial 11000, which fires
+     - Code 22
+   * - ``dark_three``
+     - Offset of ``at_22``, a dark pulse 90 ns into each of the MSB trial's three windows
+     - Code 15, the MSB wrongly cleared, which shows the scheme's limit
+
+Every case passed in ``signoff sim signoff/fait.toml logic`` at commit 8f1e0d8 (2026-12-21
+09:40 UTC, ``build/signoff/fait.sim.logic``), with no failed check and no unknown output. The flow at
+commit 8f1e0d8 (``make flow`` with two cores, 2026-12-21 09:29 to 09:31 UTC, ``build/flow``) gave
+a setup slack of 3.63 ns (slow) and 3.85 ns (fast), a hold slack of 0.345 ns (slow) and
+0.113 ns (fast), and no violation.
+
 A planted slip in the RTL (``tests/faults/cal_last_trial_skipped.patch``, the search ending one
-bit early) must make the logic testbench fail.
+bit early) must make the logic testbench fail. On a patched copy of commit 8f1e0d8 it gave 77
+failed checks (2026-12-21 09:41 UTC).
+
+The record of calibration under dark counts (``make calyield``, ``scripts/cal_yield.tcl`` and
+``benches/model/calyield.sp``) runs 1000 calibrations at each of 1, 3 and 10 Mcps on the channel
+model, with the testbench's tt card and reference ramp and one ngspice run per calibration. The
+dark counts are seeded Poisson trains of 20 uA photon pulses (1 ns rise, 10 ns decay) over the
+whole calibration. Each calibration's offset is drawn (seeded, the same 1000 at every rate) so
+that the untrimmed trip point at code 10000 lies evenly between 8 and 13.5 uA, which takes in the
+-1.73 to +3.15 uA about 10 uA of the sign-off of commit e3e2514. A calibration is off when the
+firing level of its final code with the half unit moved, from the card, lies more than 1 uA from
+10 uA. For comparison the single-sample search of commit a7a445e (6 us start wait, one 8-cycle
+window a trial, sampled 6 cycles after it opens, no end checks) ran on the same offsets.
+
+.. list-table:: Calibration under dark counts (``make calyield`` at commit f1843f9, 2026-12-21 08:21 to 09:37 UTC, ``build/calyield``)
+   :header-rows: 1
+
+   * - Search
+     - Dark counts
+     - Off by more than 1 uA
+     - ``cal_fail``
+     - Worst error
+     - Windows, mean
+     - ``ready`` after the reset release
+   * - Confirming, 3 windows
+     - 1 Mcps
+     - 0 of 1000
+     - 0
+     - +0.74 uA
+     - 10.2
+     - 4.61 to 5.87 us
+   * - Confirming, 3 windows
+     - 3 Mcps
+     - 10 of 1000
+     - 0
+     - +2.78 uA
+     - 10.5
+     - 4.61 to 6.05 us
+   * - Confirming, 3 windows
+     - 10 Mcps
+     - 200 of 1000
+     - 0
+     - +4.91 uA
+     - 11.5
+     - 4.61 to 6.05 us
+   * - Single sample
+     - 1 Mcps
+     - 91 of 1000
+     -
+     - +5.10 uA
+     - 5
+     - 7.79 us
+   * - Single sample
+     - 3 Mcps
+     - 315 of 1000
+     -
+     - +7.32 uA
+     - 5
+     - 7.79 us
+   * - Single sample
+     - 10 Mcps
+     - 806 of 1000
+     -
+     - +8.23 uA
+     - 5
+     - 7.79 us
+
+At 1 Mcps no calibration of the confirming search ended off, too few to give a rate, so the rate
+is carried from 3 and 10 Mcps. The extra windows of the trials that must not fire give the
+chance that a dark pulse fires one window: 0.217 at 3 Mcps and 0.572 at 10 Mcps, an exposure of
+81.5 and 84.8 ns a window (87.2 ns from the few extra windows at 1 Mcps). A pulse counts from
+about 18 ns after the window opens, where its tail bridges the reference's ramp, to the sample at
+100 ns. The exposure does not change with the rate, so the windows are hit independently. A kept
+bit is lost only when all three of its windows are hit, so the fraction off scales with the cube
+of the hit probability, which is 0.078 at 1 Mcps. Carried that way, the 10 in 1000 at 3 Mcps
+become 4.7 in 10,000 at 1 Mcps, and the 200 in 1000 at 10 Mcps become 5.8 in 10,000. Both meet
+the target of fewer than one calibration in 1000 off by more than 1 uA at 1 Mcps, by a factor of
+about 2, and the count of 10 behind the first figure carries about 30% of statistical
+uncertainty. The run took 9515 CPU seconds on three cores.
+
+The sample cannot move earlier. With high-end passives at ss the steering gate is about 20%
+slower, and a trial that fires 50 to 65 ns after ``ref_en`` at tt then fires up to about 78 ns
+after it, so 100 ns is the first sample that leaves a margin. A fourth window would bring the
+1 Mcps figure down by the hit probability again, to about 4 in 100,000, at 9 more cycles for
+every trial that fires. No calibration of either search raised ``cal_fail``, because a healthy
+offset leaves the search well inside the code range.
 
 Changes from the capsule front-end
 ----------------------------------

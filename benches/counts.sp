@@ -4,9 +4,10 @@ FAIT pulse counting from a cold start
 .include ../circuits/fait_afe.spice
 .include channel_harness.inc
 
-* supply ramps over 1 us; reset is released at 90% of it
+* supply ramps over 1 us; reset is released at 91% of it, between clock edges so that the
+* logic's first cycle does not depend on the order of two simultaneous events
 vdd vdd 0 pwl(0 0 1u {vdd})
-vrst rst_src 0 pwl(0 0 0.9u 0 0.9001u {0.9*vdd} 1u {vdd})
+vrst rst_src 0 pwl(0 0 0.91u 0 0.9101u {0.91*vdd} 1u {vdd})
 
 * time since the release in V, 1 V per us
 bsince 0 since i = v(ready) > {vdd/2} ? 1e-6 : 0

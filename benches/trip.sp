@@ -5,8 +5,9 @@ FAIT DC trip point before and after calibration, with a dark pulse in every tria
 .include channel_harness.inc
 
 vdd vdd 0 {vdd}
-* reset released at 0.2 us, so the first trial starts near 2.8 us
-vrst rst_src 0 pwl(0 0 0.2u 0 0.2001u {vdd})
+* reset released at 0.21 us, between clock edges so that the logic's first cycle does not
+* depend on the order of two simultaneous events; the first trial starts near 2.9 us
+vrst rst_src 0 pwl(0 0 0.21u 0 0.2101u {vdd})
 
 * bench clocks in V at 1 V/us: time since the release, since ref_en rose, and since it fell
 * The last saturates at 2 V so that it has an operating point.

@@ -2,12 +2,9 @@
 # Datasheet plots from the waveforms of the last sign-off run, drawn with gnuplot
 
 set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root scripts waveform.tcl]
 set runs [file join $root build signoff fait spec]
 set out [file join $root doc]
-
-proc fail {message} {
-    error $message
-}
 
 proc need {path} {
     if {![file exists $path]} {
@@ -43,7 +40,7 @@ set title \"$title\"
 plot [join $lines {, }]"
 }
 
-proc main {} {
+proc main {arguments} {
     global runs out root
 
     # the run is named by the date of its report
@@ -58,24 +55,26 @@ proc main {} {
     corner_plot noise.png noise noise_in.txt {1:($2*1e12)} xy {1e3:2e8} {top left} \
         {Input-referred noise (pA/sqrt(Hz))} "Input-referred noise density about the trip point\\n($run)"
 
-    # pulse train at the typical corner
+    # pulse train at the typical corner, timed from the release as the testbench times it
     set path [need [file join $runs counts tt counts.txt]]
+    array set wave [read_wave $path {time ready}]
+    set release [lindex [rising_edges $wave(time) $wave(ready) 0.6] 0]
+    if {$release eq ""} {
+        fail "$path: ready never rises"
+    }
     gnuplot "set terminal pngcairo size 640,400 font ',10' noenhanced
 set output '[file join $out counts.png]'
 set grid
-set xrange \[8.95:9.9\]
-set xlabel 'Time (us)'
+set xrange \[0.25:1.2\]
+set xlabel 'Time after ready rises (us)'
 set ylabel 'Post-amplifier output (mV)'
 set y2label 'count (V)'
 set y2tics
 set y2range \[-0.1:4\]
 set ytics nomirror
 set title \"Twenty 20 uA and ten 5 uA pulses after calibration, tt\\n($run)\"
-plot '$path' every ::1 using (\$1*1e6):4 with lines lw 1 title 'outp - outn', \
-     '$path' every ::1 using (\$1*1e6):2 axes x1y2 with lines lw 1 title 'count'"
+plot '$path' every ::1 using ((\$1 - $release)*1e6):4 with lines lw 1 title 'outp - outn', \
+     '$path' every ::1 using ((\$1 - $release)*1e6):2 axes x1y2 with lines lw 1 title 'count'"
 }
 
-if {[catch main message]} {
-    puts stderr "error: $message"
-    exit 1
-}
+run_main {}

@@ -41,9 +41,9 @@ save v(count) v(ready) v(dark) i(vdd) v(vdd) v(since) v(xdut.xana.outp) v(xdut.x
 * the logic object is found from the project root; results go back to the run folder
 cd $ROOT
 * starts from rest, which is the true state with the supply at zero, so no operating point is
-* solved; 1 ns step limit as in the trip testbench; it stops 0.1 us after the small train
+* solved; 0.5 ns step limit as in the trip testbench; it stops 0.1 us after the small train
 stop when v(since) > 1.25
-tran 0.1n 9.5u 0 1n uic
+tran 0.1n 9.5u 0 0.5n uic
 cd $inputdir
 
 * power over the large train

@@ -36,9 +36,9 @@ xbuf_half half chalf vdd 0 sg13g2_buf_1
 xbuf_ref ref_en 0 vdd 0 sg13g2_buf_1
 
 .control
-* 1 ns step limit, as in the trip and count testbenches: a longer step into the
+* 0.5 ns step limit, as in the trip and count testbenches: a longer step into the
 * discriminator's edge gave NaN on an npn's self-heating node and stalled the run
-tran 1n 7.2u 0 1n
+tran 0.5n 7.2u 0 0.5n
 let vd = v(xdut.outp) - v(xdut.outn)
 
 * first rising crossing after each case's start, which must fall inside that case's ramp

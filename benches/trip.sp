@@ -50,9 +50,10 @@ cd $ROOT
 * stop 20 ns after count rises on the trimmed ramp, or at the ramp's end
 stop when v(counted) > 0.02
 stop when v(since) > 1.25
-* 1 ns step limit: a longer step into the discriminator's regenerative edge gave a Newton
-* iterate with NaN on an npn's self-heating node, and the run stalled there
-tran 0.5n 9.5u 0 1n
+* 0.5 ns step limit: a longer step into the discriminator's regenerative edge can give a Newton
+* iterate with NaN on an npn's self-heating node, which ngspice repairs only once in a run, and
+* the run then stalls there (1 ns was not enough once in 40 runs)
+tran 0.5n 9.5u 0 0.5n
 cd $inputdir
 set wr_singlescale
 set wr_vecnames

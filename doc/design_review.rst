@@ -6,8 +6,11 @@ that had only the specification and the plan: one on normal operation, one on li
 mode changes, and one against the budgets. A second read of the plan and the specification
 added case S1. A read of the first channel as built, and of the plan for the drawn core, added
 R8 to R13, the runs at the crossings of the ranges added C1 to C3, and the work on the model
-and the logic's flow added M1 to M3 and L1. Each finding came with a failing case worked by hand. The table keeps what was
-found, how the design answers it, and which testbench and row show that it holds.
+and the logic's flow added M1 to M3 and L1. A read of the drawn core, the model and the logic as
+built added R14 to R22, a review of the repair plan added R23 to R27, and a hot count run made
+during the repairs added C4. Each finding came with a failing case worked by hand or shown in a
+run. The table keeps what was found, how the design answers it, and which testbench and row
+show that it holds.
 
 .. list-table::
    :header-rows: 1
@@ -127,9 +130,11 @@ found, how the design answers it, and which testbench and row show that it holds
        allows, the 0.6 us replica filter would have been about 80 mV short at the first trial.
      - medium
      - A project row holds the bias settling under 1 us, and the count testbench measures
-       ``ref`` at the first trial against its settled value, from a cold start.
-     - Rows ``bias_settled_early`` (0.41 us worst, at a crossing) and
-       ``ref_settled_first_trial`` (under 0.05 mV at every corner and crossing run).
+       ``ref`` at the first trial against its settled value, from a cold start. Since R25 the
+       start wait is 128 cycles (2.56 us) and the replica filter 20 kOhm and 10 pF (0.2 us), so
+       a bias that took the row's 1 us would still leave the filter 7 time constants.
+     - Rows ``bias_settled_early`` (0.41 us worst at a crossing, on the earlier design) and
+       ``ref_settled_first_trial``.
    * - R12
      - With ``count`` gated by ``ready``, the trip testbench's untrimmed window (during the start
        wait, ``ready`` low) would see no edge, the trip script would fail, and ``trip_error``
@@ -166,12 +171,13 @@ found, how the design answers it, and which testbench and row show that it holds
      - ``model`` testbench (its calibrated firing level against the 10 uA reference, 9.83 to
        10.17 uA); the logic testbench, whose expected codes come from the same firing levels.
    * - M2
-     - The model's noise form (white plus f^2, fitted above 5 MHz) leaves out the noise below a
-       few MHz: 29 to 34 nA rms against 38 to 46 nA in the block runs.
+     - The model's noise form (white plus f^2, fitted above 5 MHz) leaves out the replica
+       filter's bump and the flicker noise below a few MHz.
      - low
-     - None. The s-curve width and the false-count estimate are marked slightly optimistic in
-       the datasheet. The margin is about 200 sigma, so no conclusion changes.
-     - ``model`` testbench prints ``block_noise_na`` and ``model_noise_na`` at every corner.
+     - None. With the f^2 term heard by the noise analysis (R21) the model has 37 to 45 nA rms
+       from 1 kHz to 200 MHz against 38 to 46 nA in the block runs, 1.6 to 2.4% low.
+     - Row ``model_noise``; the ``model`` testbench prints ``block_noise_na``,
+       ``model_noise_na`` and ``noise_error_pct`` at every corner.
    * - M3
      - A planted fault must move a figure of the model. The transimpedance compared by
        ``model_agreement`` is set by the TIA and post-amplifier, so a fault in the trim DAC
@@ -207,3 +213,149 @@ found, how the design answers it, and which testbench and row show that it holds
      - medium
      - The DAC testbench runs its six cases in one transient from one operating point.
      - ``dac`` bench at every corner, and at the hot crossings by ``make crossings``.
+   * - R14
+     - Built through ``.ci/run`` in a clean clone, Magic wrote one of the post-amplifier's four
+       EXTBlock shapes from its MASKHINTS property, while a bare ``make layout`` wrote all four,
+       and one more environment variable flipped the result. With three resistors dropped by
+       the extraction every channel row read nonsense.
+     - high
+     - The mask hints are gone. After Magic writes a block, ``scripts/extblock.py`` draws
+       EXTBlock over every rppd body it finds in the GDS (PolyRes under SalBlock and pSD), and
+       ``make layout`` deletes the GDS and fails when the shapes differ in number from the
+       rppd devices of the block's schematic. Builds with the plain environment, with
+       ``env -i`` and with 60 extra variables gave layouts equal in every layer.
+     - Script tests ``extblock`` (a GDS with one shape removed, none, a missing or garbled
+       schematic); the count printed by every ``make layout`` (8 in the TIA, 4 in the
+       post-amplifier, in the sign-off named in the README).
+   * - R15
+     - At ss_hot the first post-amplifier tail had 0.182 V across it against a Vdsat of
+       0.229 V, and the second 0.225 V against 0.229 V. The row ``postamp_tail_headroom`` asked
+       for 0.12 V, below the device's own Vdsat, and no tail width could help, because the
+       tails' gate was the bias block's ``vbn`` and a wider mirror only carries more current.
+     - high
+     - The tails are 320u/1u on a gate of their own (``vbt``, a local mirror at a fortieth of
+       their current), and the first pair is 30u/0.5u a side, which lowers its Vgs. Each tail
+       has 78 mV or more above Vdsat at every corner and 104 mV at the hot low-supply crossing
+       (schematic, operating point of each tail). The post-amplifier was redrawn (2,390 um2).
+     - Rows ``postamp_tail_triode`` and ``postamp_tail_triode_hot_low_supply``: the first
+       stage's common-mode gain at 1 MHz, from a second post-amplifier held at the channel's
+       levels (0.14 to 0.15 with the tail in saturation, 0.34 for the old design at ss_hot,
+       0.2 at the onset of triode); the old row ``postamp_tail_headroom`` stays.
+   * - R16
+     - An extra count at release, between the trains or after them was judged only at tt and
+       one moved crossing.
+     - medium
+     - The locked row ``function_every_corner`` holds miscounts at zero at every corner.
+     - ``counts`` bench, rows ``function_every_corner`` and ``function_typical``; S1.
+   * - R17
+     - The untrimmed ramp ended at 16 uA, and an untrimmed trip above it stopped the trip script
+       before it printed ``trip_error``; the crossings reached 15.9 uA.
+     - medium
+     - The untrimmed ramp runs to 25 uA. The trip script prints the trimmed figures first, and
+       when the untrimmed window shows no trip it says so on stderr, leaves the reported figure
+       out and still exits normally.
+     - Script tests ``trip_untrimmed_disc_silent``, ``trip_untrimmed_high_at_start`` and
+       ``trip_untrimmed_no_crossing``.
+   * - R18
+     - In the npn array the main tracks ran inside and the replica tracks outside, so ``out``
+       had 45.9 fF against ``rout`` 62.0 fF and ``base`` 32.3 fF against ``rbase`` 44.0 fF; in
+       the cross-quad ``s1n`` ran beside both gates and ``t1`` beside ``s1p`` only.
+     - medium
+     - The tracks alternate row by row in both arrays, ``out`` leaves the array on the mirror
+       image of ``rout``'s run to the filter resistor, and the post-amplifier's ``t1`` strap
+       runs between the two outputs.
+     - Bench ``matched`` (the extracted capacitance of each pair from the channel's netlist),
+       rows ``matched_out``, ``matched_base`` and ``matched_s1`` within 5%: 1.001, 0.9996 and
+       1.0025.
+   * - R19
+     - One dark count in a trial's reference window fired the discriminator, the reference held
+       it, and the bit was cleared: in the logic testbench one pulse moved the code from 20 to
+       15 (+1.8 uA) and from 22 to 15 (+2.6 uA).
+     - high
+     - A trial that does not fire keeps its bit at once. One that fires is confirmed in two
+       more windows, each after a 2-cycle gap with the reference off, and clears its bit only
+       when all three fire.
+     - ``logic`` bench cases ``dark_one`` and ``dark_two`` (one and two pulses in a trial that
+       must not fire), ``dark_fired`` (a pulse in a trial that fires) and ``dark_three`` (all
+       three windows hit, which clears the bit as predicted); the ``trip`` bench puts a dark
+       pulse in the first window of every trial on transistors, so all 40 trip runs hold
+       ``trip_error`` with it.
+   * - R20
+     - With the reference open the search ended at 11111 (about 4 uA low), and with the
+       discriminator stuck high at 00000, and ``ready`` rose in both cases.
+     - high
+     - A search that ends at 00000 tries it again and fails if the reference fires there
+       (confirmed); one that ends at 11111 tries it again with the half unit moved and fails
+       unless the reference fires. A failure raises ``cal_fail``, removes the reference and
+       keeps ``ready`` low and ``dark`` high.
+     - ``logic`` bench cases ``open_reference``, ``disc_stuck_high``, ``below_range`` and
+       ``above_range``.
+   * - R21
+     - The model's voltage noise reached the input only through a time derivative, which
+       ngspice's noise analysis evaluates as zero, so the model had 31.6 nA against 40.8 nA in
+       the block runs at tt, and the s-curve and the false-count estimate were too narrow.
+     - high
+     - The f^2 term is a flicker noise of exponent -2 injected at the input, beside the white
+       term. Each term is held to a figure worked by hand.
+     - Row ``model_noise`` at every corner; the model tests of the noise terms, with a planted
+       copy that puts the f^2 term back through the derivative.
+   * - R22
+     - The model was judged only on the 1 MHz gain it is built from, so a wrong pole, threshold
+       or noise term could not fail any row.
+     - medium
+     - The model testbench prints its DC trip point, bandwidth and input noise against the
+       channel's and the block runs'.
+     - Rows ``model_trip_point`` (within 0.2 uA), ``model_bandwidth`` and ``model_noise``
+       (within 10%) at every corner.
+   * - R23
+     - Confirmations make the calibration's length depend on the code, so the trip and count
+       testbenches' fixed windows would have opened before ``ready`` or, at ss_cold, let the
+       ramp add current to the last trials.
+     - high
+     - Both testbenches integrate ``ready`` into a time since the release and start the trimmed
+       ramp and the pulse trains from it; the scripts take their windows from ``ready``'s rise.
+       The logic testbench waits for ``ready`` or ``cal_fail``.
+     - Rows ``trip_error``, ``counts_large``, ``counts_small`` and both function rows at every
+       corner; script test ``counts_late_release``.
+   * - R24
+     - Two windows of about 130 ns each still let two dark counts clear a kept bit, about 1.5%
+       of kept bits at 1 Mcps.
+     - medium
+     - Three windows, with the sample 5 cycles (100 ns) after the reference comes on, so a
+       window is exposed for about 85 ns.
+     - ``make calyield`` on the model: 0 of 1000 calibrations off by more than 1 uA at
+       1 Mcps, 10 at 3 Mcps and 200 at 10 Mcps, which the law of independent windows carries to
+       4.7 to 5.8 in 10,000 at 1 Mcps; 91 of 1000 for the single-sample search.
+   * - R25
+     - The last clean run took 36.6 minutes, and the confirmations lengthen every calibration.
+     - medium
+     - The start wait is 128 cycles (2.56 us), with the replica filter at 0.2 us; the trimmed
+       ramp and the pulse trains start from ``ready``; the trip transient stops 20 ns after the
+       channel trips, and the count transient 0.1 us after the small train.
+     - ``.ci/run`` wall time in the README's results; rows ``ref_settled_first_trial`` and
+       ``bias_settled_early``.
+   * - R26
+     - Extraction is capacitance only and the kit draws mismatch per device, so a DC row on an
+       extracted block cannot see a placement error.
+     - medium
+     - For the blocks drawn so far, the post-amplifier's script stops before writing the GDS
+       when the two halves of its cross-quad do not share one centroid; the matched-net
+       capacitances are held by rows. The bias, trim DAC and discriminator are not drawn yet.
+     - ``make layout``; bench ``matched``.
+   * - R27
+     - A search that ends at 11111 can still be within half a step once the half unit moves, so
+       failing every search that ends there would fail a good channel.
+     - low
+     - The check at 11111 is made with the half unit moved, and the channel is released if the
+       reference fires there.
+     - ``logic`` bench case ``at_31``.
+   * - C4
+     - The ideal 10 uA reference of the testbenches drove the steering node with no limit on
+       its voltage, so a Newton iterate could swing it far above the supply. At 70 C a count
+       run stopped with "timestep too small" in the off branch's npn, after the self-heating
+       node received NaN.
+     - medium
+     - Every testbench takes its reference from one subcircuit that follows the supply and
+       cannot drive its output above it, as a real source cannot. The same run then went
+       through with no NaN message.
+     - ``counts`` and ``trip`` benches at every corner, in the sign-off named in the README.

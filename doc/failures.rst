@@ -182,3 +182,75 @@ Floating wire estimate in a block testbench
    made the operating point singular, ngspice fell back to a transient start, and the fitted
    transresistance moved by 0.3%. The pin is tied to ground there, and the fit's figures are
    again those of the run before the change.
+
+EXTBlock lost in a clean clone
+   Built through ``.ci/run`` in a clean clone, Magic wrote only one of the post-amplifier's four
+   EXTBlock shapes from its MASKHINTS property, and a bare ``make layout`` wrote all four. The
+   extraction then dropped three load resistors and every channel row failed. The hints are
+   gone, and a KLayout pass draws EXTBlock over each rppd body after Magic and counts the shapes
+   against the schematic's rppd devices.
+
+Replica tracks outside the main ones
+   The npn array's main tracks ran 1.85 um from the units and the replica tracks 2.95 um, so
+   ``rout`` had 62 fF against 46 fF on ``out``. Alternating the tracks row by row left
+   ``rout`` 5.8% above ``out``, from its run to the filter resistor, which ``out`` had no
+   counterpart for. ``out`` now leaves on the mirror image of that run (53.90 and 53.95 fF).
+   In the redrawn cross-quad, a short ``inp`` gate line against a full-length ``inn`` plate
+   left ``s1p`` 2% above ``s1n``, and full-length ``inp`` lines brought the two within 0.3%.
+
+Post-amplifier tails in triode
+   At ss_hot the first tail had 0.182 V across it against a Vdsat of 0.229 V. Widening the tail
+   changed nothing, because its gate was ``vbn`` and a wider mirror only carries more current at
+   the same overdrive. The tails now take their gate from a local mirror at a fortieth of their
+   current and are 320u/1u, and the first pair is wider to lower its Vgs. A 160u/0.5u tail met
+   the headroom too, but its low output resistance kept the common-mode gain near 0.2 even in
+   saturation, where it could not tell triode from saturation.
+
+Dark count clearing a kept bit
+   The calibration decided each trial from one sample, so a dark pulse in a reference window
+   fired the discriminator, the reference held the latch, and the bit was cleared. On the model
+   at 1 Mcps of dark counts, 91 of 1000 calibrations ended more than 1 uA off, by up to
+   5.1 uA. A fired trial is now confirmed in three windows with the reference off between them
+   (0 of 1000, and about 5 in 10,000 carried from 3 and 10 Mcps).
+
+Calibration released after a failed search
+   With the reference open or the discriminator stuck high, the search ran to one end of the
+   code range and ``ready`` still rose, releasing a channel whose threshold was off by several
+   uA. The ends of the range are now checked once more, and a failure raises ``cal_fail`` and
+   keeps ``ready`` low. In the first version ``cal_fail`` rose one cycle after the failed
+   decision, and an illegal state encoding went to DONE; it now rises on the decision edge,
+   and an illegal encoding fails the calibration.
+
+Reset released on a clock edge
+   The logic, trip and count testbenches released reset exactly on a rising clock edge, so the
+   logic's first cycle depended on the order in which the simulator took two simultaneous
+   events. Each now releases reset 10 ns after an edge.
+
+Model noise silent in the noise analysis
+   The model's voltage noise reached the input through ``cin*ddt()`` of a noise node, which
+   ngspice's noise analysis evaluates as zero, so the model's input noise was 18 to 28% below
+   the block runs at every corner. The f^2 term is now a flicker noise of exponent -2 injected
+   at the input. A white s-curve source sized from the model's noise to 500 MHz would then have
+   been far too wide, so the s-curve takes a white and an f^2 source sized from the card.
+
+Hot count run stalled by an ideal reference
+   A count run at tt moved to 70 C and 1.08 V stopped with "timestep too small" in the TIA's
+   off-branch npn at 6.81 us, after a self-heating node had received NaN, and stopped at the
+   same instant when rerun. A 0.5 ns step limit got it through at 20% more time, and more
+   Newton iterations (itl4) did not. The cause was the testbench's ideal 10 uA reference,
+   which can push the steering node to any voltage in a Newton iterate. With a reference that
+   follows the supply and cannot drive its output above it, the run went through at the 1 ns
+   limit with no NaN message.
+
+DC sweep short of iterations
+   On one layout of the redrawn post-amplifier the transimpedance testbench's DC sweep stopped
+   at 11.45 uA with "timestep too small", one sweep point needing more than ngspice's 50
+   iterations (itl2), while an operating point solved there from scratch converged. Every
+   configuration now allows 200 iterations a sweep point.
+
+Testbench expressions
+   Three slips in the new testbench expressions: a B-source ``pwl()`` extends its first and
+   last segments instead of holding their end values, so a ramp table must end on flat
+   segments; a ``.func`` named ``pulse`` replaced the clock source's own ``pulse()``; and a
+   ``stop when`` condition on a vector left out of the ``save`` list could not be evaluated,
+   so the run went on to its end.

@@ -7,7 +7,12 @@ detector current to a voltage, a replica TIA gives the same DC level with a fixe
 current in its input, and a two-stage differential post-amplifier compares the two. A
 continuous-time discriminator with hysteresis makes the count pulse. At power-up a small
 calibration block switches a 10 uA reference onto the input and sets a 5-bit trim DAC by
-successive approximation, so that the channel fires at 10 uA whatever its offsets.
+successive approximation, so that the channel fires at 10 uA whatever its offsets. A trial that
+fires is confirmed in three reference windows before its bit is cleared, so a dark count of the
+detector cannot move the threshold, and a search that ends at either end of the code range is
+checked there once more. `ready` rises 4.6 to 6.7 us after the reset release (231 to 336 cycles
+of the 50 MHz clock, depending on the code and on dark counts). When calibration cannot place
+the threshold, `cal_fail` rises instead, `ready` stays low and `count` stays gated.
 
 The channel ports the capsule front-end of *Design and Implementation of Miniaturised Capsule for
 Autofluorescence Detection with Possible Application to the Bowel Disease* (Al-Rawhani, University
@@ -22,8 +27,20 @@ what changed and why.
   idark   ithr -->[ replica TIA ]-- RC -- ref --+        ^ s1p, s1n          |
                                                          |                   |
  [ bias ]-- vbp, vbn, ithr              [ trim DAC ]<-- trim[4:0] --[ cal logic ]<-+
-                                                          ref_en, dark, ready
+                                               half, ref_en, dark, ready, cal_fail
 ```
+
+| Pin | Direction | Function |
+|---|---|---|
+| `vdd`, `vss` | supply | 1.08 to 1.32 V |
+| `in` | input | Detector, through its pad |
+| `iref` | input | 10 uA reference current, used during calibration only |
+| `clk` | input | 50 MHz calibration clock |
+| `rst_n` | input | Power-on reset, low until the supply is up |
+| `count` | output | One pulse per photon burst, held low until `ready` rises |
+| `ready` | output | High once the threshold is trimmed and the channel is released |
+| `dark` | output | High while the detector must be held dark, and after a failed calibration |
+| `cal_fail` | output | High when calibration could not place the threshold; `ready` then stays low |
 
 ## Results
 
@@ -100,8 +117,9 @@ missed and gating nothing.
 The project needs ngspice 45 (with its XSPICE code models and d_cosim's Icarus shim), Icarus
 Verilog 13, OpenVAF, Magic 8.3, Netgen 1.5, KLayout 0.30 (and its Python module for the PDK's
 DRC), Yosys with `read_slang`, OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME`, Tcl 8.6
-with tcllib, GNU make and the IHP SG13G2 PDK under `$PDK_ROOT`. `make plots` and the model's
-records also need gnuplot. It also needs `signoff`,
+with tcllib, GNU make, GNU patch (for the model's noise test) and the IHP SG13G2 PDK under
+`$PDK_ROOT`. The layout's EXTBlock pass and its test run KLayout's Python module from
+`$PYTHON_EXE` (or `python3`). `make plots` and the model's records also need gnuplot. It also needs `signoff`,
 the sign-off command of this project's machines, which runs the testbenches at every corner and
 judges each figure. The last line that `signoff run` prints is its verdict, and only
 SIGNOFF PASS is signed off. While rows stand on the pending list, a clean run ends in
@@ -118,8 +136,10 @@ configuration in `signoff/`, then the pending list):
 
 One testbench at one corner while designing, for example `make bench BENCH=zt CORNER=ss_hot`.
 `make layout` draws the TIA and the post-amplifier into `build/layout/` from their Magic
-scripts, and `make layout-plots` redraws the layout pictures in `doc/` from that GDS (KLayout's
-Python module). `make crossings` runs the block testbenches at eight crossings of the supply,
+scripts, adds EXTBlock over every rppd body with a KLayout pass (`scripts/extblock.py`), and
+fails when the shapes differ in number from the rppd devices of the block's schematic.
+`make layout-plots` redraws the layout pictures in `doc/` from that GDS, the whole blocks and
+close-ups of their matched arrays. `make crossings` runs the block testbenches at eight crossings of the supply,
 temperature and process ranges (about 30 minutes on 8 cores, not part of CI); the results are in
 [doc/crossings.rst](doc/crossings.rst).
 
@@ -128,7 +148,10 @@ calibration logic through the stock OpenROAD flow into `build/flow/` and prints 
 violations. Two long records run on the model, outside CI: `make scurve` (count probability
 against pulse amplitude, with seeded noise) and `make pileup` (counts under Poisson trains of
 multi-photon events). Both take their card from a `signoff sim signoff/fait.toml model` run at
-tt, and draw `doc/scurve.png` and `doc/pileup.png`. After a whole sign-off,
+tt, and draw `doc/scurve.png` and `doc/pileup.png`. `make calyield` runs 1000 calibrations of
+the logic around the model at each of 1, 3 and 10 Mcps of seeded Poisson dark counts, for the
+calibration as built and once for the single-sample search it replaced (about 2.6 CPU-hours,
+`CALYIELD_JOBS` runs at a time, 3 by default). After a whole sign-off,
 `make characteristics RUN="..."` writes the datasheet's table of every row from its reports.
 
 ## Layout of the project
@@ -141,7 +164,7 @@ tt, and draw `doc/scurve.png` and `doc/pileup.png`. After a whole sign-off,
 | `model/` | The channel's Verilog-A model (`fait_channel.va`) |
 | `flow/` | The logic's OpenROAD flow script, its settings and constraints |
 | `benches/` | Plain ngspice testbenches, one per figure group, the model's block decks (`benches/model/`), and the logic's testbench and reset test |
-| `scripts/` | Tcl measurements that read what the trip and count testbenches write, the model's fit and records, the logic testbench's driver, the datasheet plots and table, and the layout pictures (`layout_png.py`, run by KLayout's Python module) |
+| `scripts/` | Tcl measurements that read what the trip and count testbenches write, the matched-net capacitances of the extracted cells, the model's fit and records, the logic testbench's driver and the calibration record, the datasheet plots and table, and the KLayout passes (`extblock.py` and `layout_png.py`, run by KLayout's Python module) |
 | `tests/` | Tests of those scripts, with their inputs in `tests/cases/`, and the planted faults in `tests/faults/` |
 | `crossings/` | The configuration that `make crossings` runs, outside CI |
 | `signoff/` | The locked specification rows, the channel's configuration (`fait.toml`), one configuration for each drawn block (`tia.toml`, `postamp.toml`) and the pending list |

@@ -103,7 +103,8 @@ show that it holds.
      - The cause was found with self-heating on: a step of 3.6 ns into the discriminator's
        regenerative edge gave a Newton iterate with NaN on an npn's thermal node, which ngspice
        repairs only once per run. The trip and count testbenches limit the step to 1 ns, and
-       the count testbench starts from rest.
+       the count testbench starts from rest. With the confirmation windows one trip run in 40
+       still stalled at a slow edge; see C4 for the cure.
      - ``trip`` and ``counts`` benches at every corner; row ``counts_hot_low_supply`` on the
        case that stalled; the trip bench's 40 runs with three seed draws on the extracted core,
        of which none of the 120 stalled (``doc/failures.rst``).
@@ -350,12 +351,15 @@ show that it holds.
        reference fires there.
      - ``logic`` bench case ``at_31``.
    * - C4
-     - The ideal 10 uA reference of the testbenches drove the steering node with no limit on
-       its voltage, so a Newton iterate could swing it far above the supply. At 70 C a count
-       run stopped with "timestep too small" in the off branch's npn, after the self-heating
-       node received NaN.
-     - medium
-     - Every testbench takes its reference from one subcircuit that follows the supply and
-       cannot drive its output above it, as a real source cannot. The same run then went
-       through with no NaN message.
-     - ``counts`` and ``trip`` benches at every corner, in the sign-off named in the README.
+     - Runs stopped at a discriminator edge after an npn's self-heating node received NaN: a
+       count run at tt moved to 70 C and 1.08 V, one trip run in 40 of a clean-clone sign-off,
+       and the DAC testbench at tt once the step limit was 0.5 ns. A check that cannot run
+       fails, so about one long run in 50 would have failed CI at random.
+     - high
+     - Every configuration puts a 1e12 Ohm shunt on every node (``rshunt``), because the ideal
+       test reference and the extracted rppd bodies (floating behind 1e15 Ohm) left nodes that
+       nothing ties down in a Newton iterate. All three runs then went through at their
+       original settings. The testbench reference also cannot drive its output above the
+       supply, and the long transients keep a 0.5 ns step limit.
+     - ``trip``, ``counts`` and ``dac`` benches at every corner, in the sign-off named in the
+       README; ``doc/failures.rst``.

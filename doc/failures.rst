@@ -233,15 +233,6 @@ Model noise silent in the noise analysis
    at the input. A white s-curve source sized from the model's noise to 500 MHz would then have
    been far too wide, so the s-curve takes a white and an f^2 source sized from the card.
 
-Hot count run stalled by an ideal reference
-   A count run at tt moved to 70 C and 1.08 V stopped with "timestep too small" in the TIA's
-   off-branch npn at 6.81 us, after a self-heating node had received NaN, and stopped at the
-   same instant when rerun. A 0.5 ns step limit got it through at 20% more time, and more
-   Newton iterations (itl4) did not. The cause was the testbench's ideal 10 uA reference,
-   which can push the steering node to any voltage in a Newton iterate. With a reference that
-   follows the supply and cannot drive its output above it, the run went through at the 1 ns
-   limit with no NaN message.
-
 DC sweep short of iterations
    On one layout of the redrawn post-amplifier the transimpedance testbench's DC sweep stopped
    at 11.45 uA with "timestep too small", one sweep point needing more than ngspice's 50
@@ -254,3 +245,22 @@ Testbench expressions
    segments; a ``.func`` named ``pulse`` replaced the clock source's own ``pulse()``; and a
    ``stop when`` condition on a vector left out of the ``save`` list could not be evaluated,
    so the run went on to its end.
+
+Stalls at discriminator edges, cured by a shunt on every node
+   Three runs of this revision stopped with "timestep too small" at a discriminator edge, each
+   after an npn's self-heating node received NaN, and each at the same instant when rerun: a
+   count run at tt moved to 70 C and 1.08 V (6.81 us, in the TIA's off-branch npn), one trip
+   run in 40 of the first clean-clone sign-off (ss_hot, seed 6, 4.835 us, 75 ns into a
+   confirmation window whose trial fired only barely) and, with a 0.5 ns step limit, the DAC
+   testbench at tt (7.19 us, on its last ramp's falling edge). ngspice's temperature limiting
+   replaces such a NaN with zero only the first time in a process, and at 70 C the operating
+   point often uses that. A smaller step, reltol 1e-5, gmin 1e-11 or the trapezoidal method
+   each moved one run past its stall, but none was shown to remove the cause, and more Newton
+   iterations (itl4) or trtol 1 did not help. The channel has nodes that nothing ties down in a
+   Newton iterate: the ideal test reference into the steering node, and every extracted rppd
+   body, which the extraction leaves floating behind 1e15 Ohm. With a 1e12 Ohm shunt on every
+   node (``rshunt``, in every configuration's options) all three runs went through at their
+   original settings, the count run with no NaN message at all, and the figures of the
+   testbenches tried at tt did not change in their printed digits. The testbenches also take
+   their reference from a source that, like a real one, cannot drive its output above the
+   supply, and the trip, count and DAC testbenches keep a 0.5 ns step limit.

@@ -29,13 +29,14 @@ The post-amplifier has two resistor-loaded NMOS differential stages (30u/0.5u an
 pairs, 1.07 kOhm rppd loads, 0.4 mA tails each). The tails are 320u/1u devices on a gate of
 their own, a local mirror at a fortieth of their current. At the bias block's ``vbn`` density
 their Vdsat was 0.23 V at ss_hot, more than the 0.18 V that the first tail had there, so it sat
-in triode. Now each tail has at least 78 mV above its Vdsat at every corner on the schematic
-(104 mV at the hot low-supply crossing), and the first stage's common-mode gain, about 0.14,
-shows on the extracted netlist that the tail stays in saturation. The trim DAC injects at the
-first-stage outputs ``s1p`` and ``s1n``. The discriminator is an NMOS pair with a cross-coupled PMOS load for about 90 mV of
-hysteresis at its input, a self-biased mirror stage that compares the two load currents and
-swings rail to rail at any supply, and a CMOS inverter. Its output reaches the logic and the
-``count`` pin through ``sg13g2_buf_1`` cells.
+in triode. Now each tail has at least 78 mV above its Vdsat at every corner (104 mV at the hot
+low-supply crossing), from the tails' operating points in schematic runs of the zt testbench
+(2026-12-21, about 08:45 UTC), and the first stage's common-mode gain, about 0.14, shows on the
+extracted netlist that the tail stays in saturation. The trim DAC injects at the first-stage
+outputs ``s1p`` and ``s1n``. The discriminator is an NMOS pair with a cross-coupled PMOS load
+for about 90 mV of hysteresis at its input, a self-biased mirror stage that compares the two
+load currents and swings rail to rail at any supply, and a CMOS inverter. Its output reaches the
+logic and the ``count`` pin through ``sg13g2_buf_1`` cells.
 
 Bias
 ----
@@ -265,21 +266,25 @@ Characteristics
 ---------------
 
 Every row of the sign-off is listed below with its worst figure, the corner where it falls,
-and the range over the runs, from the reports of the clean-clone ``.ci/run`` of commit e3e2514
-(2026-12-21 04:12 to 04:49 UTC), which ended in SIGNOFF PASS for all three configurations. The
+and the range over the runs, from the reports of the clean-clone ``.ci/run`` of commit 897d501
+(2026-12-21 10:53 to 11:14 UTC), which ended in SIGNOFF PASS for all three configurations. The
 channel's rows ran at tt (1.2 V, 27 C), ss_hot (1.08 V, 70 C), ss_cold (1.08 V, 0 C) and
 ff_cold (1.32 V, 0 C), with ten mismatch seeds a corner for the trip point. In the Source
 column, the extracted core means the TIA cell and the post-amplifier as extracted netlists
 (capacitance only), with the bias, trim DAC, discriminator and logic buffers as schematics. The
 logic's rows stand at one corner because they carry their own: the flow times its slow and fast
-corners, and the logic testbench runs against the model's card.
+corners, and the logic testbench runs against the model's card. The matched-net rows stand at
+one corner because extracted capacitance does not depend on it.
 
 .. include:: characteristics.rst
 
-At the eight crossings of the ranges (``doc/crossings.rst``, on the schematic) the trip point
-after calibration stayed within 0.45 uA, and within 0.20 uA at the two hot crossings that were
-run again after the DAC's units were made smaller. Every count run there counted 20 and 0. The
-DAC step reaches 0.52 uA with low-end resistors at 70 C and 1.08 V.
+At the eight crossings of the ranges (``doc/crossings.rst``, on the schematic of an earlier
+revision, before the confirming calibration, the faster replica filter and the new
+post-amplifier tails) the trip point after calibration stayed within 0.45 uA, and every count
+run there counted 20 and 0. The crossings have not been run again on this revision. Of them,
+the hot low-supply crossing (ff with low-end passives at 70 C and 1.08 V) stands as rows of the
+sign-off, where the DAC step reaches 0.42 uA and the first post-amplifier stage's common-mode
+gain is 0.147.
 
 .. image:: zt.png
 
@@ -434,7 +439,7 @@ nu = f_rms exp(-u^2 / 2 sigma^2), with sigma and f_rms from the model's ``.noise
 discriminator input from 1 kHz to 1 GHz and u the calibrated firing level. This is an estimate,
 because ngspice's devices are silent in transient.
 
-.. list-table:: Model fit (``signoff sim signoff/fait.toml model --corner tt,ss_hot,ss_cold,ff_cold -j 2`` at commit 3f77b2f, 2026-12-21 08:10 to 08:11 UTC, runs in build/signoff/fait.sim.model; TIA and post-amplifier extracted, the other blocks on the schematic)
+.. list-table:: Model fit (the ``model`` testbench in the clean-clone ``.ci/run`` of commit 897d501, 2026-12-21 11:08 UTC; TIA and post-amplifier extracted, the other blocks on the schematic)
    :header-rows: 1
 
    * - Figure
@@ -444,114 +449,115 @@ because ngspice's devices are silent in transient.
      - ff_cold
    * - Model less channel transimpedance at 1 MHz (dB)
      - 0.0006
-     - 0.0030
-     - 0.0080
+     - 0.0029
+     - 0.0081
      - 0.0001
    * - Transresistance rt (kOhm)
-     - 4.82
-     - 5.30
+     - 4.83
+     - 5.31
      - 5.25
      - 4.35
    * - Post-amplifier gain (dB) and pole (MHz)
-     - 14.6, 874
-     - 13.4, 814
-     - 14.9, 804
-     - 15.1, 958
+     - 15.1, 813
+     - 13.4, 762
+     - 14.1, 733
+     - 16.4, 858
    * - Bandwidth, model and channel (MHz)
-     - 338, 354
-     - 277, 284
-     - 277, 279
-     - 407, 434
+     - 330, 351
+     - 274, 283
+     - 272, 278
+     - 391, 427
    * - Model bandwidth against the channel's (%)
-     - -4.5
-     - -2.5
-     - -0.8
-     - -6.1
+     - -5.8
+     - -3.4
+     - -2.3
+     - -8.6
    * - DC trip point at mid-scale code, model and channel (uA)
-     - 9.545, 9.554
-     - 8.933, 8.943
-     - 7.319, 7.326
-     - 10.060, 10.069
+     - 9.576, 9.563
+     - 8.959, 8.950
+     - 7.339, 7.327
+     - 10.077, 10.082
    * - Model less channel DC trip point (uA)
-     - -0.009
-     - -0.010
-     - -0.007
-     - -0.009
+     - 0.014
+     - 0.009
+     - 0.012
+     - -0.005
    * - MSB weight and step across codes 15 to 16 at the input (uA)
-     - 5.89, 0.35
-     - 6.17, 0.33
-     - 4.64, 0.28
-     - 6.21, 0.37
+     - 5.30, 0.31
+     - 5.65, 0.32
+     - 4.57, 0.27
+     - 5.28, 0.31
    * - Hysteresis at the input (uA)
-     - 3.92
-     - 4.47
-     - 3.00
-     - 3.99
+     - 3.72
+     - 4.43
+     - 3.27
+     - 3.44
    * - Calibrated code, firing level (uA)
-     - 20, 9.83
-     - 18, 10.17
-     - 11, 10.09
-     - 21, 9.90
+     - 20, 9.92
+     - 19, 9.90
+     - 12, 9.94
+     - 21, 9.96
    * - Noise card: in_white (pA/rtHz), en (nV/rtHz) across cin = 2.3 pF
-     - 2.22, 1.05
-     - 2.36, 1.28
-     - 2.03, 1.16
-     - 2.20, 0.88
+     - 2.20, 1.05
+     - 2.34, 1.28
+     - 2.03, 1.15
+     - 2.17, 0.87
    * - Input noise, block runs and model, 1 kHz to 200 MHz (nA rms)
-     - 40.8, 40.0
-     - 45.6, 44.9
+     - 40.5, 39.7
+     - 45.4, 44.6
      - 40.2, 39.5
-     - 38.2, 37.3
+     - 37.8, 36.8
    * - Model input noise against the block runs' (%)
-     - -2.0
+     - -2.2
+     - -1.8
      - -1.7
-     - -1.6
-     - -2.4
+     - -2.6
    * - Noise sigma at the discriminator, referred to the input (nA), and f_rms (MHz)
-     - 111, 575
-     - 107, 532
-     - 96, 533
-     - 114, 607
+     - 108, 568
+     - 105, 527
+     - 94, 526
+     - 108, 597
    * - Firing level over the noise sigma
-     - 88
-     - 95
-     - 105
-     - 87
+     - 92
+     - 94
+     - 106
+     - 92
    * - False counts, log10 of the rate in 1/s (estimate)
-     - -1687
-     - -1936
-     - -2384
-     - -1638
+     - -1828
+     - -1912
+     - -2435
+     - -1830
 
 The noise form (white plus f^2) is fitted from 5 to 300 MHz, so it leaves out the replica
 filter's bump and the flicker noise below a few MHz. Over the specification's band that costs
-1.6 to 2.4% of the rms. Most of the noise at the discriminator lies above 200 MHz, where the
-f^2 term dominates, so sigma there is 2.4 to 3.0 times the input noise over the specification's
-band. The firing level is still 87 sigma or more at every corner, so false counts from the
+1.7 to 2.6% of the rms. Most of the noise at the discriminator lies above 200 MHz, where the
+f^2 term dominates, so sigma there is 2.3 to 2.9 times the input noise over the specification's
+band. The firing level is still 92 sigma or more at every corner, so false counts from the
 channel's own noise are not a concern.
 
-The long records run on the tt card of that run, at the same commit:
+The long records run on the tt card of a ``signoff sim signoff/fait.toml model --corner tt``
+run of 2026-12-21 11:16 UTC at commit 897d501, whose figures equal the sign-off's at tt:
 
-* ``make scurve`` (2026-12-21 08:11 to 08:17 UTC, build/scurve/tt) steps 25 pulse amplitudes
+* ``make scurve`` (2026-12-21 11:16 to 11:21 UTC, build/scurve/tt) steps 25 pulse amplitudes
   across the threshold, 200 photon pulses each, 100 ns apart. Two seeded ``trrandom`` sources,
-  each held for 0.25 ns, carry the card's noise: a white current of 99.4 nA rms (2.22 pA/rtHz)
-  and a voltage of 47.0 uV rms (1.05 nV/rtHz) across cin, whose current is smoothed by a 2 GHz
-  pole and mirrored into the input. They give 39.9 nA rms at the input from 1 kHz to 200 MHz,
-  and 112.5 nA at the discriminator referred to the input, against 111.2 nA from the model's
-  ``.noise``. The count probability passes 50% at 11.04 uA of pulse peak, and its 10 to 90%
-  width is 0.23 uA (normal fit 11.044 uA and 0.219 uA). The peak lies above the 9.83 uA DC
+  each held for 0.25 ns, carry the card's noise: a white current of 98.4 nA rms (2.20 pA/rtHz)
+  and a voltage of 46.8 uV rms (1.05 nV/rtHz) across cin, whose current is smoothed by a 2 GHz
+  pole and mirrored into the input. They give 39.5 nA rms at the input from 1 kHz to 200 MHz,
+  and 108.8 nA at the discriminator referred to the input, against 107.9 nA from the model's
+  ``.noise``. The count probability passes 50% at 11.15 uA of pulse peak, and its 10 to 90%
+  width is 0.23 uA (normal fit 11.157 uA and 0.216 uA). The peak lies above the 9.92 uA DC
   firing level because the channel's bandwidth takes some of the 1 ns pulse's peak. The fitted
-  sigma, 86 nA of pulse peak, is below what the sources give at the discriminator. The causes
+  sigma, 84 nA of pulse peak, is below what the sources give at the discriminator. The causes
   were not separated. The likely one is the latch's 0.5 ns decision time, which does not
   follow much of the noise above 300 MHz.
-* ``make pileup`` (2026-12-21 08:11 to 08:12 UTC, build/pileup/tt) feeds 1000 Poisson events
+* ``make pileup`` (2026-12-21 11:21 to 11:22 UTC, build/pileup/tt) feeds 1000 Poisson events
   at each mean rate (seeds 1 to 5), each of one, two or three photons of 20 uA with odds 0.7,
   0.2 and 0.1, with no noise. The channel counts events, not photons: a multi-photon event is
   one count, and events closer than about 18 ns merge. Up to 30 Mcps the counts follow a
-  paralysable counter with an 18.4 ns dead time, and at 100 Mcps the baseline shift makes them
+  paralysable counter with an 18.1 ns dead time, and at 100 Mcps the baseline shift makes them
   worse than that.
 
-.. list-table:: Pile-up on the tt model (``make pileup``, 2026-12-21 08:11 UTC, card of the tt model run of 2026-12-21 08:11 UTC)
+.. list-table:: Pile-up on the tt model (``make pileup``, 2026-12-21 11:21 UTC, card of the tt model run of 2026-12-21 11:16 UTC)
    :header-rows: 1
 
    * - Mean rate (Mcps)
@@ -567,23 +573,23 @@ The long records run on the tt card of that run, at the same commit:
    * - 3
      - 1000
      - 1385
-     - 953
-     - 0.953
+     - 954
+     - 0.954
    * - 10
      - 1000
      - 1380
-     - 829
-     - 0.829
+     - 835
+     - 0.835
    * - 30
      - 1000
      - 1384
-     - 576
-     - 0.576
+     - 581
+     - 0.581
    * - 100
      - 1000
      - 1400
-     - 113
-     - 0.113
+     - 118
+     - 0.118
 
 .. image:: scurve.png
 

@@ -161,7 +161,8 @@ show that it holds.
        37 minutes (clean clone of e3e2514). The faults took 70 s and the flow about 4 minutes.
        In the run before it (319ecd6, 41 minutes) the 40 extracted trip runs took about
        5.4 minutes each, 86% of the channel's CPU time, so the aim is missed by them alone, and they are not cut, because each is a seed and
-       corner that the locked trip row names.
+       corner that the locked trip row names. After R25 the trip runs stop once their figures
+       are taken, and ``.ci/run`` took 20 minutes (clean clone of 897d501).
      - ``.ci/run`` wall time in the closing note of each issue.
    * - M1
      - The model's latch fired at +30 mV on the post-amplifier output for a 100 mV hysteresis, so
@@ -237,7 +238,8 @@ show that it holds.
      - The tails are 320u/1u on a gate of their own (``vbt``, a local mirror at a fortieth of
        their current), and the first pair is 30u/0.5u a side, which lowers its Vgs. Each tail
        has 78 mV or more above Vdsat at every corner and 104 mV at the hot low-supply crossing
-       (schematic, operating point of each tail). The post-amplifier was redrawn (2,390 um2).
+       (operating point of each tail in schematic runs of the zt testbench, 2026-12-21 about 08:45
+       UTC). The post-amplifier was redrawn (2,390 um2).
      - Rows ``postamp_tail_triode`` and ``postamp_tail_triode_hot_low_supply``: the first
        stage's common-mode gain at 1 MHz, from a second post-amplifier held at the channel's
        levels (0.14 to 0.15 with the tail in saturation, 0.34 for the old design at ss_hot,
@@ -333,8 +335,8 @@ show that it holds.
      - The start wait is 128 cycles (2.56 us), with the replica filter at 0.2 us; the trimmed
        ramp and the pulse trains start from ``ready``; the trip transient stops 20 ns after the
        channel trips, and the count transient 0.1 us after the small train.
-     - ``.ci/run`` wall time in the README's results; rows ``ref_settled_first_trial`` and
-       ``bias_settled_early``.
+     - ``.ci/run`` took 20 minutes on 8 cores (clean clone of 897d501, against 36.6 before);
+       rows ``ref_settled_first_trial`` and ``bias_settled_early``.
    * - R26
      - Extraction is capacitance only and the kit draws mismatch per device, so a DC row on an
        extracted block cannot see a placement error.

@@ -44,72 +44,88 @@ what changed and why.
 
 ## Results
 
-Figures from the sign-off in `.ci/run` on a clean clone of commit e3e2514, 2026-12-21 04:12 to
-04:49 UTC (`make check`, reports in `build/signoff/*/report.json`), which ended in SIGNOFF PASS
-for the channel, the TIA cell and the post-amplifier. The TIA cell and the post-amplifier are
-drawn, so every channel row ran on their extracted netlists (capacitance only) with the bias,
-trim DAC, discriminator and logic buffers still on the schematic. Worst is the worst value over
-the four corners (tt, ss_hot, ss_cold, ff_cold), and over the ten mismatch seeds where the row
-has them. The datasheet lists every row of that run.
+Figures from the sign-off in `.ci/run` on a clean clone of commit 897d501, 2026-12-21 10:53 to
+11:14 UTC (`make check`, 20 minutes on 8 cores, reports in `build/signoff/*/report.json`), which
+ended in SIGNOFF PASS for the channel, the TIA cell and the post-amplifier. The TIA cell and the
+post-amplifier are drawn, so every channel row ran on their extracted netlists (capacitance
+only) with the bias, trim DAC, discriminator and logic buffers still on the schematic. Worst is
+the worst value over the four corners (tt, ss_hot, ss_cold, ff_cold), and over the ten mismatch
+seeds where the row has them. The datasheet lists every row of that run.
 
 | Row | Specification | Worst | Where | Range over the runs | Source |
 |---|---|---|---|---|---|
-| Transimpedance at 1 MHz | at least 80 dBOhm | 87.8 dBOhm | ff_cold | 87.8 to 89.3 | extracted core |
+| Transimpedance at 1 MHz | at least 80 dBOhm | 87.9 dBOhm | ss_hot | 87.9 to 89.2 | extracted core |
 | Bandwidth with the detector load | at least 150 MHz (stretch 250) | 283 MHz | ss_hot | | extracted core |
-| TIA phase margin | at least 50 deg | 70.2 deg | ff_cold | 70.2 to 77.6 | extracted core |
-| Replica TIA phase margin | at least 50 deg | 78.2 deg | ff_cold | 78.2 to 82.3 | extracted core |
-| Input-referred noise, 1 kHz to 200 MHz | at most 120 nA rms (stretch 80) | 45.8 nA rms | ss_hot | 38.2 to 45.8 | extracted core, .noise |
-| Trip point after calibration, less 10 uA | within 1 uA | -0.21 uA | ss_hot, seed 2 | -0.21 to +0.14 | extracted core, logic acting |
-| Trip point before calibration, less 10 uA | reported (stretch row within 1 uA, missed) | +3.15 uA | ff_cold, seed 5 | -1.73 to +3.15 | extracted core |
+| TIA phase margin | at least 50 deg | 66.0 deg | ff_cold | 66.0 to 74.3 | extracted core |
+| Replica TIA phase margin | at least 50 deg | 81.5 deg | ff_cold | 81.5 to 85.4 | extracted core |
+| Input-referred noise, 1 kHz to 200 MHz | at most 120 nA rms (stretch 80) | 45.6 nA rms | ss_hot | 37.8 to 45.6 | extracted core, .noise |
+| Trip point after calibration, less 10 uA, with a dark pulse in every trial | within 1 uA | -0.28 uA | ss_hot, seed 2 | -0.28 to +0.14 | extracted core, logic acting |
+| Trip point before calibration, less 10 uA | reported (stretch row within 1 uA, missed) | +2.64 uA | ff_cold, seed 5 | -1.84 to +2.64 | extracted core |
 | Counts of twenty 20 uA pulses | exactly 20 | 20 | every corner | 20 | extracted core, logic acting |
 | Counts of ten 5 uA pulses | none | 0 | every corner | 0 | extracted core, logic acting |
-| Miscounts at tt (function) | none | 0 | tt | | extracted core, logic acting |
-| Power at tt | at most 9 mW | 2.98 mW | tt | | extracted core |
-| Bias settling after the supply reaches 90% (1 and 100 us ramps) | at most 5 us | 0.01 us | ss_hot, 1 us ramp | 0 to 0.01 | schematic (bias) |
+| Miscounts (function), at tt and at every corner | none | 0 | every corner | 0 | extracted core, logic acting |
+| Power at tt | at most 9 mW | 2.92 mW | tt | | extracted core |
+| Bias settling after the supply reaches 90% (1 and 100 us ramps) | at most 5 us | 0.01 us | ss_hot, 1 us ramp | 0 to 0.01 | extracted core, bias on the schematic |
 | Model less channel transimpedance at 1 MHz | within 1 dB | +0.008 dB | ss_cold | 0.0001 to 0.008 | model against the extracted core |
 | Logic testbench around the model: failed checks | none | 0 | one run | | RTL, d_cosim |
 | Reset test: outputs unknown after reset | none | 0 | one run | | RTL, Icarus |
-| Setup slack, slow and fast corners, 5% derate | at least 0 | 3.62 ns | slow | | routed logic |
-| Hold slack, slow and fast corners, 5% derate | at least 0 | 0.114 ns | fast | | routed logic |
+| Setup slack, slow and fast corners, 5% derate | at least 0 | 3.63 ns | slow | | routed logic |
+| Hold slack, slow and fast corners, 5% derate | at least 0 | 0.113 ns | fast | | routed logic |
 | Routing, antenna, DRC and timing violations | none | 0 | | | routed logic |
 
 The drawn blocks have configurations of their own, which passed in the same run: the TIA cell
-(`signoff/tia.toml`, 22,965 um2, DRC clean, LVS matched, loop phase margin with the detector,
-pad and post-amplifier load 70.4 to 77.8 deg on the extracted cell) and the post-amplifier
-(`signoff/postamp.toml`, 1,248 um2, DRC clean, LVS matched, differential gain at 1 MHz 13.4 to
-15.1 dB on the extracted cell, at least 12 required).
+(`signoff/tia.toml`, 22,441 um2, DRC clean, LVS matched, loop phase margin with the detector,
+pad and post-amplifier load 66.7 to 75.0 deg on the extracted cell) and the post-amplifier
+(`signoff/postamp.toml`, 2,390 um2, DRC clean, LVS matched, differential gain at 1 MHz 13.4 to
+16.4 dB on the extracted cell, at least 12 required). `make layout` wrote 8 EXTBlock shapes into
+the TIA and 4 into the post-amplifier, one over each rppd of their schematics.
 
 The planted faults were all caught in the same run: the discriminator's cross-coupled loads
-copied from its diodes (row `discriminator_hysteresis`), a via left out of the post-amplifier's
-layout (LVS), eight of the trim DAC's sixteen MSB units cut (row `dac_msb_step_hot_low_supply`; a
-`signoff sim` of the model at tt on a patched copy, 2026-12-21 02:55 UTC, fitted an MSB weight
-of 2.96 uA against 5.89 uA), and the calibration
-search ending one bit early (row `logic_bench`, 20 failed checks).
+copied from its diodes (row `discriminator_hysteresis`, 0.5 mV), a via left out of the
+post-amplifier's layout (LVS), eight of the trim DAC's sixteen MSB units cut (row
+`dac_msb_step_hot_low_supply`, -2.89 uA), and the calibration search ending one bit early (row
+`logic_bench`, 77 failed checks).
 
 The project adds rows of its own, all met in the same run: `count` held low from the reset
-release until `ready` (no edge at any corner); trim DAC step 0.29 to 0.39 uA (at
-most 0.6), and 0.49 uA at ff_cold moved to 70 C and 1.08 V, the crossing where it is largest;
-code 0 trips at 12.0 uA or more and code 31 at 4.1 uA or less; first post-amplifier tail at
-0.18 V or more at the trip point; the feedback resistor's 4kT/Rf at 14 to 18% of the input noise
-at 1 MHz, and a lone rppd within 0.1% of 4kT/R; bias settled within 0.01 us, well inside the
-logic's 6 us wait, and the replica reference within 0.04 mV of its settled value at the first
-calibration trial; 20 and 0 counts at the hot low-supply crossing; start-up device at 0.4 nA
-or less once the bias is up; discriminator output levels within 0.1 V of the rails from 1.08 to
-1.32 V, hysteresis 85 to 102 mV and a rising delay of 1.2 ns at most. The plots in
+release until `ready` (no edge at any corner); trim DAC step 0.29 to 0.35 uA (at most 0.6), and
+0.42 uA at ff_cold moved to 70 C and 1.08 V, the crossing where it is largest; code 0 trips at
+11.95 uA or more and code 31 at 5.02 uA or less; first post-amplifier tail at 0.23 V or more at
+the trip point, and the first stage's common-mode gain 0.13 to 0.15 (at most 0.2, which it
+passes only with its tail in saturation), also at the hot low-supply crossing; the extracted
+capacitances of `rout` and `out`, `rbase` and `base`, and `s1n` and `s1p` within 0.3% of each
+other (5% allowed); the feedback resistor's 4kT/Rf at 10 to 13% of the input noise at 1 MHz,
+and a lone rppd within 0.1% of 4kT/R; bias settled within 0.013 us, well inside the logic's
+2.56 us start wait, and the replica reference within 0.03 mV of its settled value at the first
+calibration trial; 20 and 0 counts at the hot low-supply crossing; start-up device at 0.4 nA or
+less once the bias is up; discriminator output levels within 0.1 V of the rails from 1.08 to
+1.32 V, hysteresis 85 to 102 mV and a rising delay of 1.2 ns at most; and the model's DC trip
+point within 0.014 uA of the channel's, its bandwidth 2.3 to 8.6% below the channel's and its
+input noise 1.7 to 2.6% below the block runs' (at most 0.2 uA, 10% and 10%). The plots in
 `doc/zt.png`, `doc/noise.png` and `doc/counts.png` are drawn by `make plots` from the waveforms
 of the same run.
 
-On the model, with the tt card of a model run of 2026-12-21 03:03 UTC (the same figures as
-this run's), the threshold s-curve passes 50% at 11.04 uA of
-pulse peak with a 10 to 90% width of 0.10 uA, and Poisson trains of one to three photons give
-0.98 counts per event at 1 Mcps and 0.58 at 30 Mcps (`make scurve`, `make pileup`; the
-datasheet has the runs). False counts from the channel's noise are estimated by Rice's formula
-at about 200 sigma or more of threshold at every corner, a rate below 10^-8000 per second.
+Every trip run calibrates with a dark pulse (20 uA, 1 ns rise, 10 ns decay) in the first
+reference window of every trial, timed to be still high at the sample, so each kept bit had to
+be confirmed; the 40 trimmed trip points above carry it. On the model, 1000 calibrations with
+seeded Poisson dark counts (`make calyield`, 2026-12-21 08:21 to 09:37 UTC) ended more than
+1 uA off in 0 cases at 1 Mcps, 10 at 3 Mcps and 200 at 10 Mcps, and none raised `cal_fail`.
+The rates at 3 and 10 Mcps carried to 1 Mcps by the law of independent windows give 4.7 to 5.8
+in 10,000, within the target of one in 1000. The single-sample search that the calibration
+replaced ended 91 of 1000 calibrations more than 1 uA off at 1 Mcps.
 
-The block testbenches were also run once at eight crossings of the supply, temperature and
-process ranges, on the schematic ([doc/crossings.rst](doc/crossings.rst)). Rows still open, and
-parts of the design not built yet, would stand in [signoff/pending](signoff/pending), which CI
-prints. After this run it is empty. The untrimmed trip-point row is a stretch row, printed as
+On the model, with the tt card of a model run of 2026-12-21 11:16 UTC at the same commit, the
+threshold s-curve passes 50% at 11.15 uA of pulse peak with a 10 to 90% width of 0.23 uA, and
+Poisson trains of one to three photons give 0.98 counts per event at 1 Mcps and 0.58 at
+30 Mcps (`make scurve`, `make pileup`; the datasheet has the runs). The model's noise is now
+heard by ngspice's noise analysis, so the s-curve is about twice as wide as the 0.10 uA recorded
+before. False counts from the channel's noise are estimated by Rice's formula at 92 sigma or
+more of threshold at every corner, a rate below 10^-1800 per second.
+
+The block testbenches were run once at eight crossings of the supply, temperature and process
+ranges, on the schematic of an earlier revision ([doc/crossings.rst](doc/crossings.rst)); they
+have not been run again on this one. Rows still open, and parts of the design not built yet,
+stand in [signoff/pending](signoff/pending), which CI prints: the bias, the trim DAC and the
+discriminator are not drawn yet. The untrimmed trip-point row is a stretch row, printed as
 missed and gating nothing.
 
 ## Use

@@ -364,4 +364,5 @@ show that it holds.
        original settings. The testbench reference also cannot drive its output above the
        supply, and the long transients keep a 0.5 ns step limit.
      - ``trip``, ``counts`` and ``dac`` benches at every corner, in the sign-off named in the
-       README; ``doc/failures.rst``.
+       README (no stall in 50 long runs) and in a second mismatch draw of the same runs
+       (``--seed 2``, no stall); ``doc/failures.rst``.

@@ -266,4 +266,4 @@ Stalls at discriminator edges, cured by a shunt on every node
    supply, and the trip, count and DAC testbenches keep a 0.5 ns step limit. The clean-clone
    sign-off of 897d501 then ran its 40 trip, 5 count and 5 DAC runs through, and so did a second
    mismatch draw of the same runs (``signoff sim signoff/fait.toml trip counts dac --seed 2``,
-   2026-12-21 11:24 to 11:41 UTC, trip error -0.28 to +0.13 uA).
+   2026-12-21 11:27 to 11:44 UTC, trip error -0.28 to +0.13 uA).

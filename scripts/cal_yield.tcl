@@ -49,46 +49,6 @@ proc poisson_times {rate span} {
     return $times
 }
 
-# Photon pulses of 20 uA (1 ns rise, 10 ns decay) as one current, sampled every 1 ns for 80 ns
-# after each start and summed on the union of their sample times, as a PWL source
-proc pulse_source {times} {
-    global photon_peak
-    if {[llength $times] == 0} {
-        return "* no dark pulse in this calibration"
-    }
-    set samples {}
-    foreach start $times {
-        for {set k 0} {$k <= 80} {incr k} {
-            lappend samples [expr {$start + $k*1e-9}]
-        }
-    }
-    set lines [list "ipulses 0 in pwl(0 0"]
-    set first 0
-    set previous -1.0
-    foreach time [lsort -real -unique $samples] {
-        # samples closer than 1 ps are merged, because the PWL source needs rising times
-        if {$time - $previous < 1e-12} continue
-        set previous $time
-        while {$first < [llength $times] && [lindex $times $first] < $time - 81e-9} {
-            incr first
-        }
-        set current 0.0
-        for {set k $first} {$k < [llength $times]} {incr k} {
-            set age [expr {$time - [lindex $times $k]}]
-            if {$age <= 0} {
-                break
-            } elseif {$age <= 1e-9} {
-                set current [expr {$current + $photon_peak*$age/1e-9}]
-            } elseif {$age <= 80.5e-9} {
-                set current [expr {$current + $photon_peak*exp(-($age - 1e-9)/10e-9)}]
-            }
-        }
-        lappend lines [format "+ %.12g %.6g" $time $current]
-    }
-    lappend lines "+ )"
-    return [join $lines \n]
-}
-
 # One design at one rate
 
 proc logic_object {design run} {
@@ -114,7 +74,7 @@ proc logic_object {design run} {
 }
 
 proc run_design {design rate seed} {
-    global root folder card_path time_limits
+    global root folder card_path time_limits photon_peak
     set card [read_card $card_path]
     set limit [dict get $time_limits $design]
     set run [file join $folder [format "%s_%gmcps" $design [expr {$rate/1e6}]]]
@@ -139,7 +99,7 @@ proc run_design {design rate seed} {
     foreach offset $offsets {
         incr index
         set times [poisson_times $rate $limit]
-        write_file [file join $run pulses.inc] "[pulse_source $times]\n"
+        write_file [file join $run pulses.inc] "[pulse_source $times $photon_peak]\n"
         write_file [file join $run case.inc] [join [list ".param vdd=1.2" ".include '$card_path'" \
             ".param i_offset=$offset" ".csparam half_supply=0.6 time_limit=$limit"] \n]\n
         set values [run_ngspice [file join $run calyield.sp]]
@@ -166,12 +126,7 @@ proc run_design {design rate seed} {
 # Summary
 
 proc read_results {path} {
-    if {![file exists $path]} {
-        fail "$path was not written"
-    }
-    set channel [open $path]
-    set lines [split [string trim [read $channel]] \n]
-    close $channel
+    set lines [file_lines $path]
     set rows {}
     foreach line [lrange $lines 1 end] {
         if {[llength $line] != 8 || [lindex $line 4] ni {ready fail neither}} {

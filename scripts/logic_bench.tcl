@@ -37,35 +37,6 @@ proc edge_time {edge} {
     return [expr {$first_edge + ($edge - 1)*$period + $output_lag}]
 }
 
-# Photon pulses of 20 uA (1 ns rise, 10 ns decay) as one current, sampled every 1 ns for 80 ns
-# after each start, summed on the union of their sample times
-proc pulse_source {times} {
-    global photon_peak
-    set samples {}
-    foreach start $times {
-        lappend samples $start
-        for {set k 1} {$k <= 80} {incr k} {
-            lappend samples [expr {$start + $k*1e-9}]
-        }
-    }
-    set points "0 0"
-    foreach time [lsort -real -unique $samples] {
-        set current 0.0
-        foreach start $times {
-            set age [expr {$time - $start}]
-            if {$age <= 0 || $age > 80.5e-9} {
-                continue
-            } elseif {$age <= 1e-9} {
-                set current [expr {$current + $photon_peak*$age/1e-9}]
-            } else {
-                set current [expr {$current + $photon_peak*exp(-($age - 1e-9)/10e-9)}]
-            }
-        }
-        append points " [format %.12g $time] [format %.6g $current]"
-    }
-    return "ipulses 0 in pwl($points)"
-}
-
 # Checks of one case against its prediction from the documented sequence
 proc check_case {name figures prediction} {
     global edge_tolerance
@@ -164,7 +135,7 @@ proc check_case {name figures prediction} {
 }
 
 proc main {} {
-    global pulses_at_most period
+    global pulses_at_most period photon_peak
     set root [pwd]
     if {[info exists ::env(SIGNOFF_DIR)]} {
         set folder $::env(SIGNOFF_DIR)
@@ -306,7 +277,7 @@ proc main {} {
             lappend lines ".csparam pulse_${k}_time=$time pulse_${k}_window=$number pulse_${k}_sample=$sample"
         }
         if {[llength $pulse_times] > 0} {
-            lappend lines [pulse_source $pulse_times]
+            lappend lines [pulse_source $pulse_times $photon_peak]
         }
         set channel [open [file join $case_folder case.inc] w]
         puts $channel [join $lines \n]

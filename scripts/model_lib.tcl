@@ -84,14 +84,20 @@ proc write_file {path text} {
 
 # Tables
 
-# wrdata with wr_vecnames and wr_singlescale: a header of names, then rows of numbers
-proc read_table {path} {
+# Lines of a file that a run wrote
+proc file_lines {path} {
     if {![file exists $path]} {
         fail "[file tail $path] was not written"
     }
     set channel [open $path]
     set lines [split [string trim [read $channel]] \n]
     close $channel
+    return $lines
+}
+
+# wrdata with wr_vecnames and wr_singlescale: a header of names, then rows of numbers
+proc read_table {path} {
+    set lines [file_lines $path]
     set names [regexp -all -inline {\S+} [lindex $lines 0]]
     if {[llength $names] == 0} {
         fail "[file tail $path] is empty"
@@ -171,6 +177,57 @@ proc rising_edge_times {path vdd} {
         fail "$name holds no data"
     }
     return $edges
+}
+
+# Photon pulses
+
+# The detector's photon pulse of unit peak, t after it starts: 1 ns linear rise, 10 ns decay
+proc photon {t} {
+    if {$t <= 0} {
+        return 0.0
+    } elseif {$t <= 1e-9} {
+        return [expr {$t/1e-9}]
+    }
+    return [expr {exp(-($t - 1e-9)/10e-9)}]
+}
+
+# Photon pulses starting at the given times as one PWL current into in, each sampled every 1 ns
+# for 80 ns after its start (then under 0.04% of its peak) and summed on the union of their
+# sample times
+proc pulse_source {times {peak 20e-6}} {
+    if {[llength $times] == 0} {
+        return "* no dark pulse in this calibration"
+    }
+    set times [lsort -real $times]
+    set samples {}
+    foreach start $times {
+        for {set k 0} {$k <= 80} {incr k} {
+            lappend samples [expr {$start + $k*1e-9}]
+        }
+    }
+    set lines [list "ipulses 0 in pwl(0 0"]
+    set first 0
+    set previous -1.0
+    foreach time [lsort -real -unique $samples] {
+        # samples closer than 1 ps are merged, because the PWL source needs rising times
+        if {$time - $previous < 1e-12} continue
+        set previous $time
+        while {$first < [llength $times] && [lindex $times $first] < $time - 81e-9} {
+            incr first
+        }
+        set current 0.0
+        for {set k $first} {$k < [llength $times]} {incr k} {
+            set age [expr {$time - [lindex $times $k]}]
+            if {$age <= 0} {
+                break
+            } elseif {$age <= 80.5e-9} {
+                set current [expr {$current + $peak*[photon $age]}]
+            }
+        }
+        lappend lines [format "+ %.12g %.6g" $time $current]
+    }
+    lappend lines "+ )"
+    return [join $lines \n]
 }
 
 # Numerics

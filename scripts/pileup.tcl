@@ -18,15 +18,6 @@ set tail 200e-9
 set sample_step 1e-9
 set sample_span 80e-9
 
-proc photon {t} {
-    if {$t <= 0} {
-        return 0.0
-    } elseif {$t <= 1e-9} {
-        return [expr {$t/1e-9}]
-    }
-    return [expr {exp(-($t - 1e-9)/10e-9)}]
-}
-
 # Seeded Poisson train: event times and photon numbers
 proc train {rate seed} {
     global events_per_rate photon_odds lead

@@ -50,7 +50,10 @@ ended in SIGNOFF PASS for the channel, the TIA cell and the post-amplifier. The 
 post-amplifier are drawn, so every channel row ran on their extracted netlists (capacitance
 only) with the bias, trim DAC, discriminator and logic buffers still on the schematic. Worst is
 the worst value over the four corners (tt, ss_hot, ss_cold, ff_cold), and over the ten mismatch
-seeds where the row has them. The datasheet lists every row of that run.
+seeds where the row has them. The datasheet lists every row of that run. A last `.ci/run` on a
+clean clone of commit 1cb5905 (2026-12-21 11:49 to 12:09 UTC, 19.5 minutes), after the model
+library took over the shared pulse source, ended in the same three SIGNOFF PASS verdicts and gave
+every row the same figure.
 
 | Row | Specification | Worst | Where | Range over the runs | Source |
 |---|---|---|---|---|---|

@@ -1,148 +1,22 @@
 # FAIT post-amplifier layout, written to build/layout/postamp.gds
 
+source [file join [file dirname [info script]] lib.tcl]
+
 load postamp
 box values 0 0 0 0
 
-# Helpers, all in um
-proc rect {layer x1 y1 x2 y2} {
-    box values [format %.3f $x1] [format %.3f $y1] [format %.3f $x2] [format %.3f $y2]
-    paint $layer
-}
-
-proc via {layer x y {w 0.2} {h 0.2}} {
-    rect $layer [expr {$x - $w/2}] [expr {$y - $h/2}] [expr {$x + $w/2}] [expr {$y + $h/2}]
-}
-
-proc hline {layer x1 x2 y h} {
-    rect $layer $x1 [expr {$y - $h/2}] $x2 [expr {$y + $h/2}]
-}
-
-proc vline {layer x y1 y2 w} {
-    rect $layer [expr {$x - $w/2}] $y1 [expr {$x + $w/2}] $y2
-}
-
-# kit device cell, drawn once for each size; its bounding box is kept in ::size
-proc device {kind params} {
-    set cell [string map {. p} "${kind}_[join [dict values $params] _]"]
-    if {[lsearch -exact [cellname list allcells] $cell] >= 0} { return $cell }
-    cellname create $cell
-    pushstack $cell
-    box values 0 0 0 0
-    sg13g2::${kind}_draw [dict merge [sg13g2::${kind}_defaults] $params {doports 0}]
-    select top cell
-    lassign [box values] x1 y1 x2 y2
-    set ::size($cell) [list [expr {$x2 - $x1}] [expr {$y2 - $y1}]]
-    popstack
-    return $cell
-}
-
-# instance with its lower left corner at x y
-proc place {cell name x y} {
-    box values [format %.3f $x] [format %.3f $y] [format %.3f $x] [format %.3f $y]
-    getcell $cell child ll
-    identify $name
-}
-
-proc width {cell} { lindex $::size($cell) 0 }
-proc height {cell} { lindex $::size($cell) 1 }
-
-# MOS device as {x y w l nf right top}, x being its first strip's outer edge, which lies inside
-# the box on a pmos by the well's margin
-proc mos {name kind x y w l nf} {
-    set cell [device $kind [list w $w l $l nf $nf]]
-    place $cell $name $x $y
-    set inset [expr {([width $cell] - $nf*($l + 0.38) - 0.3)/2}]
-    set dev [list [expr {$x + $inset}] $y $w $l $nf [expr {$x + [width $cell]}] [expr {$y + [height $cell]}]]
-
-    # The gate pads of the 0.5 um fingers hold too little metal2 for its minimum area (M2.d),
-    # so each one is lengthened away from the device.
-    if {$l < 1} {
-        for {set j 0} {$j < $nf} {incr j} {
-            set gx [gate_x $dev $j]
-            rect metal2 [expr {$gx - 0.14}] [expr {$y + $w + 0.445}] [expr {$gx + 0.14}] [expr {$y + $w + 0.965}]
-            rect metal2 [expr {$gx - 0.14}] [expr {$y - 0.225}] [expr {$gx + 0.14}] [expr {$y + 0.295}]
-        }
-    }
-    return $dev
-}
-
-proc right {dev} { lindex $dev 5 }
-proc top {dev} { lindex $dev 6 }
-
-# The generator puts finger k's source or drain strip (even k drain, odd k source) at
-# x + 0.15 + k (l + 0.38), and finger j's gate pads between strips j and j + 1, 0.15 above the
-# device's bottom edge and 0.15 below its top edge.
-proc strip_x {dev k} {
-    lassign $dev x y w l nf
-    expr {$x + 0.15 + $k*($l + 0.38)}
-}
-
-proc gate_x {dev j} {
-    lassign $dev x y w l nf
-    expr {[strip_x $dev $j] + ($l + 0.38)/2}
-}
-
-proc centre_y {dev} {
-    lassign $dev x y w
-    expr {$y + $w/2.0 + 0.37}
-}
-
-proc pad_y {dev side} {
-    lassign $dev x y w
-    expr {$side eq "top" ? $y + $w + 0.59 : $y + 0.15}
-}
-
-# via2 from every drain strip to the track at drain_y, every source strip to source_y, and
-# every gate pad on one side to the line at pad_y
-proc connect {dev drain_y source_y {side ""}} {
-    lassign $dev x y w l nf
-    for {set k 0} {$k <= $nf} {incr k} {
-        set track [expr {$k % 2 ? $source_y : $drain_y}]
-        if {$track ne ""} {
-            via via2 [strip_x $dev $k] $track
-        }
-    }
-    if {$side ne ""} {
-        for {set j 0} {$j < $nf} {incr j} {
-            via via2 [gate_x $dev $j] [pad_y $dev $side]
-        }
-    }
-}
-
-# Dummy: strips to the vss track, gates to the strips by metal2 over the top pads
-proc dummy {dev vss_y} {
-    lassign $dev x y w l nf
-    connect $dev $vss_y $vss_y
-    rect metal2 [expr {$x + 0.05}] [expr {$y + $w + 0.30}] [expr {[strip_x $dev $nf] + 0.1}] [expr {$y + $w + 0.735}]
-}
-
-# Diode: the first drain strip to the gate pads over the top, clear of the source strip
-proc diode {dev} {
-    lassign $dev x y w l nf
-    rect metal2 [expr {$x + 0.05}] [expr {$y + $w + 0.30}] [gate_x $dev 0] [expr {$y + $w + 0.735}]
-}
-
-# substrate or well tie strip: diffusion and metal1 0.3 wide, contacts 0.16 wide along its middle
-proc tie {kind x1 y1 x2 y2} {
-    rect ${kind}diff $x1 $y1 $x2 $y2
-    rect metal1 $x1 $y1 $x2 $y2
-    rect ${kind}diffcont [expr {$x1 + 0.07}] [expr {$y1 + 0.07}] [expr {$x2 - 0.07}] [expr {$y2 - 0.07}]
-}
-
-proc ptap {x1 y1 x2 y2} { tie psub $x1 $y1 $x2 $y2 }
-
 # metal3 track down to a tie strip
 proc to_tie {x y} {
-    via via1 $x $y
-    via metal2 $x $y 0.3 0.6
-    via via2 $x $y
+    via 1 $x $y
+    rect metal2 [expr {$x - 0.15}] [expr {$y - 0.3}] [expr {$x + 0.15}] [expr {$y + 0.3}]
+    via 2 $x $y
 }
 
 # via2 and via3 on a metal3 pad large enough for its minimum area
 proc stack23 {x y} {
-    via via2 $x $y
-    via metal3 $x $y 0.4 0.4
-    via via3 $x $y
+    via 2 $x $y
+    rect metal3 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+    via 3 $x $y
 }
 
 # Floorplan, bottom to top: the first tail, a band with the cross-quad, the second pair and the
@@ -177,24 +51,9 @@ foreach {name col row} {xd1 0 1 xm1a 1 1 xm2a 2 1 xd2 3 1 xd3 0 2 xm2b 1 2 xm1b 
 }
 set quad_right [right $dev(xd2)]
 
-# The two halves must share one centroid; stop before writing any GDS if they do not.
-proc centroid {names} {
-    upvar dev dev
-    set sx 0
-    set sy 0
-    foreach name $names {
-        lassign $dev($name) x y w l nf right top
-        set sx [expr {$sx + ($x + $right)/2.0}]
-        set sy [expr {$sy + ($y + $top)/2.0}]
-    }
-    list [expr {$sx/[llength $names]}] [expr {$sy/[llength $names]}]
-}
-lassign [centroid {xm1a xm1b}] ax ay
-lassign [centroid {xm2a xm2b}] bx by
-if {abs($ax - $bx) > 0.001 || abs($ay - $by) > 0.001} {
-    puts stderr "error: cross-quad halves off centre: xm1 at $ax $ay, xm2 at $bx $by"
-    quit -noprompt
-}
+# The two halves must share one centroid
+lassign [centroid [list [dev_box $dev(xm1a)] [dev_box $dev(xm1b)]]] ax ay
+require_centre "cross-quad xm2" [list [dev_box $dev(xm2a)] [dev_box $dev(xm2b)]] $ax $ay 0.001
 
 # Straps on metal4 right of the quad, t1 between the outputs so that both have it as a neighbour
 set x_s1p [expr {$quad_right + 1.46}]
@@ -240,7 +99,7 @@ set load(xr2) [expr {$load(xr1) - $load_pitch}]
 set load(xr3) [expr {$x_t2 - 1.8 - [width $res]/2}]
 set load(xr4) [expr {$load(xr3) - $load_pitch}]
 foreach name {xr1 xr2 xr3 xr4} {
-    place $res $name [expr {$load($name) - [width $res]/2}] $load_y
+    place $res $name [expr {$load($name) - [width $res]/2}] $load_y ll
 }
 set head_low [expr {$load_y + 0.19}]
 set head_high [expr {$load_y + [height $res] - 0.19}]
@@ -248,11 +107,11 @@ set head_high [expr {$load_y + [height $res] - 0.19}]
 # Substrate ring, with a strip between the second tail and the loads
 set ring_right [expr {max([right $xt1], [right $xt2], $x_vdd + 0.6) + $margin}]
 set ring_top [expr {$load_y + [height $res] + $margin}]
-ptap 0 0 [expr {$ring_right + 0.15}] 0.3
-ptap 0 [expr {$ring_top - 0.15}] [expr {$ring_right + 0.15}] [expr {$ring_top + 0.15}]
-ptap 0 0 0.3 [expr {$ring_top + 0.15}]
-ptap [expr {$ring_right - 0.15}] 0 [expr {$ring_right + 0.15}] [expr {$ring_top + 0.15}]
-ptap 0 [expr {$ring_mid - 0.15}] [expr {$ring_right + 0.15}] [expr {$ring_mid + 0.15}]
+tap p 0 0 [expr {$ring_right + 0.15}] 0.3
+tap p 0 [expr {$ring_top - 0.15}] [expr {$ring_right + 0.15}] [expr {$ring_top + 0.15}]
+tap p 0 0 0.3 [expr {$ring_top + 0.15}]
+tap p [expr {$ring_right - 0.15}] 0 [expr {$ring_right + 0.15}] [expr {$ring_top + 0.15}]
+tap p 0 [expr {$ring_mid - 0.15}] [expr {$ring_right + 0.15}] [expr {$ring_mid + 0.15}]
 
 # Stage 1 rows: tracks at the centre +1.8 and +0.6 for the outputs, -0.6 t1, -1.8 vss. The
 # outputs swap places between the rows, so that s1p and s1n each run once beside the gate line
@@ -282,9 +141,9 @@ foreach row {1 2} {
     hline metal3 $x_first [expr {$x_s1p + 0.3}] $y_s1p 0.4
     hline metal3 $x_first [expr {$x_t1 + 0.3}] $y_t1 0.4
     hline metal3 0 $quad_right $y_vss 0.4
-    via via3 $x_s1n $y_s1n
-    via via3 $x_s1p $y_s1p
-    via via3 $x_t1 $y_t1
+    via 3 $x_s1n $y_s1n
+    via 3 $x_s1p $y_s1p
+    via 3 $x_t1 $y_t1
     to_tie 0.15 $y_vss
     if {$row == 1} {
         connect $dev(xm1a) $y_s1n $y_t1 top
@@ -306,8 +165,8 @@ set y_inp_top [pad_y $dev(xm1a) top]
 set y_inp_bottom [pad_y $dev(xm1b) bottom]
 hline metal3 [expr {$x_inp - 0.3}] $quad_right $y_inp_top 0.3
 hline metal3 [expr {$x_inp - 0.3}] $quad_right $y_inp_bottom 0.3
-via via3 $x_inp $y_inp_top
-via via3 $x_inp $y_inp_bottom
+via 3 $x_inp $y_inp_top
+via 3 $x_inp $y_inp_bottom
 vline metal4 $x_inp [expr {$y_inp_bottom - 0.15}] [expr {$y_inp_top + 0.15}] 0.6
 set y_inn_low [pad_y $dev(xm2b) top]
 set y_inn_high [pad_y $dev(xm2a) bottom]
@@ -330,7 +189,7 @@ proc tail {dev up} {
 lassign [tail $xt1 1] y_t1_tail y_vss_tail1 y_vbt_low
 lassign [tail $xt2 0] y_t2_tail y_vss_tail2 y_vbt_high
 vline metal4 $x_t1 [expr {$y_t1_tail - 0.25}] [expr {$y_row1_t1 + 0.2}] 0.6
-via via3 $x_t1 $y_t1_tail
+via 3 $x_t1 $y_t1_tail
 
 # Stage 2 pair: tracks +1.8 outn, +0.6 outp, -0.6 t2; gates s1p on top, s1n below
 set yc [centre_y $xm3]
@@ -340,19 +199,19 @@ set y_t2 [expr {$yc - 0.6}]
 hline metal3 [expr {[strip_x $xm3 0] - 0.2}] [expr {$x_outn + 0.3}] $y_outn 0.4
 hline metal3 [expr {[strip_x $xm4 0] - 0.2}] [expr {$x_outp + 0.3}] $y_outp 0.4
 hline metal3 [expr {[strip_x $xm3 0] - 0.2}] [expr {$x_t2 + 0.3}] $y_t2 0.4
-via via3 $x_outn $y_outn
-via via3 $x_outp $y_outp
-via via3 $x_t2 $y_t2
+via 3 $x_outn $y_outn
+via 3 $x_outp $y_outp
+via 3 $x_t2 $y_t2
 connect $xm3 $y_outn $y_t2 top
 connect $xm4 $y_outp $y_t2 bottom
 set y_gate3 [pad_y $xm3 top]
 set y_gate4 [pad_y $xm4 bottom]
 hline metal3 [expr {$x_s1p - 0.3}] [expr {[strip_x $xm3 $pair2_nf] - 0.1}] $y_gate3 0.3
 hline metal3 [expr {$x_s1n - 0.3}] [expr {[strip_x $xm4 $pair2_nf] - 0.1}] $y_gate4 0.3
-via via3 $x_s1p $y_gate3
-via via3 $x_s1n $y_gate4
+via 3 $x_s1p $y_gate3
+via 3 $x_s1n $y_gate4
 vline metal4 $x_t2 [expr {$y_t2 - 0.2}] [expr {$y_t2_tail + 0.25}] 0.6
-via via3 $x_t2 $y_t2_tail
+via 3 $x_t2 $y_t2_tail
 
 # Tail bias. vbt: the xbt diode, the xbq drain, and a strap between the two tails' gate lines.
 diode $xbt
@@ -361,10 +220,10 @@ set y_vbt [expr {$yc - 1.8}]
 hline metal3 [expr {$x_vbt - 0.3}] [expr {[strip_x $xbq 0] + 0.2}] $y_vbt 0.4
 connect $xbt $y_vbt ""
 connect $xbq $y_vbt ""
-via via3 $x_vbt $y_vbt
+via 3 $x_vbt $y_vbt
 vline metal4 $x_vbt [expr {$y_vbt_low - 0.2}] [expr {$y_vbt_high + 0.2}] 0.6
-via via3 $x_vbt $y_vbt_low
-via via3 $x_vbt $y_vbt_high
+via 3 $x_vbt $y_vbt_low
+via 3 $x_vbt $y_vbt_high
 
 # pb: the xbp diode and both pmos gates over the top, down to the xbn drain
 diode $xbp
@@ -372,7 +231,7 @@ set y_pb [pad_y $xbq top]
 set x_pb [strip_x $xbn 0]
 hline metal3 [expr {$x_pb - 0.15}] [expr {[gate_x $xbp 0] + 0.3}] $y_pb 0.3
 vline metal3 $x_pb [expr {[centre_y $xbn] - 0.2}] $y_pb 0.4
-via via2 $x_pb [centre_y $xbn]
+via 2 $x_pb [centre_y $xbn]
 connect $xbq "" "" top
 connect $xbp "" "" top
 
@@ -380,9 +239,9 @@ connect $xbp "" "" top
 hline metal3 [expr {[strip_x $xbq 1] - 0.2}] [expr {$x_vdd + 0.3}] $yc 0.4
 connect $xbq "" $yc
 connect $xbp "" $yc
-via via3 $x_vdd $yc
+via 3 $x_vdd $yc
 set ntap_left [lindex $xbq 0]
-tie nsub $ntap_left [expr {$ntap_y - 0.15}] [expr {$x_vdd + 0.3}] [expr {$ntap_y + 0.15}]
+tap n $ntap_left [expr {$ntap_y - 0.15}] [expr {$x_vdd + 0.3}] [expr {$ntap_y + 0.15}]
 to_tie $x_vdd $ntap_y
 stack23 $x_vdd $ntap_y
 rect nwell [expr {$ntap_left - 0.31}] [expr {$ntap_y - 0.6}] [expr {$x_vdd + 0.75}] [expr {$band_top - 0.06}]
@@ -393,7 +252,7 @@ stack23 $x_vss [centre_y $xbn]
 set y_vss_bias [expr {[lindex $xbt 1] + 1.5}]
 stack23 $x_vss $y_vss_bias
 vline metal4 $x_vss [expr {$y_vss_tail1 - 0.25}] [expr {[centre_y $xbn] + 0.2}] 0.4
-via via3 $x_vss $y_vss_tail1
+via 3 $x_vss $y_vss_tail1
 
 # vbn: the xbn gate, along the bottom pads to the right edge
 set y_vbn [pad_y $xbn bottom]
@@ -401,25 +260,25 @@ connect $xbn "" "" bottom
 hline metal3 [expr {[gate_x $xbn 0] - 0.3}] [expr {$ring_right - 0.6}] $y_vbn 0.3
 
 # Loads: vdd across the top heads; the right load of each pair leaves at its head, the left one
-# is brought down on metal2 below the ptap strip so that the two runs do not cross. The right
+# is brought down on metal2 below the tap p strip so that the two runs do not cross. The right
 # load goes to the farther strap, which evens out the lengths of the two outputs.
 set res_pad [expr {[width $res] - 0.4}]
 hline metal3 [expr {$load(xr2) - 1.0}] [expr {$x_vdd + 0.3}] $head_high 0.5
 foreach name {xr1 xr2 xr3 xr4} {
-    via via2 $load($name) $head_high $res_pad 0.2
+    via 2 $load($name) $head_high $res_pad 0.2
 }
-via via3 $x_vdd $head_high
+via 3 $x_vdd $head_high
 vline metal4 $x_vdd [expr {$ntap_y - 0.2}] [expr {$head_high + 0.25}] 0.6
 foreach {name x_strap} [list xr1 $x_s1n xr3 $x_outn] {
-    via via2 $load($name) $head_low $res_pad 0.2
+    via 2 $load($name) $head_low $res_pad 0.2
     hline metal3 [expr {$load($name) - 0.9}] [expr {$x_strap + 0.3}] $head_low 0.5
-    via via3 $x_strap $head_low
+    via 3 $x_strap $head_low
 }
 foreach {name x_strap} [list xr2 $x_s1p xr4 $x_outp] {
     vline metal2 $load($name) [expr {$low_y - 0.2}] [expr {$head_low + 0.1}] 0.6
-    via via2 $load($name) $low_y
+    via 2 $load($name) $low_y
     hline metal3 [expr {$load($name) - 0.3}] [expr {$x_strap + 0.3}] $low_y 0.3
-    via via3 $x_strap $low_y
+    via 3 $x_strap $low_y
 }
 
 # Inter-stage straps
@@ -429,15 +288,6 @@ vline metal4 $x_outp [expr {$y_outp - 0.2}] [expr {$low_y + 0.15}] 0.6
 vline metal4 $x_outn [expr {$y_outn - 0.2}] [expr {$head_low + 0.25}] 0.6
 
 # Ports, and names for the inner nets that the testbenches probe
-proc pin {name layer x y} {
-    box values [format %.3f $x] [format %.3f $y] [format %.3f $x] [format %.3f $y]
-    label $name center $layer
-    port make
-}
-proc name {net layer x y} {
-    box values [format %.3f $x] [format %.3f $y] [format %.3f $x] [format %.3f $y]
-    label $net center $layer
-}
 pin vdd metal3 [expr {$load(xr1) + 1.75}] $head_high
 pin vss metal3 0.6 $y_vss_tail1
 pin inp metal4 $x_inp [expr {($y_inp_top + $y_inp_bottom)/2}]
@@ -452,7 +302,5 @@ name t2 metal4 $x_t2 [expr {($y_t2 + $y_t2_tail)/2}]
 name vbt metal4 $x_vbt [expr {($y_vbt_low + $y_vbt_high)/2}]
 
 # write, EXTBlock over the loads is added afterwards by scripts/extblock.py
-select top cell
-file mkdir build/layout
-gds write build/layout/postamp.gds
+write_gds postamp
 quit -noprompt

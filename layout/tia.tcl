@@ -1,4 +1,5 @@
 # FAIT TIA cell: main and replica shunt-feedback amplifiers with the reference steering
+source [file join [file dirname [info script]] lib.tcl]
 
 # kit npn cell
 gds readonly true
@@ -7,68 +8,9 @@ gds read $::env(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_pr/gds/sg13g2_pr.gds
 
 load tia
 
-# drawing helpers, all in um
-
-proc rect {type x1 y1 x2 y2} {
-    box values ${x1}um ${y1}um ${x2}um ${y2}um
-    paint $type
-}
-
-# wire of a given width along a Manhattan path of points
-proc wire {layer width args} {
-    set h [expr {$width / 2.0}]
-    for {set i 0} {$i + 3 < [llength $args]} {incr i 2} {
-        lassign [lrange $args $i [expr {$i + 3}]] x1 y1 x2 y2
-        rect $layer [expr {min($x1, $x2) - $h}] [expr {min($y1, $y2) - $h}] \
-            [expr {max($x1, $x2) + $h}] [expr {max($y1, $y2) + $h}]
-    }
-}
-
-set metals {metal1 metal2 metal3 metal4 metal5 metal6 metal7}
-set cuts {via1 via2 via3 via4 via5 via6}
-
-# one via level over a rectangle, metal on both sides grown by e
-proc via {level x1 y1 x2 y2 {e 0.06}} {
-    foreach m [list [lindex $::metals [expr {$level - 1}]] [lindex $::metals $level]] {
-        rect $m [expr {$x1 - $e}] [expr {$y1 - $e}] [expr {$x2 + $e}] [expr {$y2 + $e}]
-    }
-    rect [lindex $::cuts [expr {$level - 1}]] $x1 $y1 $x2 $y2
-}
-
-# via stack at a point from metal lo up to metal hi
-proc stack {x y lo hi} {
-    for {set level $lo} {$level < $hi} {incr level} {
-        if {$level < 5} {
-            via $level [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}] 0.1
-        } else {
-            # TopVia1 needs 0.42 of TopMetal1 around it and TopMetal1 at least 1.64 wide
-            via $level [expr {$x - 0.4}] [expr {$y - 0.4}] [expr {$x + 0.4}] [expr {$y + 0.4}] 0.06
-            rect metal6 [expr {$x - 0.9}] [expr {$y - 0.9}] [expr {$x + 0.9}] [expr {$y + 0.9}]
-        }
-    }
-}
-
-proc place {cell name x y {orient 0}} {
-    box values ${x}um ${y}um ${x}um ${y}um
-    getcell $cell $orient child 0 0
-    identify $name
-}
-
-# device cell from the kit generator
-proc device {cell kind params} {
-    set cell [string map {. p} $cell]
-    if {[lsearch -exact [cellname list allcells] $cell] >= 0} { return $cell }
-    cellname create $cell
-    pushstack $cell
-    box values 0 0 0 0
-    sg13g2::${kind}_draw [dict merge [sg13g2::${kind}_defaults] $params]
-    popstack
-    return $cell
-}
-
 # rppd, its EXTBlock added to the GDS afterwards by scripts/extblock.py
 proc resistor {name w l x y} {
-    place [device rppd_${w}_${l} rppd [list w $w l $l bar 0 guard 0 doports 0]] $name $x $y
+    place [device rppd [list w $w l $l bar 0 guard 0]] $name $x $y
 }
 # M2 pad centre of a vertical rppd end
 proc rend {l y side} { expr {$y + $side * ($l / 2.0 + 0.24)} }
@@ -77,8 +19,8 @@ proc rend {l y side} { expr {$y + $side * ($l / 2.0 + 0.24)} }
 # (top or bottom); the stacks end on the metals in levels, and the stub ends are returned
 proc mos {name kind w l x y gate levels} {
     set top [expr {$gate eq "top"}]
-    set params [list w $w l $l topc $top botc [expr {!$top}] viasrc 0 viadrn 0 viagate 0 doports 0]
-    place [device ${kind}_${w}_${l}_$gate $kind $params] $name $x $y
+    set params [list w $w l $l topc $top botc [expr {!$top}] viasrc 0 viadrn 0 viagate 0]
+    place [device $kind $params] $name $x $y
     set a [expr {$l / 2.0 + 0.19}]
     set h [expr {min(0.15, $w / 2.0 - 0.07)}]
     rect metal1 [expr {$x - $a - 1.2}] [expr {$y - $h}] [expr {$x - $a}] [expr {$y + $h}]
@@ -93,22 +35,8 @@ proc mos {name kind w l x y gate levels} {
 }
 
 # substrate and well ties along x at height y
-proc ptap {x1 x2 y} {
-    rect ptap [expr {$x1 - 0.1}] [expr {$y - 0.3}] [expr {$x2 + 0.1}] [expr {$y + 0.3}]
-    rect ptapc $x1 [expr {$y - 0.2}] $x2 [expr {$y + 0.2}]
-    rect metal1 [expr {$x1 - 0.06}] [expr {$y - 0.26}] [expr {$x2 + 0.06}] [expr {$y + 0.26}]
-}
-proc ntap {x1 x2 y} {
-    rect ntap [expr {$x1 - 0.1}] [expr {$y - 0.3}] [expr {$x2 + 0.1}] [expr {$y + 0.3}]
-    rect ntapc $x1 [expr {$y - 0.2}] $x2 [expr {$y + 0.2}]
-    rect metal1 [expr {$x1 - 0.06}] [expr {$y - 0.26}] [expr {$x2 + 0.06}] [expr {$y + 0.26}]
-}
-
-proc pin {name layer x y} {
-    box values ${x}um ${y}um ${x}um ${y}um
-    label $name c $layer
-    port make
-}
+proc ptap {x1 x2 y} { tap p [expr {$x1 - 0.1}] [expr {$y - 0.3}] [expr {$x2 + 0.1}] [expr {$y + 0.3}] 0.1 }
+proc ntap {x1 x2 y} { tap n [expr {$x1 - 0.1}] [expr {$y - 0.3}] [expr {$x2 + 0.1}] [expr {$y + 0.3}] 0.1 }
 
 # npn array
 # 6 by 6 kit cells: the inner 4 by 4 holds main (A) and replica (B) units in rows
@@ -158,13 +86,13 @@ for {set row 0} {$row < 6} {incr row} {
             # collector and base jogs to their tracks
             set yc [expr {$y + [track $kind c $row]}]
             rect metal1 [expr {$x - 0.3}] [expr {$y + 1.1}] [expr {$x + 0.3}] [expr {$yc + 0.2}]
-            via 1 [expr {$x - 0.2}] [expr {$yc - 0.1}] [expr {$x + 0.2}] [expr {$yc + 0.1}]
+            via 1 $x $yc 0.4 0.2 0.06
             set yb [expr {$y + [track $kind b $row]}]
             rect metal1 [expr {$x - 0.3}] [expr {$yb - 0.2}] [expr {$x + 0.3}] [expr {$y - 1.1}]
-            via 1 [expr {$x - 0.2}] [expr {$yb - 0.1}] [expr {$x + 0.2}] [expr {$yb + 0.1}]
+            via 1 $x $yb 0.4 0.2 0.06
         }
         # emitter up to the vss column
-        via 2 [expr {$x - 0.5}] [expr {$y - 0.5}] [expr {$x + 0.5}] [expr {$y + 0.5}]
+        via 2 $x $y 1 1 0.06
     }
 }
 
@@ -187,7 +115,7 @@ for {set row 0} {$row < 5} {incr row} {
         rect metal2 -0.6 [expr {$y - 0.1}] [expr {5 * $px + 0.6}] [expr {$y + 0.1}]
         for {set col 0} {$col < 6} {incr col} {
             set x [expr {$col * $px}]
-            via 2 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+            via 2 $x $y 0.2 0.2 0.06
         }
     }
 }
@@ -207,7 +135,7 @@ for {set row 1} {$row < 5} {incr row} {
             }
             rect metal2 $x1 [expr {$yt - 0.15}] $x2 [expr {$yt + 0.15}]
             set xb $bus($kind,$node)
-            via 2 [expr {$xb - 0.2}] [expr {$yt - 0.1}] [expr {$xb + 0.2}] [expr {$yt + 0.1}]
+            via 2 $xb $yt 0.4 0.2 0.06
         }
     }
 }
@@ -223,7 +151,7 @@ wire metal4 1.0 -53.0 44.5 57.3 44.5
 wire metal4 1.0 -58.0 -8.5 78.0 -8.5
 foreach x {0 16.75 33.5} {
     wire metal3 1.2 $x -5.9 $x -8.5
-    via 3 [expr {$x - 0.3}] -8.8 [expr {$x + 0.3}] -8.2
+    via 3 $x -8.5 0.6 0.6 0.06
 }
 pin vdd metal4 0.0 44.5
 pin vss metal4 10.0 -8.5
@@ -236,22 +164,22 @@ foreach s {-1 1} name {1 2} {
     set xb [expr {$xc + $s * 21.3}]
 
     # load, twelve 10 um fingers with odd strips as drain and even strips as source
-    device pload sg13_lv_pmos {w 10 l 0.5 nf 12 conn_gates 1 botc 0 viagate 0 viasrc 0 viadrn 0 doports 0}
-    place pload xpl$name $xl 31.0
+    set pload [device sg13_lv_pmos {w 10 l 0.5 nf 12 conn_gates 1 botc 0 viagate 0 viasrc 0 viadrn 0}]
+    place $pload xpl$name $xl 31.0
     for {set k 0} {$k <= 12} {incr k} {
         set x [expr {$xl - 5.28 + 0.88 * $k}]
         set y [expr {$k % 2 ? 27.1 : 26.4}]
-        via 1 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+        via 1 $x $y 0.2 0.2 0.06
     }
     wire metal2 0.4 [expr {$xl - 5.5 * $in}] 27.1 [expr {$xl + 6.1 * $in}] 27.1
     wire metal2 0.4 [expr {$xl - 6.3 * $in}] 26.4 [expr {$xl + 5.5 * $in}] 26.4
     stack [expr {$xl + 6.1 * $in}] 27.1 2 4
     wire metal4 0.4 [expr {$xl + 6.1 * $in}] 27.1 $xb 27.1
-    via 3 [expr {$xb - 0.15}] 26.95 [expr {$xb + 0.15}] 27.25
+    via 3 $xb 27.1 0.3 0.3 0.06
 
     # gate up to the vbl rail, well tie and supply
     rect metal1 [expr {$xl - 0.4}] 36.045 [expr {$xl + 0.4}] 36.6
-    via 1 [expr {$xl - 0.1}] 36.3 [expr {$xl + 0.1}] 36.5
+    via 1 $xl 36.4 0.2 0.2 0.06
     wire metal2 0.4 $xl 36.4 $xl 43.5
     ntap [expr {$xl - 5.0}] [expr {$xl + 5.0}] 37.3
     rect nwell [expr {$xl - 5.74}] 25.69 [expr {$xl + 5.74}] 38.0
@@ -260,22 +188,21 @@ foreach s {-1 1} name {1 2} {
     stack [expr {$xl - 6.3 * $in}] 37.3 2 3
     stack [expr {$xl - 6.3 * $in}] 26.4 2 3
     wire metal3 0.6 [expr {$xl - 6.3 * $in}] 26.4 [expr {$xl - 6.3 * $in}] 44.5
-    via 3 [expr {$xl - 6.3 * $in - 0.2}] 44.3 [expr {$xl - 6.3 * $in + 0.2}] 44.7
+    via 3 [expr {$xl - 6.3 * $in}] 44.5 0.4 0.4 0.06
 
     # feedback resistor
     resistor xrf$name 1 18.9 $xr 13.0
     stack $xr [rend 18.9 13.0 1] 2 4
     wire metal4 0.4 $xr [rend 18.9 13.0 1] $xb [rend 18.9 13.0 1]
-    via 3 [expr {$xb - 0.15}] [expr {[rend 18.9 13.0 1] - 0.15}] [expr {$xb + 0.15}] [expr {[rend 18.9 13.0 1] + 0.15}]
+    via 3 $xb [rend 18.9 13.0 1] 0.3 0.3 0.06
     stack $xr [rend 18.9 13.0 -1] 2 4
 
     # feedback capacitor: top plate to the collector bus, bottom plate to the input
-    device cfb cap_cmim {w 6 l 6 doports 0}
-    place cfb xcf$name $xl 13.0
+    place [device cap_cmim {w 6 l 6}] xcf$name $xl 13.0
     rect metal6 [expr {min($xl + 2.0 * $in, $xl + 5.5 * $in)}] 12.0 [expr {max($xl + 2.0 * $in, $xl + 5.5 * $in)}] 14.0
     stack [expr {$xl + 4.6 * $in}] 13.0 4 6
     wire metal4 0.4 [expr {$xl + 4.6 * $in}] 13.0 $xb 13.0
-    via 3 [expr {$xb - 0.15}] 12.85 [expr {$xb + 0.15}] 13.15
+    via 3 $xb 13 0.3 0.3 0.06
     wire metal5 1.0 $xl 9.4 $xl 7.4
     stack $xl 7.4 4 5
     wire metal4 0.4 $xl 7.4 $xl 3.0 $xr 3.0
@@ -293,7 +220,7 @@ set rr_low [rend $rr_l $rr_y -1]
 # that run and ends on its pin, so that the two collector nets keep equal wiring
 proc output_run {x_bus x_end y_end} {
     wire metal4 0.4 $x_bus 18.0 $x_end 18.0
-    via 3 [expr {$x_bus - 0.15}] 17.85 [expr {$x_bus + 0.15}] 18.15
+    via 3 $x_bus 18 0.3 0.3 0.06
     stack $x_end 18.0 3 4
     wire metal3 0.4 $x_end 18.0 $x_end $y_end
 }
@@ -305,9 +232,9 @@ output_run $bus(A,c) [expr {2 * $xc - $run_end}] $rr_low
 pin out metal3 [expr {2 * $xc - $run_end}] $rr_low
 
 # ref filter, two 58 um units with their top plates joined on TopMetal1
-device cfilter cap_cmim {w 58 l 58 doports 0}
-place cfilter xcr1 -13.75 77.0
-place cfilter xcr2 47.25 77.0
+set cfilter [device cap_cmim {w 58 l 58}]
+place $cfilter xcr1 -13.75 77.0
+place $cfilter xcr2 47.25 77.0
 rect metal6 14.0 74.0 19.5 80.0
 set rr_high [rend $rr_l $rr_y 1]
 stack $rr_x $rr_high 2 6
@@ -319,8 +246,7 @@ foreach x {10.0 23.5} {
 }
 
 # replica input: detector dummy below the core, fed down from the replica feedback pair
-device cdetector cap_cmim {w 39 l 39 doports 0}
-place cdetector xcd 52.95 -36.1
+place [device cap_cmim {w 39 l 39}] xcd 52.95 -36.1
 wire metal4 0.4 [expr {$xc + 32.75}] 3.0 57.0 3.0
 stack 57.0 3.0 3 4
 wire metal3 0.6 57.0 3.0 57.0 -13.6
@@ -331,8 +257,7 @@ wire metal5 1.0 40.0 -16.0 40.0 -8.5
 stack 40.0 -8.5 4 5
 
 # load gate filter: top plate on vbl, bottom plate on vdd
-device cgate cap_cmim {w 40 l 40 doports 0}
-place cgate xcb 10.25 -36.6
+place [device cap_cmim {w 40 l 40}] xcb 10.25 -36.6
 wire metal2 0.4 -24.5 43.5 [expr {$xc + 32.75}] 43.5
 stack -24.5 43.5 2 3
 wire metal3 0.6 -24.5 43.5 -24.5 -12.0
@@ -344,11 +269,10 @@ wire metal5 1.0 25.0 -16.0 25.0 -11.0
 stack 25.0 -11.0 4 5
 wire metal4 0.6 25.0 -11.0 55.8 -11.0
 wire metal3 0.6 55.8 26.4 55.8 -11.0
-via 3 55.6 -11.2 56.0 -10.8
+via 3 55.8 -11 0.4 0.4 0.06
 
 # steering capacitor
-device csteer cap_cmim {w 26 l 26 doports 0}
-place csteer xcs -25.95 -29.6
+place [device cap_cmim {w 26 l 26}] xcs -25.95 -29.6
 wire metal5 1.0 -20.0 -16.0 -20.0 -8.5
 stack -20.0 -8.5 4 5
 
@@ -392,14 +316,14 @@ wire metal4 0.6 -31.0 -5.0 -31.0 -8.5
 # vdd in the left block
 wire metal3 0.4 -44.5 44.5 -44.5 17.0
 wire metal3 0.4 -33.5 44.5 -33.5 17.0
-foreach x {-44.5 -33.5} { via 3 [expr {$x - 0.15}] 44.35 [expr {$x + 0.15}] 44.65 }
+foreach x {-44.5 -33.5} { via 3 $x 44.5 0.3 0.3 0.06 }
 foreach {x y} [list [lindex $pu 0] 36.0 [lindex $pf 0] 17.0] {
     wire metal4 0.4 -44.5 $y $x $y
-    via 3 -44.65 [expr {$y - 0.15}] -44.35 [expr {$y + 0.15}]
+    via 3 -44.5 $y 0.3 0.3 0.06
 }
 foreach {x y} [list [lindex $pd 0] 37.0 [lindex $pinv 0] 17.0] {
     wire metal4 0.4 -33.5 $y $x $y
-    via 3 -33.65 [expr {$y - 0.15}] -33.35 [expr {$y + 0.15}]
+    via 3 -33.5 $y 0.3 0.3 0.06
 }
 foreach y {41.5 19.5} {
     rect metal1 -44.7 [expr {$y - 0.26}] -41.9 [expr {$y + 0.26}]
@@ -408,11 +332,11 @@ foreach y {41.5 19.5} {
 
 # vss in the left block
 wire metal3 0.4 -45.5 -8.5 -45.5 26.0
-via 3 -45.65 -8.65 -45.35 -8.35
+via 3 -45.5 -8.5 0.3 0.3 0.06
 wire metal4 0.4 -45.5 26.0 [lindex $nv 0] 26.0
-via 3 -45.65 25.85 -45.35 26.15
+via 3 -45.5 26 0.3 0.3 0.06
 wire metal3 0.4 -34.5 26.0 -34.5 8.9
-via 3 -34.65 25.85 -34.35 26.15
+via 3 -34.5 26 0.3 0.3 0.06
 rect metal1 -34.7 8.64 -32.9 9.16
 stack -34.5 8.9 1 3
 wire metal3 0.4 -34.5 11.0 [lindex $ninv 0] 11.0
@@ -422,13 +346,13 @@ stack -45.5 22.8 1 3
 # nu: mirror node of the load reference
 wire metal3 0.4 [lindex $pu 2] 36.0 -37.81 26.0 [lindex $nu 2] 26.0
 wire metal4 0.4 [lindex $nu 4] [lindex $nu 5] [lindex $nv 4] [lindex $nv 5]
-via 3 -37.96 27.95 -37.66 28.25
+via 3 -37.81 28.1 0.3 0.3 0.06
 wire metal3 0.4 -37.81 26.0 -37.81 28.1
 
 # vblr: pmos diode, mirror output and the top of rb
 wire metal3 0.4 [lindex $pd 2] 37.0 -29.4 37.0 -29.4 26.0 [lindex $nv 2] 26.0
 wire metal4 0.4 [lindex $pd 4] [lindex $pd 5] -29.4 [lindex $pd 5]
-via 3 -29.55 [expr {[lindex $pd 5] - 0.15}] -29.25 [expr {[lindex $pd 5] + 0.15}]
+via 3 -29.4 [lindex $pd 5] 0.3 0.3 0.06
 wire metal3 0.4 -29.4 37.0 -29.4 [rend 95 0.0 1]
 wire metal2 0.4 -29.4 [rend 95 0.0 1] -48.0 [rend 95 0.0 1]
 stack -29.4 [rend 95 0.0 1] 2 3
@@ -466,10 +390,10 @@ wire metal4 0.4 -53.0 7.0 [lindex $poff 4] 7.0 [lindex $poff 4] [lindex $poff 5]
 
 # divider ends on vdd and vss
 wire metal3 0.4 -53.0 44.5 -53.0 [rend 110 0.0 1]
-via 3 -53.15 44.35 -52.85 44.65
+via 3 -53 44.5 0.3 0.3 0.06
 stack -53.0 [rend 110 0.0 1] 2 3
 wire metal3 0.6 -58.0 -8.5 -58.0 [rend 110 0.0 1]
-via 3 -58.2 -8.7 -57.8 -8.3
+via 3 -58 -8.5 0.4 0.4 0.06
 stack -58.0 [rend 110 0.0 1] 2 3
 wire metal2 0.4 -58.0 [rend 110 0.0 1] -55.5 [rend 110 0.0 1]
 
@@ -495,7 +419,5 @@ wire metal3 0.4 -29.25 -5.0 -25.5 -5.0 -25.5 [rend 7.4 3.0 -1]
 stack -25.5 [rend 7.4 3.0 -1] 2 3
 
 # write
-select top cell
-file mkdir build/layout
-gds write build/layout/tia.gds
+write_gds tia
 quit -noprompt

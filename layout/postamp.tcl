@@ -94,9 +94,10 @@ set ring_mid [expr {[top $xt2] + $margin}]
 set low_y [expr {$ring_mid - 0.42}]
 set load_y [expr {$ring_mid + 1.35}]
 set load_pitch [expr {[width $res] + 1.5}]
-set load(xr1) [expr {$x_s1p - 1.8 - [width $res]/2}]
+set res_pad [expr {[width $res] - 0.4}]
+set load(xr1) [expr {$x_s1p - 0.8 - [width $res]}]
 set load(xr2) [expr {$load(xr1) - $load_pitch}]
-set load(xr3) [expr {$x_t2 - 1.8 - [width $res]/2}]
+set load(xr3) [expr {$x_t2 - 0.8 - [width $res]}]
 set load(xr4) [expr {$load(xr3) - $load_pitch}]
 foreach name {xr1 xr2 xr3 xr4} {
     place $res $name [expr {$load($name) - [width $res]/2}] $load_y ll
@@ -262,8 +263,7 @@ hline metal3 [expr {[gate_x $xbn 0] - 0.3}] [expr {$ring_right - 0.6}] $y_vbn 0.
 # Loads: vdd across the top heads; the right load of each pair leaves at its head, the left one
 # is brought down on metal2 below the tap p strip so that the two runs do not cross. The right
 # load goes to the farther strap, which evens out the lengths of the two outputs.
-set res_pad [expr {[width $res] - 0.4}]
-hline metal3 [expr {$load(xr2) - 1.0}] [expr {$x_vdd + 0.3}] $head_high 0.5
+hline metal3 [expr {$load(xr2) - $res_pad/2 - 0.2}] [expr {$x_vdd + 0.3}] $head_high 0.5
 foreach name {xr1 xr2 xr3 xr4} {
     via 2 $load($name) $head_high $res_pad 0.2
 }
@@ -271,7 +271,7 @@ via 3 $x_vdd $head_high
 vline metal4 $x_vdd [expr {$ntap_y - 0.2}] [expr {$head_high + 0.25}] 0.6
 foreach {name x_strap} [list xr1 $x_s1n xr3 $x_outn] {
     via 2 $load($name) $head_low $res_pad 0.2
-    hline metal3 [expr {$load($name) - 0.9}] [expr {$x_strap + 0.3}] $head_low 0.5
+    hline metal3 [expr {$load($name) - $res_pad/2 - 0.1}] [expr {$x_strap + 0.3}] $head_low 0.5
     via 3 $x_strap $head_low
 }
 foreach {name x_strap} [list xr2 $x_s1p xr4 $x_outp] {
@@ -288,7 +288,7 @@ vline metal4 $x_outp [expr {$y_outp - 0.2}] [expr {$low_y + 0.15}] 0.6
 vline metal4 $x_outn [expr {$y_outn - 0.2}] [expr {$head_low + 0.25}] 0.6
 
 # Ports, and names for the inner nets that the testbenches probe
-pin vdd metal3 [expr {$load(xr1) + 1.75}] $head_high
+pin vdd metal3 [expr {$load(xr1) + $res_pad/2 + 0.95}] $head_high
 pin vss metal3 0.6 $y_vss_tail1
 pin inp metal4 $x_inp [expr {($y_inp_top + $y_inp_bottom)/2}]
 pin inn metal3 [expr {[right $dev(xm2a)] - 0.35}] [expr {($y_inn_low + $y_inn_high)/2}]

@@ -81,7 +81,7 @@ for {set row 0} {$row < 6} {incr row} {
             rect metal1 [expr {$x - 0.35}] [expr {$y - 1.26}] [expr {$x + 0.35}] [expr {$y + 1.25}]
         } else {
             set kind [string index [lindex $pattern [expr {4 - $row}]] [expr {$col - 1}]]
-            place npn13G2 $prefix($kind)[lindex $units $count($kind)] $x $y
+            lappend unit_boxes($kind) [place npn13G2 $prefix($kind)[lindex $units $count($kind)] $x $y]
             incr count($kind)
             # collector and base jogs to their tracks
             set yc [expr {$y + [track $kind c $row]}]
@@ -95,6 +95,10 @@ for {set row 0} {$row < 6} {incr row} {
         via 2 $x $y 1 1 0.06
     }
 }
+
+# main and replica units share one centroid
+lassign [centroid $unit_boxes(A)] ax ay
+require_centre "npn array replica" $unit_boxes(B) $ax $ay 0.001
 
 # vss columns and bars, substrate ties above and below
 for {set col 0} {$col < 6} {incr col} {
@@ -146,9 +150,19 @@ foreach kind {A B} {
 pin base metal3 $bus(A,b) -3.5
 pin rbase metal3 $bus(B,b) -3.5
 
+# rppd column at the left edge, 2 um apart, with the divider's vss strap outside it
+set rb_l 95
+set rg_l 110
+set x_rb -48.0
+set column_pitch [expr {[width [device rppd {w 0.5 l 95 bar 0 guard 0}]] + 2.0}]
+set x_rs [expr {$x_rb - $column_pitch}]
+set x_rg1 [expr {$x_rs - $column_pitch}]
+set x_rg2 [expr {$x_rg1 - $column_pitch}]
+set x_column_vss [expr {$x_rg2 - $column_pitch}]
+
 # power rails: vdd over the core, vss under it
-wire metal4 1.0 -53.0 44.5 57.3 44.5
-wire metal4 1.0 -58.0 -8.5 78.0 -8.5
+wire metal4 1.0 $x_rg1 44.5 57.3 44.5
+wire metal4 1.0 $x_column_vss -8.5 78.0 -8.5
 foreach x {0 16.75 33.5} {
     wire metal3 1.2 $x -5.9 $x -8.5
     via 3 $x -8.5 0.6 0.6 0.06
@@ -157,17 +171,23 @@ pin vdd metal4 0.0 44.5
 pin vss metal4 10.0 -8.5
 
 # main (s = -1) and replica (s = 1) amplifiers beside the array
-foreach s {-1 1} name {1 2} {
+set load_l 0.5
+set load_nf 12
+set rf_l 18.9
+# The feedback resistor sits 1.95 um outside the base bus, and the load and feedback capacitor
+# 7.5 um outside the resistor, so both follow the array's width.
+foreach s {-1 1} name {1 2} kind {A B} {
     set in [expr {-$s}]
-    set xl [expr {$xc + $s * 32.75}]
-    set xr [expr {$xc + $s * 25.25}]
-    set xb [expr {$xc + $s * 21.3}]
+    set xb $bus($kind,c)
+    set xr [expr {$bus($kind,b) + $s * 1.95}]
+    set xl [expr {$xr + $s * 7.5}]
+    set x_load($kind) $xl
 
     # load, twelve 10 um fingers with odd strips as drain and even strips as source
-    set pload [device sg13_lv_pmos {w 10 l 0.5 nf 12 conn_gates 1 botc 0 viagate 0 viasrc 0 viadrn 0}]
+    set pload [device sg13_lv_pmos [list w 10 l $load_l nf $load_nf conn_gates 1 botc 0 viagate 0 viasrc 0 viadrn 0]]
     place $pload xpl$name $xl 31.0
-    for {set k 0} {$k <= 12} {incr k} {
-        set x [expr {$xl - 5.28 + 0.88 * $k}]
+    for {set k 0} {$k <= $load_nf} {incr k} {
+        set x [expr {$xl + ($k - $load_nf/2.0) * ($load_l + 0.38)}]
         set y [expr {$k % 2 ? 27.1 : 26.4}]
         via 1 $x $y 0.2 0.2 0.06
     }
@@ -191,11 +211,11 @@ foreach s {-1 1} name {1 2} {
     via 3 [expr {$xl - 6.3 * $in}] 44.5 0.4 0.4 0.06
 
     # feedback resistor
-    resistor xrf$name 1 18.9 $xr 13.0
-    stack $xr [rend 18.9 13.0 1] 2 4
-    wire metal4 0.4 $xr [rend 18.9 13.0 1] $xb [rend 18.9 13.0 1]
-    via 3 $xb [rend 18.9 13.0 1] 0.3 0.3 0.06
-    stack $xr [rend 18.9 13.0 -1] 2 4
+    resistor xrf$name 1 $rf_l $xr 13.0
+    stack $xr [rend $rf_l 13.0 1] 2 4
+    wire metal4 0.4 $xr [rend $rf_l 13.0 1] $xb [rend $rf_l 13.0 1]
+    via 3 $xb [rend $rf_l 13.0 1] 0.3 0.3 0.06
+    stack $xr [rend $rf_l 13.0 -1] 2 4
 
     # feedback capacitor: top plate to the collector bus, bottom plate to the input
     place [device cap_cmim {w 6 l 6}] xcf$name $xl 13.0
@@ -208,11 +228,17 @@ foreach s {-1 1} name {1 2} {
     wire metal4 0.4 $xl 7.4 $xl 3.0 $xr 3.0
 }
 
+# ref filter: two equal MIM units side by side over the core, centred on the array and 2.9 um
+# above the vdd rail
+set cfilter [device cap_cmim {w 58 l 58}]
+set filter_gap 1.8
+set filter_bottom 47.4
+
 # replica output through the 20 kOhm filter resistor to ref. Its ref end stays just below the
 # filter capacitor, because a via stack under the MIM would meet the bottom plate on Metal5.
 set rr_l 38
 set rr_x 60.0
-set rr_y [expr {46.0 - $rr_l / 2.0 - 0.24}]
+set rr_y [expr {$filter_bottom - 1.4 - $rr_l / 2.0 - 0.24}]
 resistor xrr 0.5 $rr_l $rr_x $rr_y
 set rr_low [rend $rr_l $rr_y -1]
 
@@ -231,56 +257,68 @@ wire metal2 0.4 $run_end $rr_low $rr_x $rr_low
 output_run $bus(A,c) [expr {2 * $xc - $run_end}] $rr_low
 pin out metal3 [expr {2 * $xc - $run_end}] $rr_low
 
-# ref filter, two 58 um units with their top plates joined on TopMetal1
-set cfilter [device cap_cmim {w 58 l 58}]
-place $cfilter xcr1 -13.75 77.0
-place $cfilter xcr2 47.25 77.0
-rect metal6 14.0 74.0 19.5 80.0
+# The top plates are joined on TopMetal1 across the gap, 1.85 um into each plate; ref lands on
+# the right unit's plate and the bottom plates drop to the vss bar above the array.
+lassign [place $cfilter xcr1 [expr {$xc - $filter_gap/2 - [width $cfilter]}] $filter_bottom ll] x1 y1 x2 y2
+lassign [place $cfilter xcr2 [expr {$xc + $filter_gap/2}] $filter_bottom ll] x3 y3 x4 y4
+set filter_mid [expr {($y1 + $y2)/2}]
+rect metal6 [expr {$x2 - 1.85}] [expr {$filter_mid - 3.0}] [expr {$x3 + 1.85}] [expr {$filter_mid + 3.0}]
 set rr_high [rend $rr_l $rr_y 1]
 stack $rr_x $rr_high 2 6
-rect metal6 [expr {$rr_x - 0.9}] $rr_high [expr {$rr_x + 0.9}] 50.0
+rect metal6 [expr {$rr_x - 0.9}] $rr_high [expr {$rr_x + 0.9}] [expr {$filter_bottom + 2.6}]
 pin ref metal3 $rr_x $rr_high
-foreach x {10.0 23.5} {
-    wire metal5 1.0 $x 47.4 $x 41.9
-    stack $x 41.9 3 5
+set vss_bar [expr {$top + 2.6}]
+foreach x [list [expr {$xc - 6.75}] [expr {$xc + 6.75}]] {
+    wire metal5 1.0 $x $filter_bottom $x $vss_bar
+    stack $x $vss_bar 3 5
 }
 
+# MIM row below the core, tops 7.5 um under the vss rail and 2 um apart: steering capacitor,
+# load gate filter, detector dummy. Each top plate is reached by a TopMetal1 tab 1.3 um deep,
+# each bottom plate by a Metal5 strap from its top edge.
+set caps_top -16.0
+set caps_gap 2.0
+set x_cap -39.55
+foreach {name size} {xcs 26 xcb 40 xcd 39} {
+    set cell [device cap_cmim [list w $size l $size]]
+    place $cell $name $x_cap [expr {$caps_top - [height $cell]}] ll
+    set x_cap [expr {$x_cap + [width $cell] + $caps_gap}]
+}
+set tab_bottom [expr {$caps_top - 1.3}]
+
 # replica input: detector dummy below the core, fed down from the replica feedback pair
-place [device cap_cmim {w 39 l 39}] xcd 52.95 -36.1
-wire metal4 0.4 [expr {$xc + 32.75}] 3.0 57.0 3.0
+wire metal4 0.4 $x_load(B) 3.0 57.0 3.0
 stack 57.0 3.0 3 4
 wire metal3 0.6 57.0 3.0 57.0 -13.6
 stack 57.0 -13.6 3 6
-rect metal6 56.0 -17.3 58.0 -12.6
+rect metal6 56.0 $tab_bottom 58.0 -12.6
 pin ithr metal3 57.0 -5.0
-wire metal5 1.0 40.0 -16.0 40.0 -8.5
+wire metal5 1.0 40.0 $caps_top 40.0 -8.5
 stack 40.0 -8.5 4 5
 
 # load gate filter: top plate on vbl, bottom plate on vdd
-place [device cap_cmim {w 40 l 40}] xcb 10.25 -36.6
-wire metal2 0.4 -24.5 43.5 [expr {$xc + 32.75}] 43.5
+wire metal2 0.4 -24.5 43.5 $x_load(B) 43.5
 stack -24.5 43.5 2 3
 wire metal3 0.6 -24.5 43.5 -24.5 -12.0
 stack -24.5 -12.0 3 4
 wire metal4 0.4 -24.5 -12.0 -5.0 -12.0
 stack -5.0 -12.0 4 6
-rect metal6 -6.0 -17.3 -4.0 -11.1
-wire metal5 1.0 25.0 -16.0 25.0 -11.0
+rect metal6 -6.0 $tab_bottom -4.0 -11.1
+wire metal5 1.0 25.0 $caps_top 25.0 -11.0
 stack 25.0 -11.0 4 5
 wire metal4 0.6 25.0 -11.0 55.8 -11.0
 wire metal3 0.6 55.8 26.4 55.8 -11.0
 via 3 55.8 -11 0.4 0.4 0.06
 
 # steering capacitor
-place [device cap_cmim {w 26 l 26}] xcs -25.95 -29.6
-wire metal5 1.0 -20.0 -16.0 -20.0 -8.5
+wire metal5 1.0 -20.0 $caps_top -20.0 -8.5
 stack -20.0 -8.5 4 5
 
 # long rppd column on the left: vbl/vblr, gon/enb, goff divider
-resistor xrb 0.5 95 -48.0 0.0
-resistor xrs 0.5 95 -50.5 0.0
-resistor xrg1 0.5 110 -53.0 0.0
-resistor xrg2 0.5 110 -55.5 0.0
+resistor xrb 0.5 $rb_l $x_rb 0.0
+resistor xrs 0.5 $rb_l $x_rs 0.0
+resistor xrg1 0.5 $rg_l $x_rg1 0.0
+resistor xrg2 0.5 $rg_l $x_rg2 0.0
 
 # load reference
 set pu [mos xpu sg13_lv_pmos 8 2 -40.0 36.0 bottom {4 3 4}]
@@ -353,9 +391,9 @@ wire metal3 0.4 -37.81 26.0 -37.81 28.1
 wire metal3 0.4 [lindex $pd 2] 37.0 -29.4 37.0 -29.4 26.0 [lindex $nv 2] 26.0
 wire metal4 0.4 [lindex $pd 4] [lindex $pd 5] -29.4 [lindex $pd 5]
 via 3 -29.4 [lindex $pd 5] 0.3 0.3 0.06
-wire metal3 0.4 -29.4 37.0 -29.4 [rend 95 0.0 1]
-wire metal2 0.4 -29.4 [rend 95 0.0 1] -48.0 [rend 95 0.0 1]
-stack -29.4 [rend 95 0.0 1] 2 3
+wire metal3 0.4 -29.4 37.0 -29.4 [rend $rb_l 0.0 1]
+wire metal2 0.4 -29.4 [rend $rb_l 0.0 1] $x_rb [rend $rb_l 0.0 1]
+stack -29.4 [rend $rb_l 0.0 1] 2 3
 
 # vbp
 wire metal4 0.4 [lindex $pu 4] [lindex $pu 5] -46.5 [lindex $pu 5]
@@ -372,36 +410,36 @@ wire metal4 0.4 [lindex $pinv 2] 17.0 -27.0 17.0
 stack -27.0 17.0 3 4
 wire metal3 0.4 -27.0 17.0 -27.0 46.5
 stack -27.0 46.5 2 3
-wire metal2 0.4 -27.0 46.5 -50.5 46.5 -50.5 [rend 95 0.0 1]
+wire metal2 0.4 -27.0 46.5 $x_rs 46.5 $x_rs [rend $rb_l 0.0 1]
 
 # gon: pull-up drain, on-gate, steering capacitor and the bottom of rs
-wire metal3 0.4 [lindex $pf 2] 17.0 [lindex $pf 2] 5.6 [lindex $pon 4] 5.6 -43.0 5.6 -43.0 -40.0 -50.5 -40.0 -50.5 [rend 95 0.0 -1]
-stack -50.5 [rend 95 0.0 -1] 2 3
+wire metal3 0.4 [lindex $pf 2] 17.0 [lindex $pf 2] 5.6 [lindex $pon 4] 5.6 -43.0 5.6 -43.0 -40.0 $x_rs -40.0 $x_rs [rend $rb_l 0.0 -1]
+stack $x_rs [rend $rb_l 0.0 -1] 2 3
 wire metal3 0.4 -43.0 -13.6 -37.5 -13.6
 stack -37.5 -13.6 3 6
-rect metal6 -38.5 -17.3 -36.5 -12.6
+rect metal6 -38.5 $tab_bottom -36.5 -12.6
 
 # goff: divider tap to the off-gate
-wire metal2 0.4 -53.0 [rend 110 0.0 -1] -55.5 [rend 110 0.0 -1]
-stack -53.0 [rend 110 0.0 -1] 2 3
-wire metal3 0.4 -53.0 [rend 110 0.0 -1] -53.0 7.0
-stack -53.0 7.0 3 4
-wire metal4 0.4 -53.0 7.0 [lindex $poff 4] 7.0 [lindex $poff 4] [lindex $poff 5]
+wire metal2 0.4 $x_rg1 [rend $rg_l 0.0 -1] $x_rg2 [rend $rg_l 0.0 -1]
+stack $x_rg1 [rend $rg_l 0.0 -1] 2 3
+wire metal3 0.4 $x_rg1 [rend $rg_l 0.0 -1] $x_rg1 7.0
+stack $x_rg1 7.0 3 4
+wire metal4 0.4 $x_rg1 7.0 [lindex $poff 4] 7.0 [lindex $poff 4] [lindex $poff 5]
 
 # divider ends on vdd and vss
-wire metal3 0.4 -53.0 44.5 -53.0 [rend 110 0.0 1]
-via 3 -53 44.5 0.3 0.3 0.06
-stack -53.0 [rend 110 0.0 1] 2 3
-wire metal3 0.6 -58.0 -8.5 -58.0 [rend 110 0.0 1]
-via 3 -58 -8.5 0.4 0.4 0.06
-stack -58.0 [rend 110 0.0 1] 2 3
-wire metal2 0.4 -58.0 [rend 110 0.0 1] -55.5 [rend 110 0.0 1]
+wire metal3 0.4 $x_rg1 44.5 $x_rg1 [rend $rg_l 0.0 1]
+via 3 $x_rg1 44.5 0.3 0.3 0.06
+stack $x_rg1 [rend $rg_l 0.0 1] 2 3
+wire metal3 0.6 $x_column_vss -8.5 $x_column_vss [rend $rg_l 0.0 1]
+via 3 $x_column_vss -8.5 0.4 0.4 0.06
+stack $x_column_vss [rend $rg_l 0.0 1] 2 3
+wire metal2 0.4 $x_column_vss [rend $rg_l 0.0 1] $x_rg2 [rend $rg_l 0.0 1]
 
 # vbl at the bottom of rb into the load gate capacitor
-stack -48.0 [rend 95 0.0 -1] 2 4
-wire metal4 0.4 -48.0 [rend 95 0.0 -1] -11.3 [rend 95 0.0 -1]
-stack -11.3 [rend 95 0.0 -1] 4 6
-rect metal6 -12.2 [expr {[rend 95 0.0 -1] - 1.0}] -8.0 [expr {[rend 95 0.0 -1] + 1.0}]
+stack $x_rb [rend $rb_l 0.0 -1] 2 4
+wire metal4 0.4 $x_rb [rend $rb_l 0.0 -1] -11.3 [rend $rb_l 0.0 -1]
+stack -11.3 [rend $rb_l 0.0 -1] 4 6
+rect metal6 -12.2 [expr {[rend $rb_l 0.0 -1] - 1.0}] -8.0 [expr {[rend $rb_l 0.0 -1] + 1.0}]
 
 # iref: both sources and the well tie
 wire metal3 0.4 [lindex $pon 0] 3.0 [lindex $pon 0] 0.5 [lindex $poff 0] 0.5 [lindex $poff 0] 3.0
@@ -409,7 +447,7 @@ stack -36.0 0.5 1 3
 pin iref metal3 -36.0 0.5
 
 # in: main input to the on-switch
-wire metal4 0.4 [lindex $pon 2] 3.0 [expr {$xc - 32.75}] 3.0
+wire metal4 0.4 [lindex $pon 2] 3.0 $x_load(A) 3.0
 pin in metal4 -20.0 3.0
 
 # dum and dumb: off branch

@@ -297,7 +297,9 @@ Layout
 
 The TIA cell and the post-amplifier are drawn by the Magic scripts ``layout/tia.tcl`` and
 ``layout/postamp.tcl`` from the PDK's device generators, and every row above runs on their
-extracted netlists (capacitance only). The other blocks are still simulated as schematics.
+extracted netlists (capacitance only). The bias is drawn too (``layout/bias.tcl``) and is signed
+off on its own extracted netlist, but the channel's rows still take it as a schematic, as they
+do the other blocks.
 
 The TIA's sixteen npn units sit in a 4 by 4 common-centroid array (rows ABBA, BAAB, BAAB, ABBA,
 A main and B replica) inside a ring of twenty dummies, with the two PMOS loads and the two Rf and
@@ -334,13 +336,64 @@ differential gain at 1 MHz of 13.4 to 16.4 dB over the four corners, lowest at s
 12 dB is required). The extraction holds 286 fF of wiring capacitance, most of it on ``vss`` and
 on the tails' gate rows (``vbt``, 149 fF).
 
+The bias pair is a 3 by 3 array of 25u/1u units of five fingers, with ``xn1`` at the centre and
+the eight ``xn2`` units around it, inside a ring of sixteen dummies of the same size with every
+terminal on ``vss``. The script computes the centroid of the ``xn2`` units from its own
+placement and stops before it writes the GDS if that lies more than 0.005 um (one grid step)
+from the centre of ``xn1``. It prints 0.0000 um. Each row of units has metal3 tracks for
+``n2d``, the ``xn1`` drains (``nc``), ``src`` and ``vss``, with the ``nc`` gate line over the top
+pads, and metal4 straps right of the array join the rows. The 48 um rppd stands beside the
+straps with ``src`` at its lower head and ``vss`` at its upper one. The column on the right holds
+the cascode ``xncas`` and the small NMOS at the bottom, the PMOS row and the long pull-up ``xps``
+in one n-well above them, and the 10 by 10 um MIM capacitor on top. Every PMOS drain strip
+carries a metal4 lane down to the NMOS that it meets, and ``vbp``, ``vbn`` and ``ithr`` leave on
+their lanes at the top edge, ``vdd`` on metal3 at the right edge and ``vss`` at the left. The
+cell is about 71 by 51 um (3,652 um2), and the resistor sets its height.
+
+The start-up testbench reads the currents of ``xnk`` and ``xps`` from replicas, because
+extraction renumbers the devices of the bias. Each replica is the kit device at the same size in
+the testbench, with its terminals driven by copies of the bias node voltages, and loads no node
+of the bias. On the schematic at tt the replicas give the same figures as the devices
+themselves did (0.245 nA in ``xnk``, 288 nA in ``xps``, settling 0 us). The deck includes the
+other four schematics, so the same file runs in the channel's configuration and in
+``signoff/bias.toml``, where only the bias is extracted.
+
+Its own configuration (``signoff run signoff/bias.toml``, commit f3a869a, 2026-12-21 15:42 UTC)
+passed DRC and LVS and ran the start-up testbench on the extracted cell at the four corners, with
+supply ramps of 1 us and 100 us. The bias settled within 2% of its final current at most 0.062 us
+after the supply reached 90% (at most 1 us is required). Where it had settled before the supply
+reached 90%, the testbench gives 0.
+
+.. list-table:: Bias settling after the supply reaches 90%, extracted cell (same run)
+   :header-rows: 1
+
+   * - Corner
+     - 1 us ramp (us)
+     - 100 us ramp (us)
+   * - tt
+     - 0
+     - 0
+   * - ss_hot
+     - 0.062
+     - 0
+   * - ss_cold
+     - 0.054
+     - 0
+   * - ff_cold
+     - 0
+     - 0
+
+The extraction holds 180 fF of wiring capacitance, 79 fF of it on ``nc``, which runs over the
+whole array. The bias adds no pair to the ``matched`` testbench, because its 1:8 ratio is set at
+DC and its two branches carry unequal loads by design (``nc`` 79 fF against 50 fF on ``n2d``).
+
 Magic writes the rppd bodies without EXTBlock (111/0), and its mask-hint property for that layer
 gave a GDS that changed with the environment of the build. ``make layout`` therefore draws
 EXTBlock after Magic with a KLayout pass (``scripts/extblock.py``). The pass finds each rppd body
 as PolyRes under SalBlock and pSD, removes any EXTBlock already there, and draws one box over the
 resistor's poly grown by 0.18 um and its SalBlock. The build then fails, and deletes the GDS,
 unless every body has its own shape and the number of shapes equals the number of rppd devices
-in the block's schematic (eight in the TIA, four in the post-amplifier).
+in the block's schematic (eight in the TIA, four in the post-amplifier, one in the bias).
 
 The extracted TIA holds every device of the schematic, the twenty dummy npns with all terminals
 on ``vss`` (LVS drops them), and the wiring capacitance of each net. The npns carry only their
@@ -385,6 +438,17 @@ About 15 fF was estimated for ``out`` before the cell was drawn.
 .. figure:: postamp_quad.png
 
    The cross-quad with its alternated output tracks, between the two tails (same run).
+
+.. figure:: bias_layout.png
+
+   The bias: the pair array with its dummies, the rppd, and the column with the cascode, the
+   start-up devices, the PMOS row and the MIM capacitor (``scripts/layout_png.py`` as ``make
+   layout-plots`` calls it, layout of commit f3a869a, 2026-12-21 15:42 UTC).
+
+.. figure:: bias_array.png
+
+   The pair array, ``xn1`` at the centre and the dummies around the eight ``xn2`` units (same
+   run).
 
 
 Channel model

@@ -62,9 +62,8 @@ def extblock_boxes(layout):
 
 def add(path):
     layout = read_layout(path)
+    # A block without rppd gets none; check still holds the count to the schematic's
     boxes = extblock_boxes(layout)
-    if not boxes:
-        fail(f"{path} holds no rppd body")
 
     # Shapes that Magic may have written are dropped first, so the result never depends on it
     index = layout.find_layer(db.LayerInfo(*EXTBLOCK))

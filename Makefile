@@ -20,7 +20,7 @@ COSIM_VVP := $(COSIM_DIR)/fait_cal_cosim.vvp
 COSIM_SOURCES := rtl/fait_cal_cosim.sv rtl/fait_cal.sv
 
 # Drawn blocks: one Magic script each, writing build/layout/NAME.gds
-LAYOUT_BLOCKS := tia postamp
+LAYOUT_BLOCKS := tia postamp trim_dac
 LAYOUT_DIR := build/layout
 MAGIC ?= magic
 PYTHON ?= $(or $(PYTHON_EXE),python3)
@@ -118,13 +118,14 @@ characteristics:
 	mv build/characteristics.rst doc/characteristics.rst
 
 # Whole blocks, then their matched arrays (windows in um: the TIA's npn array, the post-amplifier's
-# cross-quad)
+# cross-quad, the trim DAC's unit array)
 layout-plots: layout
 	for block in $(LAYOUT_BLOCKS); do \
 	  $(PYTHON) scripts/layout_png.py $(LAYOUT_DIR)/$$block.gds doc/$${block}_layout.png || exit 1; \
 	done
 	$(PYTHON) scripts/layout_png.py $(LAYOUT_DIR)/tia.gds doc/tia_array.png --window -8 -7.5 42 42.5
 	$(PYTHON) scripts/layout_png.py $(LAYOUT_DIR)/postamp.gds doc/postamp_quad.png --window 0 10.3 21 27.3
+	$(PYTHON) scripts/layout_png.py $(LAYOUT_DIR)/trim_dac.gds doc/trim_dac_array.png --window 1 0 53 32
 
 pending:
 	@echo "Open items (signoff/pending):"

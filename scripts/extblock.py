@@ -78,6 +78,8 @@ def add(path):
         shapes.insert(box)
         corners = box.to_dtype(layout.dbu)
         print("EXTBlock %.3f %.3f %.3f %.3f" % (corners.left, corners.bottom, corners.right, corners.top))
+    if not boxes:
+        print(f"{os.path.basename(path)}: no rppd body, no EXTBlock added")
     layout.write(path)
 
 

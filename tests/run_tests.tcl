@@ -338,6 +338,12 @@ if {![info exists env(PYTHON_EXE)]} {
         "error: no schematic"]
     extblock_test extblock/garbled_schematic correct [list \
         check [list [file join $tests cases extblock_garbled.spice]] 1 "line 4: cannot read 'xr2 rppd'"]
+    extblock_test extblock/no_rppd mos_only [list \
+        add {} 0 "no rppd body, no EXTBlock added" \
+        check [list [file join $tests cases extblock_mos.spice]] 0 "0 EXTBlock shapes, 0 rppd devices"]
+    extblock_test extblock/no_rppd_drawn mos_only [list \
+        add {} 0 "no rppd body, no EXTBlock added" \
+        check [list $pair] 1 "0 EXTBlock shapes against 2 rppd devices"]
 }
 
 # Channel model measurement procs, in their own interpreter

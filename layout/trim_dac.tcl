@@ -38,9 +38,11 @@ set array_rows {
 }
 set centre_row 3
 
-set unit [device sg13_lv_nmos {w 1 l 3.5 nf 1}]
-set half [device sg13_lv_nmos {w 1 l 7 nf 1}]
 set unit_w 1
+set unit_l 3.5
+set half_l 7
+set unit [device sg13_lv_nmos [list w $unit_w l $unit_l nf 1]]
+set half [device sg13_lv_nmos [list w $unit_w l $half_l nf 1]]
 set unit_gap 0.7
 set pitch [expr {[width $unit] + $unit_gap}]
 set unit_h [height $unit]
@@ -59,6 +61,7 @@ set x_centre [expr {$array_left + ($slots_max*$pitch - $unit_gap)/2}]
 set array_bottom [expr {$ring + $margin}]
 set y_centre [expr {$array_bottom + $centre_row*$row_pitch + $unit_h/2}]
 
+# tails that a row holds, in track order from the row up
 proc tail_order {row} {
     set tails {}
     foreach kind {4 3 2 1 0 h} {
@@ -80,7 +83,7 @@ foreach row $array_rows {
     set x [expr {$x_centre - ($slots*$pitch - $unit_gap)/2}]
     foreach kind $row {
         set cell [expr {$kind in {h D} ? $half : $unit}]
-        set l [expr {$kind in {h D} ? 7 : 3.5}]
+        set l [expr {$kind in {h D} ? $half_l : $unit_l}]
         set span [expr {$kind in {h D} ? 2 : 1}]
         # a double slot keeps its neighbours on the unit grid
         set x_device [expr {$x + ($span*$pitch - $unit_gap - [width $cell])/2}]
@@ -107,9 +110,9 @@ set array_right [expr {$x_centre + ($slots_max*$pitch - $unit_gap)/2}]
 set array_top [expr {$array_bottom + ([llength $array_rows] - 1)*$row_pitch + $unit_h}]
 
 # Centroids
-# Every bit is placed point-symmetric about the centre on the database grid, so any offset
-# beyond one grid step (5 nm) is a placement error. The half-unit cell cannot share the
-# centre with bit 0 and sits one row above it, so it is allowed that row pitch more.
+# Every bit is mirrored about both centre lines on the 5 nm database grid, so any offset beyond
+# one grid step is a placement error. The half-unit cell cannot share the centre with bit 0 and
+# sits one row above it, so it is allowed that row pitch on top.
 set grid 0.005
 foreach bit {0 1 2 3 4} {
     set boxes {}
@@ -146,6 +149,7 @@ proc drain_to {dev row_index track} {
     via 3 $x $y_track
 }
 
+# vss and vbn lines
 set row_index 0
 foreach row $array_rows {
     set y [expr {$array_bottom + $row_index*$row_pitch}]
@@ -160,6 +164,8 @@ foreach row $array_rows {
     }
     incr row_index
 }
+
+# devices onto them
 foreach dummy_entry $dummies {
     lassign $dummy_entry dev row_index
     dummy $dev [band_vss $dev]
@@ -182,14 +188,17 @@ foreach tail $tails {
     set x_strap [expr {$x_strap + $strap_pitch}]
 }
 
-# Inverter device without strip vias, which the kit's cells at these widths place too close to
-# the gate contacts. The nmos gate contacts are moved out for Metal1 space to the strips, and
-# both gate pads are lengthened for Metal2 area, as mos does.
-proc driver_mos {name kind x y w params} {
-    set cell [device $kind [dict merge [list w $w l 0.13 nf 1 viasrc 0 viadrn 0] $params]]
+# Inverter devices are drawn without strip vias, because at these widths the generator puts
+# them too close to the gate contacts, and the strips are wired on metal1. The nmos gate
+# contacts also move out for Metal1 space, and both gate pads are lengthened for Metal2 area.
+set n_params {w 0.3 l 0.13 nf 1 viasrc 0 viadrn 0 gate_to_polycont 0.26}
+set p_params {w 0.6 l 0.13 nf 1 viasrc 0 viadrn 0}
+proc driver_mos {name kind x y params} {
+    set cell [device $kind $params]
     lassign [place $cell $name $x $y ll] x1 y1 x2 y2
-    set inset [expr {([width $cell] - 0.51 - 0.3)/2}]
-    set dev [list [expr {$x + $inset}] $y $w 0.13 1 $x2 $y2]
+    set l [dict get $params l]
+    set inset [expr {([width $cell] - ($l + 0.38) - 0.3)/2}]
+    set dev [list [expr {$x + $inset}] $y [dict get $params w] $l 1 $x2 $y2]
     set gx [gate_x $dev 0]
     rect metal2 [expr {$gx - 0.14}] [expr {$y - 0.225}] [expr {$gx + 0.14}] [expr {$y + 0.295}]
     rect metal2 [expr {$gx - 0.14}] [expr {$y2 - 0.295}] [expr {$gx + 0.14}] [expr {$y2 + 0.225}]
@@ -207,8 +216,8 @@ set x_b [expr {$x_a + [width $steer_cell] + $steer_gap}]
 set x_ptap [expr {$x_b + [width $steer_cell] + 1.2}]
 set x_n [expr {$x_ptap + 0.7}]
 set np_gap 1.1
-set x_p [expr {$x_n + 0.81 + $np_gap}]
-set x_ntap [expr {$x_p + [width [device sg13_lv_pmos {w 0.6 l 0.13 nf 1 viasrc 0 viadrn 0}]] + 0.1}]
+set x_p [expr {$x_n + [width [device sg13_lv_nmos $n_params]] + $np_gap}]
+set x_ntap [expr {$x_p + [width [device sg13_lv_pmos $p_params]] + 0.1}]
 
 set y $array_bottom
 set y_tail_lines {}
@@ -216,8 +225,8 @@ foreach {bit w} $steer_w {
     set port [expr {$bit eq "h" ? "half" : "b$bit"}]
     set xa [mos xa$bit sg13_lv_nmos $x_a $y $w 0.13 1]
     set xb [mos xb$bit sg13_lv_nmos $x_b $y $w 0.13 1]
-    set xn [driver_mos xn$bit sg13_lv_nmos $x_n $y 0.3 {gate_to_polycont 0.26}]
-    set xp [driver_mos xp$bit sg13_lv_pmos $x_p $y 0.6 {}]
+    set xn [driver_mos xn$bit sg13_lv_nmos $x_n $y $n_params]
+    set xp [driver_mos xp$bit sg13_lv_pmos $x_p $y $p_params]
     set yc [expr {$y + 0.87}]
     lappend ion_points [list [strip_x $xa 0] $yc]
     lappend iop_points [list [strip_x $xb 1] $yc]
@@ -275,19 +284,23 @@ set y_strap_high [expr {max([track_y [lindex $active_rows end] [expr {$tracks_ma
 foreach tail $tails {
     vline metal4 $strap($tail) $y_strap_low $y_strap_high 0.4
 }
+
+# Tail tracks start at the row's left end whatever units they serve, so that each tail has the
+# whole row's length in every row it appears in
 set row_index 0
 foreach row $array_rows {
     if {[info exists track_of($row_index)]} {
         set track 0
         foreach tail $track_of($row_index) {
             set y_track [track_y $row_index $track]
-            hline metal3 [expr {[lindex $row_x($row_index) 0] + 0.0}] [expr {$strap($tail) + 0.2}] $y_track 0.3
+            hline metal3 [lindex $row_x($row_index) 0] [expr {$strap($tail) + 0.2}] $y_track 0.3
             via 3 $strap($tail) $y_track
             incr track
         }
     }
     incr row_index
 }
+
 set y_ion_low [expr {[lindex $ion_points 0 1] - 0.2}]
 vline metal4 [lindex $ion_points 0 0] $y_ion_low [expr {$ring_top + 0.15}] 0.3
 vline metal4 [lindex $iop_points 0 0] $y_ion_low [expr {$ring_top + 0.15}] 0.3

@@ -297,7 +297,9 @@ Layout
 
 The TIA cell and the post-amplifier are drawn by the Magic scripts ``layout/tia.tcl`` and
 ``layout/postamp.tcl`` from the PDK's device generators, and every row above runs on their
-extracted netlists (capacitance only). The other blocks are still simulated as schematics.
+extracted netlists (capacitance only). The trim DAC is drawn too (``layout/trim_dac.tcl``) and
+signed off on its own layout, but the channel's rows still simulate its schematic until the
+channel's configuration takes its layout. The other blocks are still simulated as schematics.
 
 The TIA's sixteen npn units sit in a 4 by 4 common-centroid array (rows ABBA, BAAB, BAAB, ABBA,
 A main and B replica) inside a ring of twenty dummies, with the two PMOS loads and the two Rf and
@@ -385,6 +387,86 @@ About 15 fF was estimated for ``out`` before the cell was drawn.
 .. figure:: postamp_quad.png
 
    The cross-quad with its alternated output tracks, between the two tails (same run).
+
+The trim DAC's 31 unit sources (1u/3.5u, each its own instance) and the half-unit cell (1u/7u)
+sit in one array of five rows inside a ring of dummies, every dummy with all its terminals on
+``vss``. Each bit is mirrored about the centre column and about the centre row, with bit 0 alone
+at the centre, so every bit's centroid falls on the centre. The rows read from the bottom as
+follows (a digit is a unit of that bit, ``h`` the half-unit cell, ``d`` a dummy unit and ``D`` a
+dummy of the half-unit's size)::
+
+    d d d d d d d d d d
+     d 4 3 4 d 4 3 4 d
+    d 3 4 2 D 2 4 3 d
+     d 4 4 1 0 1 4 4 d
+    d 3 4 2 h 2 4 3 d
+     d 4 3 4 d 4 3 4 d
+    d d d d d d d d d d
+
+The half-unit cell cannot share the centre with bit 0, so we put it one row (4.34 um) above it,
+with a dummy of its size in the mirrored place below. The script computes each centroid from its
+own placement and stops before it writes any GDS when a bit is more than one 5 nm grid step off
+the centre, or the half-unit cell more than one row pitch. All five bits come out at 0.0000 um.
+
+Every row has ``vbn`` on the bottom gate pads and ``vss`` across the sources, and each drain
+rises on metal4 to its own bit's metal3 track above the row. A tail track starts at the row's
+left end whatever units it serves, and the six tail straps beside the array are all of one
+length, so a tail's wiring grows with the number of rows it holds. The steering pairs and the
+bit inverters form a column to the right of the straps, one row per bit. The two sources of a
+pair meet on a bridge in the middle, and ``ion`` and ``iop`` leave from the outer strips onto two
+straps of equal length that run up to the top edge, because the DAC must load both
+first-stage outputs of the post-amplifier alike. The bits come in on metal3 at the right edge,
+``vbn`` at the bottom and ``vss`` on the left. The block is about 67 by 30 um (2,030 um2).
+
+.. list-table:: Extracted wiring capacitance of the trim DAC (``signoff extract signoff/trim_dac.toml``, commit e7b99f9)
+   :header-rows: 1
+
+   * - Net
+     - fF
+   * - ``iop``
+     - 7.01
+   * - ``ion``
+     - 7.17
+   * - ``t0``, ``t1``, ``t2``, ``t3``, ``t4``
+     - 15.9, 21.6, 33.4, 59.3, 67.6
+   * - ``th``
+     - 16.9
+
+The ratio of ``ion`` to ``iop`` is 1.023. The DAC's own configuration (``signoff run
+signoff/trim_dac.toml``, commit e7b99f9, 2026-12-21 15:40 UTC, 37 s) passed DRC and LVS, caught
+the planted unit wired to the wrong bit by LVS, and met its one row. That row steps the code from
+01111 to 10000 and back through the logic's output buffers, with the input held halfway between
+the two codes' trip currents, and times how long the post-amplifier's differential output takes
+to stay within a tenth of the step (one LSB, about 0.3 uA at the input) of its final value. The
+logic allows 8 cycles of its 50 MHz clock (160 ns) for this.
+
+.. list-table:: Settling after the MSB code step, extracted trim DAC (same run)
+   :header-rows: 1
+
+   * - Corner
+     - Step at the output (mV)
+     - Settling, worst direction (ns)
+   * - tt
+     - 9.28
+     - 2.11
+   * - ss_hot
+     - 8.95
+     - 2.40
+   * - ss_cold
+     - 7.84
+     - 2.54
+   * - ff_cold
+     - 9.67
+     - 1.90
+
+.. figure:: trim_dac_layout.png
+
+   The trim DAC: the unit array on the left, the tail straps, then the steering pairs and the bit
+   inverters (``scripts/layout_png.py``, commit e7b99f9).
+
+.. figure:: trim_dac_array.png
+
+   The unit array with its tail tracks above each row (same GDS).
 
 
 Channel model

@@ -20,7 +20,7 @@ COSIM_VVP := $(COSIM_DIR)/fait_cal_cosim.vvp
 COSIM_SOURCES := rtl/fait_cal_cosim.sv rtl/fait_cal.sv
 
 # Drawn blocks: one Magic script each, writing build/layout/NAME.gds
-LAYOUT_BLOCKS := tia postamp
+LAYOUT_BLOCKS := tia postamp discriminator
 LAYOUT_DIR := build/layout
 MAGIC ?= magic
 PYTHON ?= $(or $(PYTHON_EXE),python3)

@@ -237,3 +237,13 @@ proc write_gds {cell} {
     file mkdir build/layout
     gds write build/layout/$cell.gds
 }
+
+# added for discriminator
+# MOS as mos draws it, with the generator's bars joining the gate pads of every finger on both
+# sides. Short fingers need them, because separate pads closer than 0.61 um apart break M1.b.
+proc mos_joined {name kind x y w l nf} {
+    set cell [device $kind [list w $w l $l nf $nf conn_gates 1]]
+    lassign [place $cell $name $x $y ll] x1 y1 x2 y2
+    set inset [expr {([width $cell] - $nf*($l + 0.38) - 0.3)/2}]
+    list [expr {$x + $inset}] $y $w $l $nf $x2 $y2
+}

@@ -63,8 +63,11 @@ def extblock_boxes(layout):
 def add(path):
     layout = read_layout(path)
     boxes = extblock_boxes(layout)
+
+    # A block without resistors is left as Magic wrote it; check still counts against the schematic
     if not boxes:
-        fail(f"{path} holds no rppd body")
+        print(f"{path} holds no rppd body, nothing added")
+        return
 
     # Shapes that Magic may have written are dropped first, so the result never depends on it
     index = layout.find_layer(db.LayerInfo(*EXTBLOCK))

@@ -85,7 +85,7 @@ set y_tail_drain [expr {[centre_y $xtail] + 0.45}]
 set y_tail_vss [expr {[centre_y $xtail] - 0.45}]
 
 # Gate joins between the tail and the quad
-set y_inn_join [expr {[top $xtail] + 0.5}]
+set y_inn_join [expr {[top $xtail] + 1.5}]
 set y_inp_join [expr {$y_inn_join + 0.6}]
 
 # Cross-quad, dummies at the row ends: row 1 D A B D above row 2 D B A D.

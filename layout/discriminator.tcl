@@ -34,6 +34,36 @@ proc tie_dummy {dev track} {
     rect metal2 [expr {$x + 0.05}] [expr {$y + $w + 0.2}] [expr {[strip_x $dev $nf] + 0.1}] [expr {$y + $w + 0.735}]
 }
 
+# generator parameters of a device with joined gates
+proc joined {size} {
+    lassign $size w l nf
+    list w $w l $l nf $nf conn_gates 1
+}
+
+# First and last strip that a device's drain (or source) takes. The generator puts a drain on
+# every even strip; a device turned half a turn has them on the strips nf - k instead.
+proc strips {dev role {turned 0}} {
+    set nf [lindex $dev 4]
+    set odd [expr {$role eq "source"}]
+    if {$turned && $nf % 2} {
+        set odd [expr {!$odd}]
+    }
+    set first $odd
+    set last [expr {$nf - ($nf + $odd) % 2}]
+    list [strip_x $dev $first] [strip_x $dev $last]
+}
+
+proc last_gate {dev} { gate_x $dev [expr {[lindex $dev 4] - 1}] }
+
+# connect for a device turned half a turn
+proc connect_turned {dev drain_y source_y side} {
+    if {[lindex $dev 4] % 2} {
+        connect $dev $source_y $drain_y $side
+    } else {
+        connect $dev $drain_y $source_y $side
+    }
+}
+
 # Lower left x of a device whose box ends gap/2 from the axis on one side (-1 left, +1 right)
 proc beside {cell side offset} {
     if {$side < 0} {
@@ -55,9 +85,14 @@ set unit [device sg13_lv_nmos {w 5 l 0.3 nf 1}]
 set tail_cell [device sg13_lv_nmos {w 2 l 1 nf 8}]
 set mirror_cell [device sg13_lv_nmos {w 3 l 0.2 nf 2 conn_gates 1}]
 set invn_cell [device sg13_lv_nmos {w 1 l 0.13 nf 1}]
-set source_cell [device sg13_lv_pmos {w 2.5 l 0.13 nf 4 conn_gates 1}]
-set cross_cell [device sg13_lv_pmos {w 2.5 l 0.13 nf 7 conn_gates 1}]
-set diode_cell [device sg13_lv_pmos {w 2.5 l 0.13 nf 2 conn_gates 1}]
+
+# pmos loads as w per finger, l, nf
+set source {2.5 0.13 4}
+set cross {2.5 0.13 7}
+set diode {2.5 0.13 2}
+set source_cell [device sg13_lv_pmos [joined $source]]
+set cross_cell [device sg13_lv_pmos [joined $cross]]
+set diode_cell [device sg13_lv_pmos [joined $diode]]
 set dummy_cell [device sg13_lv_pmos {w 2.5 l 0.13 nf 1}]
 set invp_cell [device sg13_lv_pmos {w 2 l 0.13 nf 1}]
 
@@ -123,12 +158,12 @@ tap p [expr {$ring_right - $ring}] 0 $ring_right [expr {$ptap_top + $ring}]
 set ntap_bottom [expr {$ptap_top + $ring + 1.4}]
 set pmos_y [expr {$ntap_bottom + $ring + $margin}]
 set xdummyleft [mos xdummyleft sg13_lv_pmos [beside $dummy_cell -1 $dummy_offset] $pmos_y 2.5 0.13 1]
-set xdiodeleft [mos_joined xdiodeleft sg13_lv_pmos [beside $diode_cell -1 $diode_offset] $pmos_y 2.5 0.13 2]
-set xcrossleft [mos_joined xcrossleft sg13_lv_pmos [beside $cross_cell -1 $cross_offset] $pmos_y 2.5 0.13 7]
-set xsourceleft [mos_joined xsourceleft sg13_lv_pmos [beside $source_cell -1 $source_offset] $pmos_y 2.5 0.13 4]
-set xsourceright [mos_joined xsourceright sg13_lv_pmos [beside $source_cell 1 $source_offset] $pmos_y 2.5 0.13 4]
-set xcrossright [mos_joined xcrossright sg13_lv_pmos [beside $cross_cell 1 $cross_offset] $pmos_y 2.5 0.13 7]
-set xdioderight [mos_joined xdioderight sg13_lv_pmos [beside $diode_cell 1 $diode_offset] $pmos_y 2.5 0.13 2]
+set xdiodeleft [mos_joined xdiodeleft sg13_lv_pmos [beside $diode_cell -1 $diode_offset] $pmos_y {*}$diode]
+set xcrossleft [mos_joined xcrossleft sg13_lv_pmos [beside $cross_cell -1 $cross_offset] $pmos_y {*}$cross]
+set xsourceleft [mos_joined xsourceleft sg13_lv_pmos [beside $source_cell -1 $source_offset] $pmos_y {*}$source]
+set xsourceright [mos_joined xsourceright sg13_lv_pmos [beside $source_cell 1 $source_offset] $pmos_y {*}$source]
+set xcrossright [mos_joined xcrossright sg13_lv_pmos [beside $cross_cell 1 $cross_offset] $pmos_y {*}$cross]
+set xdioderight [mos_joined xdioderight sg13_lv_pmos [beside $diode_cell 1 $diode_offset] $pmos_y {*}$diode]
 set xdummyright [mos xdummyright sg13_lv_pmos [beside $dummy_cell 1 $dummy_offset] $pmos_y 2.5 0.13 1]
 set y_pmos [centre_y $xdiodeleft]
 set xinvp [mos xinvp sg13_lv_pmos [beside $invp_cell 1 $invp_offset] [expr {$y_pmos - 1.37}] 2 0.13 1]
@@ -250,18 +285,18 @@ connect $xdiodeleft $y_drain_left $y_vdd_left top
 connect $xcrossleft $y_drain_left $y_vdd_left bottom
 connect $xsourceleft $y_drain_left $y_vdd_left top
 tie_dummy $xdummyleft $y_vdd_left
-# right half: turned half a turn, so the seven-finger device has its drains on the odd strips
-connect $xsourceright $y_drain_right $y_vdd_right bottom
-connect $xcrossright $y_vdd_right $y_drain_right top
-connect $xdioderight $y_drain_right $y_vdd_right bottom
+# right half: turned half a turn
+connect_turned $xsourceright $y_drain_right $y_vdd_right bottom
+connect_turned $xcrossright $y_drain_right $y_vdd_right top
+connect_turned $xdioderight $y_drain_right $y_vdd_right bottom
 tie_dummy $xdummyright $y_vdd_right
 
-hline metal3 [expr {[gate_x $xdiodeleft 0] - 0.15}] [expr {[gate_x $xcrossright 6] + 0.15}] $y_left 0.3
-hline metal3 [expr {[gate_x $xcrossleft 0] - 0.15}] [expr {[gate_x $xdioderight 1] + 0.15}] $y_right 0.3
-hline metal3 [expr {[strip_x $xdiodeleft 0] - 0.2}] [expr {[strip_x $xcrossleft 6] + 0.2}] $y_drain_left 0.3
-hline metal3 [expr {[strip_x $xcrossright 1] - 0.2}] [expr {[strip_x $xdioderight 2] + 0.2}] $y_drain_right 0.3
-hline metal3 0 [expr {[strip_x $xsourceleft 3] + 0.2}] $y_vdd_left 0.3
-hline metal3 [expr {[strip_x $xsourceright 1] - 0.2}] $ring_right $y_vdd_right 0.3
+hline metal3 [expr {[gate_x $xdiodeleft 0] - 0.15}] [expr {[last_gate $xcrossright] + 0.15}] $y_left 0.3
+hline metal3 [expr {[gate_x $xcrossleft 0] - 0.15}] [expr {[last_gate $xdioderight] + 0.15}] $y_right 0.3
+hline metal3 [expr {[lindex [strips $xdiodeleft drain] 0] - 0.2}] [expr {[lindex [strips $xcrossleft drain] 1] + 0.2}] $y_drain_left 0.3
+hline metal3 [expr {[lindex [strips $xcrossright drain 1] 0] - 0.2}] [expr {[lindex [strips $xdioderight drain 1] 1] + 0.2}] $y_drain_right 0.3
+hline metal3 0 [expr {[lindex [strips $xsourceleft source] 1] + 0.2}] $y_vdd_left 0.3
+hline metal3 [expr {[lindex [strips $xsourceright source 1] 0] - 0.2}] $ring_right $y_vdd_right 0.3
 to_tie 0.15 $y_vdd_left
 to_tie [expr {$ring_right - 0.15}] $y_vdd_right
 
@@ -281,8 +316,10 @@ name left metal4 $left_strap(1) [expr {$y_mirror_row}]
 name right metal4 $right_strap(1) [expr {$y_mirror_row}]
 
 # Single-ended stage: the source drains down to the mirror row
-hline metal3 [expr {[strip_x $xsourceleft 0] - 0.2}] [expr {[strip_x $xsourceleft 4] + 0.2}] $y_drain_left 0.3
-hline metal3 [expr {[strip_x $xsourceright 0] - 0.2}] [expr {[strip_x $xsourceright 4] + 0.2}] $y_drain_right 0.3
+lassign [strips $xsourceleft drain] x1 x2
+hline metal3 [expr {$x1 - 0.2}] [expr {$x2 + 0.2}] $y_drain_left 0.3
+lassign [strips $xsourceright drain 1] x1 x2
+hline metal3 [expr {$x1 - 0.2}] [expr {$x2 + 0.2}] $y_drain_right 0.3
 connect $xmirrordiode $y_mirror_drain $y_mirror_vss top
 connect $xmirrorout $y_mirror_drain $y_mirror_vss top
 set y_mirror_gate [pad_y $xmirrordiode top]

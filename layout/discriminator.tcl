@@ -64,7 +64,7 @@ proc connect_turned {dev drain_y source_y side} {
     }
 }
 
-# Lower left x of a device whose box ends gap/2 from the axis on one side (-1 left, +1 right)
+# Lower left x of a device whose box starts offset from the axis on one side (-1 left, +1 right)
 proc beside {cell side offset} {
     if {$side < 0} {
         return [expr {$::axis - $offset - [width $cell]}]
@@ -113,6 +113,10 @@ set left_extent [expr {max($dummy_offset + [width $dummy_cell], $strap_offset(3)
 set right_extent [expr {max($decision_offset + 0.2, $strap_offset(3))}]
 set axis [expr {$ring + $margin + $left_extent}]
 set ring_right [expr {$axis + $right_extent + $margin + $ring}]
+
+# The well overhangs the rings by 0.4, and the side ports run out to its edge
+set cell_left -0.4
+set cell_right [expr {$ring_right + 0.4}]
 
 # Tail, centred on the axis
 set xtail [mos xtail sg13_lv_nmos [expr {$axis - [width $tail_cell]/2}] [expr {$ring + $margin}] 2 1 8]
@@ -181,7 +185,7 @@ tap n 0 $ntap_bottom $ring_right [expr {$ntap_bottom + $ring}]
 tap n 0 $ntap_top $ring_right [expr {$ntap_top + $ring}]
 tap n 0 $ntap_bottom $ring [expr {$ntap_top + $ring}]
 tap n [expr {$ring_right - $ring}] $ntap_bottom $ring_right [expr {$ntap_top + $ring}]
-rect nwell -0.4 [expr {$ntap_bottom - 0.4}] [expr {$ring_right + 0.4}] [expr {$ntap_top + $ring + 0.4}]
+rect nwell $cell_left [expr {$ntap_bottom - 0.4}] $cell_right [expr {$ntap_top + $ring + 0.4}]
 
 # Tail: drains to the track above, sources to vss, gates along the bottom to vbn at the left edge
 hline metal3 [expr {[strip_x $xtail 0] - 0.2}] [expr {[strip_x $xtail 8] + 0.2}] $y_tail_drain 0.3
@@ -190,7 +194,7 @@ to_tie 0.15 $y_tail_vss
 to_tie [expr {$ring_right - 0.15}] $y_tail_vss
 connect $xtail $y_tail_drain $y_tail_vss bottom
 set y_vbn [pad_y $xtail bottom]
-hline metal3 0 [expr {[gate_x $xtail 7] + 0.15}] $y_vbn 0.3
+hline metal3 $cell_left [expr {[gate_x $xtail 7] + 0.15}] $y_vbn 0.3
 
 # Quad rows: drains at the centre +1.2, tail -0.2, dummies' vss -1.4. Each half's drain runs
 # out to a strap on its own side in row 1 and on the far side in row 2, so the two diagonals
@@ -312,8 +316,8 @@ foreach row {1 2} {
     strap $left_strap($row) $row_drain($row) $y_left [list $row_drain($row) $y_left]
     strap $right_strap($row) $row_drain($row) $y_left [list $row_drain($row) $y_right]
 }
-name left metal4 $left_strap(1) [expr {$y_mirror_row}]
-name right metal4 $right_strap(1) [expr {$y_mirror_row}]
+name left metal4 $left_strap(1) $y_mirror_row
+name right metal4 $right_strap(1) $y_mirror_row
 
 # Single-ended stage: the source drains down to the mirror row
 lassign [strips $xsourceleft drain] x1 x2
@@ -350,7 +354,7 @@ connect $xinvp $y_drain_right $y_vdd_right bottom
 set y_invp_gate [pad_y $xinvp bottom]
 hline metal3 [expr {[gate_x $xinvp 0] - 0.15}] [expr {$x_invert_decision + 0.25}] $y_invp_gate 0.3
 strap $x_invert_decision $y_mirror_drain $y_invp_gate [list $y_mirror_drain $y_invp_gate]
-hline metal3 [expr {$x_out - 0.2}] $ring_right $y_drain_right 0.3
+hline metal3 [expr {$x_out - 0.2}] $cell_right $y_drain_right 0.3
 strap $x_out $y_mirror_vss $y_drain_right [list $y_mirror_vss $y_drain_right]
 
 # Ports
@@ -358,8 +362,8 @@ pin vdd metal1 [expr {$ring_right/2}] [expr {$ntap_top + $ring/2}]
 pin vss metal1 [expr {$ring_right/2}] [expr {$ring/2}]
 pin inp metal4 $x_inp_port 0.1
 pin inn metal4 $x_inn_port 0.1
-pin vbn metal3 0.15 $y_vbn
-pin out metal3 [expr {$ring_right - 0.15}] $y_drain_right
+pin vbn metal3 [expr {$cell_left + 0.15}] $y_vbn
+pin out metal3 [expr {$cell_right - 0.15}] $y_drain_right
 
 write_gds discriminator
 quit -noprompt

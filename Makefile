@@ -72,13 +72,13 @@ counts: cosim layout
 	$(SIGNOFF) sim $(CONFIG) counts --corner tt
 
 # Block testbenches once at the crossings of the supply, temperature and process ranges, on the
-# schematic with two mismatch samples; not part of CI (results in doc/crossings.rst)
+# extracted channel with two mismatch samples; not part of CI (results in doc/crossings.rst)
 CROSSINGS := ss_cold_hv,ff_hot_lv,ss_fastpass_hot_lv,ff_slowpass_cold_hv,sf_cold,sf_hot,fs_cold,fs_hot
 CROSSING_BENCHES := zt noise tia_loop replica_loop dac discriminator startup trip counts
 
-crossings: cosim layout
+crossings: cosim model layout
 	$(SIGNOFF) sim crossings/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) \
-	  --samples 2 --schematic -j $(JOBS) --out build/crossings
+	  --samples 2 -j $(JOBS) --out build/crossings
 
 # Calibration logic through the stock OpenROAD flow (build/flow)
 flow:

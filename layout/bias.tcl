@@ -30,39 +30,47 @@ set x_left [expr {$ring + $margin}]
 set y_bottom [expr {$ring + $margin}]
 
 # Pair array
-# 5 by 5 units of 25u/1u: xn1 at the centre, the eight xn2 units around it, dummies outside
+# Rows 1 to 3 of 25u/1u units, xn1 at the centre and the eight xn2 units around it, with a
+# one-finger dummy at each row end (columns 0 and 4). Full dummy units around the array made
+# 80 of the extracted bias's 137 devices and a third of a trip run's time; the rows' ends are
+# where the poly pitch breaks, and the units above and below xn1 are all xn2.
 set unit_w 5
 set unit_l 1
 set unit_nf 5
 set unit [device sg13_lv_nmos [list w $unit_w l $unit_l nf $unit_nf]]
+set end_dummy [device sg13_lv_nmos [list w $unit_w l $unit_l nf 1]]
 set pitch_x [expr {[width $unit] + $gap}]
 set pitch_y [expr {[height $unit] + $gap}]
+set x_units [expr {$x_left + [width $end_dummy] + $gap}]
 set letters {a b c d e f g h}
 set xn2_boxes {}
 set next_xn2 0
 set next_dummy 1
-for {set row 0} {$row < 5} {incr row} {
+for {set row 1} {$row <= 3} {incr row} {
+    set y [expr {$y_bottom + $row*$pitch_y}]
     for {set col 0} {$col < 5} {incr col} {
-        set inner [expr {$row >= 1 && $row <= 3 && $col >= 1 && $col <= 3}]
+        if {$col == 0 || $col == 4} {
+            set x [expr {$col == 0 ? $x_left : $x_units + 3*$pitch_x}]
+            set dev($row,$col) [mos xd$next_dummy sg13_lv_nmos $x $y $unit_w $unit_l 1]
+            set role($row,$col) dummy
+            incr next_dummy
+            continue
+        }
         if {$row == 2 && $col == 2} {
             set name xn1
-        } elseif {$inner} {
+        } else {
             set name xn2[lindex $letters $next_xn2]
             incr next_xn2
-        } else {
-            set name xd$next_dummy
-            incr next_dummy
         }
-        set x [expr {$x_left + $col*$pitch_x}]
-        set y [expr {$y_bottom + $row*$pitch_y}]
+        set x [expr {$x_units + ($col - 1)*$pitch_x}]
         set dev($row,$col) [mos $name sg13_lv_nmos $x $y $unit_w $unit_l $unit_nf]
-        set role($row,$col) [expr {$name eq "xn1" ? "xn1" : ($inner ? "xn2" : "dummy")}]
+        set role($row,$col) [expr {$name eq "xn1" ? "xn1" : "xn2"}]
         if {$role($row,$col) eq "xn2"} {
             lappend xn2_boxes [dev_box $dev($row,$col)]
         }
     }
 }
-set array_right [right $dev(4,4)]
+set array_right [right $dev(3,4)]
 
 # The eight xn2 units must share the centroid of xn1; one grid step of tolerance
 set centroid_tolerance 0.005
@@ -143,18 +151,12 @@ tap p $x_column [expr {$y_ptap - 0.15}] $ring_right [expr {$y_ptap + 0.15}]
 
 # Array rows, with tracks 1.8 above the centre for n2d, 0.6 above for the xn1 drains (nc),
 # 0.6 below for src and 1.8 below for vss, and the gate line over the top pads
-for {set row 0} {$row < 5} {incr row} {
+for {set row 1} {$row <= 3} {incr row} {
     set yc [centre_y $dev($row,0)]
     set y_vss [expr {$yc - 1.8}]
     set y_vss_row($row) $y_vss
     hline metal3 0 $array_right $y_vss 0.4
     to_tie 0.15 $y_vss
-    if {$row == 0 || $row == 4} {
-        for {set col 0} {$col < 5} {incr col} {
-            dummy $dev($row,$col) $y_vss
-        }
-        continue
-    }
     set y_n2d($row) [expr {$yc + 1.8}]
     set y_src($row) [expr {$yc - 0.6}]
     set y_gate($row) [pad_y $dev($row,1) top]

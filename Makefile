@@ -114,7 +114,7 @@ plots:
 characteristics:
 	test -n "$(RUN)"
 	$(TCLSH) scripts/characteristics.tcl "$(RUN)" build/signoff/fait/report.json \
-	  build/signoff/tia/report.json build/signoff/postamp/report.json > build/characteristics.rst
+	  $(LAYOUT_BLOCKS:%=build/signoff/%/report.json) > build/characteristics.rst
 	mv build/characteristics.rst doc/characteristics.rst
 
 # Whole blocks, then their matched arrays (windows in um: the TIA's npn array, the post-amplifier's

@@ -8,28 +8,36 @@ proc fail {message} {
     exit 1
 }
 
-# Where each row's figure comes from; rows not named here ran on the channel with the TIA cell
-# and the post-amplifier extracted and the other blocks as schematics
+# Where each channel row's figure comes from; rows not named here ran on the channel with all
+# five blocks extracted, and a block configuration's rows on that block's extracted cell
 set sources {
-    rppd_noise                "lone rppd, PDK model"
-    discriminator_low         "discriminator schematic"
-    discriminator_high        "discriminator schematic"
-    discriminator_hysteresis  "discriminator schematic"
-    discriminator_delay       "discriminator schematic"
-    model_agreement           "model against the extracted core"
-    model_noise               "model against the block runs on the extracted core"
-    model_trip_point          "model against the extracted core"
-    model_bandwidth           "model against the extracted core"
-    matched_out               "extracted TIA cell"
-    matched_base              "extracted TIA cell"
-    matched_s1                "extracted post-amplifier"
-    logic_bench               "RTL with the model, d_cosim"
-    logic_reset               "RTL, Icarus"
-    logic_setup_slack         "routed logic"
-    logic_hold_slack          "routed logic"
-    logic_violations          "routed logic"
-    tia_cell_phase_margin     "extracted TIA cell"
-    postamp_gain              "extracted post-amplifier"
+    rppd_noise                    "lone rppd, PDK model"
+    discriminator_low             "extracted discriminator, bench bias"
+    discriminator_high            "extracted discriminator, bench bias"
+    discriminator_hysteresis      "extracted discriminator, bench bias"
+    discriminator_delay           "extracted discriminator, bench bias"
+    model_agreement               "model against the extracted channel"
+    model_noise                   "model against the block runs on the extracted channel"
+    model_trip_point              "model against the extracted channel"
+    model_bandwidth               "model against the extracted channel"
+    matched_out                   "extracted TIA cell"
+    matched_base                  "extracted TIA cell"
+    matched_s1                    "extracted post-amplifier"
+    matched_dac_outputs           "extracted trim DAC"
+    matched_left_right            "extracted discriminator"
+    matched_discriminator_inputs  "extracted discriminator"
+    logic_bench                   "RTL with the model, d_cosim"
+    logic_reset                   "RTL, Icarus"
+    logic_setup_slack             "routed logic"
+    logic_hold_slack              "routed logic"
+    logic_violations              "routed logic"
+}
+set cells {
+    tia            "extracted TIA cell, other blocks schematic"
+    postamp        "extracted post-amplifier, other blocks schematic"
+    bias           "extracted bias, other blocks schematic"
+    trim_dac       "extracted trim DAC, other blocks schematic"
+    discriminator  "extracted discriminator, bench bias"
 }
 
 proc cell {text} {
@@ -83,8 +91,10 @@ puts "     - Worst figure, limit, where, and range over the runs"
 puts "     - Status"
 puts "     - Source"
 foreach {configuration name status text} $rows {
-    set source "extracted core"
-    if {[dict exists $sources $name]} {
+    set source "extracted channel"
+    if {[dict exists $cells $configuration]} {
+        set source [dict get $cells $configuration]
+    } elseif {[dict exists $sources $name]} {
         set source [dict get $sources $name]
     }
     puts "   * - $configuration"

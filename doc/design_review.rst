@@ -341,10 +341,20 @@ show that it holds.
      - Extraction is capacitance only and the kit draws mismatch per device, so a DC row on an
        extracted block cannot see a placement error.
      - medium
-     - For the blocks drawn so far, the post-amplifier's script stops before writing the GDS
-       when the two halves of its cross-quad do not share one centroid; the matched-net
-       capacitances are held by rows. The bias, trim DAC and discriminator are not drawn yet.
-     - ``make layout``; bench ``matched``.
+     - Every layout script computes the centroids of its matched groups from its own placement
+       and stops before writing the GDS when one is off by more than the tolerance it states:
+       the npn array's replica units against the main ones, the post-amplifier's cross-quad,
+       the bias pair's eight xn2 units against xn1, each DAC bit and the half-unit cell
+       against the array's centre, and the discriminator's input pair, diodes and
+       cross-coupled pair. The matched-net capacitances of every drawn block are held by rows,
+       and each new block has a row that its wiring can move: the bias's start-up
+       (``bias_settled_early`` in ``signoff/bias.toml``), the DAC's settling after the MSB code
+       step (``dac_settle``) and the discriminator's delay (``discriminator_delay`` in
+       ``signoff/discriminator.toml``, 27% slower once drawn).
+     - ``make layout``; bench ``matched`` (rows ``matched_out``, ``matched_base``,
+       ``matched_s1``, ``matched_dac_outputs``, ``matched_left_right``,
+       ``matched_discriminator_inputs``); the three block configurations; the planted DAC
+       unit wired to the wrong bit, caught by LVS.
    * - R27
      - A search that ends at 11111 can still be within half a step once the half unit moves, so
        failing every search that ends there would fail a good channel.

@@ -267,3 +267,36 @@ Stalls at discriminator edges, cured by a shunt on every node
    sign-off of 897d501 then ran its 40 trip, 5 count and 5 DAC runs through, and so did a second
    mismatch draw of the same runs (``signoff sim signoff/fait.toml trip counts dac --seed 2``,
    2026-12-21 11:27 to 11:44 UTC, trip error -0.28 to +0.13 uA).
+
+Dummy units that the channel simulated
+   The first bias layout put a ring of sixteen full dummy units (25u/1u, five fingers) around
+   its 3 by 3 pair array. The extraction gives every finger its own device, so the extracted
+   bias held 137 devices against 20 in the schematic, 80 of them dummies with every terminal on
+   ``vss``, and each one is evaluated at every time step of every channel transient. With all
+   five blocks extracted a trip run at ff_cold took 433 s, against 318 s with only the bias left
+   on its schematic (eight runs sharing eight cores). Each row of the array now ends in a
+   one-finger dummy instead, which leaves 63 devices in the extracted bias.
+
+PDK generator cells that fail DRC at small sizes
+   At w = 0.15 um and l = 20 um the PMOS generator puts the gate contact's metal1 within
+   0.16 um of the drain and source metal (M1.b) and leaves the end contacts under the minimum
+   metal areas, and at w = 0.3 and 0.6 um with l = 0.13 um its NMOS and PMOS cells break V1.b,
+   M1.b, M2.b and M2.d. The bias draws its start-up pull-up with 90% gate contact coverage and
+   grown end metal, and the trim DAC draws its bit inverters without strip vias, wired on
+   metal1, with their gate contacts moved out and their gate pads lengthened.
+
+Gate pads at a short finger pitch
+   Separate gate pads on 0.13 and 0.2 um fingers sit closer than 0.61 um and broke M1.b
+   (44 errors in the first discriminator layout). Those devices are drawn with the generator's
+   bars that join every finger's gate pads.
+
+Dummy ties short of the strips
+   On the discriminator's 2.5u/0.13u and 5u/0.3u devices the shared dummy tie's metal2 starts
+   0.065 um above the strip ends, so the dummy gates floated. LVS saw six extra devices and
+   DRC flagged metal2 notches. The discriminator ties its dummies with a metal2 bar that
+   reaches down over the strips.
+
+EXTBlock pass on a block without resistors
+   ``scripts/extblock.py`` refused any GDS with no rppd body, so the trim DAC and the
+   discriminator could not be built. It now adds nothing to such a GDS, and its check still
+   holds the count of shapes to the schematic's rppd devices (0 against 0).

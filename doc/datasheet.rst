@@ -295,11 +295,55 @@ gain is 0.147.
 Layout
 ------
 
-The TIA cell and the post-amplifier are drawn by the Magic scripts ``layout/tia.tcl`` and
-``layout/postamp.tcl`` from the PDK's device generators, and every row above runs on their
-extracted netlists (capacitance only). The bias and the trim DAC are drawn too
-(``layout/bias.tcl``, ``layout/trim_dac.tcl``) and are signed off on their own extracted
-netlists.
+Each of the five analog blocks is drawn by its own Magic script in ``layout/`` from the PDK's
+device generators, and every row above runs on the five extracted netlists (capacitance only).
+Only the runs between the blocks keep their estimates, in the top level's ``fait_wires``, until
+the channel is drawn as one macro. The scripts share one file of drawing primitives,
+``layout/lib.tcl``: painting a rectangle or a wire, a via or a via stack, placing a generator
+device and reading its size, MOS strip and gate positions, ties, pins and labels, and the
+centroid of a group of devices. Positions follow from the devices' sizes, so that a changed size
+moves its neighbours.
+
+The extraction holds no resistance and the PDK draws each device's mismatch wherever it sits, so
+no DC row can see a placement error. The matching is therefore checked where it is made: each
+script computes the centroids of its matched groups from its own placement and stops before it
+writes any GDS when one is off by more than the tolerance it states. Every drawn block also has a
+configuration of its own (``signoff/NAME.toml``) with DRC, LVS and one row on that block alone
+that its wiring can move.
+
+.. list-table:: Drawn blocks (``make layout`` and ``signoff run signoff/NAME.toml``, RUN_BLOCKS)
+   :header-rows: 1
+
+   * - Block
+     - Area (um2)
+     - Matched groups checked by the script (tolerance, offset printed)
+     - Own row (worst of the four corners)
+   * - TIA
+     - AREA_TIA
+     - replica npn units against the main ones (0.001 um, 0.0000)
+     - loop phase margin with the detector, pad and post-amplifier load, ROW_TIA
+   * - Post-amplifier
+     - AREA_POSTAMP
+     - the cross-quad's two halves (0.001 um, 0.0000)
+     - differential gain at 1 MHz, ROW_POSTAMP
+   * - Bias
+     - AREA_BIAS
+     - the eight ``xn2`` units against ``xn1`` (0.005 um, 0.0000)
+     - settling from 1 and 100 us supply ramps, ROW_BIAS
+   * - Trim DAC
+     - AREA_DAC
+     - each bit against the array's centre (0.005 um, 0.0000), the half-unit cell (one row
+       pitch, 4.34 um)
+     - settling after the MSB code step, ROW_DAC
+   * - Discriminator
+     - AREA_DISC
+     - the input pair's halves, the two diodes and the two cross-coupled devices (0.001 um,
+       0.0000)
+     - rising delay at 1.08 and 1.32 V, ROW_DISC
+   * - Channel
+     - AREA_TOTAL
+     -
+     -
 
 The TIA's sixteen npn units sit in a 4 by 4 common-centroid array (rows ABBA, BAAB, BAAB, ABBA,
 A main and B replica) inside a ring of twenty dummies, with the two PMOS loads and the two Rf and
@@ -337,8 +381,9 @@ differential gain at 1 MHz of 13.4 to 16.4 dB over the four corners, lowest at s
 on the tails' gate rows (``vbt``, 149 fF).
 
 The bias pair is a 3 by 3 array of 25u/1u units of five fingers, with ``xn1`` at the centre and
-the eight ``xn2`` units around it, inside a ring of sixteen dummies of the same size with every
-terminal on ``vss``. The script computes the centroid of the ``xn2`` units from its own
+the eight ``xn2`` units around it, and each row ends in a one-finger dummy with every terminal on
+``vss``. A first layout had a ring of sixteen full dummy units, which the extraction turned into
+80 devices that every channel transient evaluated at every step (``doc/failures.rst``). The script computes the centroid of the ``xn2`` units from its own
 placement and stops before it writes the GDS if that lies more than 0.005 um (one grid step)
 from the centre of ``xn1``. It prints 0.0000 um. Each row of units has metal3 tracks for
 ``n2d``, the ``xn1`` drains (``nc``), ``src`` and ``vss``, with the ``nc`` gate line over the top
@@ -348,7 +393,7 @@ the cascode ``xncas`` and the small NMOS at the bottom, the PMOS row and the lon
 in one n-well above them, and the 10 by 10 um MIM capacitor on top. Every PMOS drain strip
 carries a metal4 lane down to the NMOS that it meets, and ``vbp``, ``vbn`` and ``ithr`` leave on
 their lanes at the top edge, ``vdd`` on metal3 at the right edge and ``vss`` at the left. The
-cell is about 71 by 51 um (3,652 um2), and the resistor sets its height.
+cell is about 60 by 51 um (AREA_BIAS um2), and the resistor sets its height.
 
 The start-up testbench reads the currents of ``xnk`` and ``xps`` from replicas, because
 extraction renumbers the devices of the bias. Each replica is the kit device at the same size in
@@ -358,9 +403,9 @@ themselves did (0.245 nA in ``xnk``, 288 nA in ``xps``, settling 0 us). The deck
 other four schematics, so the same file runs in the channel's configuration and in
 ``signoff/bias.toml``, where only the bias is extracted.
 
-Its own configuration (``signoff run signoff/bias.toml``, commit f3a869a, 2026-12-21 15:42 UTC)
-passed DRC and LVS and ran the start-up testbench on the extracted cell at the four corners, with
-supply ramps of 1 us and 100 us. The bias settled within 2% of its final current at most 0.062 us
+Its own configuration (``signoff run signoff/bias.toml``, RUN_BLOCKS) passed DRC and LVS and
+ran the start-up testbench on the extracted cell at the four corners, with supply ramps of 1 us
+and 100 us. The bias settled within 2% of its final current at most 0.062 us
 after the supply reached 90% (at most 1 us is required). Where it had settled before the supply
 reached 90%, the testbench gives 0.
 
@@ -383,9 +428,9 @@ reached 90%, the testbench gives 0.
      - 0
      - 0
 
-The extraction holds 180 fF of wiring capacitance, 79 fF of it on ``nc``, which runs over the
-whole array. The bias adds no pair to the ``matched`` testbench, because its 1:8 ratio is set at
-DC and its two branches carry unequal loads by design (``nc`` 79 fF against 50 fF on ``n2d``).
+The extraction holds WIRING_BIAS fF of wiring capacitance, much of it on ``nc``, which runs over
+the whole array. The bias adds no pair to the ``matched`` testbench, because its 1:8 ratio is set at
+DC and its two branches carry unequal loads by design.
 
 Magic writes the rppd bodies without EXTBlock (111/0), and its mask-hint property for that layer
 gave a GDS that changed with the environment of the build. ``make layout`` therefore draws
@@ -441,14 +486,14 @@ About 15 fF was estimated for ``out`` before the cell was drawn.
 
 .. figure:: bias_layout.png
 
-   The bias: the pair array with its dummies, the rppd, and the column with the cascode, the
-   start-up devices, the PMOS row and the MIM capacitor (``scripts/layout_png.py`` as ``make
-   layout-plots`` calls it, layout of commit f3a869a, 2026-12-21 15:42 UTC).
+   The bias: the pair array with its end dummies, the rppd, and the column with the cascode,
+   the start-up devices, the PMOS row and the MIM capacitor (``scripts/layout_png.py`` as
+   ``make layout-plots`` calls it, layout of RUN_PLOTS).
 
 .. figure:: bias_array.png
 
-   The pair array, ``xn1`` at the centre and the dummies around the eight ``xn2`` units (same
-   run).
+   The pair array, ``xn1`` at the centre of the eight ``xn2`` units, with the one-finger
+   dummies at the row ends (same run).
 
 The trim DAC's 31 unit sources (1u/3.5u, each its own instance) and the half-unit cell (1u/7u)
 sit in one array of five rows inside a ring of dummies, every dummy with all its terminals on
@@ -529,6 +574,63 @@ logic allows 8 cycles of its 50 MHz clock (160 ns) for this.
 .. figure:: trim_dac_array.png
 
    The unit array with its tail tracks above each row (same GDS).
+
+The discriminator is drawn about one vertical axis. The tail (16u/1u in eight fingers) lies
+along the bottom, centred on the axis, and the input pair sits above it as a cross-quad of four
+5u/0.3u units (rows D A B D and D B A D, A ``inp`` and B ``inn``, D a dummy on ``vss``), each
+side split into two instances in the schematic. The NMOS mirror of the single-ended stage comes
+next, and the PMOS row lies on top in its own n-well and ntap ring: a dummy, the diode, the
+cross-coupled device and the source device of one side, and the same row turned half a turn for
+the other side, so the two halves are point-symmetric about the row's centre. ``left`` runs along
+the top gate pads of that row and ``right`` along the bottom ones, so the cross-coupling needs no
+crossing, and below the row everything that carries ``left`` or ``right`` is a mirror image about
+the axis. The short fingers (0.13 and 0.2 um) are drawn with the generator's bars that join their
+gate pads, because separate pads that close break M1.b. The inverter sits at the right end.
+``inp`` and ``inn`` enter on metal4 at the bottom edge, ``vbn`` on metal3 at the left edge, and
+``out`` leaves on metal3 at the right edge. The block is about AREA_DISC um2.
+
+Drawn, the discriminator is slower than its schematic, because each of ``left`` and ``right``
+now carries about 24 fF of wiring, half of it to ``vdd``. Its own configuration
+(``signoff run signoff/discriminator.toml``, RUN_BLOCKS) passed DRC and LVS and met its delay
+row at every corner and both supply ends.
+
+.. list-table:: Discriminator rising delay for a 0.6 V differential step through 1.2 kOhm (extracted, RUN_BLOCKS; schematic, commit 8b27de4 without the wire estimates)
+   :header-rows: 1
+
+   * - Corner
+     - 1.08 V, extracted (ns)
+     - 1.32 V, extracted (ns)
+     - 1.08 V, schematic (ns)
+     - 1.32 V, schematic (ns)
+   * - tt
+     - DD_TT_LO
+     - DD_TT_HI
+     - 1.065
+     - 0.974
+   * - ss_hot
+     - DD_SH_LO
+     - DD_SH_HI
+     - 1.169
+     - 1.066
+   * - ss_cold
+     - DD_SC_LO
+     - DD_SC_HI
+     - 1.199
+     - 1.079
+   * - ff_cold
+     - DD_FC_LO
+     - DD_FC_HI
+     - 0.966
+     - 0.885
+
+The hysteresis on the extracted block at tt is HYS_LO mV at 1.08 V and HYS_HI mV at 1.32 V, and
+the channel's discriminator rows (``discriminator_hysteresis`` and the others in the table of
+characteristics) run on the same extracted block.
+
+.. figure:: discriminator_layout.png
+
+   The discriminator: tail, input cross-quad, mirror row and the PMOS row in its well, with the
+   inverter at the right end (``scripts/layout_png.py``, layout of RUN_PLOTS).
 
 
 Channel model

@@ -154,9 +154,10 @@ configuration in `signoff/`, then the pending list):
     make check
 
 One testbench at one corner while designing, for example `make bench BENCH=zt CORNER=ss_hot`.
-`make layout` draws the TIA, the post-amplifier and the trim DAC into `build/layout/` from their
-Magic scripts, adds EXTBlock over every rppd body with a KLayout pass (`scripts/extblock.py`), and
-fails when the shapes differ in number from the rppd devices of the block's schematic.
+`make layout` draws the five analog blocks into `build/layout/` from their Magic scripts, one
+block at a time, adds EXTBlock over every rppd body with a KLayout pass (`scripts/extblock.py`),
+and fails when the shapes differ in number from the rppd devices of the block's schematic. Each
+script also stops before it writes its GDS when a matched group's centroid is off.
 `make layout-plots` redraws the layout pictures in `doc/` from that GDS, the whole blocks and
 close-ups of their matched arrays. `make crossings` runs the block testbenches at eight crossings of the supply,
 temperature and process ranges (about 30 minutes on 8 cores, not part of CI); the results are in
@@ -178,7 +179,7 @@ calibration as built and once for the single-sample search it replaced (about 2.
 | Folder | Contents |
 |---|---|
 | `circuits/` | One SPICE subcircuit per block (`bias`, `tia`, `postamp`, `trim_dac`, `discriminator`), the top level `fait_afe.spice` and the logic's co-simulation wrapper `fait_logic.spice` |
-| `layout/` | Magic Tcl scripts that draw the TIA cell, the post-amplifier and the trim DAC (`tia.tcl`, `postamp.tcl`, `trim_dac.tcl`) |
+| `layout/` | One Magic Tcl script per block (`bias.tcl`, `tia.tcl`, `postamp.tcl`, `trim_dac.tcl`, `discriminator.tcl`), and the drawing primitives that they all source (`lib.tcl`) |
 | `rtl/` | Calibration logic (`fait_cal.sv`) and its d_cosim wrapper |
 | `model/` | The channel's Verilog-A model (`fait_channel.va`) |
 | `flow/` | The logic's OpenROAD flow script, its settings and constraints |
@@ -186,5 +187,5 @@ calibration as built and once for the single-sample search it replaced (about 2.
 | `scripts/` | Tcl measurements that read what the trip and count testbenches write, the matched-net capacitances of the extracted cells, the model's fit and records, the logic testbench's driver and the calibration record, the datasheet plots and table, and the KLayout passes (`extblock.py` and `layout_png.py`, run by KLayout's Python module) |
 | `tests/` | Tests of those scripts, with their inputs in `tests/cases/`, and the planted faults in `tests/faults/` |
 | `crossings/` | The configuration that `make crossings` runs, outside CI |
-| `signoff/` | The locked specification rows, the channel's configuration (`fait.toml`), one configuration for each drawn block (`tia.toml`, `postamp.toml`, `trim_dac.toml`) and the pending list |
+| `signoff/` | The locked specification rows, the channel's configuration (`fait.toml`), one configuration for each drawn block (`bias.toml`, `tia.toml`, `postamp.toml`, `trim_dac.toml`, `discriminator.toml`) and the pending list |
 | `doc/` | Datasheet, design review and the record of design failures |

@@ -125,7 +125,7 @@ layout-plots: layout
 	done
 	$(PYTHON) scripts/layout_png.py $(LAYOUT_DIR)/tia.gds doc/tia_array.png --window -8 -7.5 42 42.5
 	$(PYTHON) scripts/layout_png.py $(LAYOUT_DIR)/postamp.gds doc/postamp_quad.png --window 0 10.3 21 27.3
-	$(PYTHON) scripts/layout_png.py $(LAYOUT_DIR)/bias.gds doc/bias_array.png --window 0 0 44.5 34
+	$(PYTHON) scripts/layout_png.py $(LAYOUT_DIR)/bias.gds doc/bias_array.png --window 0 5 36 29
 	$(PYTHON) scripts/layout_png.py $(LAYOUT_DIR)/trim_dac.gds doc/trim_dac_array.png --window 1 0 53 32
 
 pending:

@@ -5,8 +5,8 @@ The channel is signed off at four corners (tt, ss_hot, ss_cold and ff_cold). The
 ranges also allow corners where supply, temperature and process pull the opposite way, so every
 block's shortest testbench was run once more at eight crossings, outside CI, with ``make
 crossings``. It runs ``crossings/crossings.toml``, which is the channel's configuration with the
-eight corners below added, on the schematic and with two mismatch samples where a testbench
-takes them. The dark current follows the corner's temperature as in the locked corners.
+eight corners below added, on the extracted channel (all five blocks drawn) and with two
+mismatch samples where a testbench takes them. The dark current follows the corner's temperature as in the locked corners.
 
 =====================  =======  ======  =====  ================================
 Crossing               MOS      Supply  Temp   Resistors, capacitors, HBT
@@ -24,35 +24,46 @@ fs_hot                 fs       1.08 V  70 C   typical
 Results
 -------
 
-The table gives the figures of the full run (``make crossings``, 2026-12-20 22:12 to 22:45 UTC,
-``build/crossings``), taken on the channel with the npn units drawn as in the layout and
-self-heating on, before the two fixes below. Trip errors are the two mismatch samples.
+The table gives the figures of the last full run (``make crossings``, commit 80ec95d,
+2026-12-21 16:13 to 17:07 UTC, 54 minutes on 8 cores, ``build/crossings``), on the channel with
+all five blocks drawn and extracted. Trip errors are the two mismatch samples.
 
 =====================  ========  =====  =====  =====  ======  =============  ===========  ======
 Crossing               Zt        BW     PM     Noise  Tail 1  Trip error     DAC step     Counts
                        (dBOhm)   (MHz)  (deg)  (nA)   (V)     (uA)           (uA)
 =====================  ========  =====  =====  =====  ======  =============  ===========  ======
-ss_cold_hv             90.0      321    76.7   39.2   0.25    -0.14, +0.01   0.34         20 / 0
-ff_hot_lv              85.8      405    78.5   44.0   0.22    -0.45, -0.34   0.56         stall
-ss_fastpass_hot_lv     84.6      405    76.3   45.2   0.15    +0.08, +0.15   failed       20 / 0
-ff_slowpass_cold_hv    90.8      325    78.2   38.4   0.33    -0.11, +0.14   0.34         20 / 0
-sf_cold                88.8      380    75.1   38.5   0.26    +0.01, -0.03   0.38         20 / 0
-sf_hot                 86.7      344    79.3   44.6   0.18    -0.05, -0.04   0.49         20 / 0
-fs_cold                89.2      379    75.3   38.1   0.30    +0.19, +0.11   0.38         20 / 0
-fs_hot                 87.2      342    80.0   44.2   0.22    +0.11, +0.05   0.48         20 / 0
+ss_cold_hv             90.1      303    69.7   39.3   0.29    +0.01, -0.12   0.28         20 / 0
+ff_hot_lv              86.8      379    71.8   43.6   0.27    -0.32, -0.19   0.42         20 / 0
+ss_fastpass_hot_lv     84.9      378    70.2   44.9   0.20    +0.02, -0.06   0.46         20 / 0
+ff_slowpass_cold_hv    92.3      306    71.0   38.3   0.36    +0.11, +0.11   0.25         20 / 0
+sf_cold                89.4      355    68.0   38.4   0.30    +0.04, -0.15   0.31         20 / 0
+sf_hot                 87.1      324    72.8   44.4   0.23    -0.03, -0.26   0.39         20 / 0
+fs_cold                90.2      355    68.1   38.1   0.34    -0.08, +0.01   0.30         20 / 0
+fs_hot                 87.8      323    73.2   44.0   0.27    +0.12, -0.06   0.37         20 / 0
 =====================  ========  =====  =====  =====  ======  =============  ===========  ======
 
-Counts are large and small pulses counted at the nominal sample, and every mismatch sample of
-the count testbench also counted 20 and 0. The replica phase margin was 86 deg or more, the
-discriminator's hysteresis 85 to 103 mV and its rising delay 1.19 ns at most, the bias settled
-within 0.41 us of the supply reaching 90%, and ``ref`` was within 0.05 mV of its settled value
-at the first calibration trial, at every crossing. The trip point before calibration ranged
-from -0.8 uA (ss_cold_hv) to +5.9 uA (ff_hot_lv), past the plus or minus 5 uA of the plan's
-budget at the hot crossings with low-end resistors, and inside the DAC's range there (after the
-change below, code 31 with the half-unit cell moved trips at 3.4 to 4.6 uA).
+Every row of the channel's configuration was met at every crossing. Counts are large and small
+pulses counted at the nominal sample, and each of the 40 count runs (nominal, the two mismatch
+samples and the hot low-supply move of each crossing) counted 20 and 0 with no extra count. The
+replica phase margin was 82 deg or more, the step across the DAC's MSB 0.48 uA at most (0.47 uA
+with mismatch), the discriminator's hysteresis 88 to 106 mV and its rising delay 1.56 ns at
+most, the bias settled within 0.40 us of the supply reaching 90%, the start-up device carried
+5.3 nA at most, and ``ref`` was within 0.04 mV of its settled value at the first calibration
+trial. The trip point before calibration ranged from -1.4 uA (ss_cold_hv) to +4.5 uA
+(ff_hot_lv), inside the DAC's range (code 0 trips at 12.1 uA or more and code 31 with the
+half-unit cell moved at 5.7 uA or less at every crossing).
 
-What failed or came near a limit
---------------------------------
+The start-up testbench's mismatch samples did not run at any crossing, as in the earlier runs:
+with ``--samples`` the ``ramp_us`` parameter of its ``at`` rows is not set, and ngspice stops on
+the undefined parameter, so ``make crossings`` ends with an error. Its nominal runs (1 and
+100 us ramps) ran at every crossing and are in the figures above. The start-up rows carry no
+mismatch samples in CI.
+
+Earlier runs on the schematic
+-----------------------------
+
+The first full run (2026-12-20 22:12 to 22:45 UTC), on the schematic of an earlier revision,
+found the cases below, which were mended and kept as rows.
 
 - ff_hot_lv, count testbench: the run stalled at 9.194 us with "timestep too small" in a main
   npn, and stalled at the same instant when rerun. This is case R8 of the design review. The
@@ -67,13 +78,9 @@ What failed or came near a limit
   ``dac_step_hot_low_supply`` and ``dac_msb_step_hot_low_supply``.
 - ss_fastpass_hot_lv: the first post-amplifier tail had 0.15 V at the trip point (row 0.12 V)
   and the transimpedance was 84.6 dBOhm (limit 80). Both hold with margin, so nothing changed.
-- The start-up testbench's mismatch samples did not run at any crossing: with ``--samples``
-  the ``ramp_us`` parameter of its ``at`` rows is not set, and ngspice stops on the undefined
-  parameter. Its nominal runs (1 and 100 us ramps) ran at every crossing and are in the
-  table above. The start-up rows carry no mismatch samples in CI.
 
 After the fixes
----------------
+~~~~~~~~~~~~~~~
 
 The two hot crossings with low-end resistors were run again after the DAC and testbench changes
 (``signoff sim crossings/crossings.toml dac trip counts``, 2026-12-20 23:21 to 23:29 UTC,
@@ -90,5 +97,5 @@ ss_fastpass_hot_lv    +0.20, +0.20     20 / 0 (x3)   0.52            0.54; 0.55,
 
 The MSB step is the nominal value, then the two mismatch samples. One sample at
 ss_fastpass_hot_lv crosses the MSB in 0.61 uA, 2% over the 0.6 uA that the project row holds at
-the nominal sample, while the trimmed error there is 0.20 uA. The crossings were not run again
-in full after the fixes.
+the nominal sample, while the trimmed error there is 0.20 uA. The full run on the extracted
+channel above replaces these figures.

@@ -5,20 +5,6 @@ source [file join [file dirname [info script]] lib.tcl]
 load bias
 box values 0 0 0 0
 
-# metal3 track down to a tie strip
-proc to_tie {x y} {
-    via 1 $x $y
-    rect metal2 [expr {$x - 0.15}] [expr {$y - 0.3}] [expr {$x + 0.15}] [expr {$y + 0.3}]
-    via 2 $x $y
-}
-
-# via2 and via3 on a metal3 pad large enough for its minimum area
-proc stack23 {x y} {
-    via 2 $x $y
-    rect metal3 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
-    via 3 $x $y
-}
-
 # Floorplan: the pair array on the left with its straps, the rppd beside it, and a column on
 # the right with the cascode and the small nmos at the bottom, the pmos row in its well above
 # them and the decoupling capacitor on top.

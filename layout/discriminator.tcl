@@ -5,13 +5,6 @@ source [file join [file dirname [info script]] lib.tcl]
 load discriminator
 box values 0 0 0 0
 
-# metal3 track down to a tie strip
-proc to_tie {x y} {
-    via 1 $x $y
-    rect metal2 [expr {$x - 0.15}] [expr {$y - 0.3}] [expr {$x + 0.15}] [expr {$y + 0.3}]
-    via 2 $x $y
-}
-
 # metal4 strap with via3 onto the metal3 lines at each y in landings
 proc strap {x y1 y2 landings} {
     vline metal4 $x [expr {min($y1, $y2) - 0.2}] [expr {max($y1, $y2) + 0.2}] 0.4

@@ -181,6 +181,20 @@ proc diode {dev} {
     rect metal2 [expr {$x + 0.05}] [expr {$y + $w + 0.30}] [gate_x $dev 0] [expr {$y + $w + 0.735}]
 }
 
+# metal3 track down to a tie strip at x y
+proc to_tie {x y} {
+    via 1 $x $y
+    rect metal2 [expr {$x - 0.15}] [expr {$y - 0.3}] [expr {$x + 0.15}] [expr {$y + 0.3}]
+    via 2 $x $y
+}
+
+# via2 and via3 on a metal3 pad large enough for its minimum area
+proc stack23 {x y} {
+    via 2 $x $y
+    rect metal3 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+    via 3 $x $y
+}
+
 # substrate (p) or well (n) tie over a rectangle: diffusion and metal1, contacts inset
 proc tap {kind x1 y1 x2 y2 {inset 0.07}} {
     rect ${kind}subdiff $x1 $y1 $x2 $y2

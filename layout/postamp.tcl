@@ -5,20 +5,6 @@ source [file join [file dirname [info script]] lib.tcl]
 load postamp
 box values 0 0 0 0
 
-# metal3 track down to a tie strip
-proc to_tie {x y} {
-    via 1 $x $y
-    rect metal2 [expr {$x - 0.15}] [expr {$y - 0.3}] [expr {$x + 0.15}] [expr {$y + 0.3}]
-    via 2 $x $y
-}
-
-# via2 and via3 on a metal3 pad large enough for its minimum area
-proc stack23 {x y} {
-    via 2 $x $y
-    rect metal3 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
-    via 3 $x $y
-}
-
 # Floorplan, bottom to top: the first tail, a band with the cross-quad, the second pair and the
 # tail bias, the second tail, a substrate strip and the loads. Each tail lies along the stage it
 # feeds, so t1 and t2 stay short.

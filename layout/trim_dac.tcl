@@ -5,20 +5,6 @@ source [file join [file dirname [info script]] lib.tcl]
 load trim_dac
 box values 0 0 0 0
 
-# via2 and via3 on a metal3 pad large enough for its minimum area
-proc stack23 {x y} {
-    via 2 $x $y
-    rect metal3 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
-    via 3 $x $y
-}
-
-# metal3 track down to a tie strip
-proc to_tie {x y} {
-    via 1 $x $y
-    rect metal2 [expr {$x - 0.15}] [expr {$y - 0.3}] [expr {$x + 0.15}] [expr {$y + 0.3}]
-    via 2 $x $y
-}
-
 set ring 0.3
 set margin 1.0
 set strap_pitch 1.0

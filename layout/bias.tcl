@@ -203,19 +203,16 @@ proc to_ring {dev y} {
     to_tie $::ring_right $y
 }
 
-diode $xn3
+foreach small [list $xn3 $xncb] x_lane [list $x_vbn $x_vcas] {
+    diode $small
+    set y [centre_y $small]
+    hline metal3 [expr {$x_lane - 0.3}] [expr {[strip_x $small 0] + 0.2}] $y 0.4
+    via 2 [strip_x $small 0] $y
+    via 3 $x_lane $y
+    to_ring $small $y
+}
 set y_xn3 [centre_y $xn3]
-hline metal3 [expr {$x_vbn - 0.3}] [expr {[strip_x $xn3 0] + 0.2}] $y_xn3 0.4
-via 2 [strip_x $xn3 0] $y_xn3
-via 3 $x_vbn $y_xn3
-to_ring $xn3 $y_xn3
-
-diode $xncb
 set y_xncb [centre_y $xncb]
-hline metal3 [expr {$x_vcas - 0.3}] [expr {[strip_x $xncb 0] + 0.2}] $y_xncb 0.4
-via 2 [strip_x $xncb 0] $y_xncb
-via 3 $x_vcas $y_xncb
-to_ring $xncb $y_xncb
 
 set y_kick_gate [pad_y $xnk top]
 connect $xnk "" "" top

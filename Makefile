@@ -26,9 +26,9 @@ MAGIC ?= magic
 PYTHON ?= $(or $(PYTHON_EXE),python3)
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all cosim model layout flow scurve pileup calyield characteristics bench counts crossings test signoff pending check plots layout-plots clean
+.PHONY: all cosim model layout extracted flow scurve pileup calyield characteristics bench counts crossings test signoff pending check plots layout-plots clean
 
-all: cosim model layout
+all: cosim model layout extracted
 
 # Calibration logic for the d_cosim model
 cosim: $(COSIM_VVP)
@@ -63,12 +63,24 @@ $(LAYOUT_DIR)/%.gds: layout/%.tcl circuits/%.spice scripts/extblock.py | $(LAYOU
 $(LAYOUT_DIR):
 	mkdir -p $@
 
+# Extracted blocks for the channel's configuration. Magic gives every finger of a multi-finger
+# device its own instance, and every transient of the channel evaluates each one, so the
+# parallel fingers are merged again and dummies with every terminal on one net are dropped;
+# every capacitor of the extraction is kept.
+EXTRACTED_DIR := build/extracted
+extracted: layout
+	for block in $(LAYOUT_BLOCKS); do \
+	  $(SIGNOFF) extract signoff/$$block.toml || exit 1; \
+	  $(TCLSH) scripts/merge_fingers.tcl $(EXTRACTED_DIR)/$$block.spice \
+	    $(EXTRACTED_DIR)/$$block.merged.spice || exit 1; \
+	done
+
 # One testbench at one corner, e.g. make bench BENCH=zt CORNER=ss_hot
-bench: cosim model layout
+bench: cosim model extracted
 	$(SIGNOFF) sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 # The main job: the whole channel counting pulses at the typical corner
-counts: cosim layout
+counts: cosim model extracted
 	$(SIGNOFF) sim $(CONFIG) counts --corner tt
 
 # Block testbenches once at the crossings of the supply, temperature and process ranges, on the
@@ -76,7 +88,7 @@ counts: cosim layout
 CROSSINGS := ss_cold_hv,ff_hot_lv,ss_fastpass_hot_lv,ff_slowpass_cold_hv,sf_cold,sf_hot,fs_cold,fs_hot
 CROSSING_BENCHES := zt noise tia_loop replica_loop dac discriminator startup trip counts
 
-crossings: cosim model layout
+crossings: cosim model extracted
 	$(SIGNOFF) sim crossings/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) \
 	  --samples 2 -j $(JOBS) --out build/crossings
 
@@ -101,7 +113,7 @@ test:
 	$(TCLSH) tests/run_tests.tcl
 
 # Whole sign-off of every configuration
-signoff: cosim model layout
+signoff: cosim model extracted
 	@status=0; for config in $$(ls signoff/*.toml | grep -v '\.limits\.toml$$'); do \
 	  $(SIGNOFF) run $$config || status=1; \
 	done; exit $$status

@@ -262,6 +262,48 @@ fault matched_pair_cut matched_caps.tcl {matched_known.spice tia out} "give each
 fault matched_net_twice matched_caps.tcl {matched_known.spice tia out rout tia out rout} "net out given twice"
 fault matched_no_arguments matched_caps.tcl {} "no arguments"
 
+# merge_fingers.tcl: a netlist whose merged form is known, and broken inputs
+
+proc merged {name case summary expected} {
+    global tests
+    close [file tempfile placeholder]
+    file delete $placeholder
+    set out [file join [file dirname $placeholder] fait_merged_[pid].spice]
+    if {[catch {run_script merge_fingers.tcl [list $case $out]} result]} {
+        report $name $result
+        return
+    }
+    lassign $result code output errors
+    if {$code != 0 || [string trim $errors] ne ""} {
+        report $name "exit $code, [string trim $errors]"
+    } elseif {[string trim $output] ne $summary} {
+        report $name "printed '[string trim $output]', expected '$summary'"
+    } elseif {![file isfile $out]} {
+        report $name "wrote no netlist"
+    } else {
+        set channel [open $out]
+        set written [split [string trim [read $channel]] \n]
+        close $channel
+        report $name [expr {[join $written \n] eq [join $expected \n] ? "" : "wrote [join $written { | }]"}]
+    }
+    file delete $out
+}
+
+merged merge_known merge_known.spice "merge_known.spice: 4 fingers, 1 dummies dropped, 2 devices written" {
+    {* two fingers of one device with their ends swapped, a dummy, a longer finger, a MIM and a wire}
+    {.subckt cell a b g vss}
+    {X0 a g b vss sg13_lv_nmos ad=2e-12 pd=8e-06 as=5e-12 ps=1.4e-05 w=1e-05 l=1e-06 ng=2}
+    {X3 a g b vss sg13_lv_nmos ad=1e-12 pd=4e-06 as=1e-12 ps=4e-06 w=5e-06 l=2e-06 ng=1}
+    {X4 a b cap_cmim l=10u w=10u}
+    {C0 a vss 1.5f}
+    {.ends cell}
+}
+fault merge_multiplier merge_fingers.tcl {merge_multiplier.spice merged.spice} "unexpected parameter m"
+fault merge_garbled merge_fingers.tcl {merge_garbled.spice merged.spice} "cannot read the value of w"
+fault merge_no_subckt merge_fingers.tcl {merge_no_subckt.spice merged.spice} "holds no subcircuit"
+fault merge_missing_file merge_fingers.tcl {no_such.spice merged.spice} "no netlist at"
+fault merge_no_arguments merge_fingers.tcl {} "usage"
+
 # Waveform faults, for both scripts
 
 foreach {script arguments} [list count_pulses.tcl $count_arguments trip_point.tcl $trip_arguments] {

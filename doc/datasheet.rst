@@ -304,6 +304,18 @@ device and reading its size, MOS strip and gate positions, ties, pins and labels
 centroid of a group of devices. Positions follow from the devices' sizes, so that a changed size
 moves its neighbours.
 
+Magic gives every finger of a multi-finger device an instance of its own, so the five
+extractions held 335 MOS devices against 114 in the schematics, 57 of them dummies with every
+terminal on one net, and every transient of the channel evaluates each one at every step. The
+channel's configuration therefore simulates each block's Magic extraction after
+``scripts/merge_fingers.tcl`` (``make extracted``) has merged the fingers that share their gate,
+bulk, source and drain nets, length and finger width into one device with the summed width,
+junction areas and perimeters and the finger count as ``ng``, and has dropped the dummies,
+which leaves 77 devices. Every
+capacitor of the extraction is kept, signoff matches the merged netlist against the schematic,
+and the PDK draws a merged device's mismatch from its total area, as it does for the schematic's
+own multi-finger devices. The blocks' own configurations simulate Magic's netlist as it is.
+
 The extraction holds no resistance and the PDK draws each device's mismatch wherever it sits, so
 no DC row can see a placement error. The matching is therefore checked where it is made: each
 script computes the centroids of its matched groups from its own placement and stops before it

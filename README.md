@@ -158,6 +158,9 @@ One testbench at one corner while designing, for example `make bench BENCH=zt CO
 block at a time, adds EXTBlock over every rppd body with a KLayout pass (`scripts/extblock.py`),
 and fails when the shapes differ in number from the rppd devices of the block's schematic. Each
 script also stops before it writes its GDS when a matched group's centroid is off.
+`make extracted` extracts each drawn block with `signoff extract` and merges the parallel
+fingers of every device again (`scripts/merge_fingers.tcl`), which is the netlist that the
+channel's configuration simulates.
 `make layout-plots` redraws the layout pictures in `doc/` from that GDS, the whole blocks and
 close-ups of their matched arrays. `make crossings` runs the block testbenches at eight crossings of the supply,
 temperature and process ranges (about 30 minutes on 8 cores, not part of CI); the results are in
@@ -184,7 +187,7 @@ calibration as built and once for the single-sample search it replaced (about 2.
 | `model/` | The channel's Verilog-A model (`fait_channel.va`) |
 | `flow/` | The logic's OpenROAD flow script, its settings and constraints |
 | `benches/` | Plain ngspice testbenches, one per figure group, the model's block decks (`benches/model/`), and the logic's testbench and reset test |
-| `scripts/` | Tcl measurements that read what the trip and count testbenches write, the matched-net capacitances of the extracted cells, the model's fit and records, the logic testbench's driver and the calibration record, the datasheet plots and table, and the KLayout passes (`extblock.py` and `layout_png.py`, run by KLayout's Python module) |
+| `scripts/` | Tcl measurements that read what the trip and count testbenches write, the matched-net capacitances of the extracted cells, the finger merge of the extracted netlists, the model's fit and records, the logic testbench's driver and the calibration record, the datasheet plots and table, and the KLayout passes (`extblock.py` and `layout_png.py`, run by KLayout's Python module) |
 | `tests/` | Tests of those scripts, with their inputs in `tests/cases/`, and the planted faults in `tests/faults/` |
 | `crossings/` | The configuration that `make crossings` runs, outside CI |
 | `signoff/` | The locked specification rows, the channel's configuration (`fait.toml`), one configuration for each drawn block (`bias.toml`, `tia.toml`, `postamp.toml`, `trim_dac.toml`, `discriminator.toml`) and the pending list |

@@ -45,7 +45,7 @@ proc main {arguments} {
 
     # the run is named by the date of its report
     set report [need [file join $root build signoff fait report.json]]
-    set run "extracted TIA and post-amplifier, signoff run of [clock format [file mtime $report] -format {%Y-%m-%d %H:%M} -gmt 1] UTC"
+    set run "extracted channel, signoff run of [clock format [file mtime $report] -format {%Y-%m-%d %H:%M} -gmt 1] UTC"
 
     # transimpedance against frequency at each corner
     corner_plot zt.png zt zt_ac.txt {1:2} x {1e5:3e9} {bottom left} \

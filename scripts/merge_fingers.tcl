@@ -18,6 +18,8 @@ proc value {text} {
 
 # One extracted MOS line as a dict, or "" when the line is something else. Only lines with
 # exactly the parameters that Magic writes are taken, so nothing unexpected is merged.
+# pre_layout=0 must stay on the merged device: left at the PDK's default of 1, the model adds
+# its own overlap and fringe capacitance estimates on top of the extracted wiring.
 proc parse_mos {line} {
     set words [regexp -all -inline {\S+} $line]
     if {[llength $words] != 13 || ![string match -nocase {x*} [lindex $words 0]]} {
@@ -128,7 +130,7 @@ foreach entry $kept {
     }
     set count [llength $members]
     set name [dict get [lindex $members 0] name]
-    puts $channel [format "%s %s %s %s %s %s ad=%.6g pd=%.6g as=%.6g ps=%.6g w=%.6g l=%.6g ng=%d" \
+    puts $channel [format "%s %s %s %s %s %s ad=%.6g pd=%.6g as=%.6g ps=%.6g w=%.6g l=%.6g ng=%d pre_layout=0" \
         $name $first $gate $second $bulk $model [dict get $sums a1] [dict get $sums p1] \
         [dict get $sums a2] [dict get $sums p2] [expr {$w*$count}] $l $count]
     incr devices

@@ -292,8 +292,8 @@ proc merged {name case summary expected} {
 merged merge_known merge_known.spice "merge_known.spice: 4 fingers, 1 dummies dropped, 2 devices written" {
     {* two fingers of one device with their ends swapped, a dummy, a longer finger, a MIM and a wire}
     {.subckt cell a b g vss}
-    {X0 a g b vss sg13_lv_nmos ad=2e-12 pd=8e-06 as=5e-12 ps=1.4e-05 w=1e-05 l=1e-06 ng=2}
-    {X3 a g b vss sg13_lv_nmos ad=1e-12 pd=4e-06 as=1e-12 ps=4e-06 w=5e-06 l=2e-06 ng=1}
+    {X0 a g b vss sg13_lv_nmos ad=2e-12 pd=8e-06 as=5e-12 ps=1.4e-05 w=1e-05 l=1e-06 ng=2 pre_layout=0}
+    {X3 a g b vss sg13_lv_nmos ad=1e-12 pd=4e-06 as=1e-12 ps=4e-06 w=5e-06 l=2e-06 ng=1 pre_layout=0}
     {X4 a b cap_cmim l=10u w=10u}
     {C0 a vss 1.5f}
     {.ends cell}

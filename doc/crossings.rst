@@ -26,7 +26,9 @@ Results
 
 The table gives the figures of the last full run (``make crossings``, commit 80ec95d,
 2026-12-21 16:13 to 17:07 UTC, 54 minutes on 8 cores, ``build/crossings``), on the channel with
-all five blocks drawn and extracted. Trip errors are the two mismatch samples.
+all five blocks drawn and extracted. It simulated Magic's netlists as they are, with every finger
+its own device, before the channel's configuration took the merged netlists
+(``scripts/merge_fingers.tcl``); the crossings were not run again on the merged ones. Trip errors are the two mismatch samples.
 
 =====================  ========  =====  =====  =====  ======  =============  ===========  ======
 Crossing               Zt        BW     PM     Noise  Tail 1  Trip error     DAC step     Counts

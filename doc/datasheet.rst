@@ -266,25 +266,27 @@ Characteristics
 ---------------
 
 Every row of the sign-off is listed below with its worst figure, the corner where it falls,
-and the range over the runs, from the reports of the clean-clone ``.ci/run`` of commit 897d501
-(2026-12-21 10:53 to 11:14 UTC), which ended in SIGNOFF PASS for all three configurations. The
+and the range over the runs, from the reports of the clean-clone ``.ci/run`` of commit 484b7e9
+(2026-12-21 18:19 to 18:35 UTC), which ended in SIGNOFF PASS for all six configurations. The
 channel's rows ran at tt (1.2 V, 27 C), ss_hot (1.08 V, 70 C), ss_cold (1.08 V, 0 C) and
 ff_cold (1.32 V, 0 C), with ten mismatch seeds a corner for the trip point. In the Source
-column, the extracted core means the TIA cell and the post-amplifier as extracted netlists
-(capacitance only), with the bias, trim DAC, discriminator and logic buffers as schematics. The
-logic's rows stand at one corner because they carry their own: the flow times its slow and fast
-corners, and the logic testbench runs against the model's card. The matched-net rows stand at
-one corner because extracted capacitance does not depend on it.
+column, the extracted channel means all five blocks as extracted netlists (capacitance only,
+parallel fingers merged), with only the runs between blocks estimated and the logic's buffers
+as the PDK's cell netlists. signoff's own report words the rows of a configuration of kind
+models as met "on the schematic" whatever it simulates; the netlists that it read are the
+merged extractions, which its report lists among its inputs. The logic's rows stand at one
+corner because they carry their own: the flow times its slow and fast corners, and the logic
+testbench runs against the model's card. The matched-net rows stand at one corner because
+extracted capacitance does not depend on it.
 
 .. include:: characteristics.rst
 
-At the eight crossings of the ranges (``doc/crossings.rst``, on the schematic of an earlier
-revision, before the confirming calibration, the faster replica filter and the new
-post-amplifier tails) the trip point after calibration stayed within 0.45 uA, and every count
-run there counted 20 and 0. The crossings have not been run again on this revision. Of them,
-the hot low-supply crossing (ff with low-end passives at 70 C and 1.08 V) stands as rows of the
-sign-off, where the DAC step reaches 0.42 uA and the first post-amplifier stage's common-mode
-gain is 0.147.
+At the eight crossings of the ranges (``doc/crossings.rst``, ``make crossings`` at commit
+80ec95d on the channel with all five blocks extracted, before the fingers were merged) every
+row was met: the trip point after calibration stayed within 0.33 uA, and all 40 count runs
+counted 20 and 0. Of the crossings, the hot low-supply one (ff with low-end passives at 70 C and
+1.08 V) stands as rows of the sign-off, where the DAC step reaches 0.42 uA and the first
+post-amplifier stage's common-mode gain is 0.146.
 
 .. image:: zt.png
 
@@ -315,6 +317,11 @@ which leaves 77 devices. Every
 capacitor of the extraction is kept, signoff matches the merged netlist against the schematic,
 and the PDK draws a merged device's mismatch from its total area, as it does for the schematic's
 own multi-finger devices. The blocks' own configurations simulate Magic's netlist as it is.
+The two forms are not the same model: the PDK's parameter set scales its outer fringe
+capacitance with 1/ng, so Magic's single-finger instances carry more device capacitance than
+the N-finger devices of the schematic. The discriminator's rising delay at ss_cold and 1.08 V,
+for example, is 1.56 ns on Magic's netlist and 1.39 ns on the merged one (``doc/failures.rst``),
+so the blocks' own delay and settling rows are the more pessimistic of the two.
 
 The extraction holds no resistance and the PDK draws each device's mismatch wherever it sits, so
 no DC row can see a placement error. The matching is therefore checked where it is made: each
@@ -323,7 +330,7 @@ writes any GDS when one is off by more than the tolerance it states. Every drawn
 configuration of its own (``signoff/NAME.toml``) with DRC, LVS and one row on that block alone
 that its wiring can move.
 
-.. list-table:: Drawn blocks (``make layout`` and ``signoff run signoff/NAME.toml``, RUN_BLOCKS)
+.. list-table:: Drawn blocks (``make layout`` and ``signoff run signoff/NAME.toml``, the clean-clone sign-off of commit 484b7e9, 2026-12-21 18:19 to 18:35 UTC)
    :header-rows: 1
 
    * - Block
@@ -331,29 +338,29 @@ that its wiring can move.
      - Matched groups checked by the script (tolerance, offset printed)
      - Own row (worst of the four corners)
    * - TIA
-     - AREA_TIA
+     - 22,441
      - replica npn units against the main ones (0.001 um, 0.0000)
-     - loop phase margin with the detector, pad and post-amplifier load, ROW_TIA
+     - loop phase margin with the detector, pad and post-amplifier load, 66.7 deg at ff_cold (at least 50)
    * - Post-amplifier
-     - AREA_POSTAMP
+     - 2,390
      - the cross-quad's two halves (0.001 um, 0.0000)
-     - differential gain at 1 MHz, ROW_POSTAMP
+     - differential gain at 1 MHz, 13.4 dB at ss_hot (at least 12)
    * - Bias
-     - AREA_BIAS
+     - 3,085
      - the eight ``xn2`` units against ``xn1`` (0.005 um, 0.0000)
-     - settling from 1 and 100 us supply ramps, ROW_BIAS
+     - settling from 1 and 100 us supply ramps, 0.062 us at ss_hot (at most 1)
    * - Trim DAC
-     - AREA_DAC
+     - 2,030
      - each bit against the array's centre (0.005 um, 0.0000), the half-unit cell (one row
        pitch, 4.34 um)
-     - settling after the MSB code step, ROW_DAC
+     - settling after the MSB code step, 2.54 ns at ss_cold (at most 160)
    * - Discriminator
-     - AREA_DISC
+     - 1,068
      - the input pair's halves, the two diodes and the two cross-coupled devices (0.001 um,
        0.0000)
-     - rising delay at 1.08 and 1.32 V, ROW_DISC
+     - rising delay at 1.08 and 1.32 V, 1.56 ns at ss_cold and 1.08 V (at most 2)
    * - Channel
-     - AREA_TOTAL
+     - 31,014 (sum of the five blocks)
      -
      -
 
@@ -405,7 +412,7 @@ the cascode ``xncas`` and the small NMOS at the bottom, the PMOS row and the lon
 in one n-well above them, and the 10 by 10 um MIM capacitor on top. Every PMOS drain strip
 carries a metal4 lane down to the NMOS that it meets, and ``vbp``, ``vbn`` and ``ithr`` leave on
 their lanes at the top edge, ``vdd`` on metal3 at the right edge and ``vss`` at the left. The
-cell is about 60 by 51 um (AREA_BIAS um2), and the resistor sets its height.
+cell is about 60 by 51 um (3,085 um2), and the resistor sets its height.
 
 The start-up testbench reads the currents of ``xnk`` and ``xps`` from replicas, because
 extraction renumbers the devices of the bias. Each replica is the kit device at the same size in
@@ -415,7 +422,7 @@ themselves did (0.245 nA in ``xnk``, 288 nA in ``xps``, settling 0 us). The deck
 other four schematics, so the same file runs in the channel's configuration and in
 ``signoff/bias.toml``, where only the bias is extracted.
 
-Its own configuration (``signoff run signoff/bias.toml``, RUN_BLOCKS) passed DRC and LVS and
+Its own configuration (``signoff run signoff/bias.toml``, the clean-clone sign-off of commit 484b7e9, 2026-12-21 18:19 to 18:35 UTC) passed DRC and LVS and
 ran the start-up testbench on the extracted cell at the four corners, with supply ramps of 1 us
 and 100 us. The bias settled within 2% of its final current at most 0.062 us
 after the supply reached 90% (at most 1 us is required). Where it had settled before the supply
@@ -440,7 +447,7 @@ reached 90%, the testbench gives 0.
      - 0
      - 0
 
-The extraction holds WIRING_BIAS fF of wiring capacitance, much of it on ``nc``, which runs over
+The extraction holds 173 fF of wiring capacitance, much of it on ``nc``, which runs over
 the whole array. The bias adds no pair to the ``matched`` testbench, because its 1:8 ratio is set at
 DC and its two branches carry unequal loads by design.
 
@@ -458,25 +465,37 @@ emitter count, so the PDK's self-heating is on in every one of them, as it is in
 The ``matched`` testbench (``scripts/matched_caps.tcl``) sums the extracted capacitance of each
 matched net, and project rows hold the second net of each pair within 5% of the first.
 
-.. list-table:: Extracted capacitance of the matched nets (``signoff sim signoff/fait.toml matched``, commit f0723a0, 2026-12-21 09:13 UTC)
+.. list-table:: Extracted capacitance of the matched nets (``matched`` bench, the clean-clone sign-off of commit 484b7e9, 2026-12-21 18:19 to 18:35 UTC)
    :header-rows: 1
 
    * - Pair
      - First net (fF)
      - Second net (fF)
      - Ratio, second over first
-   * - ``out``, ``rout``
+   * - ``out``, ``rout`` (TIA)
      - 53.9
      - 54.0
      - 1.001
-   * - ``base``, ``rbase``
+   * - ``base``, ``rbase`` (TIA)
      - 38.1
      - 38.1
      - 0.9996
-   * - ``s1p``, ``s1n``
+   * - ``s1p``, ``s1n`` (post-amplifier)
      - 17.7
      - 17.8
      - 1.003
+   * - ``iop``, ``ion`` (trim DAC)
+     - 7.01
+     - 7.17
+     - 1.023
+   * - ``left``, ``right`` (discriminator)
+     - 24.5
+     - 24.5
+     - 0.9996
+   * - ``inp``, ``inn`` (discriminator)
+     - 6.03
+     - 6.19
+     - 1.026
 
 In the earlier layout of commit 579bf65, with the main tracks always inside, ``signoff extract``
 gave ``out`` 46 fF against 62 fF on ``rout``, and ``base`` 32 fF against 44 fF on ``rbase``.
@@ -500,7 +519,7 @@ About 15 fF was estimated for ``out`` before the cell was drawn.
 
    The bias: the pair array with its end dummies, the rppd, and the column with the cascode,
    the start-up devices, the PMOS row and the MIM capacitor (``scripts/layout_png.py`` as
-   ``make layout-plots`` calls it, layout of RUN_PLOTS).
+   ``make layout-plots`` calls it, layout of commit 80ec95d, unchanged since).
 
 .. figure:: bias_array.png
 
@@ -599,14 +618,14 @@ crossing, and below the row everything that carries ``left`` or ``right`` is a m
 the axis. The short fingers (0.13 and 0.2 um) are drawn with the generator's bars that join their
 gate pads, because separate pads that close break M1.b. The inverter sits at the right end.
 ``inp`` and ``inn`` enter on metal4 at the bottom edge, ``vbn`` on metal3 at the left edge, and
-``out`` leaves on metal3 at the right edge. The block is about AREA_DISC um2.
+``out`` leaves on metal3 at the right edge. The block is about 1,068 um2.
 
 Drawn, the discriminator is slower than its schematic, because each of ``left`` and ``right``
 now carries about 24 fF of wiring, half of it to ``vdd``. Its own configuration
-(``signoff run signoff/discriminator.toml``, RUN_BLOCKS) passed DRC and LVS and met its delay
+(``signoff run signoff/discriminator.toml``, the clean-clone sign-off of commit 484b7e9, 2026-12-21 18:19 to 18:35 UTC) passed DRC and LVS and met its delay
 row at every corner and both supply ends.
 
-.. list-table:: Discriminator rising delay for a 0.6 V differential step through 1.2 kOhm (extracted, RUN_BLOCKS; schematic, commit 8b27de4 without the wire estimates)
+.. list-table:: Discriminator rising delay for a 0.6 V differential step through 1.2 kOhm (extracted, the clean-clone sign-off of commit 484b7e9, 2026-12-21 18:19 to 18:35 UTC; schematic, commit 8b27de4 without the wire estimates)
    :header-rows: 1
 
    * - Corner
@@ -615,34 +634,35 @@ row at every corner and both supply ends.
      - 1.08 V, schematic (ns)
      - 1.32 V, schematic (ns)
    * - tt
-     - DD_TT_LO
-     - DD_TT_HI
+     - 1.356
+     - 1.238
      - 1.065
      - 0.974
    * - ss_hot
-     - DD_SH_LO
-     - DD_SH_HI
+     - 1.519
+     - 1.384
      - 1.169
      - 1.066
    * - ss_cold
-     - DD_SC_LO
-     - DD_SC_HI
+     - 1.557
+     - 1.397
      - 1.199
      - 1.079
    * - ff_cold
-     - DD_FC_LO
-     - DD_FC_HI
+     - 1.209
+     - 1.109
      - 0.966
      - 0.885
 
-The hysteresis on the extracted block at tt is HYS_LO mV at 1.08 V and HYS_HI mV at 1.32 V, and
-the channel's discriminator rows (``discriminator_hysteresis`` and the others in the table of
-characteristics) run on the same extracted block.
+The channel's discriminator rows (``discriminator_hysteresis`` and the others in the table of
+characteristics) run on the merged netlist of the same layout. There the hysteresis at tt is
+95.2 mV at 1.08 V and 96.9 mV at 1.32 V, and the rising delay is 1.39 ns at most (ss_cold,
+1.08 V), against 1.56 ns on Magic's netlist (same run).
 
 .. figure:: discriminator_layout.png
 
    The discriminator: tail, input cross-quad, mirror row and the PMOS row in its well, with the
-   inverter at the right end (``scripts/layout_png.py``, layout of RUN_PLOTS).
+   inverter at the right end (``scripts/layout_png.py``, layout of commit 80ec95d, unchanged since).
 
 
 Channel model

@@ -336,6 +336,8 @@ show that it holds.
        ramp and the pulse trains start from ``ready``; the trip transient stops 20 ns after the
        channel trips, and the count transient 0.1 us after the small train.
      - ``.ci/run`` took 20 minutes on 8 cores (clean clone of 897d501, against 36.6 before);
+       with all five blocks drawn it took 43.9 minutes on Magic's netlists (7eae5e6) and 15.1
+       minutes once the channel simulated them with their parallel fingers merged (484b7e9);
        rows ``ref_settled_first_trial`` and ``bias_settled_early``.
    * - R26
      - Extraction is capacitance only and the kit draws mismatch per device, so a DC row on an

@@ -300,3 +300,21 @@ EXTBlock pass on a block without resistors
    ``scripts/extblock.py`` refused any GDS with no rppd body, so the trim DAC and the
    discriminator could not be built. It now adds nothing to such a GDS, and its check still
    holds the count of shapes to the schematic's rppd devices (0 against 0).
+
+Every finger a device, and a sign-off of 44 minutes
+   With all five blocks drawn, the clean-clone sign-off took 43.9 minutes on 8 cores (commit
+   7eae5e6), against 19.5 before, and a trip run about 350 to 410 s. Magic gives each finger of
+   a multi-finger device its own instance, so the channel's five extractions held 335 MOS
+   devices, 57 of them dummies, against 114 in the schematics. The channel now simulates each
+   extraction after ``scripts/merge_fingers.tcl`` has merged the fingers of each device again
+   and dropped the dummies (77 devices, every capacitor kept), and a trip run at ff_cold took
+   about 110 s.
+
+Merged devices without pre_layout=0
+   The first merged netlists left out Magic's ``pre_layout=0``, so the PDK's model added its own
+   overlap and fringe estimates on top of the extracted wiring. The discriminator's rising delay
+   at ss_cold and 1.08 V came out at 1.72 ns, against 1.56 ns on Magic's netlist. The merged
+   devices now keep ``pre_layout=0`` and give 1.39 ns. The remaining difference from Magic's
+   netlist lies in the model, whose parameter set scales its outer fringe capacitance with
+   ``1/ng``, so N single-finger instances and one N-finger device are not the same model. The
+   merged form describes each device as the schematic does.

@@ -44,68 +44,81 @@ what changed and why.
 
 ## Results
 
-Figures from the sign-off in `.ci/run` on a clean clone of commit 897d501, 2026-12-21 10:53 to
-11:14 UTC (`make check`, 20 minutes on 8 cores, reports in `build/signoff/*/report.json`), which
-ended in SIGNOFF PASS for the channel, the TIA cell and the post-amplifier. The TIA cell and the
-post-amplifier are drawn, so every channel row ran on their extracted netlists (capacitance
-only) with the bias, trim DAC, discriminator and logic buffers still on the schematic. Worst is
+Figures from the sign-off in `.ci/run` on a clean clone of commit 484b7e9, 2026-12-21 18:19 to
+18:35 UTC (`make check`, 15.1 minutes on 8 cores, reports in `build/signoff/*/report.json`),
+which ended in SIGNOFF PASS for the channel and for each of the five drawn blocks. Every analog
+block is drawn, so every channel row ran on the five extracted netlists (capacitance only, the
+parallel fingers of each device merged again by `make extracted`), with only the runs between
+blocks estimated and the logic's buffers as the PDK's cell netlists. signoff's report words the
+rows of the channel's configuration as met "on the schematic" whatever it simulates; the
+netlists it read are the merged extractions, which the report lists among its inputs. Worst is
 the worst value over the four corners (tt, ss_hot, ss_cold, ff_cold), and over the ten mismatch
-seeds where the row has them. The datasheet lists every row of that run. A last `.ci/run` on a
-clean clone of commit 1cb5905 (2026-12-21 11:49 to 12:09 UTC, 19.5 minutes), after the model
-library took over the shared pulse source, ended in the same three SIGNOFF PASS verdicts and gave
-every row the same figure.
+seeds where the row has them. The datasheet lists every row of that run.
 
 | Row | Specification | Worst | Where | Range over the runs | Source |
 |---|---|---|---|---|---|
-| Transimpedance at 1 MHz | at least 80 dBOhm | 87.9 dBOhm | ss_hot | 87.9 to 89.2 | extracted core |
-| Bandwidth with the detector load | at least 150 MHz (stretch 250) | 283 MHz | ss_hot | | extracted core |
-| TIA phase margin | at least 50 deg | 66.0 deg | ff_cold | 66.0 to 74.3 | extracted core |
-| Replica TIA phase margin | at least 50 deg | 81.5 deg | ff_cold | 81.5 to 85.4 | extracted core |
-| Input-referred noise, 1 kHz to 200 MHz | at most 120 nA rms (stretch 80) | 45.6 nA rms | ss_hot | 37.8 to 45.6 | extracted core, .noise |
-| Trip point after calibration, less 10 uA, with a dark pulse in every trial | within 1 uA | -0.28 uA | ss_hot, seed 2 | -0.28 to +0.14 | extracted core, logic acting |
-| Trip point before calibration, less 10 uA | reported (stretch row within 1 uA, missed) | +2.64 uA | ff_cold, seed 5 | -1.84 to +2.64 | extracted core |
-| Counts of twenty 20 uA pulses | exactly 20 | 20 | every corner | 20 | extracted core, logic acting |
-| Counts of ten 5 uA pulses | none | 0 | every corner | 0 | extracted core, logic acting |
-| Miscounts (function), at tt and at every corner | none | 0 | every corner | 0 | extracted core, logic acting |
-| Power at tt | at most 9 mW | 2.92 mW | tt | | extracted core |
-| Bias settling after the supply reaches 90% (1 and 100 us ramps) | at most 5 us | 0.01 us | ss_hot, 1 us ramp | 0 to 0.01 | extracted core, bias on the schematic |
-| Model less channel transimpedance at 1 MHz | within 1 dB | +0.008 dB | ss_cold | 0.0001 to 0.008 | model against the extracted core |
+| Transimpedance at 1 MHz | at least 80 dBOhm | 87.9 dBOhm | ss_hot | 87.9 to 89.2 | extracted channel |
+| Bandwidth with the detector load | at least 150 MHz (stretch 250) | 285 MHz | ss_hot | | extracted channel |
+| TIA phase margin | at least 50 deg | 67.3 deg | ff_cold | 67.3 to 75.7 | extracted channel |
+| Replica TIA phase margin | at least 50 deg | 82.3 deg | ff_cold | 82.3 to 86.1 | extracted channel |
+| Input-referred noise, 1 kHz to 200 MHz | at most 120 nA rms (stretch 80) | 45.6 nA rms | ss_hot | 37.8 to 45.6 | extracted channel, .noise |
+| Trip point after calibration, less 10 uA, with a dark pulse in every trial | within 1 uA | -0.28 uA | ss_hot, seed 4 | -0.28 to +0.14 | extracted channel, logic acting |
+| Trip point before calibration, less 10 uA | reported (stretch row within 1 uA, missed) | +2.87 uA | ff_cold, seed 5 | -1.50 to +2.87 | extracted channel |
+| Counts of twenty 20 uA pulses | exactly 20 | 20 | every corner | 20 | extracted channel, logic acting |
+| Counts of ten 5 uA pulses | none | 0 | every corner | 0 | extracted channel, logic acting |
+| Miscounts (function), at tt and at every corner | none | 0 | every corner | 0 | extracted channel, logic acting |
+| Power at tt | at most 9 mW | 2.92 mW | tt | | extracted channel |
+| Bias settling after the supply reaches 90% (1 and 100 us ramps) | at most 5 us | 0.05 us | ss_hot, 1 us ramp | 0 to 0.05 | extracted channel |
+| Model less channel transimpedance at 1 MHz | within 1 dB | +0.008 dB | ss_cold | 0.0001 to 0.008 | model against the extracted channel |
 | Logic testbench around the model: failed checks | none | 0 | one run | | RTL, d_cosim |
 | Reset test: outputs unknown after reset | none | 0 | one run | | RTL, Icarus |
 | Setup slack, slow and fast corners, 5% derate | at least 0 | 3.63 ns | slow | | routed logic |
 | Hold slack, slow and fast corners, 5% derate | at least 0 | 0.113 ns | fast | | routed logic |
 | Routing, antenna, DRC and timing violations | none | 0 | | | routed logic |
 
-The drawn blocks have configurations of their own, which passed in the same run: the TIA cell
-(`signoff/tia.toml`, 22,441 um2, DRC clean, LVS matched, loop phase margin with the detector,
-pad and post-amplifier load 66.7 to 75.0 deg on the extracted cell) and the post-amplifier
-(`signoff/postamp.toml`, 2,390 um2, DRC clean, LVS matched, differential gain at 1 MHz 13.4 to
-16.4 dB on the extracted cell, at least 12 required). `make layout` wrote 8 EXTBlock shapes into
-the TIA and 4 into the post-amplifier, one over each rppd of their schematics.
+Each drawn block has a configuration of its own, which passed in the same run with DRC clean,
+LVS matched and one row on that block alone, simulated on Magic's extraction as it is:
+
+| Block | Configuration | Area (um2) | Own row, worst of the four corners |
+|---|---|---|---|
+| TIA cell | `signoff/tia.toml` | 22,441 | loop phase margin with the detector, pad and post-amplifier load, 66.7 deg (at least 50) |
+| Post-amplifier | `signoff/postamp.toml` | 2,390 | differential gain at 1 MHz, 13.4 dB (at least 12) |
+| Bias | `signoff/bias.toml` | 3,085 | settling from 1 and 100 us supply ramps, 0.062 us (at most 1) |
+| Trim DAC | `signoff/trim_dac.toml` | 2,030 | post-amplifier output settled after the MSB code step, 2.54 ns (at most 160) |
+| Discriminator | `signoff/discriminator.toml` | 1,068 | rising delay at 1.08 and 1.32 V, 1.56 ns (at most 2) |
+| Channel | | 31,014 (the five blocks) | |
+
+Every layout script stops before it writes its GDS when a matched group's centroid is off by
+more than the tolerance it states; all of them printed 0.0000 um in the run, except the DAC's
+half-unit cell, which sits one row pitch (4.34 um) from the centre by design. `make layout`
+wrote 8 EXTBlock shapes into the TIA, 4 into the post-amplifier and 1 into the bias, one over
+each rppd of their schematics.
 
 The planted faults were all caught in the same run: the discriminator's cross-coupled loads
-copied from its diodes (row `discriminator_hysteresis`, 0.5 mV), a via left out of the
-post-amplifier's layout (LVS), eight of the trim DAC's sixteen MSB units cut (row
-`dac_msb_step_hot_low_supply`, -2.89 uA), and the calibration search ending one bit early (row
-`logic_bench`, 77 failed checks).
+copied from its diodes, in the schematic and the drawn block (row `discriminator_hysteresis`,
+0.56 mV), eight of the trim DAC's sixteen MSB units cut, in the schematic and the drawn array
+(row `dac_msb_step_hot_low_supply`, -2.89 uA), the calibration search ending one bit early
+(row `logic_bench`, 77 failed checks), a via left out of the post-amplifier's layout (LVS), and
+a DAC unit source wired to the wrong bit's tail (LVS: bit 3 with 7 units, bit 4 with 17).
 
 The project adds rows of its own, all met in the same run: `count` held low from the reset
 release until `ready` (no edge at any corner); trim DAC step 0.29 to 0.35 uA (at most 0.6), and
 0.42 uA at ff_cold moved to 70 C and 1.08 V, the crossing where it is largest; code 0 trips at
-11.95 uA or more and code 31 at 5.02 uA or less; first post-amplifier tail at 0.23 V or more at
+11.94 uA or more and code 31 at 5.01 uA or less; first post-amplifier tail at 0.23 V or more at
 the trip point, and the first stage's common-mode gain 0.13 to 0.15 (at most 0.2, which it
 passes only with its tail in saturation), also at the hot low-supply crossing; the extracted
-capacitances of `rout` and `out`, `rbase` and `base`, and `s1n` and `s1p` within 0.3% of each
-other (5% allowed); the feedback resistor's 4kT/Rf at 10 to 13% of the input noise at 1 MHz,
-and a lone rppd within 0.1% of 4kT/R; bias settled within 0.013 us, well inside the logic's
-2.56 us start wait, and the replica reference within 0.03 mV of its settled value at the first
-calibration trial; 20 and 0 counts at the hot low-supply crossing; start-up device at 0.4 nA or
-less once the bias is up; discriminator output levels within 0.1 V of the rails from 1.08 to
-1.32 V, hysteresis 85 to 102 mV and a rising delay of 1.2 ns at most; and the model's DC trip
-point within 0.014 uA of the channel's, its bandwidth 2.3 to 8.6% below the channel's and its
-input noise 1.7 to 2.6% below the block runs' (at most 0.2 uA, 10% and 10%). The plots in
-`doc/zt.png`, `doc/noise.png` and `doc/counts.png` are drawn by `make plots` from the waveforms
-of the same run.
+capacitances of the matched nets (`rout` and `out`, `rbase` and `base`, `s1n` and `s1p`, the
+DAC's `ion` and `iop`, the discriminator's `right` and `left` and `inn` and `inp`) within 2.7%
+of each other (5% allowed); the feedback resistor's 4kT/Rf at 10 to 13% of the input noise at
+1 MHz, and a lone rppd within 0.1% of 4kT/R; bias settled within 0.05 us, well inside the
+logic's 2.56 us start wait, and the replica reference within 0.03 mV of its settled value at
+the first calibration trial; 20 and 0 counts at the hot low-supply crossing; start-up device at
+0.4 nA or less once the bias is up; discriminator output levels within 0.1 V of the rails from
+1.08 to 1.32 V, hysteresis 89 to 106 mV and a rising delay of 1.39 ns at most; and the model's
+DC trip point within 0.015 uA of the channel's, its bandwidth 0.7 to 7.4% below the channel's
+and its input noise 1.7 to 2.6% below the block runs' (at most 0.2 uA, 10% and 10%). The plots
+in `doc/zt.png`, `doc/noise.png` and `doc/counts.png` are drawn by `make plots` from the
+waveforms of the same run.
 
 Every trip run calibrates with a dark pulse (20 uA, 1 ns rise, 10 ns decay) in the first
 reference window of every trial, timed to be still high at the sample, so each kept bit had to
@@ -116,7 +129,7 @@ The rates at 3 and 10 Mcps carried to 1 Mcps by the law of independent windows g
 in 10,000, within the target of one in 1000. The single-sample search that the calibration
 replaced ended 91 of 1000 calibrations more than 1 uA off at 1 Mcps.
 
-On the model, with the tt card of a model run of 2026-12-21 11:16 UTC at the same commit, the
+On the model, with the tt card of a model run of 2026-12-21 11:16 UTC at commit 897d501, the
 threshold s-curve passes 50% at 11.15 uA of pulse peak with a 10 to 90% width of 0.23 uA, and
 Poisson trains of one to three photons give 0.98 counts per event at 1 Mcps and 0.58 at
 30 Mcps (`make scurve`, `make pileup`; the datasheet has the runs). The model's noise is now
@@ -125,11 +138,14 @@ before. False counts from the channel's noise are estimated by Rice's formula at
 more of threshold at every corner, a rate below 10^-1800 per second.
 
 The block testbenches were run once at eight crossings of the supply, temperature and process
-ranges, on the schematic of an earlier revision ([doc/crossings.rst](doc/crossings.rst)); they
-have not been run again on this one. Rows still open, and parts of the design not built yet,
-stand in [signoff/pending](signoff/pending), which CI prints: the bias and the discriminator are
-not drawn yet. The untrimmed trip-point row is a stretch row, printed as
-missed and gating nothing.
+ranges on the channel with all five blocks extracted (`make crossings` at commit 80ec95d, before
+the fingers were merged; [doc/crossings.rst](doc/crossings.rst)), and met every row there. The
+calibration record above ran at commit f1843f9 and the s-curve and pile-up records at commit
+897d501, on models fitted to the channel of those revisions, and none was run again on the five
+extracted blocks. Rows still open would stand
+in [signoff/pending](signoff/pending), which CI prints; it is empty, as every block of the
+specification is built and every row met. The untrimmed trip-point row is a stretch row,
+printed as missed and gating nothing.
 
 ## Use
 

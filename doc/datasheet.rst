@@ -717,7 +717,7 @@ nu = f_rms exp(-u^2 / 2 sigma^2), with sigma and f_rms from the model's ``.noise
 discriminator input from 1 kHz to 1 GHz and u the calibrated firing level. This is an estimate,
 because ngspice's devices are silent in transient.
 
-.. list-table:: Model fit (the ``model`` testbench in the clean-clone ``.ci/run`` of commit 897d501, 2026-12-21 11:08 UTC; TIA and post-amplifier extracted, the other blocks on the schematic)
+.. list-table:: Model fit (the ``model`` testbench in the clean-clone ``.ci/run`` of commit 484b7e9, 2026-12-21 18:19 to 18:35 UTC; all five blocks extracted)
    :header-rows: 1
 
    * - Figure
@@ -728,38 +728,38 @@ because ngspice's devices are silent in transient.
    * - Model less channel transimpedance at 1 MHz (dB)
      - 0.0006
      - 0.0029
-     - 0.0081
+     - 0.0080
      - 0.0001
    * - Transresistance rt (kOhm)
      - 4.83
      - 5.31
-     - 5.25
+     - 5.26
      - 4.35
    * - Post-amplifier gain (dB) and pole (MHz)
-     - 15.1, 813
-     - 13.4, 762
-     - 14.1, 733
-     - 16.4, 858
+     - 15.1, 829
+     - 13.4, 772
+     - 14.1, 799
+     - 16.4, 894
    * - Bandwidth, model and channel (MHz)
-     - 330, 351
-     - 274, 283
-     - 272, 278
-     - 391, 427
+     - 337, 355
+     - 277, 285
+     - 280, 282
+     - 402, 435
    * - Model bandwidth against the channel's (%)
-     - -5.8
-     - -3.4
-     - -2.3
-     - -8.6
+     - -5.2
+     - -2.7
+     - -0.7
+     - -7.4
    * - DC trip point at mid-scale code, model and channel (uA)
-     - 9.576, 9.563
-     - 8.959, 8.950
-     - 7.339, 7.327
-     - 10.077, 10.082
+     - 9.577, 9.562
+     - 8.960, 8.950
+     - 7.340, 7.327
+     - 10.078, 10.082
    * - Model less channel DC trip point (uA)
-     - 0.014
-     - 0.009
-     - 0.012
-     - -0.005
+     - 0.015
+     - 0.011
+     - 0.013
+     - -0.004
    * - MSB weight and step across codes 15 to 16 at the input (uA)
      - 5.30, 0.31
      - 5.65, 0.32
@@ -778,7 +778,7 @@ because ngspice's devices are silent in transient.
    * - Noise card: in_white (pA/rtHz), en (nV/rtHz) across cin = 2.3 pF
      - 2.20, 1.05
      - 2.34, 1.28
-     - 2.03, 1.15
+     - 2.03, 1.16
      - 2.17, 0.87
    * - Input noise, block runs and model, 1 kHz to 200 MHz (nA rms)
      - 40.5, 39.7
@@ -791,26 +791,26 @@ because ngspice's devices are silent in transient.
      - -1.7
      - -2.6
    * - Noise sigma at the discriminator, referred to the input (nA), and f_rms (MHz)
-     - 108, 568
-     - 105, 527
-     - 94, 526
-     - 108, 597
+     - 110, 573
+     - 107, 531
+     - 97, 535
+     - 111, 603
    * - Firing level over the noise sigma
-     - 92
-     - 94
-     - 106
-     - 92
+     - 90
+     - 93
+     - 102
+     - 90
    * - False counts, log10 of the rate in 1/s (estimate)
-     - -1828
-     - -1912
-     - -2435
-     - -1830
+     - -1758
+     - -1856
+     - -2268
+     - -1735
 
 The noise form (white plus f^2) is fitted from 5 to 300 MHz, so it leaves out the replica
 filter's bump and the flicker noise below a few MHz. Over the specification's band that costs
 1.7 to 2.6% of the rms. Most of the noise at the discriminator lies above 200 MHz, where the
-f^2 term dominates, so sigma there is 2.3 to 2.9 times the input noise over the specification's
-band. The firing level is still 92 sigma or more at every corner, so false counts from the
+f^2 term dominates, so sigma there is 2.4 to 2.9 times the input noise over the specification's
+band. The firing level is still 90 sigma or more at every corner, so false counts from the
 channel's own noise are not a concern.
 
 The long records run on the tt card of a ``signoff sim signoff/fait.toml model --corner tt``

@@ -134,8 +134,9 @@ threshold s-curve passes 50% at 11.15 uA of pulse peak with a 10 to 90% width of
 Poisson trains of one to three photons give 0.98 counts per event at 1 Mcps and 0.58 at
 30 Mcps (`make scurve`, `make pileup`; the datasheet has the runs). The model's noise is now
 heard by ngspice's noise analysis, so the s-curve is about twice as wide as the 0.10 uA recorded
-before. False counts from the channel's noise are estimated by Rice's formula at 92 sigma or
-more of threshold at every corner, a rate below 10^-1800 per second.
+before. In the sign-off run above, the model testbench estimates false counts from the channel's noise
+by Rice's formula at 90 sigma or more of threshold at every corner, a rate below 10^-1700 per
+second.
 
 The block testbenches were run once at eight crossings of the supply, temperature and process
 ranges on the channel with all five blocks extracted (`make crossings` at commit 80ec95d, before

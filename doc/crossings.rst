@@ -24,36 +24,39 @@ fs_hot                 fs       1.08 V  70 C   typical
 Results
 -------
 
-The table gives the figures of the last full run (``make crossings``, commit 80ec95d,
-2026-12-21 16:13 to 17:07 UTC, 54 minutes on 8 cores, ``build/crossings``), on the channel with
-all five blocks drawn and extracted. It simulated Magic's netlists as they are, with every finger
-its own device, before the channel's configuration took the merged netlists
-(``scripts/merge_fingers.tcl``); the crossings were not run again on the merged ones. Trip errors are the two mismatch samples.
+The table gives the figures of the last full run (``make crossings``, commit cb3f7a2 with the
+channel's netlists as signed off, 2026-12-21 18:40 to 19:00 UTC, 19 minutes on 8 cores,
+``build/crossings``), on the channel with all five blocks drawn and extracted and their
+parallel fingers merged. Trip errors are the two mismatch samples.
 
 =====================  ========  =====  =====  =====  ======  =============  ===========  ======
 Crossing               Zt        BW     PM     Noise  Tail 1  Trip error     DAC step     Counts
                        (dBOhm)   (MHz)  (deg)  (nA)   (V)     (uA)           (uA)
 =====================  ========  =====  =====  =====  ======  =============  ===========  ======
-ss_cold_hv             90.1      303    69.7   39.3   0.29    +0.01, -0.12   0.28         20 / 0
-ff_hot_lv              86.8      379    71.8   43.6   0.27    -0.32, -0.19   0.42         20 / 0
-ss_fastpass_hot_lv     84.9      378    70.2   44.9   0.20    +0.02, -0.06   0.46         20 / 0
-ff_slowpass_cold_hv    92.3      306    71.0   38.3   0.36    +0.11, +0.11   0.25         20 / 0
-sf_cold                89.4      355    68.0   38.4   0.30    +0.04, -0.15   0.31         20 / 0
-sf_hot                 87.1      324    72.8   44.4   0.23    -0.03, -0.26   0.39         20 / 0
-fs_cold                90.2      355    68.1   38.1   0.34    -0.08, +0.01   0.30         20 / 0
-fs_hot                 87.8      323    73.2   44.0   0.27    +0.12, -0.06   0.37         20 / 0
+ss_cold_hv             90.2      312    70.9   39.3   0.29    -0.13, +0.08   0.28         20 / 0
+ff_hot_lv              86.8      390    73.0   43.6   0.27    -0.07, -0.42   0.42         20 / 0
+ss_fastpass_hot_lv     84.9      389    71.5   44.9   0.20    +0.21, +0.04   0.46         20 / 0
+ff_slowpass_cold_hv    92.3      316    72.2   38.3   0.36    +0.04, -0.14   0.25         20 / 0
+sf_cold                89.4      367    69.2   38.4   0.30    -0.08, +0.10   0.31         20 / 0
+sf_hot                 87.1      333    74.1   44.4   0.23    -0.14, -0.10   0.39         20 / 0
+fs_cold                90.2      366    69.3   38.1   0.34    +0.00, +0.01   0.30         20 / 0
+fs_hot                 87.8      331    74.5   44.0   0.27    -0.06, -0.21   0.37         20 / 0
 =====================  ========  =====  =====  =====  ======  =============  ===========  ======
 
 Every row of the channel's configuration was met at every crossing. Counts are large and small
-pulses counted at the nominal sample, and each of the 40 count runs (nominal, the two mismatch
+pulses counted at the nominal sample, and each of the 32 count runs (nominal, the two mismatch
 samples and the hot low-supply move of each crossing) counted 20 and 0 with no extra count. The
-replica phase margin was 82 deg or more, the step across the DAC's MSB 0.48 uA at most (0.47 uA
-with mismatch), the discriminator's hysteresis 88 to 106 mV and its rising delay 1.56 ns at
-most, the bias settled within 0.40 us of the supply reaching 90%, the start-up device carried
-5.3 nA at most, and ``ref`` was within 0.04 mV of its settled value at the first calibration
-trial. The trip point before calibration ranged from -1.4 uA (ss_cold_hv) to +4.5 uA
-(ff_hot_lv), inside the DAC's range (code 0 trips at 12.1 uA or more and code 31 with the
-half-unit cell moved at 5.7 uA or less at every crossing).
+replica phase margin was 82 deg or more, the step across the DAC's MSB 0.48 uA at most
+(0.49 uA with mismatch), the discriminator's hysteresis 89 to 106 mV and its rising
+delay 1.39 ns at most, the bias settled within 0.41 us of the supply reaching 90%, the start-up
+device carried 5.3 nA at most, and ``ref`` was within 0.03 mV of its settled value at the first
+calibration trial. The trip point before calibration ranged from -0.9 uA to +5.5 uA
+(ss_fastpass_hot_lv), inside the DAC's range (code 0 trips at 12.1 uA or more and code 31 with
+the half-unit cell moved at 5.7 uA or less at every crossing).
+
+An earlier full run on Magic's netlists, with every finger its own device (commit 80ec95d,
+2026-12-21 16:13 to 17:07 UTC, 54 minutes), also met every row, with trip errors within
+0.33 uA and a rising delay of 1.56 ns at most.
 
 The start-up testbench's mismatch samples did not run at any crossing, as in the earlier runs:
 with ``--samples`` the ``ramp_us`` parameter of its ``at`` rows is not set, and ngspice stops on

@@ -282,9 +282,9 @@ extracted capacitance does not depend on it.
 .. include:: characteristics.rst
 
 At the eight crossings of the ranges (``doc/crossings.rst``, ``make crossings`` at commit
-80ec95d on the channel with all five blocks extracted, before the fingers were merged) every
-row was met: the trip point after calibration stayed within 0.33 uA, and all 40 count runs
-counted 20 and 0. Of the crossings, the hot low-supply one (ff with low-end passives at 70 C and
+cb3f7a2 on the channel with all five blocks extracted and merged, 2026-12-21 18:40 to
+19:00 UTC) every row was met: the trip point after calibration stayed within 0.42 uA, and all
+32 count runs counted 20 and 0. Of the crossings, the hot low-supply one (ff with low-end passives at 70 C and
 1.08 V) stands as rows of the sign-off, where the DAC step reaches 0.42 uA and the first
 post-amplifier stage's common-mode gain is 0.146.
 

@@ -139,8 +139,9 @@ by Rice's formula at 90 sigma or more of threshold at every corner, a rate below
 second.
 
 The block testbenches were run once at eight crossings of the supply, temperature and process
-ranges on the channel with all five blocks extracted (`make crossings` at commit 80ec95d, before
-the fingers were merged; [doc/crossings.rst](doc/crossings.rst)), and met every row there. The
+ranges on the channel with all five blocks extracted and merged (`make crossings` at commit
+cb3f7a2, 2026-12-21 18:40 to 19:00 UTC; [doc/crossings.rst](doc/crossings.rst)), and met every
+row there. The
 calibration record above ran at commit f1843f9 and the s-curve and pile-up records at commit
 897d501, on models fitted to the channel of those revisions, and none was run again on the five
 extracted blocks. Rows still open would stand

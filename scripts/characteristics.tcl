@@ -9,13 +9,14 @@ proc fail {message} {
 }
 
 # Where each channel row's figure comes from; rows not named here ran on the channel with all
-# five blocks extracted, and a block configuration's rows on that block's extracted cell
+# five blocks extracted and their fingers merged, and a block configuration's rows on Magic's
+# extraction of that block as it is
 set sources {
     rppd_noise                    "lone rppd, PDK model"
-    discriminator_low             "extracted discriminator, bench bias"
-    discriminator_high            "extracted discriminator, bench bias"
-    discriminator_hysteresis      "extracted discriminator, bench bias"
-    discriminator_delay           "extracted discriminator, bench bias"
+    discriminator_low             "merged extracted discriminator, bench bias"
+    discriminator_high            "merged extracted discriminator, bench bias"
+    discriminator_hysteresis      "merged extracted discriminator, bench bias"
+    discriminator_delay           "merged extracted discriminator, bench bias"
     model_agreement               "model against the extracted channel"
     model_noise                   "model against the block runs on the extracted channel"
     model_trip_point              "model against the extracted channel"
@@ -33,11 +34,11 @@ set sources {
     logic_violations              "routed logic"
 }
 set cells {
-    tia            "extracted TIA cell, other blocks schematic"
-    postamp        "extracted post-amplifier, other blocks schematic"
-    bias           "extracted bias, other blocks schematic"
-    trim_dac       "extracted trim DAC, other blocks schematic"
-    discriminator  "extracted discriminator, bench bias"
+    tia            "Magic's TIA cell, other blocks schematic"
+    postamp        "Magic's post-amplifier, other blocks schematic"
+    bias           "Magic's bias, other blocks schematic"
+    trim_dac       "Magic's trim DAC, other blocks schematic"
+    discriminator  "Magic's discriminator, bench bias"
 }
 
 proc cell {text} {

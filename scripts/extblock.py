@@ -62,7 +62,6 @@ def extblock_boxes(layout):
 
 def add(path):
     layout = read_layout(path)
-    # A block without rppd gets none; check still holds the count to the schematic's
     boxes = extblock_boxes(layout)
 
     # Shapes that Magic may have written are dropped first, so the result never depends on it
@@ -78,6 +77,7 @@ def add(path):
         shapes.insert(box)
         corners = box.to_dtype(layout.dbu)
         print("EXTBlock %.3f %.3f %.3f %.3f" % (corners.left, corners.bottom, corners.right, corners.top))
+    # A block without rppd gets none; check still holds the count to the schematic's
     if not boxes:
         print(f"{os.path.basename(path)}: no rppd body, no EXTBlock added")
     layout.write(path)

@@ -5,18 +5,7 @@ proc fail {message} {
     exit 1
 }
 
-# SPICE value with an optional scale and an optional F, as Magic writes them (2.5e-15, 0.0073f)
-proc capacitance {text} {
-    set scales {"" 1 f 1e-15 p 1e-12 n 1e-9 u 1e-6 m 1e-3 k 1e3 meg 1e6 g 1e9 t 1e12}
-    set number {[-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?}
-    if {![regexp -nocase "^($number)(meg|\[fpnumkgt\])?f?\$" $text -> value scale]} {
-        return ""
-    }
-    if {![string is double -strict $value]} {
-        return ""
-    }
-    return [expr {$value * [dict get $scales [string tolower $scale]]}]
-}
+source [file join [file dirname [info script]] spice_value.tcl]
 
 # Capacitors of every subcircuit: {cell {{net net farads} ...}}
 proc read_capacitors {path} {
@@ -60,7 +49,7 @@ proc read_capacitors {path} {
         } elseif {$first eq ".ends"} {
             set cell ""
         } elseif {[string index $first 0] eq "c" && $cell ne ""} {
-            if {[llength $words] != 4 || [set farads [capacitance [lindex $words 3]]] eq "" || $farads < 0} {
+            if {[llength $words] != 4 || [set farads [spice_value [lindex $words 3]]] eq "" || $farads < 0} {
                 fail "$path line $number: cannot read capacitor '$line'"
             }
             dict lappend cells $cell [list [lindex $words 1] [lindex $words 2] $farads]

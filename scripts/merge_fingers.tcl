@@ -6,15 +6,7 @@ proc fail {message} {
     exit 1
 }
 
-# SPICE value with an optional scale, as Magic writes them (0.95p, 5.38u, 2.00006m)
-proc value {text} {
-    set scales {"" 1 f 1e-15 p 1e-12 n 1e-9 u 1e-6 m 1e-3 k 1e3 meg 1e6}
-    set number {[-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?}
-    if {![regexp -nocase "^($number)(meg|\[fpnumk\])?\$" $text -> mantissa scale]} {
-        return ""
-    }
-    return [expr {$mantissa * [dict get $scales [string tolower $scale]]}]
-}
+source [file join [file dirname [info script]] spice_value.tcl]
 
 # One extracted MOS line as a dict, or "" when the line is something else. Only lines with
 # exactly the parameters that Magic writes are taken, so nothing unexpected is merged.
@@ -41,7 +33,7 @@ proc parse_mos {line} {
         if {$key ni {ad pd as ps w l}} {
             fail "unexpected parameter $key in: $line"
         }
-        set number [value $text]
+        set number [spice_value $text]
         if {$number eq ""} {
             fail "cannot read the value of $key in: $line"
         }
@@ -71,7 +63,6 @@ if {![llength [lsearch -all -regexp $lines {^\.subckt }]]} {
 # are one device. A device with every terminal on one net carries nothing and is dropped.
 set kept {}
 set groups [dict create]
-set order {}
 set dropped 0
 set fingers 0
 foreach line $lines {

@@ -1,10 +1,10 @@
 * channel under test with its detector, reference, clock and output loads; the testbench
-* supplies vdd and the reset source rst_src
+* supplies vdd, the reset source rst_src and standby
 rrst rst_src rst_n 1k
 vclk clk_src 0 pulse(0 {vdd} 0 0.1n 0.1n 9.9n 20n)
 rclk clk_src clk 1k
 xref vdd iref reference
-xdut vdd 0 in iref clk rst_n count ready dark cal_fail fait_afe
+xdut vdd 0 in iref clk rst_n standby count ready dark cal_fail fait_afe
 xdet in detector
 xload_count count_load count vdd 0 sg13g2_buf_1
 xload_ready ready_load ready vdd 0 sg13g2_buf_1

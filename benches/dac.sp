@@ -4,7 +4,7 @@ FAIT trim DAC range and step referred to the input
 .include ../circuits/fait_afe.spice
 
 vdd vdd 0 {vdd}
-xdut vdd 0 in iref ref_en b4 b3 b2 b1 b0 half disc fait_analog
+xdut vdd 0 in iref ref_en b4 b3 b2 b1 b0 half disc 0 fait_analog
 xdet in detector
 * test current ramps carry their value in volts on iramp
 bin 0 in i = v(iramp)

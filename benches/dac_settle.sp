@@ -16,7 +16,7 @@ FAIT trim DAC settling after the MSB code step, into the post-amplifier
 .param step_down = 10u
 
 vdd vdd 0 {vdd}
-xdut vdd 0 in iref ref_en b4 b3 b2 b1 b0 half disc fait_analog
+xdut vdd 0 in iref ref_en b4 b3 b2 b1 b0 half disc 0 fait_analog
 xdet in detector
 * the test current carries its value in volts on iramp and ihold
 bin 0 in i = v(iramp) + v(ihold)

@@ -23,7 +23,7 @@ vneg sneg 0 pwl(0 {vcm+swing/2} 0.5u {vcm+swing/2} 4.5u {vcm-swing/2} 8.5u {vcm+
 rpos spos inp 1.2k
 rneg sneg inn 1.2k
 
-xdut vdd 0 inp inn out vbn discriminator
+xdut vdd 0 inp inn out vbn vdd discriminator
 
 * load
 xload follower out vlogic 0 sg13g2_buf_1

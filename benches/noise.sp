@@ -5,7 +5,7 @@ FAIT input-referred noise about the trip point
 .include ../circuits/fait_afe.spice
 
 vdd vdd 0 {vdd}
-xdut vdd 0 in iref ref_en b4 b3 b2 b1 b0 half disc fait_analog
+xdut vdd 0 in iref ref_en b4 b3 b2 b1 b0 half disc 0 fait_analog
 xdet in detector
 iin 0 in dc 0 ac 1
 xref vdd iref reference

@@ -10,7 +10,7 @@ FAIT post-amplifier differential gain at 1 MHz, driven by the TIA and loaded by 
 
 * the channel as in the other testbenches; only the post-amplifier is the drawn cell here
 vdd vdd 0 {vdd}
-xdut vdd 0 in iref ref_en b4 b3 b2 b1 b0 half disc fait_analog
+xdut vdd 0 in iref ref_en b4 b3 b2 b1 b0 half disc 0 fait_analog
 xdet in detector
 iin 0 in dc 0 ac 1
 * reference current held off by ref_en, parked on its dummy

@@ -10,7 +10,7 @@ FAIT bias start-up on a supply ramp
 .csparam t_end = {ramp_us*1u + 15u}
 .csparam v90 = {0.9*vdd}
 vdd vdd 0 pwl(0 0 {ramp_us*1u} {vdd})
-xdut vdd 0 in iref ref_en b4 b3 b2 b1 b0 half disc fait_analog
+xdut vdd 0 in iref ref_en b4 b3 b2 b1 b0 half disc 0 fait_analog
 xdet in detector
 xref vdd iref reference
 xload count disc vdd 0 sg13g2_buf_1

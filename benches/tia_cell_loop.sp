@@ -9,11 +9,11 @@ FAIT TIA cell loop gain with the detector, pad and post-amplifier load, broken a
 .include loop_channel.inc
 
 vdd vdd 0 {vdd}
-xbias vdd 0 vbp vbn ithr bias
+xbias vdd 0 vbp vbn ithr 0 vdd bias
 cw_ithr ithr 0 10f
 
 * input node x, base y
-xtia vdd 0 x y out ref iref ref_en vbp ithr ithr tia
+xtia vdd 0 x y out ref iref ref_en vbp ithr ithr 0 vdd tia
 xdet x detector
 vt y x dc 0 ac 1
 it 0 x dc 0 ac 0

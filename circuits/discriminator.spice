@@ -1,5 +1,5 @@
 * FAIT discriminator
-.subckt discriminator vdd vss inp inn out vbn
+.subckt discriminator vdd vss inp inn out vbn sbb
 
 * tail
 xtail tail vbn vss vss sg13_lv_nmos w=16u l=1u ng=8 $ eight 2u/1u units of the bias reference, 80 uA
@@ -27,5 +27,8 @@ xmirrorout decision mirror vss vss sg13_lv_nmos w=6u l=0.2u ng=2 $ same as xmirr
 * output inverter
 xinvn out decision vss vss sg13_lv_nmos w=1u l=0.13u ng=1 $ one sg13g2_buf_1 and its route need little drive
 xinvp out decision vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 $ twice xinvn for roughly equal edges
+
+* standby
+xsbd decision sbb vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 $ decision to the supply (sbb low), so out stays low and count carries no pulse before ready falls; small, because it only holds the node once the tail is off
 
 .ends

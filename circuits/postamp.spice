@@ -1,5 +1,5 @@
 * FAIT post-amplifier: two resistor-loaded NMOS differential stages
-.subckt postamp vdd vss inp inn outp outn s1p s1n vbn
+.subckt postamp vdd vss inp inn outp outn s1p s1n vbn sb
 
 * tail bias
 * The tails run at a low current density from a gate of their own, because at vbn's density
@@ -32,4 +32,8 @@ xm3 outn s1p t2 vss sg13_lv_nmos w=20u l=0.5u ng=4
 xm4 outp s1n t2 vss sg13_lv_nmos w=20u l=0.5u ng=4
 xr3 vdd outn vss rppd w=2u l=8.2u
 xr4 vdd outp vss rppd w=2u l=8.2u
+
+* standby (sb high): the tails' gate is pulled to ground, so the 80 times mirror does not decay
+* through the diode xbt as 1/t; pb follows vbn off and its 1:1 mirror is negligible
+xsbt vbt sb vss vss sg13_lv_nmos w=1u l=0.13u
 .ends postamp

@@ -1,5 +1,5 @@
 * FAIT TIA: main and replica shunt-feedback amplifiers, reference steering
-.subckt tia vdd vss in base out ref iref ref_en vbp ithr rbase
+.subckt tia vdd vss in base out ref iref ref_en vbp ithr rbase sb sbb
 
 * main amplifier
 * base and rbase are ports so that the loop testbenches can break each loop there;
@@ -64,8 +64,10 @@ xpoff dum goff iref iref sg13_lv_pmos w=3u l=0.3u
 * the off branch parks iref at the input's level: npn diode plus 2 kOhm
 xrd dum dumb vss rppd w=1u l=7.4u
 xqd dumb dumb vss vss npn13G2 Nx=1 le=0.9u we=0.07u
-* goff at half the supply
-xrg1 vdd goff vss rppd w=0.5u l=110u
+* goff at half the supply; the divider is fed from no bias node, so standby (sb high) cuts it
+* with a series switch: 2u/0.13u has about 1 kOhm on, under 1% of the divider
+xsg goffs sb vdd vdd sg13_lv_pmos w=2u l=0.13u
+xrg1 goffs goff vss rppd w=0.5u l=110u
 xrg2 goff vss vss rppd w=0.5u l=110u
 * gon falls through 50 kOhm and 1 pF (50 ns) so the reference ramps on over about 20 ns and the
 * TIA follows without overshoot; it is pulled up at once when ref_en falls
@@ -74,4 +76,8 @@ xinn enb ref_en vss vss sg13_lv_nmos w=0.5u l=0.13u
 xrs enb gon vss rppd w=0.5u l=95u
 xcs gon vss cap_cmim w=26u l=26u
 xpf gon ref_en vdd vdd sg13_lv_pmos w=1u l=0.13u
+
+* standby: the loads' gate is pulled to the supply (sbb low), so the 120 times mirror does not
+* decay through the diode xpd as 1/t; 1u/0.13u pulls the 2.4 pF up in about 10 ns
+xsl vbl sbb vdd vdd sg13_lv_pmos w=1u l=0.13u
 .ends tia

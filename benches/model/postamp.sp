@@ -8,10 +8,10 @@ FAIT model fit: post-amplifier alone, with the trim DAC and loaded by the discri
 .csparam ref_level={ref_level}
 
 vdd vdd 0 {vdd}
-xbias vdd 0 vbp vbn ithr bias
-xpost vdd 0 inp inn outp outn s1p s1n vbn postamp
+xbias vdd 0 vbp vbn ithr 0 vdd bias
+xpost vdd 0 inp inn outp outn s1p s1n vbn 0 postamp
 xdac vdd 0 b0 b1 b2 b3 b4 half s1p s1n vbn trim_dac
-xdisc vdd 0 outp outn disc vbn discriminator
+xdisc vdd 0 outp outn disc vbn vdd discriminator
 xload count disc vdd 0 sg13g2_buf_1
 xwires 0 inn inp vbn vbp ithr disc s1p s1n outp outn fait_wires
 * the threshold current flows into the replica input level, as in the channel

@@ -103,7 +103,7 @@ scurve: model
 pileup: model
 	$(TCLSH) scripts/pileup.tcl
 
-# 1000 calibrations a dark-count rate on the model, against the single-sample search
+# 1000 calibrations at each dark-count rate on the model
 CALYIELD_JOBS ?= 3
 calyield: cosim model
 	$(TCLSH) scripts/cal_yield.tcl $(CALYIELD_JOBS)

@@ -1,6 +1,8 @@
 FAIT calibration logic around the channel model
 * case.inc sets vdd, the channel's parameters (the logic card), this case's i_offset, its
-* reference and discriminator faults, its dark pulses and the figures the checks need
+* reference and discriminator faults, its dark pulses, its standby source and the figures the
+* checks need; origin is the reset release or the fall of standby that starts the calibration
+* under test, and every edge is looked for after it
 .include case.inc
 
 .model chan fait_channel vin_dc={vin_dc} r_in={r_in} rt={rt} f_tia={f_tia}
@@ -22,6 +24,9 @@ cclk clk 0 10f
 vrst rst_src 0 pwl(0 0 0.11u 0 0.1101u {vdd})
 rrst rst_src rst_n 1k
 crst rst_n 0 10f
+* case.inc drives standby_src
+rstandby standby_src standby 1k
+cstandby standby 0 10f
 
 .include reference_steering.inc
 
@@ -43,10 +48,14 @@ set num_threads=1
 save v(trim4) v(trim3) v(trim2) v(trim1) v(trim0) v(half) v(ref_en) v(dark) v(ready) v(cal_fail)
 + v(disc) v(disc_logic) v(reference_ua)
 
-* run until ready or cal_fail rises, then on for long enough to see that nothing changes
+* run to the origin, then until ready or cal_fail rises, then on for long enough to see that
+* nothing changes
+stop when time > $&origin
+tran 0.5n $&time_limit 0 2n
+delete all
 stop when v(ready) > $&half_supply
 stop when v(cal_fail) > $&half_supply
-tran 0.5n $&time_limit 0 2n
+resume
 let end_time = time[length(time) - 1]
 let after_end = end_time + 400n
 delete all
@@ -81,21 +90,21 @@ echo "final_dark = $&final_dark"
 echo "final_ref = $&final_ref"
 
 * reference windows: how many, and the last of the predicted number
-let above = ref_level gt 0.5
+let above = (ref_level gt 0.5)*(time gt origin)
 let samples = length(above)
 let rises = (above[1,samples-1] - above[0,samples-2]) gt 0.5
 let windows_seen = mean(rises)*(samples - 1)
 let window_last = -1
 let window_last_fall = -1
-meas tran window_last when ref_level=0.5 rise=$&windows
-meas tran window_last_fall when ref_level=0.5 fall=$&windows
+meas tran window_last when ref_level=0.5 rise=$&windows td=$&origin
+meas tran window_last_fall when ref_level=0.5 fall=$&windows td=$&origin
 echo "windows_seen = $&windows_seen"
 echo "window_last_s = $&window_last"
 echo "window_last_fall_s = $&window_last_fall"
 
 * first window with the detector dark, the channel not released and the half unit in place
 let window_first = -1
-meas tran window_first when ref_level=0.5 rise=1
+meas tran window_first when ref_level=0.5 rise=1 td=$&origin
 let dark_at_first = -1
 let ready_at_first = -1
 let half_at_first = -1
@@ -119,14 +128,14 @@ let fail_fall = -1
 let dark_fall = -1
 let half_rise = -1
 let half_fall = -1
-meas tran ready_rise when ready_level=0.5 rise=1
-meas tran ready_rise_2 when ready_level=0.5 rise=2
-meas tran ready_fall when ready_level=0.5 fall=1
-meas tran fail_rise when fail_level=0.5 rise=1
-meas tran fail_fall when fail_level=0.5 fall=1
-meas tran dark_fall when dark_level=0.5 fall=1
-meas tran half_rise when half_level=0.5 rise=1
-meas tran half_fall when half_level=0.5 fall=1
+meas tran ready_rise when ready_level=0.5 rise=1 td=$&origin
+meas tran ready_rise_2 when ready_level=0.5 rise=2 td=$&origin
+meas tran ready_fall when ready_level=0.5 fall=1 td=$&origin
+meas tran fail_rise when fail_level=0.5 rise=1 td=$&origin
+meas tran fail_fall when fail_level=0.5 fall=1 td=$&origin
+meas tran dark_fall when dark_level=0.5 fall=1 td=$&origin
+meas tran half_rise when half_level=0.5 rise=1 td=$&origin
+meas tran half_fall when half_level=0.5 fall=1 td=$&origin
 echo "ready_rise_s = $&ready_rise"
 echo "ready_rise_2_s = $&ready_rise_2"
 echo "ready_fall_s = $&ready_fall"
@@ -158,6 +167,37 @@ echo "dark_after_max = $&dark_after_max"
 echo "dark_after_min = $&dark_after_min"
 echo "ready_after_max = $&ready_after_max"
 
+* standby: from just after it rises to its fall, the logic held at its start with the reference
+* off; cases without standby set the span to the first 2 ns
+let code_level = 16*(v(trim4) gt half_supply) + 8*(v(trim3) gt half_supply)
++ + 4*(v(trim2) gt half_supply) + 2*(v(trim1) gt half_supply) + (v(trim0) gt half_supply)
+let held_from = standby_rise + 2n
+let held_to = origin - 1n
+if held_to <= held_from
+  let held_to = held_from + 1n
+end
+let held_ref_max = -1
+let held_ready_max = -1
+let held_fail_max = -1
+let held_half_max = -1
+let held_dark_min = -1
+let held_code_min = -1
+let held_code_max = -1
+meas tran held_ref_max max ref_level from=held_from to=held_to
+meas tran held_ready_max max ready_level from=held_from to=held_to
+meas tran held_fail_max max fail_level from=held_from to=held_to
+meas tran held_half_max max half_level from=held_from to=held_to
+meas tran held_dark_min min dark_level from=held_from to=held_to
+meas tran held_code_min min code_level from=held_from to=held_to
+meas tran held_code_max max code_level from=held_from to=held_to
+echo "held_ref_max = $&held_ref_max"
+echo "held_ready_max = $&held_ready_max"
+echo "held_fail_max = $&held_fail_max"
+echo "held_half_max = $&held_half_max"
+echo "held_dark_min = $&held_dark_min"
+echo "held_code_min = $&held_code_min"
+echo "held_code_max = $&held_code_max"
+
 * dark pulses: the window each should land in, and the discriminator just before the pulse, just
 * after it, and at that window's sample
 let pulse_time = vector(pulse_count + 1)
@@ -178,6 +218,26 @@ if pulse_count > 2
   let pulse_window[3] = pulse_3_window
   let pulse_sample[3] = pulse_3_sample
 end
+if pulse_count > 3
+  let pulse_time[4] = pulse_4_time
+  let pulse_window[4] = pulse_4_window
+  let pulse_sample[4] = pulse_4_sample
+end
+if pulse_count > 4
+  let pulse_time[5] = pulse_5_time
+  let pulse_window[5] = pulse_5_window
+  let pulse_sample[5] = pulse_5_sample
+end
+if pulse_count > 5
+  let pulse_time[6] = pulse_6_time
+  let pulse_window[6] = pulse_6_window
+  let pulse_sample[6] = pulse_6_sample
+end
+if pulse_count > 6
+  let pulse_time[7] = pulse_7_time
+  let pulse_window[7] = pulse_7_window
+  let pulse_sample[7] = pulse_7_sample
+end
 let pulse = 1
 while pulse <= pulse_count
   let at_pulse = pulse_time[pulse]
@@ -191,8 +251,8 @@ while pulse <= pulse_count
   let disc_before = -1
   let disc_after = -1
   let disc_sample = -1
-  meas tran window_rise when ref_level=0.5 rise=$&number
-  meas tran window_fall when ref_level=0.5 fall=$&number
+  meas tran window_rise when ref_level=0.5 rise=$&number td=$&origin
+  meas tran window_fall when ref_level=0.5 fall=$&number td=$&origin
   meas tran ref_at_pulse find ref_level at=at_pulse
   meas tran disc_before find disc_level at=before_pulse
   meas tran disc_after find disc_level at=after_pulse

@@ -6,6 +6,7 @@ module logic_reset;
 
     logic       clk;
     logic       rst_n;
+    logic       standby;
     logic       disc;
     logic [4:0] trim;
     logic       half;
@@ -22,6 +23,7 @@ module logic_reset;
     fait_cal calibration (
         .clk      (clk),
         .rst_n    (rst_n),
+        .standby  (standby),
         .disc     (disc),
         .trim     (trim),
         .half     (half),
@@ -56,21 +58,41 @@ module logic_reset;
         end
     end
 
-    // Unknown start, reset, one calibration, and a second reset half way through another
+    // Standby must hold the logic at its start: no reference, not released, detector dark. The
+    // check runs on the falling edge, away from the edges that the stimulus shares with the clock.
+    always @(negedge clk) begin
+        if (reset_seen && standby === 1'b1 && (ref_en !== 1'b0 || ready !== 1'b0 || dark !== 1'b1))
+            $display("error: in standby with ref_en %b, ready %b, dark %b", ref_en, ready, dark);
+    end
+
+    // Unknown start, reset with standby still unknown, standby held through the reset release,
+    // one calibration, a second reset half way through another, standby while released, and
+    // standby half way through a calibration
     initial begin
         rst_n = 1'bx;
+        standby = 1'bx;
         reset_seen = 1'b0;
         unknown = '0;
         edges = 0;
         #95 rst_n = 1'b0;
         reset_seen = 1'b1;
-        #60 rst_n = 1'b1;
+        #20 standby = 1'b1;
+        #40 rst_n = 1'b1;
+        #500 standby = 1'b0;
         wait (ready === 1'b1);
         #200 rst_n = 1'b0;
         #45 rst_n = 1'b1;
         #3500;
         rst_n = 1'b0;
         #30 rst_n = 1'b1;
+        wait (ready === 1'b1);
+        #200 standby = 1'b1;
+        #15;
+        if (ready !== 1'b0 || dark !== 1'b1 || ref_en !== 1'b0)
+            $display("error: standby did not drop ready and raise dark at once");
+        #600 standby = 1'b0;
+        #4000 standby = 1'b1;
+        #300 standby = 1'b0;
         wait (ready === 1'b1);
         #200;
 
@@ -83,7 +105,7 @@ module logic_reset;
 
     // A calibration that never releases must still end the test
     initial begin
-        #40000;
+        #80000;
         $display("error: ready did not rise");
         finish_test();
     end

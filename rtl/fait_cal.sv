@@ -5,10 +5,14 @@
 // confirmation window, with the reference off in between, because a dark count can only make
 // the discriminator fire. A search that ends at either end of the code range is checked once
 // more there, and a channel that fails the check raises cal_fail and is never released.
+// standby is a second reset: while it is high the sequencer is held at its start, and the whole
+// calibration runs again once it falls. The system stops clk while standby is high, so that the
+// flip-flops draw no clock power.
 
 module fait_cal (
     input  logic       clk,
     input  logic       rst_n,
+    input  logic       standby,
     input  logic       disc,
     output logic [4:0] trim,
     output logic       half,
@@ -40,9 +44,16 @@ module fait_cal (
     localparam logic [7:0] WINDOW_CYCLES  = 8'd7;
     localparam logic [7:0] GAP_CYCLES     = 8'd2;
     localparam logic [7:0] RELEASE_CYCLES = 8'd8;
-    localparam int         WINDOWS        = 3;
+    // Seven windows: the specification's detector gives 4.8 Mcps of dark counts at 70 C (1 uA of
+    // dark current in single-photon pulses of 2.1e-13 C). A window is exposed for about 85 ns, so
+    // one is hit with a chance of about 0.33 there, and a kept bit is lost only when all its
+    // windows are hit: 0.33^7 = 4e-4 a trial, which keeps fewer than one calibration in 1000
+    // more than 1 uA off. The sample cannot move earlier than 100 ns after the reference comes
+    // on (the steering gate is slow at ss), so the exposure cannot shrink.
+    localparam int         WINDOWS        = 7;
     localparam logic [4:0] MID_SCALE      = 5'b10000;
 
+    logic       reset_in_n;
     logic [1:0] reset_sync;
     logic       reset_local_n;
     logic [1:0] disc_sync;
@@ -57,10 +68,14 @@ module fait_cal (
     logic       confirmed;
 
     // Reset synchroniser
-    // rst_n comes from the power-on detector with no relation to clk. We assert
-    // asynchronously and release on a clock edge to avoid recovery violations.
-    always_ff @(posedge clk or negedge rst_n) begin
-        if (!rst_n) reset_sync <= 2'b00;
+    // rst_n comes from the power-on detector and standby from the system, neither with any
+    // relation to clk. Either one asserts the reset asynchronously, so ready falls, dark rises
+    // and ref_en falls at once, and the release waits for a clock edge to avoid recovery
+    // violations.
+    assign reset_in_n = rst_n & ~standby;
+
+    always_ff @(posedge clk or negedge reset_in_n) begin
+        if (!reset_in_n) reset_sync <= 2'b00;
         else        reset_sync <= {reset_sync[0], 1'b1};
     end
 

@@ -2,16 +2,17 @@
 
 `timescale 1ns / 1ps
 
-// The Icarus shim maps each vector MSB first, so digital_in[2] is the first
+// The Icarus shim maps each vector MSB first, so digital_in[3] is the first
 // bit of the d_cosim input list and digital_out[9] the first of the output list.
 module fait_cal_cosim (
-    input  wire [2:0] digital_in,
+    input  wire [3:0] digital_in,
     output wire [9:0] digital_out
 );
 
     fait_cal calibration (
-        .clk      (digital_in[2]),
-        .rst_n    (digital_in[1]),
+        .clk      (digital_in[3]),
+        .rst_n    (digital_in[2]),
+        .standby  (digital_in[1]),
         .disc     (digital_in[0]),
         .trim     (digital_out[9:5]),
         .half     (digital_out[4]),

@@ -1,6 +1,5 @@
 #!/usr/bin/env tclsh
-# Calibration of the channel model under seeded Poisson dark counts, for the confirming search and
-# for the single-sample search of commit a7a445e
+# Calibration of the channel model under seeded Poisson dark counts
 # Usage: tclsh scripts/cal_yield.tcl [JOBS], 3 jobs by default
 
 set root [file dirname [file dirname [file normalize [info script]]]]
@@ -8,19 +7,24 @@ source [file join $root scripts model_lib.tcl]
 
 set reference_current 10e-6
 set calibrations 1000
-set dark_rates {1e6 3e6 10e6}
+# The specification's detector gives 1.6 Mcps at 37 C and 4.8 Mcps at 70 C; 3 and 10 Mcps give
+# failures often enough to count.
+set dark_rates {1.6e6 3e6 4.8e6 10e6}
+set target_rates {1.6e6 4.8e6}
 # The untrimmed trip point (code 10000) is drawn evenly over 8 to 13.5 uA, which takes in the
 # -1.73 to +3.15 uA about 10 uA of the clean-clone sign-off of e3e2514 with some room.
 set untrimmed_low 8e-6
 set untrimmed_high 13.5e-6
 set offset_seed 1
+# each rate's calibrations run as this many jobs; every job draws the rate's whole pulse stream
+# and runs its own share, so the record does not depend on how it was shared out
+set shares 8
 set photon_peak 20e-6
-# a calibration that neither releases nor fails within its limit is counted as neither
-set time_limits {confirming 8e-6 single 9e-6}
-set window_count 3
+# a calibration that neither releases nor fails within its limit is counted as neither; the
+# slowest release (four bits cleared, dark windows at 10 Mcps) is near 10 us
+set time_limit 14e-6
 set folder [file join $root build calyield]
 set card_path [file join $root tests cases logic_channel.inc]
-set single_commit a7a445e
 
 # Seeded draws
 
@@ -49,38 +53,33 @@ proc poisson_times {rate span} {
     return $times
 }
 
-# One design at one rate
+# One share of the calibrations at one rate
 
-proc logic_object {design run} {
-    global root single_commit
+proc logic_object {run} {
+    global root
     set object [file join $run fait_cal_cosim.vvp]
-    if {$design eq "confirming"} {
-        set sources [list [file join $root rtl fait_cal_cosim.sv] [file join $root rtl fait_cal.sv]]
-    } else {
-        set sources {}
-        foreach name {fait_cal_cosim.sv fait_cal.sv} {
-            set path [file join $run $name]
-            if {[catch {exec git -C $root show $single_commit:rtl/$name} text]} {
-                fail "no rtl/$name at $single_commit: $text"
-            }
-            write_file $path "$text\n"
-            lappend sources $path
-        }
-    }
+    set sources [list [file join $root rtl fait_cal_cosim.sv] [file join $root rtl fait_cal.sv]]
     if {[catch {exec iverilog -g2012 -Wall -Wno-timescale -s fait_cal_cosim -o $object {*}$sources 2>@1} message]} {
-        fail "iverilog failed on the $design logic: $message"
+        fail "iverilog failed on the logic: $message"
     }
     return $object
 }
 
-proc run_design {design rate seed} {
-    global root folder card_path time_limits photon_peak
+proc share_folder {rate share} {
+    global folder
+    return [file join $folder [format "%gmcps" [expr {$rate/1e6}]] "share_$share"]
+}
+
+proc run_share {rate seed share} {
+    global root card_path time_limit photon_peak calibrations shares
     set card [read_card $card_path]
-    set limit [dict get $time_limits $design]
-    set run [file join $folder [format "%s_%gmcps" $design [expr {$rate/1e6}]]]
+    set limit $time_limit
+    set run [share_folder $rate $share]
+    set first [expr {$share*$calibrations/$shares + 1}]
+    set last [expr {($share + 1)*$calibrations/$shares}]
     file delete -force $run
     file mkdir $run
-    logic_object $design $run
+    logic_object $run
     set model [file join $root build model fait_channel.osdi]
     if {![file exists $model]} {
         fail "missing $model (make model)"
@@ -89,8 +88,7 @@ proc run_design {design rate seed} {
     set ::env(SPICE_USERINIT_DIR) $run
     file copy [file join $root benches model calyield.sp] $run
     file copy [file join $root benches reference_steering.inc] $run
-    set logic [expr {$design eq "confirming" ? "calyield_logic.inc" : "calyield_single.inc"}]
-    file copy [file join $root benches model $logic] [file join $run logic.inc]
+    file copy [file join $root benches model calyield_logic.inc] [file join $run logic.inc]
 
     set offsets [offsets $card]
     expr {srand($seed)}
@@ -99,6 +97,7 @@ proc run_design {design rate seed} {
     foreach offset $offsets {
         incr index
         set times [poisson_times $rate $limit]
+        if {$index < $first || $index > $last} continue
         write_file [file join $run pulses.inc] "[pulse_source $times $photon_peak]\n"
         write_file [file join $run case.inc] [join [list ".param vdd=1.2" ".include '$card_path'" \
             ".param i_offset=$offset" ".csparam half_supply=0.6 time_limit=$limit"] \n]\n
@@ -138,11 +137,21 @@ proc read_results {path} {
 }
 
 # Per-window hit probability from the extra windows of the quiet trials: a trial that must not
-# fire opens 1, 2 or 3 windows with odds 1, p and p^2, and is cleared when all 3 are hit, which
-# changes the code. Over the calibrations that end on their dark-free code, the mean number of
-# extra windows per quiet trial is p(1 + 2p)/(1 + p + p^2).
+# fire opens k + 1 windows with odds p^k, and is cleared when all N are hit, which changes the
+# code. Over the calibrations that end on their dark-free code, the mean number of extra windows
+# per quiet trial is the sum of k p^k over the sum of p^k, for k from 0 to N - 1.
+proc extra_windows_mean {p windows} {
+    set weighted 0.0
+    set total 0.0
+    for {set k 0} {$k < $windows} {incr k} {
+        set weighted [expr {$weighted + $k*pow($p, $k)}]
+        set total [expr {$total + pow($p, $k)}]
+    }
+    return [expr {$weighted/$total}]
+}
+
 proc window_hit_probability {card rows} {
-    global reference_current
+    global reference_current window_count
     set extra 0
     set quiet 0
     foreach row $rows {
@@ -164,7 +173,7 @@ proc window_hit_probability {card rows} {
     set high 1.0
     for {set step 0} {$step < 60} {incr step} {
         set p [expr {($low + $high)/2}]
-        if {$p*(1 + 2*$p)/(1 + $p + $p*$p) < $mean} {
+        if {[extra_windows_mean $p $window_count] < $mean} {
             set low $p
         } else {
             set high $p
@@ -173,7 +182,7 @@ proc window_hit_probability {card rows} {
     return [expr {($low + $high)/2}]
 }
 
-# Figures of one design at one rate: calibrations released more than 1 uA off, failed, or neither,
+# Figures at one rate: calibrations released more than 1 uA off, failed, or neither,
 # the worst error of a released one, the mean number of windows and the range of release times
 proc statistics {rows} {
     set off 0
@@ -207,49 +216,55 @@ proc statistics {rows} {
 
 # The law of independent windows: a kept bit is lost only when all its windows are hit, so the
 # fraction off scales with the window hit probability to the power of the windows a trial has.
-# Returns the exposure of one window and the fraction carried from the rate to 1 Mcps.
-proc carried_to_1mcps {off_fraction hit_probability rate windows} {
+# Returns the exposure of one window and the fraction carried from the rate to the target.
+proc carried {off_fraction hit_probability rate windows target} {
     set exposure [expr {-log(1 - $hit_probability)/$rate}]
-    set hit_1mcps [expr {1 - exp(-1e6*$exposure)}]
-    return [list $exposure [expr {$off_fraction*pow($hit_1mcps/$hit_probability, $windows)}]]
+    set hit_target [expr {1 - exp(-$target*$exposure)}]
+    return [list $exposure [expr {$off_fraction*pow($hit_target/$hit_probability, $windows)}]]
+}
+
+proc read_rate {rate} {
+    global folder shares
+    set rows {}
+    for {set share 0} {$share < $shares} {incr share} {
+        lappend rows {*}[read_results [file join [share_folder $rate $share] results.txt]]
+    }
+    return $rows
 }
 
 proc summary {} {
-    global folder dark_rates calibrations card_path window_count
+    global folder dark_rates target_rates calibrations card_path window_count
     set card [read_card $card_path]
-    set lines [list "design rate_mcps calibrations off_1ua off_fraction cal_fail neither worst_error_ua windows_mean end_min_us end_max_us"]
-    set carried [list "" "carried to 1 Mcps by the law of independent windows (confirming search)" \
-        "from_mcps window_hit exposure_ns off_fraction_1mcps"]
-    foreach design {confirming single} {
-        foreach rate $dark_rates {
-            set name [format "%s_%gmcps" $design [expr {$rate/1e6}]]
-            set rows [read_results [file join $folder $name results.txt]]
-            if {[llength $rows] != $calibrations} {
-                fail "$name: [llength $rows] calibrations, expected $calibrations"
-            }
-            set figures [statistics $rows]
-            dict with figures {}
-            set fraction [expr {double($off)/$calibrations}]
-            lappend lines [format "%s %g %d %d %.4f %d %d %+.3f %.2f %.3f %.3f" $design \
-                [expr {$rate/1e6}] $calibrations $off $fraction $failed $neither $worst \
-                $windows_mean $end_min $end_max]
-            puts "${name}_off_1ua = $off"
-            puts "${name}_cal_fail = $failed"
-            puts "${name}_neither = $neither"
-            puts "${name}_worst_error_ua = [format %.3f $worst]"
-            puts "${name}_end_min_us = [format %.3f $end_min]"
-            puts "${name}_end_max_us = [format %.3f $end_max]"
-            if {$design eq "confirming"} {
-                set p [window_hit_probability $card $rows]
-                lassign [carried_to_1mcps $fraction $p $rate $window_count] exposure to_1mcps
-                puts "${name}_window_hit = [format %.4f $p]"
-                puts "${name}_exposure_ns = [format %.1f [expr {$exposure*1e9}]]"
-                if {$rate > 1e6} {
-                    lappend carried [format "%g %.4f %.1f %.2e" [expr {$rate/1e6}] $p \
-                        [expr {$exposure*1e9}] $to_1mcps]
-                    puts "${name}_carried_off_fraction = [format %.3e $to_1mcps]"
-                }
-            }
+    set lines [list "rate_mcps calibrations off_1ua off_fraction cal_fail neither worst_error_ua windows_mean end_min_us end_max_us"]
+    set carried [list "" "carried by the law of independent windows" \
+        "from_mcps window_hit exposure_ns to_mcps off_fraction"]
+    foreach rate $dark_rates {
+        set name [format "%gmcps" [expr {$rate/1e6}]]
+        set rows [read_rate $rate]
+        if {[llength $rows] != $calibrations} {
+            fail "$name: [llength $rows] calibrations, expected $calibrations"
+        }
+        set figures [statistics $rows]
+        dict with figures {}
+        set fraction [expr {double($off)/$calibrations}]
+        lappend lines [format "%g %d %d %.4f %d %d %+.3f %.2f %.3f %.3f" [expr {$rate/1e6}] \
+            $calibrations $off $fraction $failed $neither $worst $windows_mean $end_min $end_max]
+        puts "${name}_off_1ua = $off"
+        puts "${name}_cal_fail = $failed"
+        puts "${name}_neither = $neither"
+        puts "${name}_worst_error_ua = [format %.3f $worst]"
+        puts "${name}_end_min_us = [format %.3f $end_min]"
+        puts "${name}_end_max_us = [format %.3f $end_max]"
+        set p [window_hit_probability $card $rows]
+        puts "${name}_window_hit = [format %.4f $p]"
+        foreach target $target_rates {
+            if {$target >= $rate || $off == 0} continue
+            lassign [carried $fraction $p $rate $window_count $target] exposure to_target
+            set to_name [format "%gmcps" [expr {$target/1e6}]]
+            puts "${name}_exposure_ns = [format %.1f [expr {$exposure*1e9}]]"
+            puts "${name}_carried_to_${to_name} = [format %.3e $to_target]"
+            lappend carried [format "%g %.4f %.1f %g %.2e" [expr {$rate/1e6}] $p \
+                [expr {$exposure*1e9}] [expr {$target/1e6}] $to_target]
         }
     }
     write_file [file join $folder summary.txt] "[join [concat $lines $carried] \n]\n"
@@ -284,10 +299,10 @@ proc job_output {channel} {
 }
 
 proc main {arguments} {
-    global folder dark_rates script running failures
+    global folder dark_rates script running failures shares
     if {[lindex $arguments 0] eq "run"} {
-        lassign $arguments - design rate seed
-        run_design $design $rate $seed
+        lassign $arguments - rate seed share
+        run_share $rate $seed $share
         return
     }
 
@@ -300,8 +315,8 @@ proc main {arguments} {
     set seed 0
     foreach rate $dark_rates {
         incr seed
-        foreach design {confirming single} {
-            lappend queue [list $design $rate $seed]
+        for {set share 0} {$share < $shares} {incr share} {
+            lappend queue [list $rate $seed $share]
         }
     }
     set running [dict create]

@@ -3,15 +3,16 @@
 
 source [file join [file dirname [file normalize [info script]]] model_lib.tcl]
 
-# Clock of the deck, the first rising edge after its reset release at 0.11 us, and the lag from
-# a clock edge to the logic's outputs through the bridges
+# Clock of the deck, its reset release, the first rising edge after it, and the lag from a clock
+# edge to the logic's outputs through the bridges
 set period 20e-9
+set release 110e-9
 set first_edge 120e-9
 set output_lag 0.2e-9
 # what the edge checks allow
 set edge_tolerance 1e-9
-# the deck checks at most three dark pulses
-set pulses_at_most 3
+# the deck checks at most seven dark pulses
+set pulses_at_most 7
 set photon_peak 20e-6
 
 proc run {args} {
@@ -32,9 +33,33 @@ proc read_figures {text wanted where} {
     return $figures
 }
 
-proc edge_time {edge} {
-    global period first_edge output_lag
-    return [expr {$first_edge + ($edge - 1)*$period + $output_lag}]
+# A calibration that starts on the fall of standby instead of the reset release has every edge
+# later by as much; the case times the fall as the release is timed, between two clock edges.
+proc edge_time {edge {origin 0}} {
+    global period release first_edge output_lag
+    set shift [expr {$origin > 0 ? $origin - $release : 0}]
+    return [expr {$first_edge + $shift + ($edge - 1)*$period + $output_lag}]
+}
+
+# The first time after this one that lies half way between two rising clock edges, as the reset
+# release does
+proc between_edges {time} {
+    global period
+    return [expr {(ceil($time/$period - 0.5) + 0.5)*$period}]
+}
+
+# Standby as the case wants it, through the deck's 1 kOhm like the reset
+proc standby_source {standby} {
+    if {[llength $standby] != 2} {
+        return "vstandby standby_src 0 0"
+    }
+    lassign $standby rise fall
+    set high 1.2
+    if {$rise == 0} {
+        return "vstandby standby_src 0 pwl(0 $high $fall $high [expr {$fall + 0.1e-9}] 0)"
+    }
+    return "vstandby standby_src 0 pwl(0 0 $rise 0 [expr {$rise + 0.1e-9}] $high $fall $high\
+        [expr {$fall + 0.1e-9}] 0)"
 }
 
 # Checks of one case against its prediction from the documented sequence
@@ -105,6 +130,14 @@ proc check_case {name figures prediction} {
             lappend problems "the half unit did not move once and stay"
         } elseif {abs($half_rise_s - $half_time) > $edge_tolerance} {
             lappend problems "the half unit moved at $half_rise_s s, expected $half_time s"
+        }
+
+        if {$standby} {
+            if {$held_ref_max > 0.5 || $held_ready_max > 0.5 || $held_fail_max > 0.5
+                    || $held_half_max > 0.5 || $held_dark_min < 0.5
+                    || $held_code_min != 16 || $held_code_max != 16} {
+                lappend problems "standby did not hold the logic at its start (reference off, dark, not released, code 10000)"
+            }
         }
 
         # each dark pulse lands in its window, on the reference, and fires the discriminator
@@ -209,16 +242,37 @@ proc main {} {
     lappend cases dark_one [list offset $offset_22 pulses {{1 90e-9}}]
     lappend cases dark_two [list offset $offset_22 pulses {{1 30e-9} {2 90e-9}}]
     lappend cases dark_fired [list offset $offset_22 pulses {{2 20e-9}}]
-    # every window of the MSB trial hit, which the scheme cannot reject: the MSB is cleared
     lappend cases dark_three [list offset $offset_22 pulses {{1 90e-9} {2 90e-9} {3 90e-9}}]
+    set late {}
+    foreach window {1 2 3 4 5 6} {
+        lappend late [list $window 90e-9]
+    }
+    lappend cases dark_all_but_one [list offset $offset_22 pulses $late]
+    # every window of the MSB trial hit, which the scheme cannot reject: the MSB is cleared
+    lappend cases dark_all [list offset $offset_22 pulses [concat $late {{7 90e-9}}]]
+
+    # Standby: {rise fall}, a rise of 0 being high from the start. It rises half way through the
+    # third window, in the start wait, and half a microsecond after ready, or is held high through
+    # the reset release; the calibration under test is the one after its fall.
+    lassign [calibrate $card [expr {$reference - $offset_22}]] - - - - windows end
+    set in_window [expr {[edge_time [lindex $windows 2 0]] + 50e-9}]
+    lappend cases standby_in_window [list offset $offset_22 standby [list $in_window \
+        [between_edges [expr {$in_window + 1e-6}]]]]
+    lappend cases standby_in_start_wait [list offset $offset_5 standby {1.005e-6 2.01e-6}]
+    set counting [expr {[edge_time $end] + 0.5e-6}]
+    lappend cases standby_while_counting [list offset $offset_22 standby [list $counting \
+        [between_edges [expr {$counting + 1e-6}]]]]
+    lappend cases standby_at_power_up [list offset $offset_15 standby {0 1.01e-6}]
 
     set wanted {final_code final_half final_ready final_fail final_dark final_ref windows_seen
         window_last_s window_last_fall_s window_first_s dark_at_first ready_at_first
         half_at_first fail_at_first ready_rise_s ready_rise_2_s ready_fall_s fail_rise_s
         fail_fall_s dark_fall_s half_rise_s half_fall_s end_s reference_at_end_ua ref_after
-        reference_after_ua dark_after_max dark_after_min ready_after_max}
+        reference_after_ua dark_after_max dark_after_min ready_after_max held_ref_max
+        held_ready_max held_fail_max held_half_max held_dark_min held_code_min held_code_max}
     foreach {name settings} $cases {
-        set settings [dict merge {ref_scale 1 ramp_scale 1 disc_stuck 0 pulses {}} $settings]
+        set settings [dict merge {ref_scale 1 ramp_scale 1 disc_stuck 0 pulses {} standby {}} \
+            $settings]
         dict with settings {}
         if {[llength $pulses] > $pulses_at_most} {
             fail "case $name: the deck checks at most $pulses_at_most dark pulses"
@@ -235,6 +289,12 @@ proc main {} {
         if {$margin < $lsb/4} {
             fail "case $name: the reference comes within [expr {$margin*1e9}] nA of a trial's threshold"
         }
+        if {[llength $standby] == 2} {
+            lassign $standby standby_rise origin
+        } else {
+            set standby_rise 0
+            set origin 0
+        }
         set half_edge ""
         foreach window $windows {
             if {[lindex $window 2]} {
@@ -250,15 +310,16 @@ proc main {} {
         set pulse_times {}
         foreach pulse $pulses {
             lassign $pulse number delay
-            set opens [edge_time [lindex $windows [expr {$number - 1}] 0]]
+            set opens [edge_time [lindex $windows [expr {$number - 1}] 0] $origin]
             set sample [expr {$opens + 5*$period - 1e-9}]
             lappend timed [list $number [expr {$opens + $delay}] $opens $sample]
             lappend pulse_times [expr {$opens + $delay}]
         }
         set prediction [dict create code $code outcome $outcome windows [llength $windows] \
-            first_time [edge_time [lindex $windows 0 0]] end_time [edge_time $end] \
-            half_edge $half_edge half_time [expr {$half_edge eq "" ? -1 : [edge_time $half_edge]}] \
-            pulses $timed]
+            first_time [edge_time [lindex $windows 0 0] $origin] \
+            end_time [edge_time $end $origin] half_edge $half_edge \
+            half_time [expr {$half_edge eq "" ? -1 : [edge_time $half_edge $origin]}] \
+            pulses $timed standby [expr {[llength $standby] == 2}]]
 
         set case_folder [file join $folder $name]
         file mkdir $case_folder
@@ -267,8 +328,9 @@ proc main {} {
         file copy -force $object [file join $case_folder fait_cal_cosim.vvp]
         set lines [list ".param vdd=1.2" ".include '$card_path'" \
             ".param i_offset=$offset ref_scale=$ref_scale ramp_scale=$ramp_scale disc_stuck=$disc_stuck" \
-            ".csparam half_supply=0.6 time_limit=20e-6" \
-            ".csparam windows=[llength $windows]" \
+            ".csparam half_supply=0.6 time_limit=[expr {$origin + 20e-6}]" \
+            ".csparam windows=[llength $windows] origin=$origin standby_rise=$standby_rise" \
+            [standby_source $standby] \
             ".csparam pulse_count=[llength $timed]"]
         set k 0
         foreach pulse $timed {

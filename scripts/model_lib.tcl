@@ -335,22 +335,25 @@ proc firing_level {card code half} {
 # The calibration sequence of the datasheet on the card. A window fires when the reference is
 # above the trial's firing level, or when a dark pulse hits it (hits holds window numbers, counted
 # from 1 over the whole calibration). A trial that stays quiet keeps its bit at once, and one that
-# fires clears it only when all three of its windows fire. A search that ends at 00000 tries that
-# code once more and fails if it is confirmed; one that ends at 11111 tries it once more with the
-# half unit moved and fails unless it is confirmed.
+# fires clears it only when all window_count of its windows fire. A search that ends at 00000
+# tries that code once more and fails if it is confirmed; one that ends at 11111 tries it once
+# more with the half unit moved and fails unless it is confirmed.
 # Returns the code, its firing level with the half unit moved, the closest that any trial's
 # firing level came to the reference, the outcome (ready or fail), the windows as
 # {edge code half fired}, and the edge at which ready or cal_fail rises. Edges are the clock's
 # rising edges counted from the first one after the reset release, and a window's edge is the
 # one that switches the reference on.
+set window_count 7
+
 proc calibrate {card reference {hits {}}} {
+    global window_count
     # reset synchroniser 2, start wait 128, code settling 8
     set edge 138
     set window_cycles 7
     set gap_cycles 2
     set code_cycles 8
     set release_cycles 8
-    set windows_per_trial 3
+    set windows_per_trial $window_count
 
     set code 0
     set margin Inf

@@ -316,18 +316,25 @@ foreach {name reference code firing margin outcome} {
 # edges a confirmation, and ready 15 edges after the last window comes on
 test calibrate_windows_10ua {
     lassign [calibrate [read_card [case model_binary.mod]] 10e-6] - - - - windows end
-    first [same windows $windows [lrange {{138 16 0 0} {153 24 0 1} {162 24 0 1} {171 24 0 1} \
-            {186 20 0 1} {195 20 0 1} {204 20 0 1} {219 18 0 1} {228 18 0 1} {237 18 0 1} \
-            {252 17 0 0}} 0 end]] [same end $end 267]
+    set expected {{138 16 0 0}}
+    foreach {trial first} {24 153 20 222 18 291} {
+        for {set window 0} {$window < 7} {incr window} {
+            lappend expected [list [expr {$first + 9*$window}] $trial 0 1]
+        }
+    }
+    lappend expected {360 17 0 0}
+    first [same windows $windows $expected] [same end $end 375]
 }
 
-# Dark pulses in the MSB trial at 10 uA: one or two add a window each and keep the code, three
+# Dark pulses in the MSB trial at 10 uA: up to six add a window each and keep the code, all seven
 # clear the MSB, after which every lower trial stays quiet and the code is 15
 foreach {name hits code count end} {
-    calibrate_hit_one {1} 17 12 276
-    calibrate_hit_two {1 2} 17 13 285
-    calibrate_hit_three {1 2 3} 15 7 231
-    calibrate_hit_fired_trial {2} 17 11 267
+    calibrate_hit_one {1} 17 24 384
+    calibrate_hit_two {1 2} 17 25 393
+    calibrate_hit_three {1 2 3} 17 26 402
+    calibrate_hit_all_but_one {1 2 3 4 5 6} 17 29 429
+    calibrate_hit_all {1 2 3 4 5 6 7} 15 11 267
+    calibrate_hit_fired_trial {2} 17 23 375
 } {
     test $name [string map [list HITS $hits CODE $code COUNT $count END $end] {
         lassign [calibrate [read_card [case model_binary.mod]] 10e-6 {HITS}] code - - - windows end
@@ -338,10 +345,10 @@ foreach {name hits code count end} {
 # The checks at either end: the check at 11111 carries the half unit, and a failure ends 7
 # edges after its last window comes on
 foreach {name reference last end} {
-    calibrate_top_check 4.5e-6 {231 31 1 1} 246
+    calibrate_top_check 4.5e-6 {267 31 1 1} 282
     calibrate_below_check 1e-6 {213 31 1 0} 220
-    calibrate_above_check 20e-6 {321 0 0 1} 328
-    calibrate_bottom_check 16.8e-6 {303 0 0 0} 318
+    calibrate_above_check 20e-6 {537 0 0 1} 544
+    calibrate_bottom_check 16.8e-6 {483 0 0 0} 498
 } {
     test $name [string map [list REFERENCE $reference LAST $last END $end] {
         lassign [calibrate [read_card [case model_binary.mod]] REFERENCE] - - - - windows end
@@ -387,16 +394,19 @@ test pulse_source_none {
     same source [pulse_source {}] "* no dark pulse in this calibration"
 }
 
-# At 10 uA on the hand-written card the search opens 11 windows, two of them in quiet trials.
-# Eight extra windows over seven such calibrations is 8/14 = p(1 + 2p)/(1 + p + p^2) at p = 0.5.
-# A calibration that ended on another code or failed is left out.
-test window_hit_half {
+# At 10 uA on the hand-written card the search opens 23 windows, two of them in quiet trials.
+# Eight extra windows over seven such calibrations is 8/14, the mean of k over p^k for k from 0
+# to 6, at p = 0.366129. A calibration that ended on another code or failed is left out.
+test window_hit_seven_windows {
     set rows {}
     foreach extra {2 1 1 1 1 1 1} {
-        lappend rows [list 1 0 0 17 ready [expr {11 + $extra}] 5.0 0.0]
+        lappend rows [list 1 0 0 17 ready [expr {23 + $extra}] 5.0 0.0]
     }
-    lappend rows {1 0 0 15 ready 20 5.0 0.8} {1 0 0 17 fail 20 5.0 0.0}
-    near p [window_hit_probability [read_card [case model_binary.mod]] $rows] 0.5 1e-6
+    lappend rows {1 0 0 15 ready 30 5.0 0.8} {1 0 0 17 fail 30 5.0 0.0}
+    near p [window_hit_probability [read_card [case model_binary.mod]] $rows] 0.366129 1e-5
+}
+test extra_windows_three {
+    near mean [extra_windows_mean 0.5 3] [expr {0.5*2/1.75}] 1e-9
 }
 fault window_hit_none {
     window_hit_probability [read_card [case model_binary.mod]] {{1 0 0 15 ready 11 5.0 0.8}}
@@ -420,14 +430,14 @@ foreach {name rows} {
     }]
 }
 
-# p = 0.5 at 10 Mcps is an exposure of ln 2/10^7 = 69.31 ns, so p = 0.066967 at 1 Mcps; three
-# windows carry 10% off to 0.1 (0.066967/0.5)^3 = 2.4026e-4, one window to 1.3393e-2
-test carried_three_windows {
-    lassign [carried_to_1mcps 0.1 0.5 1e7 3] exposure carried
-    first [near exposure $exposure 69.3147e-9 1e-5] [near carried $carried 2.4026e-4 1e-4]
+# p = 0.5 at 10 Mcps is an exposure of ln 2/10^7 = 69.31 ns, so p = 0.283022 at 4.8 Mcps; seven
+# windows carry 10% off to 0.1 (0.283022/0.5)^7 = 1.8619e-3, one window to 5.6604e-2
+test carried_seven_windows {
+    lassign [carried 0.1 0.5 1e7 7 4.8e6] exposure fraction
+    first [near exposure $exposure 69.3147e-9 1e-5] [near carried $fraction 1.8619e-3 1e-4]
 }
 test carried_one_window {
-    near carried [lindex [carried_to_1mcps 0.1 0.5 1e7 1] 1] 1.33934e-2 1e-4
+    near carried [lindex [carried 0.1 0.5 1e7 1 4.8e6] 1] 5.6604e-2 1e-4
 }
 
 fault read_results_missing {read_results [case calyield_no_such_file.txt]} {"was not written"}

@@ -29,6 +29,9 @@ crst rst_n 0 10f
 * dark counts
 .include pulses.inc
 
+* no standby during calibration
+vstandby standby 0 0
+
 .include logic.inc
 
 .control

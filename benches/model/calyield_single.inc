@@ -1,12 +1,0 @@
-* single-sample calibration logic of commit a7a445e, whose ready also moves the half unit and
-* which has no cal_fail
-abridge_in [clk rst_n disc] [clk_d rst_n_d disc_d] logic_adc
-.model logic_adc adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=50p fall_delay=50p
-acal [clk_d rst_n_d disc_d]
-+ [trim4_d trim3_d trim2_d trim1_d trim0_d ref_en_d dark_d ready_d] logic_cal
-.model logic_cal d_cosim simulation="ivlng" sim_args=["fait_cal_cosim.vvp"] delay=50p
-abridge_out [trim4_d trim3_d trim2_d trim1_d trim0_d ref_en_d dark_d ready_d]
-+ [trim4 trim3 trim2 trim1 trim0 ref_en dark ready] logic_dac
-.model logic_dac dac_bridge out_low=0 out_high={vdd} t_rise=50p t_fall=50p
-vhalf half ready 0
-rfail cal_fail 0 1k

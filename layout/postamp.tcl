@@ -70,6 +70,9 @@ set xbp [mos xbp sg13_lv_pmos [expr {[right $xbq] + $gap}] $pmos_y 8 2 1]
 set x_vdd [expr {[right $xbp] + 0.6}]
 set ntap_y [expr {$pmos_y - 0.9}]
 
+# Standby switch right of xbt, below the pmos well, over the first tail's gate line
+set xsbt [mos xsbt sg13_lv_nmos [expr {[right $xbt] + $gap}] $row2_y 1 0.13 1]
+
 # Stage 2 tail
 set xt2 [mos xt2 sg13_lv_nmos $x_left [expr {$band_top + $margin}] $tail_w $tail_l $tail_nf]
 
@@ -241,6 +244,19 @@ stack23 $x_vss $y_vss_bias
 vline metal4 $x_vss [expr {$y_vss_tail1 - 0.25}] [expr {[centre_y $xbn] + 0.2}] 0.4
 via 3 $x_vss $y_vss_tail1
 
+# Standby switch: strip 0 to the xbt source strip, strip 1 down to the first tail's gate line,
+# sb from the top pad to the right edge. Both strips take their via2 at one height, so their
+# metal3 is 0.28 wide with the endcap on the via's far side, which leaves 0.22 between them.
+set y_sbt [centre_y $xsbt]
+via 2 $x_vss $y_sbt
+via 2 [strip_x $xsbt 0] $y_sbt
+hline metal3 [expr {$x_vss - 0.15}] [expr {[strip_x $xsbt 0] + 0.15}] $y_sbt 0.28
+via 2 [strip_x $xsbt 1] $y_sbt
+vline metal3 [strip_x $xsbt 1] $y_vbt_low [expr {$y_sbt + 0.15}] 0.28
+connect $xsbt "" "" top
+set y_sb [pad_y $xsbt top]
+hline metal3 [expr {[gate_x $xsbt 0] - 0.15}] [expr {$ring_right - 0.6}] $y_sb 0.3
+
 # vbn: the xbn gate, along the bottom pads to the right edge
 set y_vbn [pad_y $xbn bottom]
 connect $xbn "" "" bottom
@@ -283,6 +299,7 @@ pin outn metal4 $x_outn [expr {$y_outn + 0.8}]
 pin s1p metal4 $x_s1p [expr {[centre_y $dev(xm2b)] + 3.0}]
 pin s1n metal4 $x_s1n [expr {[centre_y $dev(xm2b)] + 3.0}]
 pin vbn metal3 [expr {$ring_right - 1.0}] $y_vbn
+pin sb metal3 [expr {$ring_right - 1.0}] $y_sb
 name t1 metal4 $x_t1 [expr {($y_t1_tail + $y_row2_t1)/2}]
 name t2 metal4 $x_t2 [expr {($y_t2 + $y_t2_tail)/2}]
 name vbt metal4 $x_vbt [expr {($y_vbt_low + $y_vbt_high)/2}]

@@ -426,9 +426,7 @@ wire metal3 0.4 $x_rg1 [rend $rg_l 0.0 -1] $x_rg1 7.0
 stack $x_rg1 7.0 3 4
 wire metal4 0.4 $x_rg1 7.0 [lindex $poff 4] 7.0 [lindex $poff 4] [lindex $poff 5]
 
-# divider ends on vdd and vss
-wire metal3 0.4 $x_rg1 44.5 $x_rg1 [rend $rg_l 0.0 1]
-via 3 $x_rg1 44.5 0.3 0.3 0.06
+# divider ends on the standby switch and vss
 stack $x_rg1 [rend $rg_l 0.0 1] 2 3
 wire metal3 0.6 $x_column_vss -8.5 $x_column_vss [rend $rg_l 0.0 1]
 via 3 $x_column_vss -8.5 0.4 0.4 0.06
@@ -455,6 +453,36 @@ wire metal3 0.4 [lindex $poff 2] 3.0 -25.5 3.0 -25.5 [rend 7.4 3.0 1]
 stack -25.5 [rend 7.4 3.0 1] 2 3
 wire metal3 0.4 -29.25 -5.0 -25.5 -5.0 -25.5 [rend 7.4 3.0 -1]
 stack -25.5 [rend 7.4 3.0 -1] 2 3
+
+# standby switches
+# Each is one finger, and mos ends its stubs this far from the device centre. The gates leave on
+# Metal4 at the left edge, flush with the end of the vss rail.
+set switch_l 0.13
+set reach [expr {$switch_l / 2.0 + 0.19 + 1.0}]
+set x_edge [expr {$x_column_vss - 0.3}]
+
+# goff divider switch in the free corner above the rppd column, goffs down to the top of rg1
+set x_sg [expr {$x_rg1 + $reach}]
+set y_sg [expr {[rend $rg_l 0.0 1] + 4.5}]
+set sg [mos xsg sg13_lv_pmos 2 $switch_l $x_sg $y_sg bottom {3 4 4}]
+wire metal3 0.4 $x_rg1 [rend $rg_l 0.0 1] $x_rg1 $y_sg
+set y_sg_tap [expr {$y_sg + 2.5}]
+ntap [expr {$x_sg - 1.0}] [lindex $sg 2] $y_sg_tap
+rect nwell [expr {$x_sg - 1.6}] [expr {$y_sg - 1.5}] [expr {[lindex $sg 2] + 0.6}] [expr {$y_sg_tap + 0.8}]
+stack [lindex $sg 2] $y_sg_tap 1 4
+wire metal4 0.4 [lindex $sg 2] 44.5 [lindex $sg 2] $y_sg_tap
+wire metal4 0.4 [lindex $sg 4] [lindex $sg 5] $x_edge [lindex $sg 5]
+pin sb metal4 $x_column_vss [lindex $sg 5]
+
+# vbl pull-up over the main load, its drain on the load's gate run and its well joined to the
+# load's, so that the load's tie serves both
+set x_sl [expr {$x_load(A) - $reach}]
+set y_sl [expr {44.5 - 3.5}]
+set sl [mos xsl sg13_lv_pmos 1 $switch_l $x_sl $y_sl bottom {4 2 4}]
+rect nwell [expr {$x_sl - 0.9}] 37.9 [expr {$x_sl + 0.9}] [expr {$y_sl + 1.2}]
+wire metal4 0.4 [lindex $sl 0] $y_sl [lindex $sl 0] 44.5
+wire metal4 0.4 [lindex $sl 4] [lindex $sl 5] $x_edge [lindex $sl 5]
+pin sbb metal4 $x_column_vss [lindex $sl 5]
 
 # write
 write_gds tia

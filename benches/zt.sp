@@ -15,7 +15,7 @@ xload count disc vdd 0 sg13g2_buf_1
 * a second post-amplifier with its own bias, DAC and discriminator, held at the channel's levels
 * at the trip point, for the first stage's common-mode gain
 xbias_cm vdd 0 vbp_cm vbn_cm ithr_cm 0 vdd bias
-xpost_cm vdd 0 inp_cm inn_cm outp_cm outn_cm s1p_cm s1n_cm vbn_cm 0 postamp
+xpost_cm vdd 0 inp_cm inn_cm outp_cm outn_cm s1p_cm s1n_cm vbn_cm 0 vdd postamp
 xdac_cm vdd 0 b0 b1 b2 b3 b4 half s1p_cm s1n_cm vbn_cm trim_dac
 xdisc_cm vdd 0 outp_cm outn_cm disc_cm vbn_cm vdd discriminator
 xwires_cm 0 inn_cm inp_cm vbn_cm vbp_cm ithr_cm disc_cm s1p_cm s1n_cm outp_cm outn_cm fait_wires

@@ -1,5 +1,5 @@
 * FAIT post-amplifier: two resistor-loaded NMOS differential stages
-.subckt postamp vdd vss inp inn outp outn s1p s1n vbn sb
+.subckt postamp vdd vss inp inn outp outn s1p s1n vbn sb sbb
 
 * tail bias
 * The tails run at a low current density from a gate of their own, because at vbn's density
@@ -14,7 +14,7 @@ xbt vbt vbt vss vss sg13_lv_nmos w=8u l=1u
 * first stage, inputs at the TIA level (0.70 V at ss_hot)
 * 40 x the 10 uA unit; 320u/1u keeps Vds 50 mV or more above Vdsat at ss_hot and 1.08 V, and
 * its long channel keeps the common-mode gain low
-xt1 t1 vbt vss vss sg13_lv_nmos w=320u l=1u ng=32
+xt1 t1 vbt foot1 vss sg13_lv_nmos w=320u l=1u ng=32
 * pair near moderate inversion for gm/Id; 30u x 0.5u a side lowers Vgs and lifts t1
 * two 15u units a side on the cross-quad diagonals, separate instances for separate mismatch;
 * the layout's row-end dummies are tied to vss, which LVS drops, so they are not listed
@@ -27,13 +27,17 @@ xr1 vdd s1n vss rppd w=2u l=8.2u
 xr2 vdd s1p vss rppd w=2u l=8.2u
 
 * second stage
-xt2 t2 vbt vss vss sg13_lv_nmos w=320u l=1u ng=32
+xt2 t2 vbt foot2 vss sg13_lv_nmos w=320u l=1u ng=32
 xm3 outn s1p t2 vss sg13_lv_nmos w=20u l=0.5u ng=4
 xm4 outp s1n t2 vss sg13_lv_nmos w=20u l=0.5u ng=4
 xr3 vdd outn vss rppd w=2u l=8.2u
 xr4 vdd outp vss rppd w=2u l=8.2u
 
-* standby (sb high): the tails' gate is pulled to ground, so the 80 times mirror does not decay
-* through the diode xbt as 1/t; pb follows vbn off and its 1:1 mirror is negligible
+* standby (sb high, sbb low): the tails' gate is pulled to ground, and a footer under each tail
+* turns off. With the gate at ground alone, the two 320u tails leaked 0.37 uA at tt and 6.9 uA at
+* ff, 70 C and 1.32 V through the pairs from the loads; in series with an off footer they leak
+* tens of nA. A 40u/0.13u footer drops about 6 mV at the tail's 400 uA.
 xsbt vbt sb vss vss sg13_lv_nmos w=1u l=0.13u
+xf1 foot1 sbb vss vss sg13_lv_nmos w=40u l=0.13u ng=4
+xf2 foot2 sbb vss vss sg13_lv_nmos w=40u l=0.13u ng=4
 .ends postamp

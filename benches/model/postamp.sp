@@ -9,7 +9,7 @@ FAIT model fit: post-amplifier alone, with the trim DAC and loaded by the discri
 
 vdd vdd 0 {vdd}
 xbias vdd 0 vbp vbn ithr 0 vdd bias
-xpost vdd 0 inp inn outp outn s1p s1n vbn 0 postamp
+xpost vdd 0 inp inn outp outn s1p s1n vbn 0 vdd postamp
 xdac vdd 0 b0 b1 b2 b3 b4 half s1p s1n vbn trim_dac
 xdisc vdd 0 outp outn disc vbn vdd discriminator
 xload count disc vdd 0 sg13g2_buf_1

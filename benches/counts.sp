@@ -8,6 +8,7 @@ FAIT pulse counting from a cold start
 * logic's first cycle does not depend on the order of two simultaneous events
 vdd vdd 0 pwl(0 0 1u {vdd})
 vrst rst_src 0 pwl(0 0 0.91u 0 0.9101u {0.91*vdd} 1u {vdd})
+vstandby standby 0 0
 
 * time since the release in V, 1 V per us
 bsince 0 since i = v(ready) > {vdd/2} ? 1e-6 : 0
@@ -41,9 +42,10 @@ save v(count) v(ready) v(dark) i(vdd) v(vdd) v(since) v(xdut.xana.outp) v(xdut.x
 * the logic object is found from the project root; results go back to the run folder
 cd $ROOT
 * starts from rest, which is the true state with the supply at zero, so no operating point is
-* solved; 0.5 ns step limit as in the trip testbench; it stops 0.1 us after the small train
+* solved; 0.5 ns step limit as in the trip testbench; it stops 0.1 us after the small train, and
+* the slowest release of seven windows (four bits cleared) comes near 11 us
 stop when v(since) > 1.25
-tran 0.1n 9.5u 0 0.5n uic
+tran 0.1n 13u 0 0.5n uic
 cd $inputdir
 
 * power over the large train

@@ -5,6 +5,7 @@ FAIT DC trip point before and after calibration, with a dark pulse in every tria
 .include channel_harness.inc
 
 vdd vdd 0 {vdd}
+vstandby standby 0 0
 * reset released at 0.21 us, between clock edges so that the logic's first cycle does not
 * depend on the order of two simultaneous events; the first trial starts near 2.9 us
 vrst rst_src 0 pwl(0 0 0.21u 0 0.2101u {vdd})
@@ -31,13 +32,18 @@ bramp 0 in i = v(iramp)
 
 * dark pulse: 20 uA, 1 ns rise and 10 ns decay, in the first window of every trial and end check
 * A window after the 8-cycle code settle is armed, one after a 2-cycle confirmation gap is not.
-* The pulse starts 94 ns after ref_en rises, late enough that the discriminator is still high from
-* it at the sample 100 ns in whatever the trial's threshold, so every kept bit has to be confirmed.
-barm 0 armed i = (v(gap) > 0.1 ? 1e-3*(1 - v(armed)) : 0) - (v(window) > 0.12 ? 1e-3*v(armed) : 0)
+* The logic samples the discriminator on the sample_cycles-th clock edge after the one that
+* raises ref_en (its window length less the synchroniser's two cycles), and the pulse starts 6 ns
+* before that edge, so the discriminator is still high from it at the sample whatever the trial's
+* threshold, and every kept bit has to be confirmed.
+.param sample_cycles = 5
+.param dark_delay = {sample_cycles*20n - 6n}
+barm 0 armed i = (v(gap) > 0.1 ? 1e-3*(1 - v(armed)) : 0)
++ - (v(window) > {(dark_delay + 26n)*1e6} ? 1e-3*v(armed) : 0)
 carm armed 0 1p
 rarm armed 0 1e15
 .func photon(t) {(t > 0)*(t <= 1n)*t/1n + (t > 1n)*exp(-max(t - 1n, 0)/10n)}
-bdark 0 in i = 20u*v(armed)*photon(v(window)*1e-6 - 94n)
+bdark 0 in i = 20u*v(armed)*photon(v(window)*1e-6 - dark_delay)
 
 * the clock edges set the step count, so these long runs use the default reltol, which keeps
 * each to a few minutes
@@ -53,7 +59,9 @@ stop when v(since) > 1.25
 * 0.5 ns step limit: a longer step into the discriminator's regenerative edge can give a Newton
 * iterate with NaN on an npn's self-heating node, which ngspice repairs only once in a run, and
 * the run then stalls there (1 ns was not enough once in 40 runs)
-tran 0.5n 9.5u 0 0.5n
+* the slowest release of seven windows (four bits cleared and an armed pulse in each quiet trial)
+* comes near 10.5 us
+tran 0.5n 12u 0 0.5n
 cd $inputdir
 set wr_singlescale
 set wr_vecnames

@@ -37,8 +37,9 @@ let itrip_ua = itrip*1e6
 echo "itrip_ua = $&itrip_ua"
 alter iin dc = $&itrip
 op
-let tail1 = v(xdut.xpost.t1)
-let tail2 = v(xdut.xpost.t2)
+* each tail's own drain-source voltage, above its standby footer
+let tail1 = v(xdut.xpost.t1) - v(xdut.xpost.foot1)
+let tail2 = v(xdut.xpost.t2) - v(xdut.xpost.foot2)
 echo "tail1_v = $&tail1"
 echo "tail2_v = $&tail2"
 

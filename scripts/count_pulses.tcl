@@ -31,9 +31,10 @@ proc window_index {time start spacing number} {
 # Counting
 
 proc main {arguments} {
-    set usage "count_pulses.tcl WAVE -vdd V -reset T -large DELAY -small DELAY -spacing T -nlarge N -nsmall N"
-    set options {-vdd 1 -reset 1 -large 1 -small 1 -spacing 1 -nlarge 1 -nsmall 1}
-    lassign [parse_arguments $arguments $options $usage] path values
+    set usage "count_pulses.tcl WAVE -vdd V -reset T -large DELAY -small DELAY -spacing T -nlarge N -nsmall N ?-wake?"
+    set options {-vdd 1 -reset 1 -large 1 -small 1 -spacing 1 -nlarge 1 -nsmall 1 -wake 0}
+    lassign [parse_arguments $arguments $options $usage {-wake}] path values
+    set wake [dict exists $values -wake]
     set vdd [positive_argument -vdd [dict get $values -vdd]]
     set reset [number_argument -reset [dict get $values -reset]]
     set large_delay [positive_argument -large [dict get $values -large]]
@@ -47,7 +48,8 @@ proc main {arguments} {
         fail "the large windows ([show $large_delay] to [show $large_end] s after the release) overlap the small ones ([show $small_delay] to [show $small_end] s)"
     }
 
-    array set wave [read_wave $path {time count ready}]
+    set columns [expr {$wake ? {time count ready standby} : {time count ready}}]
+    array set wave [read_wave $path $columns]
     set threshold [expr {$vdd / 2.0}]
 
     # Release: the trains start at fixed delays after it, because calibration takes longer for
@@ -58,6 +60,39 @@ proc main {arguments} {
     }
     if {$reset < [lindex $wave(time) 0] || $reset >= $release} {
         fail "the reset release at [show $reset] s is not inside the data before the release at [show $release] s"
+    }
+
+    # With -wake the trains follow the release after standby, and count must stay low from the
+    # rise of standby to that release
+    if {$wake} {
+        set cold_us [expr {($release - $reset)*1e6}]
+        set sleep [lindex [rising_edges $wave(time) $wave(standby) $threshold] 0]
+        if {$sleep eq ""} {
+            fail "$path: standby never rises through [show $threshold] V"
+        }
+        set falling [lmap level $wave(standby) {expr {-$level}}]
+        set wake_start ""
+        foreach edge [rising_edges $wave(time) $falling [expr {-$threshold}]] {
+            if {$edge > $sleep} {
+                set wake_start $edge
+                break
+            }
+        }
+        if {$wake_start eq ""} {
+            fail "$path: standby never falls after it rose at [show $sleep] s"
+        }
+        set release ""
+        foreach edge [rising_edges $wave(time) $wave(ready) $threshold] {
+            if {$edge > $wake_start} {
+                set release $edge
+                break
+            }
+        }
+        if {$release eq ""} {
+            fail "$path: ready never rises after standby falls at [show $wake_start] s"
+        }
+        set wake_us [expr {($release - $wake_start)*1e6}]
+        set reset $sleep
     }
     set large_start [expr {$release + $large_delay}]
     set small_start [expr {$release + $small_delay}]
@@ -73,8 +108,9 @@ proc main {arguments} {
     }
 
     # count must stay low from reset until the release, so no counter sees the calibration
+    # (a count already high as standby rises belongs to a pulse before it)
     set early_counts 0
-    if {[value_at $wave(time) $wave(count) $reset] >= $threshold} {
+    if {!$wake && [value_at $wave(time) $wave(count) $reset] >= $threshold} {
         incr early_counts
     }
     foreach edge [rising_edges $wave(time) $wave(count) $threshold] {
@@ -120,6 +156,11 @@ proc main {arguments} {
     puts "extra_counts = $extra_counts"
     puts "miscounts = $miscounts"
     puts "early_counts = $early_counts"
+    if {$wake} {
+        puts "cold_us = [format %.4f $cold_us]"
+        puts "wake_us = [format %.4f $wake_us]"
+        puts "wake_extra_us = [format %.4f [expr {$wake_us - $cold_us}]]"
+    }
 }
 
 run_main $argv

@@ -11,7 +11,8 @@ proc show {value} {
 
 # Arguments
 
-proc parse_arguments {arguments options usage} {
+# Every option must be given, except those listed as optional
+proc parse_arguments {arguments options usage {optional {}}} {
     if {[llength $arguments] == 0} {
         fail "no arguments; usage: $usage"
     }
@@ -40,7 +41,7 @@ proc parse_arguments {arguments options usage} {
     }
 
     foreach option [dict keys $options] {
-        if {![dict exists $values $option]} {
+        if {![dict exists $values $option] && $option ni $optional} {
             fail "$option is missing; usage: $usage"
         }
     }

@@ -6,8 +6,8 @@ load bias
 box values 0 0 0 0
 
 # Floorplan: the pair array on the left with its straps, the rppd beside it, and a column on
-# the right with the cascode and the small nmos at the bottom, the pmos row in its well above
-# them and the decoupling capacitor on top.
+# the right with the cascode and the small nmos at the bottom, the standby switches under the
+# well, the pmos row in its well above them and the decoupling capacitor on top.
 set ring 0.3
 set margin 1.0
 set gap 0.7
@@ -240,17 +240,81 @@ foreach name {xp5 xp3 xp1 xp2 xp4} {
 via 3 $x_vbp $y_pmos_gate
 via 3 $x_vdd $y_vdd
 
-# xps: drain to st, source to vdd, gate down to the substrate strip. Its end contacts hold
-# too little metal1 and metal2 for the minimum areas, so both are grown outwards.
+# xps: drain to st, source to vdd, gate on sb. Its end contacts hold too little metal1 and
+# metal2 for the minimum areas, so both are grown outwards.
 foreach {x outward} [list $x_st -1 $x_vdd 1] {
     set x_outer [expr {$x + 0.45*$outward}]
     rect metal1 [expr {min($x - 0.15*$outward, $x_outer)}] [expr {$y_xps_mid - 0.105}] [expr {max($x - 0.15*$outward, $x_outer)}] [expr {$y_xps_mid + 0.105}]
     rect metal2 [expr {min($x - 0.1*$outward, $x_outer)}] [expr {$y_xps_mid - 0.145}] [expr {max($x - 0.1*$outward, $x_outer)}] [expr {$y_xps_mid + 0.145}]
     stack23 $x $y_xps_mid
 }
-set x_pullup_gate [expr {($x_st + $x_vdd)/2}]
-rect metal2 [expr {$x_pullup_gate - 0.3}] [expr {$y_ptap - 0.15}] [expr {$x_pullup_gate + 0.3}] [expr {$y_xps + 0.2}]
-via 1 $x_pullup_gate $y_ptap
+
+# Standby switches
+# The nmos sit under the substrate strip with their drains on the lanes (st by a short hop past
+# the vcas lane). The metal2 gate strip along the bottom of xps carries sb, so each gate rises
+# to it on metal2 over the substrate strip, and each source rises on metal3 to a tie.
+proc strip_on {kind w l x} {
+    set cell [device $kind [list w $w l $l nf 1]]
+    expr {$x - 0.15 - ([width $cell] - ($l + 0.38) - 0.3)/2}
+}
+
+# Drain of a minimum switch: the metal3 pad stays 0.28 wide, so the riser on the next strip
+# clears it
+proc switch_drain {x y} {
+    via 2 $x $y
+    rect metal3 [expr {$x - 0.14}] [expr {$y - 0.3}] [expr {$x + 0.14}] [expr {$y + 0.3}]
+}
+
+# One-finger 0.5u/0.13u transistor with its lower left corner at x y, returned as mos returns it.
+# The generator's metal2 gate pads on so short a finger come within 0.12 of the strips (M2.b), so
+# it is drawn without gate vias: the top pad rises on metal1 to a via1 clear of the strips, and
+# the strips and the bottom pad are grown away from the gate to their minimum areas.
+proc narrow_switch {name kind x y} {
+    set cell [device $kind {w 0.5 l 0.13 nf 1 viagate 0}]
+    lassign [place $cell $name $x $y ll] x1 y1 x2 y2
+    set inset [expr {([width $cell] - 0.51 - 0.3)/2}]
+    set dev [list [expr {$x + $inset}] $y 0.5 0.13 1 $x2 $y2]
+    set yc [centre_y $dev]
+    set x_gate [gate_x $dev 0]
+    set x_drain [strip_x $dev 0]
+    set x_source [strip_x $dev 1]
+    rect metal2 [expr {$x_drain - 0.3}] [expr {$yc - 0.22}] [expr {$x_drain + 0.1}] [expr {$yc + 0.22}]
+    rect metal2 [expr {$x_source - 0.1}] [expr {$yc - 0.22}] [expr {$x_source + 0.3}] [expr {$yc + 0.22}]
+    rect metal1 [expr {$x_gate - 0.15}] [expr {$yc + 0.39}] [expr {$x_gate + 0.15}] [expr {$yc + 1.05}]
+    via 1 $x_gate [expr {$yc + 0.85}]
+    rect metal2 [expr {$x_gate - 0.14}] [expr {$yc + 0.7}] [expr {$x_gate + 0.14}] [expr {$yc + 1.25}]
+    rect metal1 [expr {$x_gate - 0.15}] [expr {$yc - 0.75}] [expr {$x_gate + 0.15}] [expr {$yc - 0.39}]
+    return $dev
+}
+
+set switch_cell [device sg13_lv_nmos {w 1 l 0.13 nf 1}]
+set y_switch [expr {$y_ptap - 0.15 - $margin - [height $switch_cell]}]
+set x_sbs_drain [expr {$x_vcas + 1.0}]
+set xsbs [narrow_switch xsbs sg13_lv_nmos [strip_on sg13_lv_nmos 0.5 0.13 $x_sbs_drain] $y_switch]
+set xsbn [mos xsbn sg13_lv_nmos [strip_on sg13_lv_nmos 1 0.13 $x_vbn] $y_switch 1 0.13 1]
+set xsbc [mos xsbc sg13_lv_nmos [strip_on sg13_lv_nmos 1 0.13 $x_nc_lane] $y_switch 1 0.13 1]
+foreach transistor [list $xsbs $xsbn $xsbc] {
+    set y [centre_y $transistor]
+    set x_source [strip_x $transistor 1]
+    switch_drain [strip_x $transistor 0] $y
+    via 2 $x_source $y
+    vline metal3 $x_source [expr {$y - 0.145}] $y_ptap 0.28
+    to_tie [expr {$x_source + 0.5}] $y_ptap
+    vline metal2 [gate_x $transistor 0] [pad_y $transistor top] [expr {$y_xps + 0.2}] 0.28
+}
+via 3 $x_vbn [centre_y $xsbn]
+via 3 $x_nc_lane [centre_y $xsbc]
+set y_sbs [centre_y $xsbs]
+hline metal3 [expr {$x_st - 0.3}] $x_sbs_drain $y_sbs 0.28
+via 3 $x_st $y_sbs
+hline metal3 [expr {[strip_x $xsbs 1] - 0.14}] [expr {[strip_x $xsbc 1] + 0.65}] $y_ptap 0.3
+
+# sb from the gate strip of xps out to the right edge
+set x_sb [expr {$x_vbp - 1.0}]
+set y_sb [centre_y $xsbc]
+vline metal2 $x_sb [expr {$y_sb - 0.15}] [expr {$y_xps + 0.2}] 0.28
+via 2 $x_sb $y_sb
+hline metal3 [expr {$x_sb - 0.2}] [expr {$ring_right + 0.15}] $y_sb 0.3
 
 # Well and its tie
 set ntap_left $x_pmos
@@ -258,6 +322,19 @@ tap n $ntap_left [expr {$y_ntap - 0.15}] [expr {$x_vdd + 0.3}] [expr {$y_ntap + 
 to_tie $x_vdd $y_ntap
 stack23 $x_vdd $y_ntap
 rect nwell $xps_left $y_xps [expr {$x_vdd + 0.75}] [expr {$y_ntap + 0.6}]
+
+# vbp switch above xp2: drain on the vbp lane, source along to the vdd lane, gate out to the
+# right edge as sbb
+set xsbp [mos xsbp sg13_lv_pmos [strip_on sg13_lv_pmos 1 0.13 $x_vbp] [expr {[top $dev(xp2)] + $gap}] 1 0.13 1]
+set y_sbp [centre_y $xsbp]
+set y_sbb [pad_y $xsbp bottom]
+switch_drain $x_vbp $y_sbp
+via 3 $x_vbp $y_sbp
+via 2 [strip_x $xsbp 1] $y_sbp
+hline metal3 [expr {[strip_x $xsbp 1] - 0.14}] [expr {$x_vdd + 0.3}] $y_sbp 0.3
+via 3 $x_vdd $y_sbp
+via 2 [gate_x $xsbp 0] $y_sbb
+hline metal3 [expr {[gate_x $xsbp 0] - 0.15}] [expr {$ring_right + 0.15}] $y_sbb 0.3
 
 # Capacitor: top plate to vbp on TopMetal1, bottom plate to vdd through a Metal5 tab below it
 set y_cap_mid [expr {($cap_y1 + $cap_y2)/2}]
@@ -286,6 +363,8 @@ pin vss metal3 0.6 $y_vss_row(2)
 pin vbp metal4 $x_vbp [expr {$ring_top - 0.3}]
 pin vbn metal4 $x_vbn [expr {$ring_top - 0.3}]
 pin ithr metal4 $x_ithr [expr {$ring_top - 0.3}]
+pin sb metal3 [expr {$ring_right - 0.5}] $y_sb
+pin sbb metal3 [expr {$ring_right - 0.5}] $y_sbb
 name src metal4 $x_src [expr {($y_src(1) + $y_src(2))/2}]
 name n2d metal4 $x_n2d [expr {($y_n2d(1) + $y_n2d(2))/2}]
 name nc metal4 $x_nc [expr {($y_gate(1) + $y_gate(2))/2}]

@@ -345,10 +345,49 @@ hline metal3 [expr {[strip_x $xinvn 1] - 0.14}] $ring_right $y_mirror_vss 0.3
 to_tie [expr {$ring_right - 0.15}] $y_mirror_vss
 connect $xinvp $y_drain_right $y_vdd_right bottom
 set y_invp_gate [pad_y $xinvp bottom]
-hline metal3 [expr {[gate_x $xinvp 0] - 0.15}] [expr {$x_invert_decision + 0.25}] $y_invp_gate 0.3
+hline metal3 [expr {[gate_x $xinvp 0] - 0.15}] [expr {$x_invert_decision + 0.14}] $y_invp_gate 0.3
 strap $x_invert_decision $y_mirror_drain $y_invp_gate [list $y_mirror_drain $y_invp_gate]
 hline metal3 [expr {$x_out - 0.2}] $cell_right $y_drain_right 0.3
 strap $x_out $y_mirror_vss $y_drain_right [list $y_mirror_vss $y_drain_right]
+
+# One-finger 0.5u/0.13u transistor with its lower left corner at x y, returned as mos returns it.
+# The generator's metal2 gate pads on so short a finger come within 0.12 of the strips (M2.b), so
+# it is drawn without gate vias: the top pad rises on metal1 to a via1 clear of the strips, and
+# the strips and the bottom pad are grown away from the gate to their minimum areas.
+proc narrow_switch {name kind x y} {
+    set cell [device $kind {w 0.5 l 0.13 nf 1 viagate 0}]
+    lassign [place $cell $name $x $y ll] x1 y1 x2 y2
+    set inset [expr {([width $cell] - 0.51 - 0.3)/2}]
+    set dev [list [expr {$x + $inset}] $y 0.5 0.13 1 $x2 $y2]
+    set yc [centre_y $dev]
+    set x_gate [gate_x $dev 0]
+    set x_drain [strip_x $dev 0]
+    set x_source [strip_x $dev 1]
+    rect metal2 [expr {$x_drain - 0.3}] [expr {$yc - 0.22}] [expr {$x_drain + 0.1}] [expr {$yc + 0.22}]
+    rect metal2 [expr {$x_source - 0.1}] [expr {$yc - 0.22}] [expr {$x_source + 0.3}] [expr {$yc + 0.22}]
+    rect metal1 [expr {$x_gate - 0.15}] [expr {$yc + 0.39}] [expr {$x_gate + 0.15}] [expr {$yc + 1.05}]
+    via 1 $x_gate [expr {$yc + 0.85}]
+    rect metal2 [expr {$x_gate - 0.14}] [expr {$yc + 0.7}] [expr {$x_gate + 0.14}] [expr {$yc + 1.25}]
+    rect metal1 [expr {$x_gate - 0.15}] [expr {$yc - 0.75}] [expr {$x_gate + 0.15}] [expr {$yc - 0.39}]
+    return $dev
+}
+
+# Standby pull-up right of the inverter's pmos. Its drain sits under the decision strap's landing
+# on the pmos gate line, so decision gains no wire, its source runs to the well ring, and its
+# gate rises over the out line to sbb.
+set sbd_cell [device sg13_lv_pmos {w 0.5 l 0.13 nf 1 viagate 0}]
+set sbd_inset [expr {([width $sbd_cell] - 0.51 - 0.3)/2}]
+set xsbd [narrow_switch xsbd sg13_lv_pmos [expr {$x_invert_decision - 0.15 - $sbd_inset}] [expr {$y_invp_gate - 0.62}]]
+set x_sbd_source [strip_x $xsbd 1]
+set x_sbd_gate [gate_x $xsbd 0]
+via 2 $x_invert_decision $y_invp_gate
+via 2 $x_sbd_source $y_invp_gate
+hline metal3 [expr {$x_sbd_source - 0.14}] $ring_right $y_invp_gate 0.3
+to_tie [expr {$ring_right - 0.15}] $y_invp_gate
+set y_sbb [expr {$y_drain_right + 0.6}]
+vline metal2 $x_sbd_gate [expr {$y_invp_gate + 1.0}] [expr {$y_sbb + 0.15}] 0.28
+via 2 $x_sbd_gate $y_sbb
+hline metal3 [expr {$x_sbd_gate - 0.15}] $cell_right $y_sbb 0.3
 
 # Ports
 pin vdd metal1 [expr {$ring_right/2}] [expr {$ntap_top + $ring/2}]
@@ -357,6 +396,7 @@ pin inp metal4 $x_inp_port 0.1
 pin inn metal4 $x_inn_port 0.1
 pin vbn metal3 [expr {$cell_left + 0.15}] $y_vbn
 pin out metal3 [expr {$cell_right - 0.15}] $y_drain_right
+pin sbb metal3 [expr {$cell_right - 0.15}] $y_sbb
 
 write_gds discriminator
 quit -noprompt

@@ -66,9 +66,9 @@ proc beside {cell side offset} {
 }
 
 # Floorplan, bottom to top: tail, input cross-quad, the mirror row with the inverter's nmos, and
-# in the well the pmos row with the inverter's pmos at its right end. Everything that carries left
-# or right is drawn in mirror image about the axis, the pmos row in point symmetry about its centre,
-# so that the two nets see the same wiring.
+# in the well the pmos row with the inverter's pmos and the standby pull-up at its right end.
+# Everything that carries left or right is drawn in mirror image about the axis, the pmos row in
+# point symmetry about its centre, so that the two nets see the same wiring.
 set ring 0.3
 set margin 1.0
 set gap 0.7

@@ -7,7 +7,7 @@ box values 0 0 0 0
 
 # Floorplan, bottom to top: the first tail, a band with the cross-quad, the second pair and the
 # tail bias, the second tail, a substrate strip and the loads. Each tail lies along the stage it
-# feeds, so t1 and t2 stay short.
+# feeds, so t1 and t2 stay short, and its footer sits at its right end, next to vss and sbb.
 set ring 0.3
 set margin 1.0
 set gap 0.7
@@ -21,6 +21,12 @@ set tail_w 10
 set tail_l 1
 set tail_nf 32
 set xt1 [mos xt1 sg13_lv_nmos $x_left [expr {$ring + $margin}] $tail_w $tail_l $tail_nf]
+
+# Stage 1 footer. Its short fingers need the generator's gate bars.
+set foot_w 10
+set foot_l 0.13
+set foot_nf 4
+set xf1 [mos_joined xf1 sg13_lv_nmos [expr {[right $xt1] + $gap}] [lindex $xt1 1] $foot_w $foot_l $foot_nf]
 
 # Cross-quad, dummies at the row ends: row 1 D A B D, row 2 D B A D.
 # A is xm1 (s1n, inp), B is xm2 (s1p, inn).
@@ -73,8 +79,9 @@ set ntap_y [expr {$pmos_y - 0.9}]
 # Standby switch right of xbt, below the pmos well, over the first tail's gate line
 set xsbt [mos xsbt sg13_lv_nmos [expr {[right $xbt] + $gap}] $row2_y 1 0.13 1]
 
-# Stage 2 tail
+# Stage 2 tail and its footer
 set xt2 [mos xt2 sg13_lv_nmos $x_left [expr {$band_top + $margin}] $tail_w $tail_l $tail_nf]
+set xf2 [mos_joined xf2 sg13_lv_nmos [expr {[right $xt2] + $gap}] [lindex $xt2 1] $foot_w $foot_l $foot_nf]
 
 # Loads side by side above the second tail, each pair left of its straps; the heads' pads sit
 # 0.19 inside the resistor's ends
@@ -95,7 +102,7 @@ set head_low [expr {$load_y + 0.19}]
 set head_high [expr {$load_y + [height $res] - 0.19}]
 
 # Substrate ring, with a strip between the second tail and the loads
-set ring_right [expr {max([right $xt1], [right $xt2], $x_vdd + 0.6) + $margin}]
+set ring_right [expr {max([right $xf1], [right $xf2], $x_vdd + 0.6) + $margin}]
 set ring_top [expr {$load_y + [height $res] + $margin}]
 tap p 0 0 [expr {$ring_right + 0.15}] 0.3
 tap p 0 [expr {$ring_top - 0.15}] [expr {$ring_right + 0.15}] [expr {$ring_top + 0.15}]
@@ -162,22 +169,48 @@ set y_inn_low [pad_y $dev(xm2b) top]
 set y_inn_high [pad_y $dev(xm2a) bottom]
 rect metal3 $quad_x [expr {$y_inn_low - 0.2}] $quad_right [expr {$y_inn_high + 0.2}]
 
-# Tails: drains to the track facing the band, sources to vss, gates to vbt on the band side
-proc tail {dev up} {
+# Tails: drains to the track facing the band, sources along to the footer, gates to vbt on the
+# band side
+proc tail {dev footer up} {
     set yc [centre_y $dev]
     set y_drain [expr {$yc + ($up ? 1.5 : -1.5)}]
-    set y_vss [expr {$yc - ($up ? 1.5 : -1.5)}]
+    set y_foot [expr {$yc - ($up ? 1.5 : -1.5)}]
     set nf [lindex $dev 4]
     hline metal3 [expr {[strip_x $dev 0] - 0.2}] [expr {[strip_x $dev $nf] + 0.2}] $y_drain 0.5
-    hline metal3 0 [expr {[strip_x $dev $nf] + 0.2}] $y_vss 0.5
-    to_tie 0.15 $y_vss
+    hline metal3 [expr {[strip_x $dev 0] - 0.2}] [strip_x $footer 0] $y_foot 0.5
     set side [expr {$up ? "top" : "bottom"}]
-    connect $dev $y_drain $y_vss $side
+    connect $dev $y_drain $y_foot $side
     hline metal3 [expr {[strip_x $dev 0] - 0.1}] [expr {[strip_x $dev $nf] + 0.1}] [pad_y $dev $side] 0.4
-    list $y_drain $y_vss [pad_y $dev $side]
+    list $y_drain $y_foot [pad_y $dev $side]
 }
-lassign [tail $xt1 1] y_t1_tail y_vss_tail1 y_vbt_low
-lassign [tail $xt2 0] y_t2_tail y_vss_tail2 y_vbt_high
+lassign [tail $xt1 $xf1 1] y_t1_tail y_foot1 y_vbt_low
+lassign [tail $xt2 $xf2 0] y_t2_tail y_foot2 y_vbt_high
+
+# Footers: the half away from the band takes the drains, the half facing it the sources, each on
+# a metal3 plate with a via column down every strip, because the whole tail current flows through
+# them. The source plate runs on to a tie in the ring, and the gates go to sbb on the band side.
+proc footer {dev up} {
+    set yc [centre_y $dev]
+    set nf [lindex $dev 4]
+    set half [expr {[lindex $dev 2]/2.0 - 0.4}]
+    set sign [expr {$up ? 1 : -1}]
+    set y_foot [expr {$yc - $sign*($half + 0.2)/2}]
+    set y_vss [expr {$yc + $sign*($half + 0.2)/2}]
+    set plate [expr {$half - 0.2}]
+    set x_first [expr {[strip_x $dev 0] - 0.2}]
+    hline metal3 $x_first [expr {[strip_x $dev $nf] + 0.2}] $y_foot $plate
+    hline metal3 $x_first [expr {$::ring_right + 0.15}] $y_vss $plate
+    for {set k 0} {$k <= $nf} {incr k} {
+        via 2 [strip_x $dev $k] [expr {$k % 2 ? $y_vss : $y_foot}] 0.2 [expr {$plate - 0.4}]
+    }
+    to_tie $::ring_right $y_vss
+    set side [expr {$up ? "top" : "bottom"}]
+    connect $dev "" "" $side
+    hline metal3 [expr {[gate_x $dev 0] - 0.15}] [expr {$::ring_right - 0.6}] [pad_y $dev $side] 0.3
+    list $y_vss $plate [pad_y $dev $side]
+}
+lassign [footer $xf1 1] y_vss_foot1 foot_plate y_sbb_low
+lassign [footer $xf2 0] y_vss_foot2 foot_plate y_sbb_high
 vline metal4 $x_t1 [expr {$y_t1_tail - 0.25}] [expr {$y_row1_t1 + 0.2}] 0.6
 via 3 $x_t1 $y_t1_tail
 
@@ -236,13 +269,29 @@ to_tie $x_vdd $ntap_y
 stack23 $x_vdd $ntap_y
 rect nwell [expr {$ntap_left - 0.31}] [expr {$ntap_y - 0.6}] [expr {$x_vdd + 0.75}] [expr {$band_top - 0.06}]
 
-# vss: xbn and xbt sources, strapped down to the first tail's source track
+# vss: xbn and xbt sources, strapped down to a track over the first tail into its footer's
+# source plate
 set x_vss [strip_x $xbt 1]
 stack23 $x_vss [centre_y $xbn]
 set y_vss_bias [expr {[lindex $xbt 1] + 1.5}]
 stack23 $x_vss $y_vss_bias
-vline metal4 $x_vss [expr {$y_vss_tail1 - 0.25}] [expr {[centre_y $xbn] + 0.2}] 0.4
-via 3 $x_vss $y_vss_tail1
+set y_vss_return [expr {($y_t1_tail + $y_vbt_low)/2}]
+hline metal3 [expr {$x_vss - 0.3}] [strip_x $xf1 0] $y_vss_return 0.5
+vline metal4 $x_vss [expr {$y_vss_return - 0.25}] [expr {[centre_y $xbn] + 0.2}] 0.4
+via 3 $x_vss $y_vss_return
+
+# vss between the footers: a strap over their source strips, right of the vdd strap
+set x_foot_vss [expr {([strip_x $xf1 1] + [strip_x $xf1 [expr {$foot_nf - 1}]])/2}]
+set foot_vss_w [expr {[strip_x $xf1 [expr {$foot_nf - 1}]] - [strip_x $xf1 1] + 0.3}]
+vline metal4 $x_foot_vss [expr {$y_vss_foot1 - $foot_plate/2}] [expr {$y_vss_foot2 + $foot_plate/2}] $foot_vss_w
+via 3 $x_foot_vss $y_vss_foot1 [expr {$foot_vss_w - 0.2}] [expr {$foot_plate - 0.4}]
+via 3 $x_foot_vss $y_vss_foot2 [expr {$foot_vss_w - 0.2}] [expr {$foot_plate - 0.4}]
+
+# sbb: a strap near the right edge between the two footers' gate lines
+set x_sbb [expr {$ring_right - 0.9}]
+vline metal4 $x_sbb [expr {$y_sbb_low - 0.2}] [expr {$y_sbb_high + 0.2}] 0.6
+via 3 $x_sbb $y_sbb_low
+via 3 $x_sbb $y_sbb_high
 
 # Standby switch: strip 0 to the xbt source strip, strip 1 down to the first tail's gate line,
 # sb from the top pad to the right edge. Both strips take their via2 at one height, so their
@@ -291,7 +340,7 @@ vline metal4 $x_outn [expr {$y_outn - 0.2}] [expr {$head_low + 0.25}] 0.6
 
 # Ports, and names for the inner nets that the testbenches probe
 pin vdd metal3 [expr {$load(xr1) + $res_pad/2 + 0.95}] $head_high
-pin vss metal3 0.6 $y_vss_tail1
+pin vss metal4 $x_foot_vss [expr {($y_sb + $y_vbn)/2}]
 pin inp metal4 $x_inp [expr {($y_inp_top + $y_inp_bottom)/2}]
 pin inn metal3 [expr {[right $dev(xm2a)] - 0.35}] [expr {($y_inn_low + $y_inn_high)/2}]
 pin outp metal4 $x_outp [expr {$y_outp + 1.5}]
@@ -300,9 +349,12 @@ pin s1p metal4 $x_s1p [expr {[centre_y $dev(xm2b)] + 3.0}]
 pin s1n metal4 $x_s1n [expr {[centre_y $dev(xm2b)] + 3.0}]
 pin vbn metal3 [expr {$ring_right - 1.0}] $y_vbn
 pin sb metal3 [expr {$ring_right - 1.0}] $y_sb
+pin sbb metal3 [expr {$ring_right - 1.0}] $y_sbb_low
 name t1 metal4 $x_t1 [expr {($y_t1_tail + $y_row2_t1)/2}]
 name t2 metal4 $x_t2 [expr {($y_t2 + $y_t2_tail)/2}]
 name vbt metal4 $x_vbt [expr {($y_vbt_low + $y_vbt_high)/2}]
+name foot1 metal3 [expr {[strip_x $xt1 0] + 0.5}] $y_foot1
+name foot2 metal3 [expr {[strip_x $xt2 0] + 0.5}] $y_foot2
 
 # write, EXTBlock over the loads is added afterwards by scripts/extblock.py
 write_gds postamp

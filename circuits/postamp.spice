@@ -9,7 +9,7 @@ xbn pb vbn vss vss sg13_lv_nmos w=2u l=1u
 xbp pb pb vdd vdd sg13_lv_pmos w=8u l=2u
 xbq vbt pb vdd vdd sg13_lv_pmos w=8u l=2u
 * 8 squares at 10 uA, a fortieth of each tail; Vdsat near 0.16 V at ss_hot
-xbt vbt vbt vss vss sg13_lv_nmos w=8u l=1u
+xbt vbt vbt footb vss sg13_lv_nmos w=8u l=1u
 
 * first stage, inputs at the TIA level (0.70 V at ss_hot)
 * 40 x the 10 uA unit; 320u/1u keeps Vds 50 mV or more above Vdsat at ss_hot and 1.08 V, and
@@ -36,8 +36,10 @@ xr4 vdd outp vss rppd w=2u l=8.2u
 * standby (sb high, sbb low): the tails' gate is pulled to ground, and a footer under each tail
 * turns off. With the gate at ground alone, the two 320u tails leaked 0.37 uA at tt and 6.9 uA at
 * ff, 70 C and 1.32 V through the pairs from the loads; in series with an off footer they leak
-* tens of nA. A 40u/0.13u footer drops about 6 mV at the tail's 400 uA.
+* tens of nA. A 40u/0.13u footer drops about 6 mV at the tail's 400 uA, so xbt stands on a
+* fortieth of one at its 10 uA; without it the tails lost a tenth of their current.
 xsbt vbt sb vss vss sg13_lv_nmos w=1u l=0.13u
 xf1 foot1 sbb vss vss sg13_lv_nmos w=40u l=0.13u ng=4
 xf2 foot2 sbb vss vss sg13_lv_nmos w=40u l=0.13u ng=4
+xfb footb sbb vss vss sg13_lv_nmos w=1u l=0.13u
 .ends postamp

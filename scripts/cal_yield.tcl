@@ -42,17 +42,6 @@ proc offsets {card} {
     return $offsets
 }
 
-# Start times of a Poisson train from 0 to span
-proc poisson_times {rate span} {
-    set times {}
-    set time [expr {-log(1 - rand())/$rate}]
-    while {$time < $span} {
-        lappend times $time
-        set time [expr {$time - log(1 - rand())/$rate}]
-    }
-    return $times
-}
-
 # One share of the calibrations at one rate
 
 proc logic_object {run} {

@@ -191,10 +191,21 @@ proc photon {t} {
     return [expr {exp(-($t - 1e-9)/10e-9)}]
 }
 
+# Start times of a Poisson train from 0 to span
+proc poisson_times {rate span} {
+    set times {}
+    set time [expr {-log(1 - rand())/$rate}]
+    while {$time < $span} {
+        lappend times $time
+        set time [expr {$time - log(1 - rand())/$rate}]
+    }
+    return $times
+}
+
 # Photon pulses starting at the given times as one PWL current into in, each sampled every 1 ns
 # for 80 ns after its start (then under 0.04% of its peak) and summed on the union of their
-# sample times
-proc pulse_source {times {peak 20e-6}} {
+# sample times; element names the source and its nodes
+proc pulse_source {times {peak 20e-6} {element "ipulses 0 in"}} {
     if {[llength $times] == 0} {
         return "* no dark pulse in this calibration"
     }
@@ -205,7 +216,7 @@ proc pulse_source {times {peak 20e-6}} {
             lappend samples [expr {$start + $k*1e-9}]
         }
     }
-    set lines [list "ipulses 0 in pwl(0 0"]
+    set lines [list "$element pwl(0 0"]
     set first 0
     set previous -1.0
     foreach time [lsort -real -unique $samples] {

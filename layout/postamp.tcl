@@ -8,6 +8,7 @@ box values 0 0 0 0
 # Floorplan, bottom to top: the first tail, a band with the cross-quad, the second pair and the
 # tail bias, the second tail, a substrate strip and the loads. Each tail lies along the stage it
 # feeds, so t1 and t2 stay short, and its footer sits at its right end, next to vss and sbb.
+# The tail bias diode has a small footer of its own beside its standby switch.
 set ring 0.3
 set margin 1.0
 set gap 0.7
@@ -78,6 +79,9 @@ set ntap_y [expr {$pmos_y - 0.9}]
 
 # Standby switch right of xbt, below the pmos well, over the first tail's gate line
 set xsbt [mos xsbt sg13_lv_nmos [expr {[right $xbt] + $gap}] $row2_y 1 0.13 1]
+
+# Diode footer right of the standby switch, under the same well edge
+set xfb [mos xfb sg13_lv_nmos [expr {[right $xsbt] + $gap}] $row2_y 1 0.13 1]
 
 # Stage 2 tail and its footer
 set xt2 [mos xt2 sg13_lv_nmos $x_left [expr {$band_top + $margin}] $tail_w $tail_l $tail_nf]
@@ -269,12 +273,10 @@ to_tie $x_vdd $ntap_y
 stack23 $x_vdd $ntap_y
 rect nwell [expr {$ntap_left - 0.31}] [expr {$ntap_y - 0.6}] [expr {$x_vdd + 0.75}] [expr {$band_top - 0.06}]
 
-# vss: xbn and xbt sources, strapped down to a track over the first tail into its footer's
-# source plate
+# vss: the xbn source, strapped down over the xbt source strip (footb, so no via there) to a
+# track over the first tail into its footer's source plate
 set x_vss [strip_x $xbt 1]
 stack23 $x_vss [centre_y $xbn]
-set y_vss_bias [expr {[lindex $xbt 1] + 1.5}]
-stack23 $x_vss $y_vss_bias
 set y_vss_return [expr {($y_t1_tail + $y_vbt_low)/2}]
 hline metal3 [expr {$x_vss - 0.3}] [strip_x $xf1 0] $y_vss_return 0.5
 vline metal4 $x_vss [expr {$y_vss_return - 0.25}] [expr {[centre_y $xbn] + 0.2}] 0.4
@@ -293,11 +295,12 @@ vline metal4 $x_sbb [expr {$y_sbb_low - 0.2}] [expr {$y_sbb_high + 0.2}] 0.6
 via 3 $x_sbb $y_sbb_low
 via 3 $x_sbb $y_sbb_high
 
-# Standby switch: strip 0 to the xbt source strip, strip 1 down to the first tail's gate line,
-# sb from the top pad to the right edge. Both strips take their via2 at one height, so their
-# metal3 is 0.28 wide with the endcap on the via's far side, which leaves 0.22 between them.
+# Standby switch: strip 0 up to the vss strap over the xbt source strip, strip 1 down to the
+# first tail's gate line, sb from the top pad to the right edge. Both strips take their via2 at
+# one height, so their metal3 is 0.28 wide with the endcap on the via's far side, which leaves
+# 0.22 between them.
 set y_sbt [centre_y $xsbt]
-via 2 $x_vss $y_sbt
+via 3 $x_vss $y_sbt
 via 2 [strip_x $xsbt 0] $y_sbt
 hline metal3 [expr {$x_vss - 0.15}] [expr {[strip_x $xsbt 0] + 0.15}] $y_sbt 0.28
 via 2 [strip_x $xsbt 1] $y_sbt
@@ -305,6 +308,29 @@ vline metal3 [strip_x $xsbt 1] $y_vbt_low [expr {$y_sbt + 0.15}] 0.28
 connect $xsbt "" "" top
 set y_sb [pad_y $xsbt top]
 hline metal3 [expr {[gate_x $xsbt 0] - 0.15}] [expr {$ring_right - 0.6}] $y_sb 0.3
+
+# Diode footer. footb leaves the xbt source strip on metal3 over the ntap, above sb, and drops on
+# metal4 between the two switches to a stub into strip 0. Strip 1 drops on metal4 to the vss
+# track, and the gate takes sbb from its bottom pad across to the sbb strap.
+set y_footb $ntap_y
+set x_footb_drop [expr {([strip_x $xsbt 1] + [strip_x $xfb 0])/2}]
+via 2 $x_vss $y_footb
+hline metal3 [expr {$x_vss - 0.15}] [expr {$x_footb_drop + 0.15}] $y_footb 0.3
+via 3 $x_footb_drop $y_footb
+vline metal4 $x_footb_drop [expr {$y_sbt - 0.15}] [expr {$y_footb + 0.15}] 0.3
+via 3 $x_footb_drop $y_sbt
+hline metal3 [expr {$x_footb_drop - 0.1}] [expr {[strip_x $xfb 0] + 0.1}] $y_sbt 0.3
+via 2 [strip_x $xfb 0] $y_sbt
+set x_vss_fb [expr {[strip_x $xfb 1] + 0.5}]
+via 2 [strip_x $xfb 1] $y_sbt
+hline metal3 [expr {[strip_x $xfb 1] - 0.1}] [expr {$x_vss_fb + 0.15}] $y_sbt 0.3
+via 3 $x_vss_fb $y_sbt
+vline metal4 $x_vss_fb [expr {$y_vss_return - 0.15}] [expr {$y_sbt + 0.15}] 0.3
+via 3 $x_vss_fb $y_vss_return
+connect $xfb "" "" bottom
+set y_sbb_fb [pad_y $xfb bottom]
+hline metal3 [expr {[gate_x $xfb 0] - 0.15}] [expr {$x_sbb + 0.3}] $y_sbb_fb 0.3
+via 3 $x_sbb $y_sbb_fb
 
 # vbn: the xbn gate, along the bottom pads to the right edge
 set y_vbn [pad_y $xbn bottom]
@@ -355,6 +381,7 @@ name t2 metal4 $x_t2 [expr {($y_t2 + $y_t2_tail)/2}]
 name vbt metal4 $x_vbt [expr {($y_vbt_low + $y_vbt_high)/2}]
 name foot1 metal3 [expr {[strip_x $xt1 0] + 0.5}] $y_foot1
 name foot2 metal3 [expr {[strip_x $xt2 0] + 0.5}] $y_foot2
+name footb metal4 $x_footb_drop [expr {($y_sbt + $y_footb)/2}]
 
 # write, EXTBlock over the loads is added afterwards by scripts/extblock.py
 write_gds postamp

@@ -26,7 +26,7 @@ MAGIC ?= magic
 PYTHON ?= $(or $(PYTHON_EXE),python3)
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all cosim model layout extracted flow scurve pileup calyield characteristics bench counts crossings test signoff pending check plots layout-plots clean
+.PHONY: all cosim model layout extracted flow scurve pileup calyield drift characteristics bench counts crossings test signoff pending check plots layout-plots clean
 
 all: cosim model layout extracted
 
@@ -107,6 +107,11 @@ pileup: model
 CALYIELD_JOBS ?= 3
 calyield: cosim model
 	$(TCLSH) scripts/cal_yield.tcl $(CALYIELD_JOBS)
+
+# Threshold drift after a calibration at tt, on the extracted channel, not part of CI (results in
+# the datasheet)
+drift: cosim model extracted
+	$(SIGNOFF) sim records/drift.toml drift --corner tt --out build/drift
 
 # Tests of the measurement scripts
 test:

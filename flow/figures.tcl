@@ -4,9 +4,11 @@ set results $::env(FAIT_RESULTS)
 set reports $::env(FAIT_REPORTS)
 
 # Design and parasitics
-define_corners slow fast
+define_corners slow fast typ hot
 read_liberty -corner slow $::env(FAIT_SLOW_LIB)
 read_liberty -corner fast $::env(FAIT_FAST_LIB)
+read_liberty -corner typ $::env(FAIT_TYP_LIB)
+read_liberty -corner hot $::env(FAIT_HOT_LIB)
 read_db $results/6_final.odb
 read_spef $results/6_final.spef
 
@@ -41,6 +43,13 @@ dict set figures max_slew [sta::max_slew_violation_count]
 dict set figures max_capacitance [sta::max_capacitance_violation_count]
 dict set figures max_fanout [sta::max_fanout_violation_count]
 dict set figures antennas [check_antennas -report_file $reports/figures_antennas.rpt]
+
+# Leakage for the standby estimate: the kit's typical Liberty (1.2 V, 25 C) and its hottest
+# (slow, 1.35 V, 125 C), which lies above the channel's 70 C and 1.32 V
+foreach {corner supply} {typ 1.2 hot 1.35} {
+    set leakage [lindex [sta::design_power [sta::find_scene $corner]] 2]
+    dict set figures leakage_${corner}_na [format %.3f [expr {$leakage/$supply*1e9}]]
+}
 
 # Standard cells, fill left out
 set cells 0

@@ -63,6 +63,8 @@ set env(FAIT_FIGURES) $work/figures.txt
 set env(FAIT_SDC_FILE) $flow/constraint.sdc
 set env(FAIT_SLOW_LIB) $env(FLOW_HOME)/platforms/ihp-sg13g2/lib/sg13g2_stdcell_slow_1p08V_125C.lib
 set env(FAIT_FAST_LIB) $env(FLOW_HOME)/platforms/ihp-sg13g2/lib/sg13g2_stdcell_fast_1p32V_m40C.lib
+set env(FAIT_TYP_LIB) $env(FLOW_HOME)/platforms/ihp-sg13g2/lib/sg13g2_stdcell_typ_1p20V_25C.lib
+set env(FAIT_HOT_LIB) $env(FLOW_HOME)/platforms/ihp-sg13g2/lib/sg13g2_stdcell_slow_1p35V_125C.lib
 run $work/figures.log openroad -no_init -no_splash -exit -threads $cores $flow/figures.tcl
 
 set figures {}
@@ -72,9 +74,10 @@ foreach line [split [string trim [read_text $work/figures.txt]] \n] {
 }
 set slacks {setup_slack_slow setup_slack_fast hold_slack_slow hold_slack_fast}
 set counts {setup_endpoints hold_endpoints max_slew max_capacitance max_fanout antennas cells}
-foreach name [concat $slacks $counts] {
+set leakages {leakage_typ_na leakage_hot_na}
+foreach name [concat $slacks $counts $leakages] {
     if {![dict exists $figures $name]} { fail "figures.tcl gave no $name" }
-    set type [expr {$name in $slacks ? "double" : "integer"}]
+    set type [expr {$name in $counts ? "integer" : "double"}]
     if {![string is $type -strict [dict get $figures $name]]} {
         fail "$name is not a number: '[dict get $figures $name]'"
     }
@@ -90,13 +93,15 @@ if {[lindex $tallies end] != $drc} {
     fail "the route log counts [lindex $tallies end] DRC violations and its report $drc"
 }
 
-# PDK DRC on the final GDS, one thread
+# PDK DRC on the final GDS, one thread. The deck takes the thread count of its density run from
+# --density_thr even with density left out, so that is held to one as well.
 # Density is left out because the block's metal fill is the chip's, not this macro's.
 set drc_dir $work/drc
 file mkdir $drc_dir
 set python [expr {[info exists env(PYTHON_EXE)] ? $env(PYTHON_EXE) : "python3"}]
 run $drc_dir/drc.log $python $env(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/drc/run_drc.py \
-    --path=$results/6_final.gds --topcell=fait_cal --run_dir=$drc_dir/run --mp=1 --no_density
+    --path=$results/6_final.gds --topcell=fait_cal --run_dir=$drc_dir/run --mp=1 --no_density \
+    --density_thr=1
 set kit_drc [regexp -all -inline -line {^.*Number of DRC errors for maximum rule set: (\d+)\s*$} \
     [read_text $drc_dir/drc.log]]
 if {[llength $kit_drc] != 2} { fail "no error count in the PDK DRC log $drc_dir/drc.log" }
@@ -121,3 +126,6 @@ puts stderr [format "flow: %d cells in %d s, setup %.3f and %.3f ns, hold %.3f a
 puts [format "setup_slack_ns = %.4f" $setup]
 puts [format "hold_slack_ns = %.4f" $hold]
 puts "violations = $violations"
+# the logic's leakage, an estimate from the Liberty for the standby figure
+puts [format "leakage_typ_na = %.2f" [dict get $figures leakage_typ_na]]
+puts [format "leakage_hot_na = %.2f" [dict get $figures leakage_hot_na]]

@@ -13,13 +13,6 @@ set target 10e-6
 # drawn one after the other from one seed and train N is the N-th
 set train_seed 20261221
 
-proc need_env {name} {
-    if {![info exists ::env($name)]} {
-        fail "$name is not set; this bench runs under signoff"
-    }
-    return $::env($name)
-}
-
 set folder [need_env SIGNOFF_DIR]
 set idark [number [need_env SIGNOFF_IDARK] SIGNOFF_IDARK]
 set train [number [need_env SIGNOFF_TRAIN] SIGNOFF_TRAIN]
@@ -28,23 +21,18 @@ if {$train < 1 || $train != round($train)} {
     fail "SIGNOFF_TRAIN must be a whole number from 1, not $train"
 }
 set train [expr {int(round($train))}]
-set stdcells [file join $::env(PDK_ROOT) ihp-sg13g2 libs.ref sg13g2_stdcell spice sg13g2_stdcell.spice]
-if {![file exists $stdcells]} {
-    fail "the kit's standard cell netlist is missing: $stdcells"
-}
 
 set rate [expr {$idark/$photon_charge}]
 expr {srand($train_seed)}
 for {set k 1} {$k <= $train} {incr k} {
     set times [poisson_times $rate $span]
 }
-write_file [file join $folder pulses.inc] \
-    "[pulse_source $times $photon_peak {vpulses pulses 0}]\n.csparam half_supply=[expr {$vdd/2}]\n"
+# The dark current is carried by the pulses alone, so its DC part is set to zero after the
+# corner's own value.
+write_file [file join $folder case.inc] [join [list [pulse_source $times $photon_peak {vpulses pulses 0}] \
+    ".param idark = 0" ".csparam half_supply=[expr {$vdd/2}]"] \n]\n
 
-set deck [file join $folder dark_pulses.sp]
-set text [join [file_lines [file join $root benches dark_pulses.sp]] \n]
-write_file $deck [string map [list \$SIGNOFF_HEADER [need_env SIGNOFF_HEADER] \
-    \$SIGNOFF_NETLIST [need_env SIGNOFF_NETLIST] \$STDCELLS $stdcells \$ROOT $root] $text]
+set deck [write_deck [file join $root benches trimmed_trip.sp] $folder [signoff_paths $root]]
 set values [run_ngspice $deck]
 foreach name {ready_s code trip_ua} {
     value $values $name

@@ -15,13 +15,6 @@ set noise_fit_band {5e6 300e6}
 set noise_band {1e3 200e6}
 set rice_band {1e3 1e9}
 
-proc need_env {name} {
-    if {![info exists ::env($name)] || $::env($name) eq ""} {
-        fail "$name is not set; run this through signoff sim (signoff/fait.toml, bench model)"
-    }
-    return $::env($name)
-}
-
 # A deck is copied into the run folder with its include paths filled in, so that the files
 # it reads and writes by a bare name (levels.inc, the model card, the tables) stay there.
 proc spice {name} {
@@ -84,13 +77,7 @@ proc figure {name value {format %.5g}} {
 proc setup_run {} {
     global root run_dir paths
     set run_dir [need_env SIGNOFF_DIR]
-    set header [need_env SIGNOFF_HEADER]
-    set netlist [need_env SIGNOFF_NETLIST]
-    set stdcells [file join [need_env PDK_ROOT] ihp-sg13g2 libs.ref sg13g2_stdcell spice sg13g2_stdcell.spice]
-    if {![file exists $stdcells]} {
-        fail "the kit's standard cell netlist is missing: $stdcells"
-    }
-    set paths [list \$SIGNOFF_HEADER $header \$SIGNOFF_NETLIST $netlist \$STDCELLS $stdcells \$ROOT $root]
+    set paths [signoff_paths $root]
     return [dict create corner [need_env SIGNOFF_CORNER] idark [number [need_env SIGNOFF_IDARK] SIGNOFF_IDARK]]
 }
 

@@ -82,6 +82,33 @@ proc write_file {path text} {
     close $channel
 }
 
+# Command benches under signoff
+
+proc need_env {name} {
+    if {![info exists ::env($name)] || $::env($name) eq ""} {
+        fail "$name is not set; run this through signoff sim or signoff run"
+    }
+    return $::env($name)
+}
+
+# The include paths of a deck template: signoff's header and netlist for the corner, the kit's
+# standard cells and the project's root
+proc signoff_paths {root} {
+    set stdcells [file join [need_env PDK_ROOT] ihp-sg13g2 libs.ref sg13g2_stdcell spice sg13g2_stdcell.spice]
+    if {![file exists $stdcells]} {
+        fail "the kit's standard cell netlist is missing: $stdcells"
+    }
+    return [list \$SIGNOFF_HEADER [need_env SIGNOFF_HEADER] \$SIGNOFF_NETLIST \
+        [need_env SIGNOFF_NETLIST] \$STDCELLS $stdcells \$ROOT $root]
+}
+
+# A deck template copied into a run folder with its include paths filled in
+proc write_deck {template folder paths} {
+    set deck [file join $folder [file tail $template]]
+    write_file $deck "[string map $paths [join [file_lines $template] \n]]\n"
+    return $deck
+}
+
 # Tables
 
 # Lines of a file that a run wrote

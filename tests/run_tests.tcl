@@ -130,6 +130,19 @@ proc fault {name script arguments words} {
 
 figures counts_known count_pulses.tcl "counts_known.txt $count_arguments" \
     {large_counts 3 small_counts 1 extra_counts 0 miscounts 1 early_counts 0}
+# standby from 170.5 to 300.5 ns between a cold release at 101 ns and the wake's at 451 ns: the
+# trains follow the wake's release, and a count edge at 350.5 ns, in the wake's calibration, is
+# an early count
+figures counts_wake count_pulses.tcl "counts_wake.txt $count_arguments -wake" \
+    {large_counts 3 small_counts 1 extra_counts 0 miscounts 1 early_counts 0 cold_us 0.101
+        wake_us 0.1505 wake_extra_us 0.0495}
+figures counts_wake_glitch count_pulses.tcl "counts_wake_glitch.txt $count_arguments -wake" \
+    {large_counts 3 small_counts 1 extra_counts 0 miscounts 1 early_counts 1 cold_us 0.101
+        wake_us 0.1505 wake_extra_us 0.0495}
+fault counts_wake_no_standby count_pulses.tcl "counts_known.txt $count_arguments -wake" \
+    "no column 'standby'"
+fault counts_wake_with_value count_pulses.tcl "counts_wake.txt $count_arguments -wake 1" \
+    "unknown argument '1'"
 # the same run with everything 50 ns later: the trains follow the release, not the clock
 figures counts_late_release count_pulses.tcl "counts_late_release.txt $count_arguments" \
     {large_counts 3 small_counts 1 extra_counts 0 miscounts 1 early_counts 0}
@@ -387,6 +400,45 @@ if {![info exists env(PYTHON_EXE)]} {
         add {} 0 "no rppd body, no EXTBlock added" \
         check [list $pair] 1 "0 EXTBlock shapes against 2 rppd devices"]
 }
+
+# make -n counts on a copy of the tracked tree with no build folder must build the model that the
+# channel's configuration loads, and the logic object and extracted blocks with it
+
+proc dry_run_problem {target wanted} {
+    global tests
+    set root [file dirname $tests]
+    close [file tempfile placeholder]
+    file delete $placeholder
+    set copy [file join [file dirname $placeholder] fait_dry_run_[pid]]
+    file mkdir $copy
+    set problem ""
+    if {[catch {
+        set files [split [string trim [exec git -C $root ls-files]] \n]
+        foreach name $files {
+            if {![file exists [file join $root $name]]} continue
+            file mkdir [file join $copy [file dirname $name]]
+            file copy [file join $root $name] [file join $copy $name]
+        }
+        set output [exec make -n -C $copy $target 2>@1]
+        foreach {what pattern} $wanted {
+            if {![regexp -line $pattern $output]} {
+                set problem "make -n $target does not $what"
+                break
+            }
+        }
+    } message]} {
+        set problem $message
+    }
+    file delete -force $copy
+    return $problem
+}
+
+report make_counts_dry_run [dry_run_problem counts {
+    "build the model" {openvaf .*fait_channel\.va -o build/model/fait_channel\.osdi}
+    "build the logic object" {iverilog .*-o build/cosim/fait_cal_cosim\.vvp}
+    "extract the blocks" {signoff extract signoff/\$block\.toml|signoff extract signoff/tia\.toml}
+    "run the count testbench" {signoff sim signoff/fait\.toml counts}
+}]
 
 # Channel model measurement procs, in their own interpreter
 

@@ -1,4 +1,4 @@
-FAIT calibration with the detector's dark current as single-photon pulses, then the trimmed trip point
+FAIT calibration, then the trimmed trip point, with the case's dark pulses during the calibration
 .include $SIGNOFF_HEADER
 .include $SIGNOFF_NETLIST
 .include $STDCELLS
@@ -6,10 +6,6 @@ FAIT calibration with the detector's dark current as single-photon pulses, then 
 .include $ROOT/benches/reference.inc
 .include $ROOT/circuits/fait_afe.spice
 .include $ROOT/benches/channel_harness.inc
-
-* The dark current is carried by the pulses alone, so its DC part is set to zero after the
-* corner's own value.
-.param idark = 0
 
 vdd vdd 0 {vdd}
 vstandby standby 0 0
@@ -23,9 +19,9 @@ bcounted 0 counted i = v(count) > {vdd/2} ? 1e-6 : 0
 ccounted counted 0 1p
 rcounted counted 0 1e15
 
-* dark pulses from the case's Poisson train, cut off once ready rises, so that the trimmed ramp
-* meets the threshold and not a pulse
-.include pulses.inc
+* case.inc holds the dark pulses, cut off once ready rises so that the trimmed ramp meets the
+* threshold and not a pulse, and may set the detector's DC dark current after the corner's own
+.include case.inc
 bdark 0 in i = v(pulses)*(v(since) < 1e-3)
 
 * test current at 10 uA/us from 6 uA, 0.1 us after the release, as in the trip testbench

@@ -66,12 +66,24 @@ diode-connected npn13G2 with 2 kOhm in series, which holds ``iref`` near the inp
 A trial whose window does not fire keeps its bit at once, because the threshold is still above
 the reference and a higher code moves it down. A trial that fires is confirmed before its bit is
 cleared. The reference goes off for 2 cycles, long enough for the discriminator to release, and
-comes on for another window, and the bit is cleared only when three windows in a row fire. The
-confirmation is there for the detector's dark counts. A silicon photomultiplier gives about 0.1 to
-1 Mcps of single-photon pulses (20 uA) in the dark, and a pulse that lands in a window fires the
+comes on for another window, and the bit is cleared only when seven windows in a row fire. The
+confirmation is there for the detector's dark counts. The specification's detector carries its
+dark current as single-photon pulses of 20 uA peak, 1 ns rise and 10 ns decay, 2.1e-13 C each,
+so its 0.1 uA at 0 C is 0.48 Mcps, its 0.24 uA at 27 C is 1.2 Mcps, about 0.34 uA at 37 C (in
+the body) is 1.6 Mcps and its 1 uA at 70 C is 4.8 Mcps. A pulse that lands in a window fires the
 discriminator, which the reference then holds until the sample. Clearing a kept bit that way
 moves the threshold by several steps, for example from code 22 to 15 (+2.6 uA). A dark pulse can
 only make a window fire, never keep it quiet, so a quiet window needs no confirmation.
+
+The number of windows is sized to 4.8 Mcps. A window is exposed to dark pulses for about 85 ns,
+from about 18 ns after it opens, where a pulse's tail bridges the reference's ramp, to the sample
+at 100 ns, so one is hit with a chance of about 0.33 at 4.8 Mcps. A kept bit is lost only when
+all its windows are hit, which with seven windows is 0.33^7, or 4e-4 a trial. The sample cannot
+move earlier, because with high-end passives at ss the steering gate is about 20% slower, and a
+trial that fires 50 to 65 ns after ``ref_en`` at tt then fires up to about 78 ns after it. So the
+exposure cannot shrink and the windows are added instead. Each cleared bit costs six more
+windows (54 cycles) than a single sample would. The record of calibrations under dark counts
+(section Calibration logic) shows the rate.
 
 The search ends with the threshold between 0 and 1 step above 10 uA. Two final codes get one more
 trial. A search that ends at 00000 tries 00000 again, and fails if that fires and is confirmed (a
@@ -139,11 +151,11 @@ counter downstream sees none of the trials, and none of a failed channel's outpu
      - high
      - low
 
-A trial therefore takes 15 cycles when it stays quiet and 33 when it fires, and each window that
+A trial therefore takes 15 cycles when it stays quiet and 69 when it fires, and each window that
 a dark pulse fires in a quiet trial adds 9. The length of a calibration depends on its code, so
 nothing downstream may assume a fixed release time. The trip and count testbenches start their
 trimmed windows from the rise of ``ready``. Counted in clock edges from the reset release, a
-channel with z cleared bits (1 to 4) is released on edge 213 + 18z. The table gives each length as
+channel with z cleared bits (1 to 4) is released on edge 213 + 54z. The table gives each length as
 edges times 20 ns, and the first edge comes up to one cycle after the release.
 
 .. list-table:: Calibration length from the reset release
@@ -154,38 +166,115 @@ edges times 20 ns, and the first edge comes up to one cycle after the release.
      - Cycles
      - Time
    * - Released, fastest (one bit cleared: codes 15, 23, 27, 29, 30)
-     - 7
-     - 231
-     - 4.62 us
+     - 11
+     - 267
+     - 5.34 us
    * - Code 11111, released by its check
-     - 8
-     - 246
-     - 4.92 us
+     - 12
+     - 282
+     - 5.64 us
+   * - Released, four bits cleared (codes 1, 2, 4, 8, 16)
+     - 29
+     - 429
+     - 8.58 us
    * - Released, slowest without dark counts (code 00000, its check quiet)
-     - 16
-     - 318
-     - 6.36 us
-   * - Released, slowest with dark counts (every trial takes three windows)
-     - 18
-     - 336
-     - 6.72 us
+     - 36
+     - 498
+     - 9.96 us
+   * - Released, slowest with dark counts (every trial takes seven windows)
+     - 42
+     - 552
+     - 11.04 us
    * - Failed at 11111, without dark counts
      - 6
      - 220
      - 4.40 us
    * - Failed at 00000
-     - 18
-     - 328
-     - 6.56 us
+     - 42
+     - 544
+     - 10.88 us
 
-In the logic testbench the reset is released 10 ns before a clock edge. ``ready`` rose 4.61 us
-after the release for code 15, 4.91 us for code 11111 and 6.35 us for code 00000, and
-``cal_fail`` 4.39 us and 6.55 us after it for offsets past either end, each within 1 ns of the
-edge that the sequence gives.
+In the logic testbench the reset is released 10 ns before a clock edge. ``ready`` rose 5.33 us
+after the release for code 15, 5.63 us for code 11111 and 9.95 us for code 00000, and
+``cal_fail`` 4.39 us and 10.87 us after it for offsets past either end, each within 1 ns of the
+edge that the sequence gives (``logic`` bench, RUN_LOGIC).
 
 The threshold is trimmed with the detector's dark leakage flowing, so that leakage is trimmed out
-with the offsets. The PTAT bias moves ``ithr`` and the DAC together by about 0.3%/K, so the
-capsule is recalibrated by a reset once it has reached body temperature.
+with the offsets. After the calibration the PTAT bias moves ``ithr`` and the DAC together, and
+the threshold drifts with temperature (section Drift after trim). The capsule is therefore
+recalibrated, by a reset or a standby cycle, once it has reached body temperature.
+
+Standby
+-------
+
+A capsule runs its optics for a few milliseconds at a time, so the channel has a ``standby``
+input that turns every analog current off. ``standby`` is a CMOS input at the supply's level,
+high for standby. It reaches the blocks through a kit buffer (``sb``) and a kit inverter
+(``sbb``), and the logic through its own input buffer.
+
+In standby the bias pulls ``vbp`` to the supply and ``vbn`` and its core gate to ground, and
+holds its start-up node low with the start-up pull-up off, so every mirror that follows them
+carries nothing. Nodes with large capacitance that would otherwise decay through their own
+diodes are pulled to the rail that turns their mirror off: the TIA loads' gate ``vbl`` to the
+supply, the post-amplifier tails' gate ``vbt`` to ground. The TIA's ``goff`` divider, which no
+bias node feeds, has a PMOS in series that opens. Each post-amplifier tail stands on a
+40u/0.13u footer that turns off, because the tails alone leaked through the pairs from the loads
+(0.37 uA at tt and 6.9 uA at ff, 70 C and 1.32 V, from operating points of the schematic with
+standby held high, 2026-12-21 about 19:50 UTC); the tail-bias diode stands on a footer a
+fortieth of that size, so the tails keep their current in normal operation. The discriminator's
+``decision`` node is pulled to the supply, which holds ``disc`` and ``count`` low. Pulled to
+ground it would raise ``disc`` before ``ready`` falls, and ``count`` would carry a false pulse.
+The reference input ``iref`` belongs to the system, which turns it off in standby.
+
+The logic takes ``standby`` as a second reset into its reset synchroniser. ``ready`` falls,
+``dark`` rises, ``ref_en`` falls and the code returns to 10000 as soon as ``standby`` rises,
+and when it falls the whole calibration runs again from its start wait. The release after a wake
+therefore comes as late after the fall of ``standby`` as a cold start's after the reset release.
+The system stops ``clk`` while ``standby`` is high and starts it again before ``standby`` falls.
+The standby figures hold under that condition, because the routed logic would draw about
+CLOCKED from a running 50 MHz clock (``report_power`` at the typical Liberty with default
+activity, in the flow's figures of RUN_MAIN).
+
+.. list-table:: Standby (RUN_MAIN)
+   :header-rows: 1
+
+   * - Figure
+     - Target
+     - Result
+   * - Supply current in standby, tt (analog channel and the logic's buffers, from a transient)
+     - 1 uA or less
+     - STANDBY_TT
+   * - Supply current in standby, every corner
+     - 5 uA or less
+     - STANDBY_CORNERS
+   * - Supply current in standby, ff at 70 C and 1.32 V
+     - 5 uA or less
+     - STANDBY_HOT
+   * - Logic leakage, an estimate from the kit's Liberty (typical 1.2 V 25 C; slow 1.35 V 125 C)
+     - reported
+     - LEAK_TYP and LEAK_HOT
+   * - Bias settled after ``standby`` falls
+     - 1 us or less
+     - WAKE_SETTLE
+   * - From ``standby`` falling to ``ready``, less the cold start's time from the reset release
+     - 1 us or less
+     - WAKE_EXTRA
+   * - Counts after a wake, twenty 20 uA and ten 5 uA pulses
+     - 20 and 0, every corner
+     - WAKE_COUNTS
+   * - Rising edges on ``count`` from ``standby`` rising to the wake's ``ready``
+     - none
+     - WAKE_EDGES
+   * - Replica reference at the wake's first trial, less its settled value
+     - within 0.5 mV
+     - WAKE_REF
+
+The standby current is taken from a transient, over the last microsecond of a 4 us standby after
+a cold start (``startup`` testbench), never from an operating point. The wake testbench
+(``benches/wake.sp``) calibrates from a cold start, puts the channel in standby 0.418 us after
+``ready`` rises, 18 ns after the fifth of eight 20 uA pulses, keeps it there for 2 us with three
+pulses just after standby rises and three more 1 us into it, wakes it with three pulses 0.5 us
+and three 1.5 us into the start wait, and counts the usual trains after the wake's release.
 
 Ports
 -----

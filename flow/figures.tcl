@@ -51,6 +51,10 @@ foreach {corner supply} {typ 1.2 hot 1.35} {
     dict set figures leakage_${corner}_na [format %.3f [expr {$leakage/$supply*1e9}]]
 }
 
+# Supply current with the 50 MHz clock running into the logic held in reset, as it would be in
+# standby if the system did not stop the clock: the typical Liberty, default activity
+dict set figures clocked_typ_ua [format %.3f [expr {[lindex [sta::design_power [sta::find_scene typ]] 3]/1.2*1e6}]]
+
 # Standard cells, fill left out
 set cells 0
 foreach inst [[ord::get_db_block] getInsts] {

@@ -74,7 +74,7 @@ foreach line [split [string trim [read_text $work/figures.txt]] \n] {
 }
 set slacks {setup_slack_slow setup_slack_fast hold_slack_slow hold_slack_fast}
 set counts {setup_endpoints hold_endpoints max_slew max_capacitance max_fanout antennas cells}
-set leakages {leakage_typ_na leakage_hot_na}
+set leakages {leakage_typ_na leakage_hot_na clocked_typ_ua}
 foreach name [concat $slacks $counts $leakages] {
     if {![dict exists $figures $name]} { fail "figures.tcl gave no $name" }
     set type [expr {$name in $counts ? "integer" : "double"}]
@@ -129,3 +129,4 @@ puts "violations = $violations"
 # the logic's leakage, an estimate from the Liberty for the standby figure
 puts [format "leakage_typ_na = %.2f" [dict get $figures leakage_typ_na]]
 puts [format "leakage_hot_na = %.2f" [dict get $figures leakage_hot_na]]
+puts [format "clocked_typ_ua = %.2f" [dict get $figures clocked_typ_ua]]

@@ -8,7 +8,8 @@ added case S1. A read of the first channel as built, and of the plan for the dra
 R8 to R13, the runs at the crossings of the ranges added C1 to C3, and the work on the model
 and the logic's flow added M1 to M3 and L1. A read of the drawn core, the model and the logic as
 built added R14 to R22, a review of the repair plan added R23 to R27, and a hot count run made
-during the repairs added C4. Each finding came with a failing case worked by hand or shown in a
+during the repairs added C4. A fourth round on the detector's own dark-count rate, on standby
+and on the threshold's drift added R28 to R34, and the standby runs added S2 and S3. Each finding came with a failing case worked by hand or shown in a
 run. The table keeps what was found, how the design answers it, and which testbench and row
 show that it holds.
 
@@ -378,3 +379,84 @@ show that it holds.
      - ``trip``, ``counts`` and ``dac`` benches at every corner, in the sign-off named in the
        README (no stall in 50 long runs) and in a second mismatch draw of the same runs
        (``--seed 2``, no stall); ``doc/failures.rst``.
+   * - R28
+     - The detector's dark current is carried by single-photon pulses of 2.1e-13 C, so 1 uA at
+       70 C is 4.8 Mcps, while the calibration was sized for 1 Mcps. The model's record of the
+       three-window search ended 29 of 1000 calibrations more than 1 uA off at 4.76 Mcps.
+     - high
+     - Seven windows a trial (``WINDOWS`` in ``rtl/fait_cal.sv``): a window is hit with a
+       chance of about 0.33 at 4.8 Mcps, and a kept bit is lost only when all seven are hit.
+       The sample stays at 100 ns, because the steering gate is 20% slower at ss.
+     - ``make calyield`` (1000 calibrations at each of 1.6, 3, 4.8 and 10 Mcps, carried to 1.6
+       and 4.8 Mcps by the law of independent windows); bench ``dark_pulses``, row
+       ``trip_trimmed_dark_pulses`` (three seeded trains of single-photon pulses at ss_hot).
+   * - R29
+     - Standby would leave about 11 uA flowing through the TIA's ``goff`` divider, and the
+       mirrors behind ``vbl`` and ``vbt`` would decay as 1/t. A running clock into the logic
+       draws about 50 uA.
+     - high
+     - A PMOS in series with the divider, off in standby; ``vbl`` pulled to the supply, ``vbt``
+       to ground; the bias's gates pulled to their off rails and its start-up held off. The
+       system stops ``clk`` in standby, which the datasheet states with the figure, and the
+       flow prints the logic's Liberty leakage as an estimate.
+     - Bench ``startup``, rows ``standby_current``, ``standby_current_corners`` and
+       ``standby_current_hot_fast``; the planted fault ``goff_switch_left_out`` (caught by
+       ``standby_current``); bench ``flow`` (``leakage_typ_na``, ``leakage_hot_na``,
+       ``clocked_typ_ua``).
+   * - R30
+     - More windows push the trip and count transients past their fixed ends of 9.5 us, so a
+       code that clears three or four bits loses its figures.
+     - high
+     - The trip transient ends at 12 us and the count transient at 13 us, past the slowest
+       release of seven windows; both still stop once their figures are taken. The wake
+       testbench runs to 26 us and stops 0.1 us after its small train.
+     - Benches ``trip``, ``counts`` and ``wake`` at every corner.
+   * - R31
+     - A pulsed dark current left on after the calibration measures a pulse instead of the
+       threshold, and a sample moved earlier than 94 ns would leave the trip testbench's armed
+       pulse after it.
+     - medium
+     - The pulsed-dark testbench cuts its train when ``ready`` rises. The trip testbench times
+       its armed pulse from the sample instant, ``sample_cycles`` clock periods after the window
+       opens, less 6 ns.
+     - Bench ``dark_pulses``; bench ``trip``, row ``trip_error``; script test
+       ``trip_sample_matches_logic``.
+   * - R32
+     - Grounding the discriminator's ``decision`` node in standby raises ``disc`` about 0.2 ns
+       after ``standby`` rises, before ``ready`` falls, so ``count`` would carry a false pulse.
+     - medium
+     - ``decision`` is pulled to the supply in standby (xsbd), which holds ``disc`` low.
+     - Bench ``wake``, row ``standby_count_edges`` (standby rises 18 ns after a pulse, with
+       pulses in standby and in the wake's start wait).
+   * - R33
+     - Three windows were not shown to meet the target at body temperature: at 1.6 Mcps the law
+       of independent windows gives about 2 calibrations in 1000 more than 1 uA off, and a
+       record of none in 1000 cannot show a rate below 1 in 1000.
+     - low
+     - Seven windows, as for R28, and the record at 1.6 Mcps rerun.
+     - ``make calyield``.
+   * - R34
+     - The datasheet's drift after trim, 0.3%/K, came from the first estimate and was never
+       measured.
+     - low
+     - A testbench calibrates at 27 C at tt, holds the code and takes the trip point at 37 and
+       70 C with the dark current of each temperature; the datasheet gives the figures and the
+       recalibration rule (a reset or a standby cycle once the capsule is at body temperature).
+     - ``make drift`` (``records/drift.toml``, bench ``drift``).
+   * - S2
+     - With ``vbt`` grounded, the post-amplifier's two 320u tails still leaked through the
+       pairs from the loads in standby: 0.37 uA at tt and 6.9 uA at ff, 70 C and 1.32 V, more
+       than the 5 uA allowed.
+     - high
+     - A 40u/0.13u footer under each tail, off in standby. In series with an off footer the
+       tails leak tens of nA.
+     - Bench ``startup``, row ``standby_current_hot_fast``.
+   * - S3
+     - The footers drop about 6 mV at the tails' 400 uA, and with the tail-bias diode still on
+       ground the tails lost a tenth of their current and the post-amplifier 1.1 dB of gain
+       (13.36 to 12.22 dB at ss_hot on its extracted layout).
+     - medium
+     - The diode stands on a footer of its own, a fortieth of the tails' (1u/0.13u), so it sees
+       the same drop and the tails keep their current.
+     - ``signoff/postamp.toml``, row ``postamp_gain``; bench ``zt``, rows
+       ``postamp_tail_headroom`` (now the tail's own drain-source voltage above its footer).

@@ -318,3 +318,32 @@ Merged devices without pre_layout=0
    netlist lies in the model, whose parameter set scales its outer fringe capacitance with
    ``1/ng``, so N single-finger instances and one N-finger device are not the same model. The
    merged form describes each device as the schematic does.
+
+Standby current through the post-amplifier tails
+   With only the tails' gate ``vbt`` pulled to ground in standby, the two 320u/1u tails still
+   conducted through the pairs from the resistor loads, whose gates sit near 0.5 V on the
+   detector's dark current. Operating points with ``standby`` held high gave 0.42 uA at tt
+   (0.37 uA of it in the tails) and 8.2 uA at ff, 70 C and 1.32 V (6.9 uA in the tails), against
+   5 uA allowed. Each tail now stands on a 40u/0.13u footer that opens in standby, and the
+   stack of two off devices leaks tens of nA: 0.05 uA at tt and 1.1 uA at the hot fast crossing
+   in the same operating points.
+
+Footers that took a tenth of the tail current
+   The footers drop about 6 mV at the tails' 400 uA, and that came straight off the tails'
+   gate-source voltage, because the tail-bias diode ``xbt`` still stood on ground. The tails
+   lost a tenth of their current and the post-amplifier's gain at ss_hot fell from 13.36 to
+   12.22 dB on its extracted layout (limit 12 dB). The diode now stands on a 1u/0.13u footer of
+   its own, a fortieth of the tails', and the gain came back to 13.49 dB.
+
+Start-up replica in the standby figure
+   The start-up testbench estimates the weak pull-up's current with a replica of the kit device,
+   and the replica's source sat on the supply being measured, with its gate on ground where the
+   real device now has ``sb``. The first standby figure at tt, 0.70 uA, held 0.29 uA of the
+   replica's own current. The replica now runs from a copy of the supply and takes a copy of
+   ``sb``, and the figure at tt fell to 0.05 uA.
+
+Small switches and the generator's gate pads
+   A 0.5u/0.13u transistor drawn by the kit's generator with its default gate contacts fails the
+   metal2 spacing rule by itself, because its gate pads come 0.12 um from the source and drain
+   strips. The bias and discriminator scripts draw their small standby switches without the
+   generator's gate contacts and bring the gate up on metal1 to a via clear of the strips.

@@ -440,6 +440,29 @@ report make_counts_dry_run [dry_run_problem counts {
     "run the count testbench" {signoff sim signoff/fait\.toml counts}
 }]
 
+# The trip testbench times its armed dark pulse from the logic's sample, which is the window's
+# length less the synchroniser's two cycles
+
+proc sample_problem {} {
+    global tests
+    set root [file dirname $tests]
+    foreach {name path pattern} [list window [file join $root rtl fait_cal.sv] \
+            {WINDOW_CYCLES\s*=\s*8'd(\d+)} sample [file join $root benches trip.sp] \
+            {^\.param sample_cycles = (\d+)$}] {
+        set channel [open $path]
+        set text [read $channel]
+        close $channel
+        if {![regexp -line $pattern $text -> value($name)]} {
+            return "no $name length in [file tail $path]"
+        }
+    }
+    if {$value(sample) != $value(window) - 2} {
+        return "the trip testbench samples after $value(sample) cycles, the logic after [expr {$value(window) - 2}]"
+    }
+    return ""
+}
+report trip_sample_matches_logic [sample_problem]
+
 # Channel model measurement procs, in their own interpreter
 
 set channel [open |[list $tclsh [file join $tests model_tests.tcl] 2>@1]]

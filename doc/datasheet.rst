@@ -300,6 +300,10 @@ Ports
    * - ``rst_n``
      - input
      - Power-on reset, low until the supply is up
+   * - ``standby``
+     - input
+     - High to turn every analog current off and hold the logic at its start; the calibration
+       runs again when it falls. The system stops ``clk`` and the reference while it is high.
    * - ``count``
      - output
      - One pulse per detected photon burst, held low until ``ready`` rises
@@ -327,6 +331,9 @@ Inside the channel the calibration logic ``fait_cal`` drives the analog blocks t
      - input
      - The channel's clock and power-on reset. Reset is asserted at once and released on a
        clock edge through a two-flop synchroniser.
+   * - ``standby``
+     - input
+     - A second reset, high in standby, through the same synchroniser as ``rst_n``
    * - ``disc``
      - input
      - Discriminator output, asynchronous, taken through a two-flop synchroniser
@@ -754,6 +761,36 @@ characteristics) run on the merged netlist of the same layout. There the hystere
    inverter at the right end (``scripts/layout_png.py``, layout of commit 80ec95d, unchanged since).
 
 
+Drift after trim
+----------------
+
+The threshold is trimmed at one temperature and then moves with it, because the PTAT bias moves
+``ithr`` and the DAC together. ``make drift`` (``records/drift.toml``, ``scripts/drift.tcl``)
+calibrates the extracted channel at tt and 27 C with the logic acting, holds the code it found,
+and takes the rising trip point on the 10 uA/us ramp again at 27, 37 and 70 C, each with the
+detector's dark current for its temperature (0.24, 0.34 and 1 uA). The run at commit 5b0dd20
+(2026-12-21 20:16 to 20:20 UTC, ``build/drift``) ended on code 20 and gave:
+
+.. list-table:: Trip point with the code of a 27 C calibration held
+   :header-rows: 1
+
+   * - Temperature
+     - Trip point
+     - Against 27 C
+   * - 27 C
+     - 10.02 uA
+     -
+   * - 37 C
+     - 10.38 uA
+     - +0.36 uA (0.36%/K)
+   * - 70 C
+     - 11.27 uA
+     - +1.25 uA (0.29%/K)
+
+A capsule swallowed at room temperature therefore fires about 0.36 uA higher once it has reached
+37 C. The system recalibrates it there, by a reset or a standby cycle, which trims the
+threshold back to 10 uA with the body's dark current flowing.
+
 Channel model
 -------------
 
@@ -1028,8 +1065,34 @@ buffered by the PDK's ``sg13g2_buf_1`` cells. Three checks stand on it alone:
      - Offset of ``at_22``, a dark pulse 20 ns into the first window of trial 11000, which fires
      - Code 22
    * - ``dark_three``
-     - Offset of ``at_22``, a dark pulse 90 ns into each of the MSB trial's three windows
+     - Offset of ``at_22``, a dark pulse 90 ns into each of the MSB trial's first three windows
+     - Code 22, three more windows
+   * - ``dark_all_but_one``
+     - Offset of ``at_22``, a dark pulse 90 ns into each of the MSB trial's first six windows
+     - Code 22, six more windows
+   * - ``dark_all``
+     - Offset of ``at_22``, a dark pulse 90 ns into each of the MSB trial's seven windows
      - Code 15, the MSB wrongly cleared, which shows the scheme's limit
+   * - ``standby_in_window``
+     - Offset of ``at_22``, ``standby`` high for 1 us from half way through the third window
+     - Held at its start while high, then code 22 from a whole new calibration
+   * - ``standby_in_start_wait``
+     - Offset of ``at_5``, ``standby`` high from 1.005 to 2.01 us, in the start wait
+     - Held at its start, then code 5
+   * - ``standby_while_counting``
+     - Offset of ``at_22``, ``standby`` high for 1 us from 0.5 us after ``ready``
+     - ``ready`` falls at once, then code 22 again
+   * - ``standby_at_power_up``
+     - Offset of ``at_15``, ``standby`` high from the start until 1.01 us, past the reset release
+     - Held at its start, then code 15
+
+In the standby cases the calibration under test starts at the fall of ``standby``, and every edge
+of the prediction moves with it. While ``standby`` is high the testbench also checks that
+``ref_en`` stays low, ``ready``, ``half`` and ``cal_fail`` stay low, ``dark`` stays high and the
+code stays 10000. The reset test in Icarus starts with ``rst_n`` and ``standby`` unknown, holds
+``standby`` high through the reset release, and puts ``standby`` high once after ``ready`` and
+once half way through a calibration, and checks on every falling clock edge in standby that the
+logic is held at its start.
 
 Every case passed in ``signoff sim signoff/fait.toml logic`` at commit 8f1e0d8 (2026-12-21
 09:40 UTC, ``build/signoff/fait.sim.logic``), with no failed check and no unknown output. The flow at

@@ -8,11 +8,13 @@ current in its input, and a two-stage differential post-amplifier compares the t
 continuous-time discriminator with hysteresis makes the count pulse. At power-up a small
 calibration block switches a 10 uA reference onto the input and sets a 5-bit trim DAC by
 successive approximation, so that the channel fires at 10 uA whatever its offsets. A trial that
-fires is confirmed in three reference windows before its bit is cleared, so a dark count of the
-detector cannot move the threshold, and a search that ends at either end of the code range is
-checked there once more. `ready` rises 4.6 to 6.7 us after the reset release (231 to 336 cycles
-of the 50 MHz clock, depending on the code and on dark counts). When calibration cannot place
-the threshold, `cal_fail` rises instead, `ready` stays low and `count` stays gated.
+fires is confirmed in seven reference windows before its bit is cleared, so the detector's dark
+counts (4.8 Mcps at 70 C) cannot move the threshold, and a search that ends at either end of the
+code range is checked there once more. `ready` rises 5.3 to 11 us after the reset release (267
+to 552 cycles of the 50 MHz clock, depending on the code and on dark counts). When calibration
+cannot place the threshold, `cal_fail` rises instead, `ready` stays low and `count` stays gated.
+A `standby` input turns every analog current off for the capsule's battery, and the whole
+calibration runs again when it falls.
 
 The channel ports the capsule front-end of *Design and Implementation of Miniaturised Capsule for
 Autofluorescence Detection with Possible Application to the Bowel Disease* (Al-Rawhani, University
@@ -27,7 +29,9 @@ what changed and why.
   idark   ithr -->[ replica TIA ]-- RC -- ref --+        ^ s1p, s1n          |
                                                          |                   |
  [ bias ]-- vbp, vbn, ithr              [ trim DAC ]<-- trim[4:0] --[ cal logic ]<-+
-                                               half, ref_en, dark, ready, cal_fail
+    ^                                          half, ref_en, dark, ready, cal_fail
+    |                                                                ^
+ standby --> sb, sbb to the bias, TIA, post-amp and discriminator ---+ (second reset)
 ```
 
 | Pin | Direction | Function |
@@ -37,6 +41,7 @@ what changed and why.
 | `iref` | input | 10 uA reference current, used during calibration only |
 | `clk` | input | 50 MHz calibration clock |
 | `rst_n` | input | Power-on reset, low until the supply is up |
+| `standby` | input | High to turn every analog current off; the calibration runs again when it falls. The system stops `clk` and the reference while it is high |
 | `count` | output | One pulse per photon burst, held low until `ready` rises |
 | `ready` | output | High once the threshold is trimmed and the channel is released |
 | `dark` | output | High while the detector must be held dark, and after a failed calibration |

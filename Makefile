@@ -53,7 +53,7 @@ $(MODEL_DIR):
 # from the schematic's rppd devices; a failed check removes the GDS.
 layout: $(LAYOUT_BLOCKS:%=$(LAYOUT_DIR)/%.gds)
 
-$(LAYOUT_DIR)/%.gds: layout/%.tcl circuits/%.spice scripts/extblock.py | $(LAYOUT_DIR)
+$(LAYOUT_DIR)/%.gds: layout/%.tcl layout/lib.tcl circuits/%.spice scripts/extblock.py | $(LAYOUT_DIR)
 	rm -f $@
 	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) $<
 	test -s $@

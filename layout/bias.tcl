@@ -265,28 +265,6 @@ proc switch_drain {x y} {
     rect metal3 [expr {$x - 0.14}] [expr {$y - 0.3}] [expr {$x + 0.14}] [expr {$y + 0.3}]
 }
 
-# One-finger 0.5u/0.13u transistor with its lower left corner at x y, returned as mos returns it.
-# The generator's metal2 gate pads on so short a finger come within 0.12 of the strips (M2.b), so
-# it is drawn without gate vias: the top pad rises on metal1 to a via1 clear of the strips, and
-# the strips and the bottom pad are grown away from the gate to their minimum areas.
-proc narrow_switch {name kind x y} {
-    set cell [device $kind {w 0.5 l 0.13 nf 1 viagate 0}]
-    lassign [place $cell $name $x $y ll] x1 y1 x2 y2
-    set inset [expr {([width $cell] - 0.51 - 0.3)/2}]
-    set dev [list [expr {$x + $inset}] $y 0.5 0.13 1 $x2 $y2]
-    set yc [centre_y $dev]
-    set x_gate [gate_x $dev 0]
-    set x_drain [strip_x $dev 0]
-    set x_source [strip_x $dev 1]
-    rect metal2 [expr {$x_drain - 0.3}] [expr {$yc - 0.22}] [expr {$x_drain + 0.1}] [expr {$yc + 0.22}]
-    rect metal2 [expr {$x_source - 0.1}] [expr {$yc - 0.22}] [expr {$x_source + 0.3}] [expr {$yc + 0.22}]
-    rect metal1 [expr {$x_gate - 0.15}] [expr {$yc + 0.39}] [expr {$x_gate + 0.15}] [expr {$yc + 1.05}]
-    via 1 $x_gate [expr {$yc + 0.85}]
-    rect metal2 [expr {$x_gate - 0.14}] [expr {$yc + 0.7}] [expr {$x_gate + 0.14}] [expr {$yc + 1.25}]
-    rect metal1 [expr {$x_gate - 0.15}] [expr {$yc - 0.75}] [expr {$x_gate + 0.15}] [expr {$yc - 0.39}]
-    return $dev
-}
-
 set switch_cell [device sg13_lv_nmos {w 1 l 0.13 nf 1}]
 set y_switch [expr {$y_ptap - 0.15 - $margin - [height $switch_cell]}]
 set x_sbs_drain [expr {$x_vcas + 1.0}]

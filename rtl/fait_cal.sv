@@ -1,13 +1,10 @@
-// Trip-point calibration for the FAIT channel. After power-on reset we hold the detector
-// dark, let the bias and the replica filter settle, then run a five-bit successive-approximation
-// search on the trim DAC code with the 10 uA reference switched onto the input for each trial.
-// A trial that stays quiet keeps its bit at once; one that fires must fire again in every
-// confirmation window, with the reference off in between, because a dark count can only make
-// the discriminator fire. A search that ends at either end of the code range is checked once
-// more there, and a channel that fails the check raises cal_fail and is never released.
-// standby is a second reset: while it is high the sequencer is held at its start, and the whole
-// calibration runs again once it falls. The system stops clk while standby is high, so that the
-// flip-flops draw no clock power.
+// Trip-point calibration for the FAIT channel. After power-on reset, or after standby, we hold
+// the detector dark, let the bias and the replica filter settle, then run a five-bit
+// successive-approximation search on the trim DAC code with the 10 uA reference switched onto
+// the input for each trial. A trial that stays quiet keeps its bit at once, and one that fires
+// must fire again in every confirmation window, because a dark count can only make the
+// discriminator fire. A search that ends at either end of the code range is checked once more
+// there, and a channel that fails the check raises cal_fail and is never released.
 
 module fait_cal (
     input  logic       clk,

@@ -761,6 +761,20 @@ characteristics) run on the merged netlist of the same layout. There the hystere
    inverter at the right end (``scripts/layout_png.py``, layout of commit 80ec95d, unchanged since).
 
 
+The standby switches sit where their nets already run, and none of them moves a matched
+device. In the TIA the divider's series switch ``xsg`` fills the free corner above the rppd
+column with ``goffs`` down to the top of ``xrg1``, and the ``vbl`` pull-up ``xsl`` sits above
+the main load with its well joined to the load's; ``sb`` and ``sbb`` leave on metal4 at the left
+edge. In the post-amplifier each tail's footer (``xf1``, ``xf2``, 40u/0.13u of four fingers)
+sits at the right end of its tail, on the tail's source track, with the sources joined by a
+wide metal4 strap that carries ``vss``; ``xsbt`` and the diode's footer ``xfb`` sit right of
+``xbt``, and the cell grew to about 50 by 50 um (2,479.5 um2). In the bias the three NMOS
+switches sit in a row under the substrate strip on the lanes of ``vbn``, ``nc`` and ``st``, and
+``xsbp`` in the PMOS well above ``xp2``; in the discriminator ``xsbd`` sits beside the
+inverter's PMOS, its drain under the point where ``decision`` already lands. The 0.5u/0.13u
+switches are drawn without the generator's gate contacts, which would break the metal2 spacing
+by themselves, and the TIA, bias and discriminator kept their areas.
+
 Drift after trim
 ----------------
 
@@ -1105,88 +1119,74 @@ bit early) must make the logic testbench fail. On a patched copy of commit 8f1e0
 failed checks (2026-12-21 09:41 UTC).
 
 The record of calibration under dark counts (``make calyield``, ``scripts/cal_yield.tcl`` and
-``benches/model/calyield.sp``) runs 1000 calibrations at each of 1, 3 and 10 Mcps on the channel
-model, with the testbench's tt card and reference ramp and one ngspice run per calibration. The
-dark counts are seeded Poisson trains of 20 uA photon pulses (1 ns rise, 10 ns decay) over the
-whole calibration. Each calibration's offset is drawn (seeded, the same 1000 at every rate) so
-that the untrimmed trip point at code 10000 lies evenly between 8 and 13.5 uA, which takes in the
--1.73 to +3.15 uA about 10 uA of the sign-off of commit e3e2514. A calibration is off when the
-firing level of its final code with the half unit moved, from the card, lies more than 1 uA from
-10 uA. For comparison the single-sample search of commit a7a445e (6 us start wait, one 8-cycle
-window a trial, sampled 6 cycles after it opens, no end checks) ran on the same offsets.
+``benches/model/calyield.sp``) runs 1000 calibrations at each of 1.6, 3, 4.8 and 10 Mcps on the
+channel model, with the testbench's tt card and reference ramp and one ngspice run per
+calibration. 1.6 and 4.8 Mcps are the specification's detector at 37 and 70 C, and 3 and
+10 Mcps give failures often enough to count. The dark counts are seeded Poisson trains of 20 uA
+photon pulses (1 ns rise, 10 ns decay) over the whole calibration. Each calibration's offset is
+drawn (seeded, the same 1000 at every rate) so that the untrimmed trip point at code 10000 lies
+evenly between 8 and 13.5 uA, which takes in the -1.73 to +3.15 uA about 10 uA of the sign-off
+of commit e3e2514. A calibration is off when the firing level of its final code with the half
+unit moved, from the card, lies more than 1 uA from 10 uA.
 
-.. list-table:: Calibration under dark counts (``make calyield`` at commit f1843f9, 2026-12-21 08:21 to 09:37 UTC, ``build/calyield``)
+.. list-table:: Calibration under dark counts, seven windows (``make calyield`` at commit e1c5038, 2026-12-21 19:45 to 20:33 UTC, ``build/calyield``)
    :header-rows: 1
 
-   * - Search
-     - Dark counts
+   * - Dark counts
      - Off by more than 1 uA
      - ``cal_fail``
      - Worst error
      - Windows, mean
      - ``ready`` after the reset release
-   * - Confirming, 3 windows
-     - 1 Mcps
+   * - 1.6 Mcps
      - 0 of 1000
      - 0
-     - +0.74 uA
-     - 10.2
-     - 4.61 to 5.87 us
-   * - Confirming, 3 windows
-     - 3 Mcps
-     - 10 of 1000
+     - -0.21 uA
+     - 20.2
+     - 5.33 to 8.93 us
+   * - 3 Mcps
+     - 0 of 1000
      - 0
-     - +2.78 uA
-     - 10.5
-     - 4.61 to 6.05 us
-   * - Confirming, 3 windows
-     - 10 Mcps
-     - 200 of 1000
+     - -0.21 uA
+     - 20.5
+     - 5.33 to 8.93 us
+   * - 4.8 Mcps
+     - 1 of 1000
      - 0
-     - +4.91 uA
-     - 11.5
-     - 4.61 to 6.05 us
-   * - Single sample
-     - 1 Mcps
-     - 91 of 1000
-     -
-     - +5.10 uA
-     - 5
-     - 7.79 us
-   * - Single sample
-     - 3 Mcps
-     - 315 of 1000
-     -
-     - +7.32 uA
-     - 5
-     - 7.79 us
-   * - Single sample
-     - 10 Mcps
-     - 806 of 1000
-     -
-     - +8.23 uA
-     - 5
-     - 7.79 us
+     - +1.36 uA
+     - 21.2
+     - 5.33 to 9.47 us
+   * - 10 Mcps
+     - 13 of 1000
+     - 0
+     - +3.19 uA
+     - 22.9
+     - 5.33 to 9.65 us
 
-At 1 Mcps no calibration of the confirming search ended off, too few to give a rate, so the rate
-is carried from 3 and 10 Mcps. The extra windows of the trials that must not fire give the
-chance that a dark pulse fires one window: 0.217 at 3 Mcps and 0.572 at 10 Mcps, an exposure of
-81.5 and 84.8 ns a window (87.2 ns from the few extra windows at 1 Mcps). A pulse counts from
-about 18 ns after the window opens, where its tail bridges the reference's ramp, to the sample at
-100 ns. The exposure does not change with the rate, so the windows are hit independently. A kept
-bit is lost only when all three of its windows are hit, so the fraction off scales with the cube
-of the hit probability, which is 0.078 at 1 Mcps. Carried that way, the 10 in 1000 at 3 Mcps
-become 4.7 in 10,000 at 1 Mcps, and the 200 in 1000 at 10 Mcps become 5.8 in 10,000. Both meet
-the target of fewer than one calibration in 1000 off by more than 1 uA at 1 Mcps, by a factor of
-about 2, and the count of 10 behind the first figure carries about 30% of statistical
-uncertainty. The run took 9515 CPU seconds on three cores.
+The extra windows of the trials that must not fire give the chance that a dark pulse fires one
+window: 0.140 at 1.6 Mcps, 0.226 at 3 Mcps, 0.348 at 4.8 Mcps and 0.584 at 10 Mcps, an exposure of
+about 88 ns a window at every rate. A pulse counts from about 18 ns after the window opens, where
+its tail bridges the reference's ramp, to the sample at 100 ns. The exposure does not change with
+the rate, so the windows are hit independently. A kept bit is lost only when all seven of its
+windows are hit, so the fraction off scales with the seventh power of the hit probability.
+Carried that way from the 13 in 1000 at 10 Mcps, the rate is 3.2 in 10,000 at 4.8 Mcps and
+3.7 in 10 million at 1.6 Mcps, which meets the target of fewer than one calibration in 1000 off
+by more than 1 uA at 4.8 Mcps by a factor of about 3. The count of 13 behind it carries about
+28% of statistical uncertainty. The one calibration off at 4.8 Mcps (+1.36 uA, bit 2 cleared
+with all seven of its windows hit) is what that rate leads one to expect: at 3.2 in 10,000, one
+or more in 1000 happens in 27% of such records. The record took 10229 CPU seconds on four
+cores.
 
-The sample cannot move earlier. With high-end passives at ss the steering gate is about 20%
-slower, and a trial that fires 50 to 65 ns after ``ref_en`` at tt then fires up to about 78 ns
-after it, so 100 ns is the first sample that leaves a margin. A fourth window would bring the
-1 Mcps figure down by the hit probability again, to about 4 in 100,000, at 9 more cycles for
-every trial that fires. No calibration of either search raised ``cal_fail``, because a healthy
-offset leaves the search well inside the code range.
+The record of the three-window search (commit f1843f9, 2026-12-21 08:21 to 09:37 UTC) ended 10
+of 1000 calibrations off at 3 Mcps and 200 of 1000 at 10 Mcps, and a run of the same record at
+4.76 Mcps ended 29 of 1000 off, which is why the windows went from three to seven. No calibration
+of either search raised ``cal_fail``, because a healthy offset leaves the search well inside the
+code range.
+
+The transistor-level channel was calibrated the same way at ss_hot, with the detector's 1 uA of
+dark current as a seeded Poisson train of single-photon pulses at 4.76 Mcps and no DC part. The
+train stops when ``ready`` rises, so that the trimmed ramp meets the threshold and not a pulse
+(``dark_pulses`` bench, ``scripts/dark_pulses.tcl``, row ``trip_trimmed_dark_pulses``). RUN_DARK
 
 Changes from the capsule front-end
 ----------------------------------

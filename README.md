@@ -126,13 +126,20 @@ in `doc/zt.png`, `doc/noise.png` and `doc/counts.png` are drawn by `make plots` 
 waveforms of the same run.
 
 Every trip run calibrates with a dark pulse (20 uA, 1 ns rise, 10 ns decay) in the first
-reference window of every trial, timed to be still high at the sample, so each kept bit had to
-be confirmed; the 40 trimmed trip points above carry it. On the model, 1000 calibrations with
-seeded Poisson dark counts (`make calyield`, 2026-12-21 08:21 to 09:37 UTC) ended more than
-1 uA off in 0 cases at 1 Mcps, 10 at 3 Mcps and 200 at 10 Mcps, and none raised `cal_fail`.
-The rates at 3 and 10 Mcps carried to 1 Mcps by the law of independent windows give 4.7 to 5.8
-in 10,000, within the target of one in 1000. The single-sample search that the calibration
-replaced ended 91 of 1000 calibrations more than 1 uA off at 1 Mcps.
+reference window of every trial, timed from the logic's sample to be still high there, so each
+kept bit had to be confirmed; the 40 trimmed trip points above carry it. The specification's
+detector carries its dark current as single-photon pulses of 2.1e-13 C, which makes 1.6 Mcps of
+dark counts at 37 C and 4.8 Mcps at 70 C, and the confirmation uses seven windows for that. On
+the model, 1000 calibrations with seeded Poisson dark counts (`make calyield` at commit
+e1c5038, 2026-12-21 19:45 to 20:33 UTC) ended more than 1 uA off in 0 cases at 1.6 and 3 Mcps,
+1 at 4.8 Mcps and 13 at 10 Mcps, and none raised `cal_fail`. The 13 at 10 Mcps carried by the
+law of independent windows give 3.2 in 10,000 at 4.8 Mcps and 3.7 in 10 million at 1.6 Mcps,
+within the target of one in 1000. RUN_DARK_README
+
+With the code of a calibration at tt and 27 C held, the trip point moved from 10.02 uA to
+10.38 uA at 37 C and 11.27 uA at 70 C (`make drift` at commit 5b0dd20, 2026-12-21 20:16 to
+20:20 UTC), so the capsule is recalibrated, by a reset or a standby cycle, once it is at body
+temperature.
 
 On the model, with the tt card of a model run of 2026-12-21 11:16 UTC at commit 897d501, the
 threshold s-curve passes 50% at 11.15 uA of pulse peak with a 10 to 90% width of 0.23 uA, and
@@ -146,10 +153,10 @@ second.
 The block testbenches were run once at eight crossings of the supply, temperature and process
 ranges on the channel with all five blocks extracted and merged (`make crossings` at commit
 cb3f7a2, 2026-12-21 18:40 to 19:00 UTC; [doc/crossings.rst](doc/crossings.rst)), and met every
-row there. The
-calibration record above ran at commit f1843f9 and the s-curve and pile-up records at commit
-897d501, on models fitted to the channel of those revisions, and none was run again on the five
-extracted blocks. Rows still open would stand
+row there; that was before standby and the seven windows, and the crossings were not run again
+since. The calibration record above runs on the logic testbench's fixed tt card, and the s-curve
+and pile-up records ran at commit 897d501 on a model fitted to the channel of that revision;
+neither was run again on the five extracted blocks. Rows still open would stand
 in [signoff/pending](signoff/pending), which CI prints; it is empty, as every block of the
 specification is built and every row met. The untrimmed trip-point row is a stretch row,
 printed as missed and gating nothing.
@@ -195,9 +202,10 @@ violations. Two long records run on the model, outside CI: `make scurve` (count 
 against pulse amplitude, with seeded noise) and `make pileup` (counts under Poisson trains of
 multi-photon events). Both take their card from a `signoff sim signoff/fait.toml model` run at
 tt, and draw `doc/scurve.png` and `doc/pileup.png`. `make calyield` runs 1000 calibrations of
-the logic around the model at each of 1, 3 and 10 Mcps of seeded Poisson dark counts, for the
-calibration as built and once for the single-sample search it replaced (about 2.6 CPU-hours,
-`CALYIELD_JOBS` runs at a time, 3 by default). After a whole sign-off,
+the logic around the model at each of 1.6, 3, 4.8 and 10 Mcps of seeded Poisson dark counts
+(about 2.8 CPU-hours, `CALYIELD_JOBS` runs at a time, 3 by default). `make drift` calibrates the
+extracted channel at tt, holds the code and takes the trip point at 37 and 70 C. After a whole
+sign-off,
 `make characteristics RUN="..."` writes the datasheet's table of every row from its reports.
 
 ## Layout of the project
@@ -213,5 +221,6 @@ calibration as built and once for the single-sample search it replaced (about 2.
 | `scripts/` | Tcl measurements that read what the trip and count testbenches write, the matched-net capacitances of the extracted cells, the finger merge of the extracted netlists, the model's fit and records, the logic testbench's driver and the calibration record, the datasheet plots and table, and the KLayout passes (`extblock.py` and `layout_png.py`, run by KLayout's Python module) |
 | `tests/` | Tests of those scripts, with their inputs in `tests/cases/`, and the planted faults in `tests/faults/` |
 | `crossings/` | The configuration that `make crossings` runs, outside CI |
+| `records/` | The configuration that `make drift` runs, outside CI |
 | `signoff/` | The locked specification rows, the channel's configuration (`fait.toml`), one configuration for each drawn block (`bias.toml`, `tia.toml`, `postamp.toml`, `trim_dac.toml`, `discriminator.toml`) and the pending list |
 | `doc/` | Datasheet, design review and the record of design failures |

@@ -28,7 +28,7 @@ csince since 0 1p
 rsince since 0 1e15
 
 * standby rises 0.418 us after the first release, 18 ns after the fifth pulse of a train, and
-* falls 2 us later; the system turns the reference off while it is high
+* falls 2 us later
 bstandby standby_src 0 v = {vdd}*(v(cold) > 0.418 && v(slept) < 2)
 rstandby standby_src standby 1k
 cstandby standby 0 20f

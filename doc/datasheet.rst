@@ -197,7 +197,7 @@ edges times 20 ns, and the first edge comes up to one cycle after the release.
 In the logic testbench the reset is released 10 ns before a clock edge. ``ready`` rose 5.33 us
 after the release for code 15, 5.63 us for code 11111 and 9.95 us for code 00000, and
 ``cal_fail`` 4.39 us and 10.87 us after it for offsets past either end, each within 1 ns of the
-edge that the sequence gives (``logic`` bench, RUN_LOGIC).
+edge that the sequence gives (``logic`` bench in the clean-clone sign-off of commit cb2a452, 2026-12-21 20:35 to 20:55 UTC).
 
 The threshold is trimmed with the detector's dark leakage flowing, so that leakage is trimmed out
 with the offsets. After the calibration the PTAT bias moves ``ithr`` and the DAC together, and
@@ -232,10 +232,10 @@ and when it falls the whole calibration runs again from its start wait. The rele
 therefore comes as late after the fall of ``standby`` as a cold start's after the reset release.
 The system stops ``clk`` while ``standby`` is high and starts it again before ``standby`` falls.
 The standby figures hold under that condition, because the routed logic would draw about
-CLOCKED from a running 50 MHz clock (``report_power`` at the typical Liberty with default
-activity, in the flow's figures of RUN_MAIN).
+115 uA from a running 50 MHz clock (``report_power`` at the typical Liberty with default
+activity, in the flow's figures of the clean-clone sign-off of commit cb2a452, 2026-12-21 20:35 to 20:55 UTC).
 
-.. list-table:: Standby (RUN_MAIN)
+.. list-table:: Standby (the clean-clone sign-off of commit cb2a452, 2026-12-21 20:35 to 20:55 UTC, extracted channel)
    :header-rows: 1
 
    * - Figure
@@ -243,31 +243,31 @@ activity, in the flow's figures of RUN_MAIN).
      - Result
    * - Supply current in standby, tt (analog channel and the logic's buffers, from a transient)
      - 1 uA or less
-     - STANDBY_TT
+     - 0.049 uA
    * - Supply current in standby, every corner
      - 5 uA or less
-     - STANDBY_CORNERS
+     - 0.069 uA at ss_hot (0.008 to 0.069 uA)
    * - Supply current in standby, ff at 70 C and 1.32 V
      - 5 uA or less
-     - STANDBY_HOT
+     - 0.92 uA
    * - Logic leakage, an estimate from the kit's Liberty (typical 1.2 V 25 C; slow 1.35 V 125 C)
      - reported
-     - LEAK_TYP and LEAK_HOT
+     - 47 nA and 201 nA
    * - Bias settled after ``standby`` falls
      - 1 us or less
-     - WAKE_SETTLE
+     - 0.24 us at ss_cold (0.15 to 0.24 us)
    * - From ``standby`` falling to ``ready``, less the cold start's time from the reset release
      - 1 us or less
-     - WAKE_EXTRA
+     - -0.008 us at every corner
    * - Counts after a wake, twenty 20 uA and ten 5 uA pulses
      - 20 and 0, every corner
-     - WAKE_COUNTS
+     - 20 and 0 at every corner
    * - Rising edges on ``count`` from ``standby`` rising to the wake's ``ready``
      - none
-     - WAKE_EDGES
+     - 0 at every corner
    * - Replica reference at the wake's first trial, less its settled value
      - within 0.5 mV
-     - WAKE_REF
+     - 0.028 mV at tt (-0.011 to 0.028 mV)
 
 The standby current is taken from a transient, over the last microsecond of a 4 us standby after
 a cold start (``startup`` testbench), never from an operating point. The wake testbench
@@ -362,8 +362,8 @@ Characteristics
 ---------------
 
 Every row of the sign-off is listed below with its worst figure, the corner where it falls,
-and the range over the runs, from the reports of the clean-clone ``.ci/run`` of commit 484b7e9
-(2026-12-21 18:19 to 18:35 UTC), which ended in SIGNOFF PASS for all six configurations. The
+and the range over the runs, from the reports of the clean-clone ``.ci/run`` of commit cb2a452
+(2026-12-21 20:35 to 20:55 UTC), which ended in SIGNOFF PASS for all six configurations. The
 channel's rows ran at tt (1.2 V, 27 C), ss_hot (1.08 V, 70 C), ss_cold (1.08 V, 0 C) and
 ff_cold (1.32 V, 0 C), with ten mismatch seeds a corner for the trip point. In the Source
 column, the extracted channel means all five blocks as extracted netlists (capacitance only,
@@ -380,9 +380,11 @@ extracted capacitance does not depend on it.
 At the eight crossings of the ranges (``doc/crossings.rst``, ``make crossings`` at commit
 cb3f7a2 on the channel with all five blocks extracted and merged, 2026-12-21 18:40 to
 19:00 UTC) every row was met: the trip point after calibration stayed within 0.42 uA, and all
-32 count runs counted 20 and 0. Of the crossings, the hot low-supply one (ff with low-end passives at 70 C and
-1.08 V) stands as rows of the sign-off, where the DAC step reaches 0.42 uA and the first
-post-amplifier stage's common-mode gain is 0.146.
+32 count runs counted 20 and 0. That run came before standby and the seven windows and was not
+repeated. Of the crossings, the hot low-supply one (ff with low-end passives at 70 C and 1.08 V)
+stands as rows of the sign-off, where the DAC step reaches 0.42 uA and the first
+post-amplifier stage's common-mode gain is 0.128, and the hot fast one (ff with low-end passives
+at 70 C and 1.32 V) holds the standby current.
 
 .. image:: zt.png
 
@@ -426,7 +428,7 @@ writes any GDS when one is off by more than the tolerance it states. Every drawn
 configuration of its own (``signoff/NAME.toml``) with DRC, LVS and one row on that block alone
 that its wiring can move.
 
-.. list-table:: Drawn blocks (``make layout`` and ``signoff run signoff/NAME.toml``, the clean-clone sign-off of commit 484b7e9, 2026-12-21 18:19 to 18:35 UTC)
+.. list-table:: Drawn blocks (``make layout`` and ``signoff run signoff/NAME.toml``, the clean-clone sign-off of commit cb2a452, 2026-12-21 20:35 to 20:55 UTC)
    :header-rows: 1
 
    * - Block
@@ -438,25 +440,25 @@ that its wiring can move.
      - replica npn units against the main ones (0.001 um, 0.0000)
      - loop phase margin with the detector, pad and post-amplifier load, 66.7 deg at ff_cold (at least 50)
    * - Post-amplifier
-     - 2,390
+     - 2,479
      - the cross-quad's two halves (0.001 um, 0.0000)
-     - differential gain at 1 MHz, 13.4 dB at ss_hot (at least 12)
+     - differential gain at 1 MHz, 13.5 dB at ss_hot (at least 12)
    * - Bias
      - 3,085
      - the eight ``xn2`` units against ``xn1`` (0.005 um, 0.0000)
-     - settling from 1 and 100 us supply ramps, 0.062 us at ss_hot (at most 1)
+     - settling from 1 and 100 us supply ramps, 0.066 us at ss_hot (at most 1)
    * - Trim DAC
      - 2,030
      - each bit against the array's centre (0.005 um, 0.0000), the half-unit cell (one row
        pitch, 4.34 um)
-     - settling after the MSB code step, 2.54 ns at ss_cold (at most 160)
+     - settling after the MSB code step, 2.53 ns at ss_cold (at most 160)
    * - Discriminator
      - 1,068
      - the input pair's halves, the two diodes and the two cross-coupled devices (0.001 um,
        0.0000)
      - rising delay at 1.08 and 1.32 V, 1.56 ns at ss_cold and 1.08 V (at most 2)
    * - Channel
-     - 31,014 (sum of the five blocks)
+     - 31,104 (sum of the five blocks)
      -
      -
 
@@ -488,12 +490,12 @@ runs once beside the gate line of its own pair half and once beside ``t1``. Thei
 the cross-quad with the ``t1`` strap between them, and the nearer load goes to the farther strap,
 which evens out the lengths of the two nets. The ``inp`` gate lines span the whole row, as the
 ``inn`` plate between the rows does, so that each output's outer track runs beside the same
-length of its own half's gate. The cell is about 48 by 50 um (2,390 um2), of which the two tails
-take 40%. Its own configuration (``signoff run signoff/postamp.toml``, layout of commit f0723a0,
-2026-12-21 09:12 UTC) passed DRC and LVS, caught the planted missing via by LVS, and gave a
-differential gain at 1 MHz of 13.4 to 16.4 dB over the four corners, lowest at ss_hot (at least
-12 dB is required). The extraction holds 286 fF of wiring capacitance, most of it on ``vss`` and
-on the tails' gate rows (``vbt``, 149 fF).
+length of its own half's gate. The cell is about 50 by 50 um (2,479 um2) with the standby
+footers, of which the two tails take 38%. Its own configuration (``signoff run
+signoff/postamp.toml``, the clean-clone sign-off of commit cb2a452, 2026-12-21 20:35 to 20:55 UTC) passed DRC and LVS, caught the planted
+missing via by LVS, and gave a differential gain at 1 MHz of 13.5 to 16.3 dB over the four
+corners, lowest at ss_hot (at least 12 dB is required). The extraction holds 336 fF of wiring
+capacitance, most of it on ``vss``, the footers' source plates and the tails' gate rows.
 
 The bias pair is a 3 by 3 array of 25u/1u units of five fingers, with ``xn1`` at the centre and
 the eight ``xn2`` units around it, and each row ends in a one-finger dummy with every terminal on
@@ -518,9 +520,9 @@ themselves did (0.245 nA in ``xnk``, 288 nA in ``xps``, settling 0 us). The deck
 other four schematics, so the same file runs in the channel's configuration and in
 ``signoff/bias.toml``, where only the bias is extracted.
 
-Its own configuration (``signoff run signoff/bias.toml``, the clean-clone sign-off of commit 484b7e9, 2026-12-21 18:19 to 18:35 UTC) passed DRC and LVS and
+Its own configuration (``signoff run signoff/bias.toml``, the clean-clone sign-off of commit cb2a452, 2026-12-21 20:35 to 20:55 UTC) passed DRC and LVS and
 ran the start-up testbench on the extracted cell at the four corners, with supply ramps of 1 us
-and 100 us. The bias settled within 2% of its final current at most 0.062 us
+and 100 us. The bias settled within 2% of its final current at most 0.066 us
 after the supply reached 90% (at most 1 us is required). Where it had settled before the supply
 reached 90%, the testbench gives 0.
 
@@ -534,16 +536,16 @@ reached 90%, the testbench gives 0.
      - 0
      - 0
    * - ss_hot
-     - 0.062
+     - 0.066
      - 0
    * - ss_cold
-     - 0.054
+     - 0.063
      - 0
    * - ff_cold
      - 0
      - 0
 
-The extraction holds 173 fF of wiring capacitance, much of it on ``nc``, which runs over
+The extraction holds 181 fF of wiring capacitance, much of it on ``nc``, which runs over
 the whole array. The bias adds no pair to the ``matched`` testbench, because its 1:8 ratio is set at
 DC and its two branches carry unequal loads by design.
 
@@ -561,7 +563,7 @@ emitter count, so the PDK's self-heating is on in every one of them, as it is in
 The ``matched`` testbench (``scripts/matched_caps.tcl``) sums the extracted capacitance of each
 matched net, and project rows hold the second net of each pair within 5% of the first.
 
-.. list-table:: Extracted capacitance of the matched nets (``matched`` bench, the clean-clone sign-off of commit 484b7e9, 2026-12-21 18:19 to 18:35 UTC)
+.. list-table:: Extracted capacitance of the matched nets (``matched`` bench, the clean-clone sign-off of commit cb2a452, 2026-12-21 20:35 to 20:55 UTC)
    :header-rows: 1
 
    * - Pair
@@ -571,7 +573,7 @@ matched net, and project rows hold the second net of each pair within 5% of the 
    * - ``out``, ``rout`` (TIA)
      - 53.9
      - 54.0
-     - 1.001
+     - 1.0008
    * - ``base``, ``rbase`` (TIA)
      - 38.1
      - 38.1
@@ -603,24 +605,25 @@ About 15 fF was estimated for ``out`` before the cell was drawn.
 
 .. figure:: postamp_layout.png
 
-   The post-amplifier, bottom to top: first tail, cross-quad with the second pair and the tail
-   bias, second tail, loads (``scripts/layout_png.py`` as ``make layout-plots`` calls it, layout
-   of commit f0723a0, 2026-12-21 09:13 UTC).
+   The post-amplifier, bottom to top: first tail with its footer, cross-quad with the second
+   pair and the tail bias, second tail with its footer, loads (``scripts/layout_png.py``, layout
+   of commit a7f742c).
 
 .. figure:: postamp_quad.png
 
-   The cross-quad with its alternated output tracks, between the two tails (same run).
+   The cross-quad with its alternated output tracks, between the two tails (layout of commit
+   f0723a0, 2026-12-21 09:13 UTC; the cross-quad has not changed since).
 
 .. figure:: bias_layout.png
 
    The bias: the pair array with its end dummies, the rppd, and the column with the cascode,
-   the start-up devices, the PMOS row and the MIM capacitor (``scripts/layout_png.py`` as
-   ``make layout-plots`` calls it, layout of commit 80ec95d, unchanged since).
+   the start-up devices, the PMOS row and the MIM capacitor, with the standby switches under the
+   substrate strip and above ``xp2`` (``scripts/layout_png.py``, layout of commit a9bda90).
 
 .. figure:: bias_array.png
 
    The pair array, ``xn1`` at the centre of the eight ``xn2`` units, with the one-finger
-   dummies at the row ends (same run).
+   dummies at the row ends (layout of commit 80ec95d; the array has not changed since).
 
 The trim DAC's 31 unit sources (1u/3.5u, each its own instance) and the half-unit cell (1u/7u)
 sit in one array of five rows inside a ring of dummies, every dummy with all its terminals on
@@ -718,10 +721,10 @@ gate pads, because separate pads that close break M1.b. The inverter sits at the
 
 Drawn, the discriminator is slower than its schematic, because each of ``left`` and ``right``
 now carries about 24 fF of wiring, half of it to ``vdd``. Its own configuration
-(``signoff run signoff/discriminator.toml``, the clean-clone sign-off of commit 484b7e9, 2026-12-21 18:19 to 18:35 UTC) passed DRC and LVS and met its delay
+(``signoff run signoff/discriminator.toml``, the clean-clone sign-off of commit cb2a452, 2026-12-21 20:35 to 20:55 UTC) passed DRC and LVS and met its delay
 row at every corner and both supply ends.
 
-.. list-table:: Discriminator rising delay for a 0.6 V differential step through 1.2 kOhm (extracted, the clean-clone sign-off of commit 484b7e9, 2026-12-21 18:19 to 18:35 UTC; schematic, commit 8b27de4 without the wire estimates)
+.. list-table:: Discriminator rising delay for a 0.6 V differential step through 1.2 kOhm (extracted with the standby switch, the clean-clone sign-off of commit cb2a452, 2026-12-21 20:35 to 20:55 UTC; schematic, commit 8b27de4 without the wire estimates and the switch)
    :header-rows: 1
 
    * - Corner
@@ -730,35 +733,36 @@ row at every corner and both supply ends.
      - 1.08 V, schematic (ns)
      - 1.32 V, schematic (ns)
    * - tt
-     - 1.356
-     - 1.238
+     - 1.361
+     - 1.242
      - 1.065
      - 0.974
    * - ss_hot
-     - 1.519
-     - 1.384
+     - 1.524
+     - 1.389
      - 1.169
      - 1.066
    * - ss_cold
-     - 1.557
-     - 1.397
+     - 1.563
+     - 1.402
      - 1.199
      - 1.079
    * - ff_cold
-     - 1.209
-     - 1.109
+     - 1.214
+     - 1.113
      - 0.966
      - 0.885
 
 The channel's discriminator rows (``discriminator_hysteresis`` and the others in the table of
 characteristics) run on the merged netlist of the same layout. There the hysteresis at tt is
-95.2 mV at 1.08 V and 96.9 mV at 1.32 V, and the rising delay is 1.39 ns at most (ss_cold,
+95.3 mV at 1.08 V and 96.9 mV at 1.32 V, and the rising delay is 1.40 ns at most (ss_cold,
 1.08 V), against 1.56 ns on Magic's netlist (same run).
 
 .. figure:: discriminator_layout.png
 
    The discriminator: tail, input cross-quad, mirror row and the PMOS row in its well, with the
-   inverter at the right end (``scripts/layout_png.py``, layout of commit 80ec95d, unchanged since).
+   inverter at the right end and the standby switch beside it (``scripts/layout_png.py``, layout
+   of commit 105baef).
 
 
 The standby switches sit where their nets already run, and none of them moves a matched
@@ -857,7 +861,7 @@ nu = f_rms exp(-u^2 / 2 sigma^2), with sigma and f_rms from the model's ``.noise
 discriminator input from 1 kHz to 1 GHz and u the calibrated firing level. This is an estimate,
 because ngspice's devices are silent in transient.
 
-.. list-table:: Model fit (the ``model`` testbench in the clean-clone ``.ci/run`` of commit 484b7e9, 2026-12-21 18:19 to 18:35 UTC; all five blocks extracted)
+.. list-table:: Model fit (the ``model`` testbench in the clean-clone ``.ci/run`` of commit cb2a452, 2026-12-21 20:35 to 20:55 UTC; all five blocks extracted)
    :header-rows: 1
 
    * - Figure
@@ -877,47 +881,47 @@ because ngspice's devices are silent in transient.
      - 4.35
    * - Post-amplifier gain (dB) and pole (MHz)
      - 15.1, 829
-     - 13.4, 772
-     - 14.1, 799
-     - 16.4, 894
+     - 13.5, 786
+     - 14.2, 799
+     - 16.3, 907
    * - Bandwidth, model and channel (MHz)
      - 337, 355
-     - 277, 285
+     - 278, 285
      - 280, 282
-     - 402, 435
+     - 404, 435
    * - Model bandwidth against the channel's (%)
      - -5.2
-     - -2.7
+     - -2.4
      - -0.7
-     - -7.4
+     - -7.1
    * - DC trip point at mid-scale code, model and channel (uA)
-     - 9.577, 9.562
-     - 8.960, 8.950
-     - 7.340, 7.327
-     - 10.078, 10.082
+     - 9.578, 9.563
+     - 8.942, 8.951
+     - 7.322, 7.327
+     - 10.077, 10.082
    * - Model less channel DC trip point (uA)
      - 0.015
-     - 0.011
-     - 0.013
+     - -0.008
+     - -0.006
      - -0.004
    * - MSB weight and step across codes 15 to 16 at the input (uA)
-     - 5.30, 0.31
-     - 5.65, 0.32
-     - 4.57, 0.27
      - 5.28, 0.31
+     - 5.59, 0.32
+     - 4.53, 0.27
+     - 5.30, 0.31
    * - Hysteresis at the input (uA)
      - 3.72
-     - 4.43
-     - 3.27
+     - 4.40
+     - 3.23
      - 3.44
    * - Calibrated code, firing level (uA)
-     - 20, 9.92
-     - 19, 9.90
-     - 12, 9.94
-     - 21, 9.96
+     - 20, 9.93
+     - 19, 9.88
+     - 12, 9.89
+     - 21, 9.95
    * - Noise card: in_white (pA/rtHz), en (nV/rtHz) across cin = 2.3 pF
      - 2.20, 1.05
-     - 2.34, 1.28
+     - 2.33, 1.28
      - 2.03, 1.16
      - 2.17, 0.87
    * - Input noise, block runs and model, 1 kHz to 200 MHz (nA rms)
@@ -932,25 +936,25 @@ because ngspice's devices are silent in transient.
      - -2.6
    * - Noise sigma at the discriminator, referred to the input (nA), and f_rms (MHz)
      - 110, 573
-     - 107, 531
+     - 107, 532
      - 97, 535
-     - 111, 603
+     - 112, 604
    * - Firing level over the noise sigma
      - 90
-     - 93
+     - 92
      - 102
-     - 90
+     - 89
    * - False counts, log10 of the rate in 1/s (estimate)
-     - -1758
-     - -1856
-     - -2268
-     - -1735
+     - -1759
+     - -1830
+     - -2249
+     - -1719
 
 The noise form (white plus f^2) is fitted from 5 to 300 MHz, so it leaves out the replica
 filter's bump and the flicker noise below a few MHz. Over the specification's band that costs
 1.7 to 2.6% of the rms. Most of the noise at the discriminator lies above 200 MHz, where the
 f^2 term dominates, so sigma there is 2.4 to 2.9 times the input noise over the specification's
-band. The firing level is still 90 sigma or more at every corner, so false counts from the
+band. The firing level is still 89 sigma or more at every corner, so false counts from the
 channel's own noise are not a concern.
 
 The long records run on the tt card of a ``signoff sim signoff/fait.toml model --corner tt``
@@ -1108,15 +1112,17 @@ code stays 10000. The reset test in Icarus starts with ``rst_n`` and ``standby``
 once half way through a calibration, and checks on every falling clock edge in standby that the
 logic is held at its start.
 
-Every case passed in ``signoff sim signoff/fait.toml logic`` at commit 8f1e0d8 (2026-12-21
-09:40 UTC, ``build/signoff/fait.sim.logic``), with no failed check and no unknown output. The flow at
-commit 8f1e0d8 (``make flow`` with two cores, 2026-12-21 09:29 to 09:31 UTC, ``build/flow``) gave
-a setup slack of 3.63 ns (slow) and 3.85 ns (fast), a hold slack of 0.345 ns (slow) and
-0.113 ns (fast), and no violation.
+Every case passed in the ``logic`` testbench of the clean-clone sign-off of commit cb2a452 (2026-12-21 20:35 to 20:55 UTC), with no failed check and no
+unknown output. The flow in the same run (208 cells, ``standby`` constrained with ``rst_n`` as
+an asynchronous input) gave a setup slack of 3.41 ns (slow) and 3.77 ns (fast), a hold slack of
+0.344 ns (slow) and 0.112 ns (fast), and no violation. Its KLayout DRC runs on one thread, with
+the deck's ``--density_thr`` held to one as well. The flow also gives the logic's leakage from
+the kit's Liberty for the standby figure: 47 nA at the typical Liberty (1.2 V, 25 C) and 201 nA
+at the hottest (slow, 1.35 V, 125 C), an estimate that no transient of the channel can see,
+because d_cosim draws no supply current.
 
 A planted slip in the RTL (``tests/faults/cal_last_trial_skipped.patch``, the search ending one
-bit early) must make the logic testbench fail. On a patched copy of commit 8f1e0d8 it gave 77
-failed checks (2026-12-21 09:41 UTC).
+bit early) must make the logic testbench fail. In the same run it gave 105 failed checks.
 
 The record of calibration under dark counts (``make calyield``, ``scripts/cal_yield.tcl`` and
 ``benches/model/calyield.sp``) runs 1000 calibrations at each of 1.6, 3, 4.8 and 10 Mcps on the
@@ -1186,7 +1192,9 @@ code range.
 The transistor-level channel was calibrated the same way at ss_hot, with the detector's 1 uA of
 dark current as a seeded Poisson train of single-photon pulses at 4.76 Mcps and no DC part. The
 train stops when ``ready`` rises, so that the trimmed ramp meets the threshold and not a pulse
-(``dark_pulses`` bench, ``scripts/dark_pulses.tcl``, row ``trip_trimmed_dark_pulses``). RUN_DARK
+(``dark_pulses`` bench, ``scripts/dark_pulses.tcl``, row ``trip_trimmed_dark_pulses``). In the clean-clone sign-off of commit cb2a452, 2026-12-21 20:35 to 20:55 UTC,
+the three trains put 30, 26 and 28 pulses ahead of ``ready``, each calibration ended on code 22,
+and the trimmed trip points were 9.974, 9.974 and 9.976 uA, within 0.03 uA of 10 uA.
 
 Changes from the capsule front-end
 ----------------------------------

@@ -49,8 +49,8 @@ what changed and why.
 
 ## Results
 
-Figures from the sign-off in `.ci/run` on a clean clone of commit 484b7e9, 2026-12-21 18:19 to
-18:35 UTC (`make check`, 15.1 minutes on 8 cores, reports in `build/signoff/*/report.json`),
+Figures from the sign-off in `.ci/run` on a clean clone of commit cb2a452, 2026-12-21 20:35 to
+20:55 UTC (`make check`, 20.1 minutes on 8 cores, reports in `build/signoff/*/report.json`),
 which ended in SIGNOFF PASS for the channel and for each of the five drawn blocks. Every analog
 block is drawn, so every channel row ran on the five extracted netlists (capacitance only, the
 parallel fingers of each device merged again by `make extracted`), with only the runs between
@@ -62,23 +62,29 @@ seeds where the row has them. The datasheet lists every row of that run.
 
 | Row | Specification | Worst | Where | Range over the runs | Source |
 |---|---|---|---|---|---|
-| Transimpedance at 1 MHz | at least 80 dBOhm | 87.9 dBOhm | ss_hot | 87.9 to 89.2 | extracted channel |
+| Transimpedance at 1 MHz | at least 80 dBOhm | 88.0 dBOhm | ss_hot | 88.0 to 89.1 | extracted channel |
 | Bandwidth with the detector load | at least 150 MHz (stretch 250) | 285 MHz | ss_hot | | extracted channel |
 | TIA phase margin | at least 50 deg | 67.3 deg | ff_cold | 67.3 to 75.7 | extracted channel |
 | Replica TIA phase margin | at least 50 deg | 82.3 deg | ff_cold | 82.3 to 86.1 | extracted channel |
 | Input-referred noise, 1 kHz to 200 MHz | at most 120 nA rms (stretch 80) | 45.6 nA rms | ss_hot | 37.8 to 45.6 | extracted channel, .noise |
-| Trip point after calibration, less 10 uA, with a dark pulse in every trial | within 1 uA | -0.28 uA | ss_hot, seed 4 | -0.28 to +0.14 | extracted channel, logic acting |
-| Trip point before calibration, less 10 uA | reported (stretch row within 1 uA, missed) | +2.87 uA | ff_cold, seed 5 | -1.50 to +2.87 | extracted channel |
+| Trip point after calibration, less 10 uA, with a dark pulse in every trial | within 1 uA | -0.31 uA | ss_hot, seed 9 | -0.31 to +0.13 | extracted channel, logic acting |
+| Trip point after calibration under the detector's dark current as single-photon pulses (4.76 Mcps, three seeded trains), less 10 uA | within 1 uA | -0.026 uA | ss_hot, train 1 | -0.026 to -0.025 | extracted channel, logic acting |
+| Trip point before calibration, less 10 uA | reported (stretch row within 1 uA, missed) | +2.83 uA | ff_cold, seed 2 | -1.98 to +2.83 | extracted channel |
 | Counts of twenty 20 uA pulses | exactly 20 | 20 | every corner | 20 | extracted channel, logic acting |
 | Counts of ten 5 uA pulses | none | 0 | every corner | 0 | extracted channel, logic acting |
 | Miscounts (function), at tt and at every corner | none | 0 | every corner | 0 | extracted channel, logic acting |
 | Power at tt | at most 9 mW | 2.92 mW | tt | | extracted channel |
 | Bias settling after the supply reaches 90% (1 and 100 us ramps) | at most 5 us | 0.05 us | ss_hot, 1 us ramp | 0 to 0.05 | extracted channel |
+| Supply current in standby, tt (project row) | at most 1 uA | 0.049 uA | tt | | extracted channel, transient |
+| Supply current in standby, every corner and ff at 70 C and 1.32 V (project rows) | at most 5 uA | 0.92 uA | ff, 70 C, 1.32 V | 0.008 to 0.069 at the corners | extracted channel, transient |
+| Counts after a standby during counting and the wake's calibration (project row) | 20 and 0 | 20 and 0 | every corner | | extracted channel, logic acting |
+| Rising edges on `count` from standby rising to the wake's `ready` (project row) | none | 0 | every corner | | extracted channel, logic acting |
+| From `standby` falling to `ready`, less the cold start's time (project row) | at most 1 us | -0.008 us | tt | -0.008 at every corner | extracted channel, logic acting |
 | Model less channel transimpedance at 1 MHz | within 1 dB | +0.008 dB | ss_cold | 0.0001 to 0.008 | model against the extracted channel |
 | Logic testbench around the model: failed checks | none | 0 | one run | | RTL, d_cosim |
 | Reset test: outputs unknown after reset | none | 0 | one run | | RTL, Icarus |
-| Setup slack, slow and fast corners, 5% derate | at least 0 | 3.63 ns | slow | | routed logic |
-| Hold slack, slow and fast corners, 5% derate | at least 0 | 0.113 ns | fast | | routed logic |
+| Setup slack, slow and fast corners, 5% derate | at least 0 | 3.41 ns | slow | | routed logic |
+| Hold slack, slow and fast corners, 5% derate | at least 0 | 0.112 ns | fast | | routed logic |
 | Routing, antenna, DRC and timing violations | none | 0 | | | routed logic |
 
 Each drawn block has a configuration of its own, which passed in the same run with DRC clean,
@@ -87,11 +93,11 @@ LVS matched and one row on that block alone, simulated on Magic's extraction as 
 | Block | Configuration | Area (um2) | Own row, worst of the four corners |
 |---|---|---|---|
 | TIA cell | `signoff/tia.toml` | 22,441 | loop phase margin with the detector, pad and post-amplifier load, 66.7 deg (at least 50) |
-| Post-amplifier | `signoff/postamp.toml` | 2,390 | differential gain at 1 MHz, 13.4 dB (at least 12) |
-| Bias | `signoff/bias.toml` | 3,085 | settling from 1 and 100 us supply ramps, 0.062 us (at most 1) |
-| Trim DAC | `signoff/trim_dac.toml` | 2,030 | post-amplifier output settled after the MSB code step, 2.54 ns (at most 160) |
+| Post-amplifier | `signoff/postamp.toml` | 2,479 | differential gain at 1 MHz, 13.5 dB (at least 12) |
+| Bias | `signoff/bias.toml` | 3,085 | settling from 1 and 100 us supply ramps, 0.066 us (at most 1) |
+| Trim DAC | `signoff/trim_dac.toml` | 2,030 | post-amplifier output settled after the MSB code step, 2.53 ns (at most 160) |
 | Discriminator | `signoff/discriminator.toml` | 1,068 | rising delay at 1.08 and 1.32 V, 1.56 ns (at most 2) |
-| Channel | | 31,014 (the five blocks) | |
+| Channel | | 31,104 (the five blocks) | |
 
 Every layout script stops before it writes its GDS when a matched group's centroid is off by
 more than the tolerance it states; all of them printed 0.0000 um in the run, except the DAC's
@@ -101,16 +107,19 @@ each rppd of their schematics.
 
 The planted faults were all caught in the same run: the discriminator's cross-coupled loads
 copied from its diodes, in the schematic and the drawn block (row `discriminator_hysteresis`,
-0.56 mV), eight of the trim DAC's sixteen MSB units cut, in the schematic and the drawn array
+0.57 mV), eight of the trim DAC's sixteen MSB units cut, in the schematic and the drawn array
 (row `dac_msb_step_hot_low_supply`, -2.89 uA), the calibration search ending one bit early
-(row `logic_bench`, 77 failed checks), a via left out of the post-amplifier's layout (LVS), and
-a DAC unit source wired to the wrong bit's tail (LVS: bit 3 with 7 units, bit 4 with 17).
+(row `logic_bench`, 105 failed checks), the TIA's `goff` divider without its standby switch, in
+the schematic and the drawn block (row `standby_current`, 10.8 uA), a via left out of the
+post-amplifier's layout (LVS), and a DAC unit source wired to the wrong bit's tail (LVS: bit 3
+with 7 units, bit 4 with 17).
 
 The project adds rows of its own, all met in the same run: `count` held low from the reset
 release until `ready` (no edge at any corner); trim DAC step 0.29 to 0.35 uA (at most 0.6), and
 0.42 uA at ff_cold moved to 70 C and 1.08 V, the crossing where it is largest; code 0 trips at
-11.94 uA or more and code 31 at 5.01 uA or less; first post-amplifier tail at 0.23 V or more at
-the trip point, and the first stage's common-mode gain 0.13 to 0.15 (at most 0.2, which it
+11.90 uA or more and code 31 at 4.99 uA or less; first post-amplifier tail at 0.22 V or more
+above its standby footer at the trip point, and the first stage's common-mode gain 0.12 to 0.13
+(at most 0.2, which it
 passes only with its tail in saturation), also at the hot low-supply crossing; the extracted
 capacitances of the matched nets (`rout` and `out`, `rbase` and `base`, `s1n` and `s1p`, the
 DAC's `ion` and `iop`, the discriminator's `right` and `left` and `inn` and `inp`) within 2.7%
@@ -119,9 +128,16 @@ of each other (5% allowed); the feedback resistor's 4kT/Rf at 10 to 13% of the i
 logic's 2.56 us start wait, and the replica reference within 0.03 mV of its settled value at
 the first calibration trial; 20 and 0 counts at the hot low-supply crossing; start-up device at
 0.4 nA or less once the bias is up; discriminator output levels within 0.1 V of the rails from
-1.08 to 1.32 V, hysteresis 89 to 106 mV and a rising delay of 1.39 ns at most; and the model's
-DC trip point within 0.015 uA of the channel's, its bandwidth 0.7 to 7.4% below the channel's
-and its input noise 1.7 to 2.6% below the block runs' (at most 0.2 uA, 10% and 10%). The plots
+1.08 to 1.32 V, hysteresis 89 to 106 mV and a rising delay of 1.40 ns at most; the model's
+DC trip point within 0.015 uA of the channel's, its bandwidth 0.7 to 7.1% below the channel's
+and its input noise 1.7 to 2.6% below the block runs' (at most 0.2 uA, 10% and 10%); and after a
+wake the bias settled within 0.24 us of standby falling and the replica reference within 0.03 mV
+of its settled value at the wake's first trial. The logic's leakage, an estimate from the
+kit's Liberty that the transient cannot see, is 47 nA at the typical Liberty and 201 nA at the
+hottest (slow, 1.35 V, 125 C), so the standby current with the logic stays under 0.1 uA at tt
+and about 1.1 uA at the hot fast crossing. The figures hold with `clk` stopped in standby; a
+running 50 MHz clock would draw about 115 uA in the logic (the flow's `report_power` estimate).
+The plots
 in `doc/zt.png`, `doc/noise.png` and `doc/counts.png` are drawn by `make plots` from the
 waveforms of the same run.
 
@@ -134,7 +150,10 @@ the model, 1000 calibrations with seeded Poisson dark counts (`make calyield` at
 e1c5038, 2026-12-21 19:45 to 20:33 UTC) ended more than 1 uA off in 0 cases at 1.6 and 3 Mcps,
 1 at 4.8 Mcps and 13 at 10 Mcps, and none raised `cal_fail`. The 13 at 10 Mcps carried by the
 law of independent windows give 3.2 in 10,000 at 4.8 Mcps and 3.7 in 10 million at 1.6 Mcps,
-within the target of one in 1000. RUN_DARK_README
+within the target of one in 1000. On transistors, the sign-off above calibrated the extracted
+channel at ss_hot three times with the detector's 1 uA as seeded Poisson trains of
+single-photon pulses at 4.76 Mcps and no DC part (26 to 30 pulses before `ready`), and each
+ended on code 22 with its trimmed trip point within 0.03 uA of 10 uA.
 
 With the code of a calibration at tt and 27 C held, the trip point moved from 10.02 uA to
 10.38 uA at 37 C and 11.27 uA at 70 C (`make drift` at commit 5b0dd20, 2026-12-21 20:16 to
@@ -147,7 +166,7 @@ Poisson trains of one to three photons give 0.98 counts per event at 1 Mcps and 
 30 Mcps (`make scurve`, `make pileup`; the datasheet has the runs). The model's noise is now
 heard by ngspice's noise analysis, so the s-curve is about twice as wide as the 0.10 uA recorded
 before. In the sign-off run above, the model testbench estimates false counts from the channel's noise
-by Rice's formula at 90 sigma or more of threshold at every corner, a rate below 10^-1700 per
+by Rice's formula at 89 sigma or more of threshold at every corner, a rate below 10^-1700 per
 second.
 
 The block testbenches were run once at eight crossings of the supply, temperature and process

@@ -269,6 +269,13 @@ activity, in the flow's figures of the clean-clone sign-off of commit cb2a452, 2
      - within 0.5 mV
      - 0.028 mV at tt (-0.011 to 0.028 mV)
 
+The switches sit on bias nodes and in the post-amplifier's tails, so the channel's figures in
+normal operation were compared with the sign-off before standby (commit 484b7e9, 2026-12-21
+18:19 to 18:35 UTC): the transimpedance at ss_hot moved from 87.9 to 88.0 dBOhm, the bandwidth
+from 285 to 284.8 MHz, the trimmed trip point's range from -0.28 to +0.14 uA to -0.31 to
++0.13 uA, the discriminator's rising delay from 1.39 to 1.40 ns, and the TIA's phase margin, the
+input noise and the power at tt stayed at 67.3 deg, 45.6 nA rms and 2.92 mW.
+
 The standby current is taken from a transient, over the last microsecond of a 4 us standby after
 a cold start (``startup`` testbench), never from an operating point. The wake testbench
 (``benches/wake.sp``) calibrates from a cold start, puts the channel in standby 0.418 us after

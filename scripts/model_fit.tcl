@@ -19,14 +19,7 @@ set rice_band {1e3 1e9}
 # it reads and writes by a bare name (levels.inc, the model card, the tables) stay there.
 proc spice {name} {
     global templates paths run_dir
-    set channel [open [file join $templates $name.sp]]
-    set text [read $channel]
-    close $channel
-    set deck [file join $run_dir $name.sp]
-    set channel [open $deck w]
-    puts -nonewline $channel [string map $paths $text]
-    close $channel
-    return [run_ngspice $deck]
+    return [run_ngspice [write_deck [file join $templates $name.sp] $run_dir $paths]]
 }
 
 proc table {name} {

@@ -4,6 +4,9 @@ rrst rst_src rst_n 1k
 vclk clk_src 0 pulse(0 {vdd} 0 0.1n 0.1n 9.9n 20n)
 rclk clk_src clk 1k
 xref vdd iref reference
+* the reference reaches iref through a pad
+ciref iref 0 0.3p
+riref iref 0 1g
 xdut vdd 0 in iref clk rst_n standby count ready dark cal_fail fait_afe
 xdet in detector
 xload_count count_load count vdd 0 sg13g2_buf_1

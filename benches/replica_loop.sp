@@ -10,7 +10,7 @@ xdet in detector
 * the replica input (ithr) is x, its base y
 xbias vdd 0 vbp vbn x 0 vdd bias
 cw_ithr x 0 10f
-xtia vdd 0 in in out ref iref ref_en vbp x y 0 vdd tia
+xtia vdd 0 in in out ref iref ref_en vbp x y vdd tia
 vt y x dc 0 ac 1
 it 0 x dc 0 ac 0
 

@@ -56,12 +56,13 @@ cd $ROOT
 * stop 20 ns after count rises on the trimmed ramp, or at the ramp's end
 stop when v(counted) > 0.02
 stop when v(since) > 1.25
-* 0.5 ns step limit: a longer step into the discriminator's regenerative edge can give a Newton
+* 0.4 ns step limit: a longer step into the discriminator's regenerative edge can give a Newton
 * iterate with NaN on an npn's self-heating node, which ngspice repairs only once in a run, and
-* the run then stalls there (1 ns was not enough once in 40 runs)
+* the run then stalls there (1 ns was not enough once in 40 runs, and 0.5 ns once in 40 runs of
+* a later revision)
 * the slowest release of seven windows (four bits cleared and an armed pulse in each quiet trial)
 * comes near 10.5 us
-tran 0.5n 12u 0 0.5n
+tran 0.4n 12u 0 0.4n
 cd $inputdir
 set wr_singlescale
 set wr_vecnames

@@ -8,7 +8,7 @@
 xbuf_sb sb standby vdd vss sg13g2_buf_1
 xinv_sbb sbb sb vdd vss sg13g2_inv_1
 xbias vdd vss vbp vbn ithr sb sbb bias
-xtia vdd vss in in out ref iref ref_en vbp ithr ithr sb sbb tia
+xtia vdd vss in in out ref iref ref_en vbp ithr ithr sbb tia
 xpost vdd vss ref out outp outn s1p s1n vbn sb sbb postamp
 xdac vdd vss b0 b1 b2 b3 b4 half s1p s1n vbn trim_dac
 xdisc vdd vss outp outn disc vbn sbb discriminator

@@ -1,5 +1,5 @@
 * FAIT TIA: main and replica shunt-feedback amplifiers, reference steering
-.subckt tia vdd vss in base out ref iref ref_en vbp ithr rbase sb sbb
+.subckt tia vdd vss in base out ref iref ref_en vbp ithr rbase sbb
 
 * main amplifier
 * base and rbase are ports so that the loop testbenches can break each loop there;
@@ -57,25 +57,28 @@ xrb vblr vbl vss rppd w=0.5u l=95u
 xcb vbl vdd cap_cmim w=40u l=40u
 
 * reference steering
-* 3u/0.3u keeps the on-gate's charge small: as gon keeps falling after the handover, its channel
-* capacitance pulls current back out of in, 0.18 uA at sampling time with 10u/1u devices
+* Each switch is in triode when on, so iref sits 20 to 40 mV above the node that it feeds, and the
+* dummy holds dum about as far below in. The pin therefore rises a little at turn-on, charged by
+* the reference instead of by in. 3u/0.3u keeps the switches' channel charge small, so the
+* turn-on adds under 0.5% to the step at the TIA output. The fast gon edge pulls a few fC out of
+* in, which moves the output away from the threshold for about 15 ns.
 xpon in gon iref iref sg13_lv_pmos w=3u l=0.3u
 xpoff dum goff iref iref sg13_lv_pmos w=3u l=0.3u
-* the off branch parks iref at the input's level: npn diode plus 2 kOhm
+* dummy: npn diode plus 2 kOhm
 xrd dum dumb vss rppd w=1u l=7.4u
 xqd dumb dumb vss vss npn13G2 Nx=1 le=0.9u we=0.07u
-* goff at half the supply; the divider is fed from no bias node, so standby (sb high) cuts it
-* with a series switch: 2u/0.13u has about 1 kOhm on, under 1% of the divider
-xsg goffs sb vdd vdd sg13_lv_pmos w=2u l=0.13u
-xrg1 goffs goff vss rppd w=0.5u l=110u
-xrg2 goff vss vss rppd w=0.5u l=110u
-* gon falls through 50 kOhm and 1 pF (50 ns) so the reference ramps on over about 20 ns and the
-* TIA follows without overshoot; it is pulled up at once when ref_en falls
-xinp enb ref_en vdd vdd sg13_lv_pmos w=1u l=0.13u
-xinn enb ref_en vss vss sg13_lv_nmos w=0.5u l=0.13u
-xrs enb gon vss rppd w=0.5u l=95u
-xcs gon vss cap_cmim w=26u l=26u
-xpf gon ref_en vdd vdd sg13_lv_pmos w=1u l=0.13u
+* gon falls at once, while goff is still low, so both switches conduct before either opens
+xinp gon ref_en vdd vdd sg13_lv_pmos w=1u l=0.13u
+xinn gon ref_en vss vss sg13_lv_nmos w=0.5u l=0.13u
+* goff rises through two RC sections (50 kOhm and 0.47 pF, 58 kOhm and 0.47 pF), and the current
+* moves onto in as it passes about 0.3 V, half on 26 to 35 ns after ref_en and within 1% by
+* 65 ns. Two sections give the half-way time of one with twice the time constant but a shorter
+* tail. gon pulls goff down at once when ref_en falls.
+xrs1 ref_en goffm vss rppd w=0.5u l=95u
+xcs1 goffm vss cap_cmim w=12u l=26u
+xrs2 goffm goff vss rppd w=0.5u l=110u
+xcs2 goff vss cap_cmim w=12u l=26u
+xgoff goff gon vss vss sg13_lv_nmos w=1u l=0.13u
 
 * standby: the loads' gate is pulled to the supply (sbb low), so the 120 times mirror does not
 * decay through the diode xpd as 1/t; 1u/0.13u pulls the 2.4 pF up in about 10 ns

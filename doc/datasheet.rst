@@ -55,13 +55,19 @@ After reset the logic holds ``dark`` high and waits 128 cycles of the 50 MHz clo
 code 10000 for the bias and the replica filter to settle. It then tries each trim bit from the MSB
 down. For each trial the new code is written and the reference stays off for 8 cycles, so that
 the DAC settles and the discriminator starts low. The reference then comes on for a window of 7
-cycles. It reaches the input through a PMOS steering pair whose on-gate falls through 50 kOhm and
-1 pF, and the current moves across as that gate passes half the supply, about 37 ns after
-``ref_en`` rises. The reference therefore ramps on without overshoot and the discriminator cannot
-latch on a transient. The discriminator output is sampled 5 cycles (100 ns) after the window
-opens, when the ramp has ended even with the RC 20% slow, and the logic reads that sample through
-its two-flop synchroniser on the window's last edge. When off, the reference flows into a
-diode-connected npn13G2 with 2 kOhm in series, which holds ``iref`` near the input's level.
+cycles. It reaches the input through a PMOS steering pair. When ``ref_en`` rises, the on
+switch's gate falls at once, while the off switch's gate rises through two RC sections (50 kOhm
+and 0.47 pF, then 58 kOhm and 0.47 pF), so both switches conduct before either opens and the
+current moves across as the off gate passes about 0.3 V. When off, the reference flows into a
+diode-connected npn13G2 with 2 kOhm in series. Both switches are in triode when on, so ``iref``
+sits 22 to 37 mV above the node that it feeds, and the dummy sits about as far below the input.
+The pin is therefore within 11 mV of the input's level while parked and rises by 18 to 35 mV at
+turn-on, charged by the reference, so a pad's capacitance on the pin gives the input no charge. The reference is half on 26 to 35 ns after ``ref_en`` rises and within 1% of its
+value by 39 to 63 ns, and the TIA output's step overshoots its settled value by 0.4% at
+most, so the discriminator cannot latch on a transient (steering testbench with 0.3 pF on
+``iref``, extracted channel at the four corners, RUN_CI). The discriminator output is
+sampled 5 cycles (100 ns) after the window opens, and the logic reads that sample through its
+two-flop synchroniser on the window's last edge.
 
 A trial whose window does not fire keeps its bit at once, because the threshold is still above
 the reference and a higher code moves it down. A trial that fires is confirmed before its bit is
@@ -75,15 +81,15 @@ discriminator, which the reference then holds until the sample. Clearing a kept 
 moves the threshold by several steps, for example from code 22 to 15 (+2.6 uA). A dark pulse can
 only make a window fire, never keep it quiet, so a quiet window needs no confirmation.
 
-The number of windows is sized to 4.8 Mcps. A window is exposed to dark pulses for about 85 ns,
-from about 18 ns after it opens, where a pulse's tail bridges the reference's ramp, to the sample
-at 100 ns, so one is hit with a chance of about 0.33 at 4.8 Mcps. A kept bit is lost only when
-all its windows are hit, which with seven windows is 0.33^7, or 4e-4 a trial. The sample cannot
-move earlier, because with high-end passives at ss the steering gate is about 20% slower, and a
-trial that fires 50 to 65 ns after ``ref_en`` at tt then fires up to about 78 ns after it. So the
-exposure cannot shrink and the windows are added instead. Each cleared bit costs six more
-windows (54 cycles) than a single sample would. The record of calibrations under dark counts
-(section Calibration logic) shows the rate.
+The number of windows is sized to 4.8 Mcps. On the channel model, whose reference is half on
+36 ns after ``ref_en`` rises, a window is exposed to dark pulses for about 85 ns, from about
+18 ns after it opens, where a pulse's tail bridges the reference's ramp, to the sample at
+100 ns, so one is hit with a chance of about 0.33 at 4.8 Mcps. A kept bit is lost only when all
+its windows are hit, which with seven windows is 0.33^7, or 4e-4 a trial. The channel's
+reference is half on 34.5 ns after ``ref_en`` at ss_hot, the corner at 70 C where the dark
+counts are highest, and up to 8 ns earlier at the other corners (26.2 ns at ff_cold), where
+the dark counts are four to ten times lower. Each cleared bit costs six more windows (54 cycles) than a single sample would. The
+record of calibrations under dark counts (section Calibration logic) shows the rate.
 
 The search ends with the threshold between 0 and 1 step above 10 uA. Two final codes get one more
 trial. A search that ends at 00000 tries 00000 again, and fails if that fires and is confirmed (a
@@ -216,8 +222,9 @@ In standby the bias pulls ``vbp`` to the supply and ``vbn`` and its core gate to
 holds its start-up node low with the start-up pull-up off, so every mirror that follows them
 carries nothing. Nodes with large capacitance that would otherwise decay through their own
 diodes are pulled to the rail that turns their mirror off: the TIA loads' gate ``vbl`` to the
-supply, the post-amplifier tails' gate ``vbt`` to ground. The TIA's ``goff`` divider, which no
-bias node feeds, has a PMOS in series that opens. Each post-amplifier tail stands on a
+supply, the post-amplifier tails' gate ``vbt`` to ground. The reference steering draws nothing
+of its own, because its gates follow ``ref_en``, which the logic holds low. Each post-amplifier
+tail stands on a
 40u/0.13u footer that turns off, because the tails alone leaked through the pairs from the loads
 (0.37 uA at tt and 6.9 uA at ff, 70 C and 1.32 V, from operating points of the schematic with
 standby held high, 2026-12-21 about 19:50 UTC); the tail-bias diode stands on a footer a
@@ -479,8 +486,9 @@ outside and see the same neighbours. ``rout`` leaves its bus on metal4 and drops
 20 kOhm filter resistor, and ``out`` leaves on the mirror image of that run to its pin, so that
 the two collector nets carry the same wiring outside the array too. The shields keep the
 coupling from ``out`` to ``rout`` under 1 fF. The MIM capacitors (the two 5 pF filter units, the
-2.3 pF detector dummy, the 2.4 pF load-gate filter and the 1 pF steering capacitor) surround the
-core, and they set the cell's size of about 137 by 164 um (22,441 um2).
+2.3 pF detector dummy, the 2.4 pF load-gate filter and the two 0.47 pF capacitors of the
+steering's off gate) surround the core, and they set the cell's size of about 135 by 164 um
+(22,031 um2).
 
 The post-amplifier is drawn in rows, each tail beside the stage that it feeds. The first tail
 (320u/1u, 32 fingers of 10 um) runs along the bottom of the cell, and the first pair sits
@@ -562,7 +570,7 @@ EXTBlock after Magic with a KLayout pass (``scripts/extblock.py``). The pass fin
 as PolyRes under SalBlock and pSD, removes any EXTBlock already there, and draws one box over the
 resistor's poly grown by 0.18 um and its SalBlock. The build then fails, and deletes the GDS,
 unless every body has its own shape and the number of shapes equals the number of rppd devices
-in the block's schematic (eight in the TIA, four in the post-amplifier, one in the bias).
+in the block's schematic (seven in the TIA, four in the post-amplifier, one in the bias).
 
 The extracted TIA holds every device of the schematic, the twenty dummy npns with all terminals
 on ``vss`` (LVS drops them), and the wiring capacitance of each net. The npns carry only their
@@ -773,10 +781,8 @@ characteristics) run on the merged netlist of the same layout. There the hystere
 
 
 The standby switches sit where their nets already run, and none of them moves a matched
-device. In the TIA the divider's series switch ``xsg`` fills the free corner above the rppd
-column with ``goffs`` down to the top of ``xrg1``, and the ``vbl`` pull-up ``xsl`` sits above
-the main load with its well joined to the load's; ``sb`` and ``sbb`` leave on metal4 at the left
-edge. In the post-amplifier each tail's footer (``xf1``, ``xf2``, 40u/0.13u of four fingers)
+device. In the TIA the ``vbl`` pull-up ``xsl`` sits above the main load with its well joined to
+the load's, and ``sbb`` leaves on metal4 at the left edge. In the post-amplifier each tail's footer (``xf1``, ``xf2``, 40u/0.13u of four fingers)
 sits at the right end of its tail, on the tail's source track, with the sources joined by a
 wide metal4 strap that carries ``vss``; ``xsbt`` and the diode's footer ``xfb`` sit right of
 ``xbt``, and the cell grew to about 50 by 50 um (2,479.5 um2). In the bias the three NMOS
@@ -1032,10 +1038,9 @@ In the channel's runs it acts through ngspice's d_cosim on Icarus, with its inpu
 buffered by the PDK's ``sg13g2_buf_1`` cells. Three checks stand on it alone:
 
 * The logic testbench (``scripts/logic_bench.tcl``, ``benches/logic.sp``) runs ``fait_cal`` in
-  d_cosim around the channel model with the tt card. Its reference ramps as the steering pair
-  does (``benches/reference_steering.inc``): the steering gate falls with a 52 ns time constant
-  and the current moves across as it passes half the supply, over about 20 ns, and it is gone at
-  once when ``ref_en`` falls. The testbench runs until ``ready`` or ``cal_fail`` rises and
+  d_cosim around the channel model with the tt card. Its reference ramps on over about 20 ns and
+  is half on 36 ns after ``ref_en`` rises (``benches/reference_steering.inc``), against 26 to
+  35 ns in the channel, and it is gone at once when ``ref_en`` falls. The testbench runs until ``ready`` or ``cal_fail`` rises and
   400 ns beyond. The cases are listed below. For each, the testbench predicts the code, the
   outcome, the number of reference windows and the clock edges of the first window, of
   ``ready`` or ``cal_fail`` and of ``half`` from the model's firing levels and the sequence

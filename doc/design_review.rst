@@ -9,9 +9,10 @@ R8 to R13, the runs at the crossings of the ranges added C1 to C3, and the work 
 and the logic's flow added M1 to M3 and L1. A read of the drawn core, the model and the logic as
 built added R14 to R22, a review of the repair plan added R23 to R27, and a hot count run made
 during the repairs added C4. A fourth round on the detector's own dark-count rate, on standby
-and on the threshold's drift added R28 to R34, and the standby runs added S2 and S3. Each finding came with a failing case worked by hand or shown in a
-run. The table keeps what was found, how the design answers it, and which testbench and row
-show that it holds.
+and on the threshold's drift added R28 to R34, the standby runs added S2 and S3, and a run with
+a pad's capacitance on the reference pin added R35. Each finding came with a failing case
+worked by hand or shown in a run. The table keeps what was found, how the design answers it,
+and which testbench and row show that it holds.
 
 .. list-table::
    :header-rows: 1
@@ -28,9 +29,10 @@ show that it holds.
        aimed at about 10.9 uA. The off branch also parked ``iref`` near 0.5 V, and each turn-on
        pulled about 0.1 pC out of ``in``.
      - high
-     - The on-gate of the PMOS steering pair falls through 50 kOhm and 1 pF, so the reference
-       ramps on over about 20 ns. The off branch feeds a diode-connected npn13G2 in series with
-       2 kOhm, which holds ``iref`` within 40 mV of the input.
+     - The off-gate of the PMOS steering pair rises through two RC sections, so the reference is
+       half on 26 to 35 ns after ``ref_en`` rises. The off branch feeds a diode-connected
+       npn13G2 in series with 2 kOhm, and both switches are in triode when on, which holds
+       ``iref`` within 40 mV of the input.
      - ``trip`` bench, row ``trip_error`` at every corner and mismatch seed.
    * - R2
      - The search ends with the threshold 0 to 1 step above the reference, and a fixed half-unit
@@ -375,7 +377,8 @@ show that it holds.
        test reference and the extracted rppd bodies (floating behind 1e15 Ohm) left nodes that
        nothing ties down in a Newton iterate. All three runs then went through at their
        original settings. The testbench reference also cannot drive its output above the
-       supply, and the long transients keep a 0.5 ns step limit.
+       supply, and the long transients keep a 0.5 ns step limit (0.4 ns in the trip testbench since
+       R35).
      - ``trip``, ``counts`` and ``dac`` benches at every corner, in the sign-off named in the
        README (no stall in 50 long runs) and in a second mismatch draw of the same runs
        (``--seed 2``, no stall); ``doc/failures.rst``.
@@ -386,7 +389,8 @@ show that it holds.
      - high
      - Seven windows a trial (``WINDOWS`` in ``rtl/fait_cal.sv``): a window is hit with a
        chance of about 0.33 at 4.8 Mcps, and a kept bit is lost only when all seven are hit.
-       The sample stays at 100 ns, because the steering gate is 20% slower at ss.
+       The sample stays at 100 ns, at least 37 ns after the reference is within 1% at every
+       corner.
      - ``make calyield`` (1000 calibrations at each of 1.6, 3, 4.8 and 10 Mcps, carried to 1.6
        and 4.8 Mcps by the law of independent windows); bench ``dark_pulses``, row
        ``trip_trimmed_dark_pulses`` (three seeded trains of single-photon pulses at ss_hot).
@@ -395,12 +399,13 @@ show that it holds.
        mirrors behind ``vbl`` and ``vbt`` would decay as 1/t. A running clock into the logic
        draws about 50 uA.
      - high
-     - A PMOS in series with the divider, off in standby; ``vbl`` pulled to the supply, ``vbt``
+     - A PMOS in series with the divider, off in standby (the divider has since gone, R35);
+       ``vbl`` pulled to the supply, ``vbt``
        to ground; the bias's gates pulled to their off rails and its start-up held off. The
        system stops ``clk`` in standby, which the datasheet states with the figure, and the
        flow prints the logic's Liberty leakage as an estimate.
      - Bench ``startup``, rows ``standby_current``, ``standby_current_corners`` and
-       ``standby_current_hot_fast``; the planted fault ``goff_switch_left_out`` (caught by
+       ``standby_current_hot_fast``; the planted fault ``vbl_pullup_left_out`` (caught by
        ``standby_current``); bench ``flow`` (``leakage_typ_na``, ``leakage_hot_na``,
        ``clocked_typ_ua``).
    * - R30
@@ -460,3 +465,9 @@ show that it holds.
        the same drop and the tails keep their current.
      - ``signoff/postamp.toml``, row ``postamp_gain``; bench ``zt``, rows
        ``postamp_tail_headroom`` (now the tail's own drain-source voltage above its footer).
+   * - R35
+     - With 0.3 pF on ``iref``, each turn-on discharged the parked pin into ``in``, and
+       calibration ended 1.2 to 2.3 uA high.
+     - high
+     - The off switch is driven low when parked, so the pin follows ``dum`` or ``in``.
+     - Bench ``steering``; ``trip_error`` with the pad.

@@ -347,3 +347,34 @@ Small switches and the generator's gate pads
    metal2 spacing rule by itself, because its gate pads come 0.12 um from the source and drain
    strips. The bias and discriminator scripts draw their small standby switches without the
    generator's gate contacts and bring the gate up on metal1 to a via clear of the strips.
+
+Trip point high with a pad on the reference pin
+   The testbenches fed ``iref`` from a source with no capacitance. With 0.3 pF on the pin, as a
+   bench current through a pad brings, the extracted channel at tt trimmed 1.22 to 1.55 uA high
+   over ten mismatch seeds (``signoff sim signoff/fait.toml trip --corner tt`` on commit
+   fafce4b, 2026-12-22 05:21 to 05:25 UTC). The off switch's gate sat at half the supply, so
+   the parked pin stood a PMOS source-gate voltage above it, 1.12 V at tt, and fell to the
+   input's level when the reference came on. That step on the pin's capacitance went into the
+   input at every turn-on, and the TIA output overshot its settled step by 14.3% at tt, 23.4% at
+   ff_cold, 7.2% at ss_hot and 8.9% at ss_cold (steering testbench on the schematic of that
+   commit, 2026-12-22 about 06:05 UTC). The discriminator fired on the overshoot, its hysteresis
+   held it, every confirmation window repeated the error, and the search ended about one
+   overshoot high. The off switch now has a gate of its own that ``gon`` pulls low while
+   ``ref_en`` is low and that rises through two RC sections when it goes high, while the on
+   switch's gate falls at once. Both switches are in triode when on, so the pin sits a
+   switch's drop above the node it feeds, and the dummy about as far below the input. The pin
+   now parks within 11 mV of the input and rises by 18 to 35 mV at turn-on instead of falling. The ``goff`` divider and its standby
+   switch went away, and with them that switch's planted fault, whose place for the standby row
+   a planted fault on the ``vbl`` pull-up takes. The trip, count, wake and pulsed-dark
+   testbenches keep the pad, and the steering testbench holds the overshoot and the step at the
+   sample.
+
+Stall at a discriminator edge after the steering change
+   The first trip runs of the new steering went through at ss_hot, ss_cold and ff_cold, but one
+   of the ten at tt (seed 6) stopped with "timestep too small" at 4.562 us, in a main npn of
+   the TIA, 15 ns into a window while the discriminator regenerated (``signoff sim
+   signoff/fait.toml trip``, 2026-12-22 05:56 to 06:13 UTC). It is the stall of an npn's
+   self-heating node receiving NaN, met before at other edges, and the run stalled the same way
+   without ``noopiter``. With a 0.4 ns step limit in place of 0.5 ns in the trip testbench, the
+   same run went through, and so did all 40 trip runs (2026-12-22 06:14 to 06:35 UTC, trip error
+   -0.10 to +0.21 uA), with the count, wake and pulsed-dark runs at their 0.5 ns.

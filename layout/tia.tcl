@@ -150,19 +150,18 @@ foreach kind {A B} {
 pin base metal3 $bus(A,b) -3.5
 pin rbase metal3 $bus(B,b) -3.5
 
-# rppd column at the left edge, 2 um apart, with the divider's vss strap outside it
+# rppd columns at the left edge, 2 um apart, and one more pitch to the cell's edge
 set rb_l 95
-set rg_l 110
+set rs2_l 110
 set x_rb -48.0
 set column_pitch [expr {[width [device rppd {w 0.5 l 95 bar 0 guard 0}]] + 2.0}]
 set x_rs [expr {$x_rb - $column_pitch}]
-set x_rg1 [expr {$x_rs - $column_pitch}]
-set x_rg2 [expr {$x_rg1 - $column_pitch}]
-set x_column_vss [expr {$x_rg2 - $column_pitch}]
+set x_rs2 [expr {$x_rs - $column_pitch}]
+set x_left [expr {$x_rs2 - $column_pitch}]
 
 # power rails: vdd over the core, vss under it
-wire metal4 1.0 $x_rg1 44.5 57.3 44.5
-wire metal4 1.0 $x_column_vss -8.5 78.0 -8.5
+wire metal4 1.0 $x_rs2 44.5 57.3 44.5
+wire metal4 1.0 $x_left -8.5 78.0 -8.5
 foreach x {0 16.75 33.5} {
     wire metal3 1.2 $x -5.9 $x -8.5
     via 3 $x -8.5 0.6 0.6 0.06
@@ -273,16 +272,16 @@ foreach x [list [expr {$xc - 6.75}] [expr {$xc + 6.75}]] {
     stack $x $vss_bar 3 5
 }
 
-# MIM row below the core, tops 7.5 um under the vss rail and 2 um apart: steering capacitor,
-# load gate filter, detector dummy. Each top plate is reached by a TopMetal1 tab 1.3 um deep,
-# each bottom plate by a Metal5 strap from its top edge.
+# MIM row below the core, tops 7.5 um under the vss rail: the off-gate's two capacitors 0.8 um
+# apart, then 2 um gaps to the load gate filter and the detector dummy. Each top plate is reached
+# by a TopMetal1 tab 1.3 um deep, each bottom plate by a Metal5 strap from its top edge.
 set caps_top -16.0
-set caps_gap 2.0
 set x_cap -39.55
-foreach {name size} {xcs 26 xcb 40 xcd 39} {
-    set cell [device cap_cmim [list w $size l $size]]
-    place $cell $name $x_cap [expr {$caps_top - [height $cell]}] ll
-    set x_cap [expr {$x_cap + [width $cell] + $caps_gap}]
+foreach {name w l gap} {xcs2 12 26 0.8 xcs1 12 26 2.0 xcb 40 40 2.0 xcd 39 39 2.0} {
+    set cell [device cap_cmim [list w $w l $l]]
+    lassign [place $cell $name $x_cap [expr {$caps_top - [height $cell]}] ll] cap_x1 cap_y1
+    set cap_bottom($name) $cap_y1
+    set x_cap [expr {$x_cap + [width $cell] + $gap}]
 }
 set tab_bottom [expr {$caps_top - 1.3}]
 
@@ -310,15 +309,15 @@ wire metal4 0.6 25.0 -11.0 55.8 -11.0
 wire metal3 0.6 55.8 26.4 55.8 -11.0
 via 3 55.8 -11 0.4 0.4 0.06
 
-# steering capacitor
+# off-gate capacitors: bottom plates joined across the gap and strapped to vss
 wire metal5 1.0 -20.0 $caps_top -20.0 -8.5
 stack -20.0 -8.5 4 5
+rect metal5 -26.5 -30.0 -25.4 -20.0
 
-# long rppd column on the left: vbl/vblr, gon/enb, goff divider
+# long rppd columns on the left: load gate filter, the off-gate's two sections
 resistor xrb 0.5 $rb_l $x_rb 0.0
-resistor xrs 0.5 $rb_l $x_rs 0.0
-resistor xrg1 0.5 $rg_l $x_rg1 0.0
-resistor xrg2 0.5 $rg_l $x_rg2 0.0
+resistor xrs1 0.5 $rb_l $x_rs 0.0
+resistor xrs2 0.5 $rs2_l $x_rs2 0.0
 
 # load reference
 set pu [mos xpu sg13_lv_pmos 8 2 -40.0 36.0 bottom {4 3 4}]
@@ -329,13 +328,18 @@ set nu [mos xnu sg13_lv_nmos 2 1 -40.0 26.0 top {4 3 4}]
 set nv [mos xnv sg13_lv_nmos 2 1 -31.0 26.0 top {4 3 4}]
 ptap -43.0 -28.5 22.8
 
-# enable inverter and the pull-up on gon
-set pf [mos xpf sg13_lv_pmos 1 0.13 -40.0 17.0 bottom {4 3 4}]
+# on-gate inverter, and the off-gate's pull-down with its substrate tie
 set pinv [mos xinp sg13_lv_pmos 1 0.13 -31.0 17.0 bottom {4 4 4}]
-rect nwell -42.6 15.9 -28.3 20.5
-ntap -42.0 -29.0 19.5
+rect nwell -33.6 15.9 -28.3 20.5
+ntap -33.0 -29.0 19.5
+rect metal1 -33.7 19.24 -32.9 19.76
+stack -33.5 19.5 1 3
 set ninv [mos xinn sg13_lv_nmos 0.5 0.13 -31.0 11.0 top {3 3 3}]
 ptap -33.0 -28.5 8.9
+set ngd [mos xgoff sg13_lv_nmos 1 0.13 -41.0 11.0 bottom {3 4 3}]
+ptap -42.6 -39.4 12.9
+stack [lindex $ngd 0] 12.9 1 3
+wire metal3 0.4 [lindex $ngd 0] 11.0 [lindex $ngd 0] 12.9
 
 # steering pair in its own well on iref, the off branch's diode and resistor
 set pon [mos xpon sg13_lv_pmos 3 0.3 -40.0 3.0 top {3 4 3}]
@@ -352,21 +356,17 @@ stack -31.0 -5.0 2 4
 wire metal4 0.6 -31.0 -5.0 -31.0 -8.5
 
 # vdd in the left block
-wire metal3 0.4 -44.5 44.5 -44.5 17.0
+wire metal3 0.4 -44.5 44.5 -44.5 36.0
 wire metal3 0.4 -33.5 44.5 -33.5 17.0
 foreach x {-44.5 -33.5} { via 3 $x 44.5 0.3 0.3 0.06 }
-foreach {x y} [list [lindex $pu 0] 36.0 [lindex $pf 0] 17.0] {
-    wire metal4 0.4 -44.5 $y $x $y
-    via 3 -44.5 $y 0.3 0.3 0.06
-}
+wire metal4 0.4 -44.5 36.0 [lindex $pu 0] 36.0
+via 3 -44.5 36.0 0.3 0.3 0.06
 foreach {x y} [list [lindex $pd 0] 37.0 [lindex $pinv 0] 17.0] {
     wire metal4 0.4 -33.5 $y $x $y
     via 3 -33.5 $y 0.3 0.3 0.06
 }
-foreach y {41.5 19.5} {
-    rect metal1 -44.7 [expr {$y - 0.26}] -41.9 [expr {$y + 0.26}]
-    stack -44.5 $y 1 3
-}
+rect metal1 -44.7 41.24 -41.9 41.76
+stack -44.5 41.5 1 3
 
 # vss in the left block
 wire metal3 0.4 -45.5 -8.5 -45.5 26.0
@@ -378,6 +378,7 @@ via 3 -34.5 26 0.3 0.3 0.06
 rect metal1 -34.7 8.64 -32.9 9.16
 stack -34.5 8.9 1 3
 wire metal3 0.4 -34.5 11.0 [lindex $ninv 0] 11.0
+wire metal3 0.4 -45.5 11.0 [lindex $ngd 0] 11.0
 rect metal1 -45.7 22.54 -42.9 23.06
 stack -45.5 22.8 1 3
 
@@ -399,39 +400,41 @@ stack -29.4 [rend $rb_l 0.0 1] 2 3
 wire metal4 0.4 [lindex $pu 4] [lindex $pu 5] -46.5 [lindex $pu 5]
 pin vbp metal4 -46.5 [lindex $pu 5]
 
-# ref_en: inverter and pull-up gates
-wire metal4 0.4 -46.5 15.4 [lindex $pinv 4] 15.4
+# ref_en: inverter gates and the top of the first off-gate section
+wire metal4 0.4 -46.5 15.4 -27.0 15.4
 wire metal3 0.4 [lindex $pinv 4] 15.4 [lindex $ninv 4] [lindex $ninv 5]
 pin ref_en metal4 -46.5 15.4
-
-# enb: inverter output to the top of rs
-wire metal3 0.4 [lindex $pinv 2] 17.0 [lindex $ninv 2] 11.0
-wire metal4 0.4 [lindex $pinv 2] 17.0 -27.0 17.0
-stack -27.0 17.0 3 4
-wire metal3 0.4 -27.0 17.0 -27.0 46.5
+stack -27.0 15.4 3 4
+wire metal3 0.4 -27.0 15.4 -27.0 46.5
 stack -27.0 46.5 2 3
 wire metal2 0.4 -27.0 46.5 $x_rs 46.5 $x_rs [rend $rb_l 0.0 1]
 
-# gon: pull-up drain, on-gate, steering capacitor and the bottom of rs
-wire metal3 0.4 [lindex $pf 2] 17.0 [lindex $pf 2] 5.6 [lindex $pon 4] 5.6 -43.0 5.6 -43.0 -40.0 $x_rs -40.0 $x_rs [rend $rb_l 0.0 -1]
+# gon: inverter output to the on-gate and the pull-down's gate
+wire metal3 0.4 [lindex $pinv 2] 17.0 [lindex $ninv 2] 11.0
+stack [lindex $pinv 2] 13.9 2 3
+wire metal2 0.4 [lindex $pinv 2] 13.9 -38.745 13.9
+stack -38.745 13.9 2 3
+wire metal3 0.4 -38.745 13.9 -38.745 5.6 [lindex $pon 4] 5.6
+wire metal3 0.4 -38.745 [lindex $ngd 5] [lindex $ngd 4] [lindex $ngd 5]
+
+# goffm: the two sections' bottoms and the second capacitor, tabbed at its bottom edge
+wire metal2 0.4 $x_rs2 [rend $rs2_l 0.0 -1] $x_rs [rend $rs2_l 0.0 -1] $x_rs [rend $rb_l 0.0 -1]
 stack $x_rs [rend $rb_l 0.0 -1] 2 3
-wire metal3 0.4 -43.0 -13.6 -37.5 -13.6
+set y_goffm [expr {$cap_bottom(xcs1) - 2.8}]
+wire metal3 0.4 $x_rs [rend $rb_l 0.0 -1] $x_rs $y_goffm -15.0 $y_goffm
+stack -15.0 $y_goffm 3 6
+rect metal6 -16.0 [expr {$y_goffm - 0.9}] -14.0 [expr {$cap_bottom(xcs1) + 1.3}]
+
+# goff: top of the second section to the off-gate, the pull-down's drain and the first capacitor
+stack $x_rs2 [rend $rs2_l 0.0 1] 2 3
+wire metal3 0.4 $x_rs2 [rend $rs2_l 0.0 1] $x_rs2 7.0
+stack $x_rs2 7.0 3 4
+wire metal4 0.4 $x_rs2 7.0 [lindex $poff 4] 7.0 [lindex $poff 4] [lindex $poff 5]
+wire metal4 0.4 [lindex $ngd 2] 11.0 [lindex $ngd 2] 7.0
+stack -43.0 7.0 3 4
+wire metal3 0.4 -43.0 7.0 -43.0 -13.6 -37.5 -13.6
 stack -37.5 -13.6 3 6
 rect metal6 -38.5 $tab_bottom -36.5 -12.6
-
-# goff: divider tap to the off-gate
-wire metal2 0.4 $x_rg1 [rend $rg_l 0.0 -1] $x_rg2 [rend $rg_l 0.0 -1]
-stack $x_rg1 [rend $rg_l 0.0 -1] 2 3
-wire metal3 0.4 $x_rg1 [rend $rg_l 0.0 -1] $x_rg1 7.0
-stack $x_rg1 7.0 3 4
-wire metal4 0.4 $x_rg1 7.0 [lindex $poff 4] 7.0 [lindex $poff 4] [lindex $poff 5]
-
-# divider ends on the standby switch and vss
-stack $x_rg1 [rend $rg_l 0.0 1] 2 3
-wire metal3 0.6 $x_column_vss -8.5 $x_column_vss [rend $rg_l 0.0 1]
-via 3 $x_column_vss -8.5 0.4 0.4 0.06
-stack $x_column_vss [rend $rg_l 0.0 1] 2 3
-wire metal2 0.4 $x_column_vss [rend $rg_l 0.0 1] $x_rg2 [rend $rg_l 0.0 1]
 
 # vbl at the bottom of rb into the load gate capacitor
 stack $x_rb [rend $rb_l 0.0 -1] 2 4
@@ -454,25 +457,12 @@ stack -25.5 [rend 7.4 3.0 1] 2 3
 wire metal3 0.4 -29.25 -5.0 -25.5 -5.0 -25.5 [rend 7.4 3.0 -1]
 stack -25.5 [rend 7.4 3.0 -1] 2 3
 
-# standby switches
-# Each is one finger, and mos ends its stubs this far from the device centre. The gates leave on
-# Metal4 at the left edge, flush with the end of the vss rail.
+# standby switch
+# One finger, and mos ends its stubs this far from the device centre. The gate leaves on Metal4
+# at the left edge, flush with the end of the vss rail.
 set switch_l 0.13
 set reach [expr {$switch_l / 2.0 + 0.19 + 1.0}]
-set x_edge [expr {$x_column_vss - 0.3}]
-
-# goff divider switch in the free corner above the rppd column, goffs down to the top of rg1
-set x_sg [expr {$x_rg1 + $reach}]
-set y_sg [expr {[rend $rg_l 0.0 1] + 4.5}]
-set sg [mos xsg sg13_lv_pmos 2 $switch_l $x_sg $y_sg bottom {3 4 4}]
-wire metal3 0.4 $x_rg1 [rend $rg_l 0.0 1] $x_rg1 $y_sg
-set y_sg_tap [expr {$y_sg + 2.5}]
-ntap [expr {$x_sg - 1.0}] [lindex $sg 2] $y_sg_tap
-rect nwell [expr {$x_sg - 1.6}] [expr {$y_sg - 1.5}] [expr {[lindex $sg 2] + 0.6}] [expr {$y_sg_tap + 0.8}]
-stack [lindex $sg 2] $y_sg_tap 1 4
-wire metal4 0.4 [lindex $sg 2] 44.5 [lindex $sg 2] $y_sg_tap
-wire metal4 0.4 [lindex $sg 4] [lindex $sg 5] $x_edge [lindex $sg 5]
-pin sb metal4 $x_column_vss [lindex $sg 5]
+set x_edge [expr {$x_left - 0.3}]
 
 # vbl pull-up over the main load, its drain on the load's gate run and its well joined to the
 # load's, so that the load's tie serves both
@@ -482,7 +472,7 @@ set sl [mos xsl sg13_lv_pmos 1 $switch_l $x_sl $y_sl bottom {4 2 4}]
 rect nwell [expr {$x_sl - 0.9}] 37.9 [expr {$x_sl + 0.9}] [expr {$y_sl + 1.2}]
 wire metal4 0.4 [lindex $sl 0] $y_sl [lindex $sl 0] 44.5
 wire metal4 0.4 [lindex $sl 4] [lindex $sl 5] $x_edge [lindex $sl 5]
-pin sbb metal4 $x_column_vss [lindex $sl 5]
+pin sbb metal4 $x_left [lindex $sl 5]
 
 # write
 write_gds tia

@@ -45,8 +45,8 @@ module fait_cal (
     // dark current in single-photon pulses of 2.1e-13 C). A window is exposed for about 85 ns, so
     // one is hit with a chance of about 0.33 there, and a kept bit is lost only when all its
     // windows are hit: 0.33^7 = 4e-4 a trial, which keeps fewer than one calibration in 1000
-    // more than 1 uA off. The sample cannot move earlier than 100 ns after the reference comes
-    // on (the steering gate is slow at ss), so the exposure cannot shrink.
+    // more than 1 uA off. The sample comes 100 ns after the reference is switched on, which
+    // is within 1% of its value by about 65 ns at every corner.
     localparam int         WINDOWS        = 7;
     localparam logic [4:0] MID_SCALE      = 5'b10000;
 

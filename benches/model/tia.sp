@@ -10,7 +10,7 @@ FAIT model fit: TIA alone, loaded by the post-amplifier input
 * TIA with its bias, the post-amplifier inputs on out and ref, the channel's wire estimates
 vdd vdd 0 {vdd}
 xbias vdd 0 vbp vbn ithr 0 vdd bias
-xtia vdd 0 in in out ref iref ref_en vbp ithr ithr 0 vdd tia
+xtia vdd 0 in in out ref iref ref_en vbp ithr ithr vdd tia
 xpost vdd 0 ref out outp outn s1p s1n vbn 0 vdd postamp
 * no discriminator here, so its wire estimate goes to ground rather than float
 xwires 0 out ref vbn vbp ithr 0 s1p s1n outp outn fait_wires

@@ -7,8 +7,8 @@ block's shortest testbench was run once more at eight crossings, outside CI, wit
 crossings``. It runs ``crossings/crossings.toml``, which is the channel's configuration with the
 eight corners below added, on the extracted channel (all five blocks drawn) and with two
 mismatch samples where a testbench takes them. The dark current follows the corner's temperature as in the locked corners.
-The runs below came before the standby switches and the seven confirmation windows, and were not
-repeated on the channel as it is now. The configuration now also holds the standby, wake and
+The runs below came before the standby switches, the seven confirmation windows and the present
+reference steering, and were not repeated on the channel as it is now. The configuration now also holds the standby, wake and
 pulsed-dark testbenches, and ``make crossings`` still runs only the testbenches that it lists.
 
 =====================  =======  ======  =====  ================================

@@ -51,23 +51,23 @@ noise stays out of the input.
 Threshold calibration
 ---------------------
 
-After reset the logic holds ``dark`` high and waits 128 cycles of the 50 MHz clock (2.56 us) at
-code 10000 for the bias and the replica filter to settle. It then tries each trim bit from the MSB
-down. For each trial the new code is written and the reference stays off for 8 cycles, so that
-the DAC settles and the discriminator starts low. The reference then comes on for a window of 7
-cycles. It reaches the input through a PMOS steering pair. When ``ref_en`` rises, the on
-switch's gate falls at once, while the off switch's gate rises through two RC sections (50 kOhm
-and 0.47 pF, then 58 kOhm and 0.47 pF), so both switches conduct before either opens and the
-current moves across as the off gate passes about 0.3 V. When off, the reference flows into a
-diode-connected npn13G2 with 2 kOhm in series. Both switches are in triode when on, so ``iref``
-sits 22 to 37 mV above the node that it feeds, and the dummy sits about as far below the input.
-The pin is therefore within 11 mV of the input's level while parked and rises by 18 to 35 mV at
-turn-on, charged by the reference, so a pad's capacitance on the pin gives the input no charge. The reference is half on 26 to 35 ns after ``ref_en`` rises and within 1% of its
-value by 39 to 63 ns, and the TIA output's step overshoots its settled value by 0.4% at
-most, so the discriminator cannot latch on a transient (steering testbench with 0.3 pF on
-``iref``, extracted channel at the four corners, RUN_CI). The discriminator output is
-sampled 5 cycles (100 ns) after the window opens, and the logic reads that sample through its
-two-flop synchroniser on the window's last edge.
+After reset the logic holds ``dark`` high and waits 128 cycles of the 50 MHz clock (2.56 us) at code
+10000 for the bias and the replica filter to settle. It then tries each trim bit from the MSB down.
+For each trial the new code is written and the reference stays off for 8 cycles, so that the DAC
+settles and the discriminator starts low. The reference then comes on for a window of 7 cycles. It
+reaches the input through a PMOS steering pair. When ``ref_en`` rises, the on switch's gate falls at
+once, while the off switch's gate rises through two RC sections (50 kOhm and 0.47 pF, then 58 kOhm
+and 0.47 pF), so both switches conduct before either opens and the current moves across as the off
+gate passes about 0.3 V. When off, the reference flows into a diode-connected npn13G2 with 2 kOhm in
+series. Both switches are in triode when on, so ``iref`` sits 22 to 37 mV above the node that it
+feeds, and the dummy sits about as far below the input. The pin is therefore within 11 mV of the
+input's level while parked and rises by 18 to 35 mV at turn-on, charged by the reference, so a pad's
+capacitance on the pin gives the input no charge. The reference is half on 26 to 35 ns after
+``ref_en`` rises and within 1% of its value by 39 to 63 ns, and the TIA output's step overshoots its
+settled value by 0.4% at most, so the discriminator cannot latch on a transient (steering testbench
+with 0.3 pF on ``iref``, extracted channel at the four corners, the sign-off of commit b5cb6d1). The
+discriminator output is sampled 5 cycles (100 ns) after the window opens, and the logic reads that
+sample through its two-flop synchroniser on the window's last edge.
 
 A trial whose window does not fire keeps its bit at once, because the threshold is still above
 the reference and a higher code moves it down. A trial that fires is confirmed before its bit is
@@ -81,15 +81,15 @@ discriminator, which the reference then holds until the sample. Clearing a kept 
 moves the threshold by several steps, for example from code 22 to 15 (+2.6 uA). A dark pulse can
 only make a window fire, never keep it quiet, so a quiet window needs no confirmation.
 
-The number of windows is sized to 4.8 Mcps. On the channel model, whose reference is half on
-36 ns after ``ref_en`` rises, a window is exposed to dark pulses for about 85 ns, from about
-18 ns after it opens, where a pulse's tail bridges the reference's ramp, to the sample at
-100 ns, so one is hit with a chance of about 0.33 at 4.8 Mcps. A kept bit is lost only when all
-its windows are hit, which with seven windows is 0.33^7, or 4e-4 a trial. The channel's
-reference is half on 34.5 ns after ``ref_en`` at ss_hot, the corner at 70 C where the dark
-counts are highest, and up to 8 ns earlier at the other corners (26.2 ns at ff_cold), where
-the dark counts are four to ten times lower. Each cleared bit costs six more windows (54 cycles) than a single sample would. The
-record of calibrations under dark counts (section Calibration logic) shows the rate.
+The number of windows is sized to 4.8 Mcps. On the channel model, whose reference is half on 36 ns
+after ``ref_en`` rises, a window is exposed to dark pulses for about 85 ns, from about 18 ns after
+it opens, where a pulse's tail bridges the reference's ramp, to the sample at 100 ns, so one is hit
+with a chance of about 0.33 at 4.8 Mcps. A kept bit is lost only when all its windows are hit, which
+with seven windows is 0.33^7, or 4e-4 a trial. The channel's reference is half on 34.5 ns after
+``ref_en`` at ss_hot, the corner at 70 C where the dark counts are highest, and up to 8 ns earlier
+at the other corners (26.2 ns at ff_cold), where the dark counts are four to ten times lower. Each
+cleared bit costs six more windows (54 cycles) than a single sample would. The record of
+calibrations under dark counts (section Calibration logic) shows the rate.
 
 The search ends with the threshold between 0 and 1 step above 10 uA. Two final codes get one more
 trial. A search that ends at 00000 tries 00000 again, and fails if that fires and is confirmed (a
@@ -200,10 +200,10 @@ edges times 20 ns, and the first edge comes up to one cycle after the release.
      - 544
      - 10.88 us
 
-In the logic testbench the reset is released 10 ns before a clock edge. ``ready`` rose 5.33 us
-after the release for code 15, 5.63 us for code 11111 and 9.95 us for code 00000, and
-``cal_fail`` 4.39 us and 10.87 us after it for offsets past either end, each within 1 ns of the
-edge that the sequence gives (``logic`` bench in the clean-clone sign-off of commit cb2a452, 2026-12-21 20:35 to 20:55 UTC).
+In the logic testbench the reset is released 10 ns before a clock edge. ``ready`` rose 5.33 us after
+the release for code 15, 5.63 us for code 11111 and 9.95 us for code 00000, and ``cal_fail`` 4.39 us
+and 10.87 us after it for offsets past either end, each within 1 ns of the edge that the sequence
+gives (``logic`` bench in the sign-off of commit b5cb6d1, 2026-12-22 06:36 to 06:58 UTC).
 
 The threshold is trimmed with the detector's dark leakage flowing, so that leakage is trimmed out
 with the offsets. After the calibration the PTAT bias moves ``ithr`` and the DAC together, and
@@ -233,16 +233,16 @@ fortieth of that size, so the tails keep their current in normal operation. The 
 ground it would raise ``disc`` before ``ready`` falls, and ``count`` would carry a false pulse.
 The reference input ``iref`` belongs to the system, which turns it off in standby.
 
-The logic takes ``standby`` as a second reset into its reset synchroniser. ``ready`` falls,
-``dark`` rises, ``ref_en`` falls and the code returns to 10000 as soon as ``standby`` rises,
-and when it falls the whole calibration runs again from its start wait. The release after a wake
-therefore comes as late after the fall of ``standby`` as a cold start's after the reset release.
-The system stops ``clk`` while ``standby`` is high and starts it again before ``standby`` falls.
-The standby figures hold under that condition, because the routed logic would draw about
-115 uA from a running 50 MHz clock (``report_power`` at the typical Liberty with default
-activity, in the flow's figures of the clean-clone sign-off of commit cb2a452, 2026-12-21 20:35 to 20:55 UTC).
+The logic takes ``standby`` as a second reset into its reset synchroniser. ``ready`` falls, ``dark``
+rises, ``ref_en`` falls and the code returns to 10000 as soon as ``standby`` rises, and when it
+falls the whole calibration runs again from its start wait. The release after a wake therefore comes
+as late after the fall of ``standby`` as a cold start's after the reset release. The system stops
+``clk`` while ``standby`` is high and starts it again before ``standby`` falls. The standby figures
+hold under that condition, because the routed logic would draw about 115 uA from a running 50 MHz
+clock (``report_power`` at the typical Liberty with default activity, in the flow's figures of the
+sign-off of commit b5cb6d1, 2026-12-22 06:36 to 06:58 UTC).
 
-.. list-table:: Standby (the clean-clone sign-off of commit cb2a452, 2026-12-21 20:35 to 20:55 UTC, extracted channel)
+.. list-table:: Standby (the sign-off of commit b5cb6d1, 2026-12-22 06:36 to 06:58 UTC, extracted channel)
    :header-rows: 1
 
    * - Figure
@@ -274,7 +274,7 @@ activity, in the flow's figures of the clean-clone sign-off of commit cb2a452, 2
      - 0 at every corner
    * - Replica reference at the wake's first trial, less its settled value
      - within 0.5 mV
-     - 0.028 mV at tt (-0.011 to 0.028 mV)
+     - -0.060 mV at ss_hot (-0.060 to -0.020 mV)
 
 The switches sit on bias nodes and in the post-amplifier's tails, so the channel's figures in
 normal operation were compared with the sign-off before standby (commit 484b7e9, 2026-12-21
@@ -375,30 +375,29 @@ Inside the channel the calibration logic ``fait_cal`` drives the analog blocks t
 Characteristics
 ---------------
 
-Every row of the sign-off is listed below with its worst figure, the corner where it falls,
-and the range over the runs, from the reports of the clean-clone ``.ci/run`` of commit cb2a452
-(2026-12-21 20:35 to 20:55 UTC), which ended in SIGNOFF PASS for all six configurations. The
-channel's rows ran at tt (1.2 V, 27 C), ss_hot (1.08 V, 70 C), ss_cold (1.08 V, 0 C) and
-ff_cold (1.32 V, 0 C), with ten mismatch seeds a corner for the trip point. In the Source
-column, the extracted channel means all five blocks as extracted netlists (capacitance only,
-parallel fingers merged), with only the runs between blocks estimated and the logic's buffers
-as the PDK's cell netlists. signoff's own report words the rows of a configuration of kind
-models as met "on the schematic" whatever it simulates; the netlists that it read are the
-merged extractions, which its report lists among its inputs. The logic's rows stand at one
-corner because they carry their own: the flow times its slow and fast corners, and the logic
-testbench runs against the model's card. The matched-net rows stand at one corner because
-extracted capacitance does not depend on it.
+Every row of the sign-off is listed below with its worst figure, the corner where it falls, and the
+range over the runs, from the reports of the sign-off of commit b5cb6d1 (``make signoff``,
+2026-12-22 06:36 to 06:58 UTC), which ended in SIGNOFF PASS for all six configurations. The
+channel's rows ran at tt (1.2 V, 27 C), ss_hot (1.08 V, 70 C), ss_cold (1.08 V, 0 C) and ff_cold
+(1.32 V, 0 C), with ten mismatch seeds a corner for the trip point. In the Source column, the
+extracted channel means all five blocks as extracted netlists (capacitance only, parallel fingers
+merged), with only the runs between blocks estimated and the logic's buffers as the PDK's cell
+netlists. signoff's own report words the rows of a configuration of kind models as met "on the
+schematic" whatever it simulates; the netlists that it read are the merged extractions, which its
+report lists among its inputs. The logic's rows stand at one corner because they carry their own:
+the flow times its slow and fast corners, and the logic testbench runs against the model's card. The
+matched-net rows stand at one corner because extracted capacitance does not depend on it.
 
 .. include:: characteristics.rst
 
-At the eight crossings of the ranges (``doc/crossings.rst``, ``make crossings`` at commit
-cb3f7a2 on the channel with all five blocks extracted and merged, 2026-12-21 18:40 to
-19:00 UTC) every row was met: the trip point after calibration stayed within 0.42 uA, and all
-32 count runs counted 20 and 0. That run came before standby and the seven windows and was not
+At the eight crossings of the ranges (``doc/crossings.rst``, ``make crossings`` at commit cb3f7a2 on
+the channel with all five blocks extracted and merged, 2026-12-21 18:40 to 19:00 UTC) every row was
+met: the trip point after calibration stayed within 0.42 uA, and all 32 count runs counted 20 and 0.
+That run came before standby, the seven windows and the present reference steering, and was not
 repeated. Of the crossings, the hot low-supply one (ff with low-end passives at 70 C and 1.08 V)
-stands as rows of the sign-off, where the DAC step reaches 0.42 uA and the first
-post-amplifier stage's common-mode gain is 0.128, and the hot fast one (ff with low-end passives
-at 70 C and 1.32 V) holds the standby current.
+stands as rows of the sign-off, where the DAC step reaches 0.42 uA and the first post-amplifier
+stage's common-mode gain is 0.128, and the hot fast one (ff with low-end passives at 70 C and 1.32
+V) holds the standby current.
 
 .. image:: zt.png
 
@@ -442,7 +441,7 @@ writes any GDS when one is off by more than the tolerance it states. Every drawn
 configuration of its own (``signoff/NAME.toml``) with DRC, LVS and one row on that block alone
 that its wiring can move.
 
-.. list-table:: Drawn blocks (``make layout`` and ``signoff run signoff/NAME.toml``, the clean-clone sign-off of commit cb2a452, 2026-12-21 20:35 to 20:55 UTC)
+.. list-table:: Drawn blocks (``make layout`` and ``signoff run signoff/NAME.toml``, the sign-off of commit b5cb6d1, 2026-12-22 06:36 to 06:58 UTC)
    :header-rows: 1
 
    * - Block
@@ -450,7 +449,7 @@ that its wiring can move.
      - Matched groups checked by the script (tolerance, offset printed)
      - Own row (worst of the four corners)
    * - TIA
-     - 22,441
+     - 22,031
      - replica npn units against the main ones (0.001 um, 0.0000)
      - loop phase margin with the detector, pad and post-amplifier load, 66.7 deg at ff_cold (at least 50)
    * - Post-amplifier
@@ -460,7 +459,7 @@ that its wiring can move.
    * - Bias
      - 3,085
      - the eight ``xn2`` units against ``xn1`` (0.005 um, 0.0000)
-     - settling from 1 and 100 us supply ramps, 0.066 us at ss_hot (at most 1)
+     - settling from 1 and 100 us supply ramps, 0.065 us at ss_hot (at most 1)
    * - Trim DAC
      - 2,030
      - each bit against the array's centre (0.005 um, 0.0000), the half-unit cell (one row
@@ -472,7 +471,7 @@ that its wiring can move.
        0.0000)
      - rising delay at 1.08 and 1.32 V, 1.56 ns at ss_cold and 1.08 V (at most 2)
    * - Channel
-     - 31,104 (sum of the five blocks)
+     - 30,694 (sum of the five blocks)
      -
      -
 
@@ -500,17 +499,17 @@ node ``vbt`` is strapped to the gate rows of both tails. The second tail lies ab
 pair, and the four rppd loads sit side by side at the top, behind a substrate strip. The tail drains face the pairs, so ``t1`` reaches both
 rows of the cross-quad with one 14 um strap and ``t2`` reaches the second pair with a 9 um one.
 
-The first-stage outputs ``s1p`` and ``s1n`` swap their two tracks between the rows, so each
-runs once beside the gate line of its own pair half and once beside ``t1``. Their straps leave
-the cross-quad with the ``t1`` strap between them, and the nearer load goes to the farther strap,
-which evens out the lengths of the two nets. The ``inp`` gate lines span the whole row, as the
-``inn`` plate between the rows does, so that each output's outer track runs beside the same
-length of its own half's gate. The cell is about 50 by 50 um (2,479 um2) with the standby
-footers, of which the two tails take 38%. Its own configuration (``signoff run
-signoff/postamp.toml``, the clean-clone sign-off of commit cb2a452, 2026-12-21 20:35 to 20:55 UTC) passed DRC and LVS, caught the planted
-missing via by LVS, and gave a differential gain at 1 MHz of 13.5 to 16.3 dB over the four
-corners, lowest at ss_hot (at least 12 dB is required). The extraction holds 336 fF of wiring
-capacitance, most of it on ``vss``, the footers' source plates and the tails' gate rows.
+The first-stage outputs ``s1p`` and ``s1n`` swap their two tracks between the rows, so each runs
+once beside the gate line of its own pair half and once beside ``t1``. Their straps leave the
+cross-quad with the ``t1`` strap between them, and the nearer load goes to the farther strap, which
+evens out the lengths of the two nets. The ``inp`` gate lines span the whole row, as the ``inn``
+plate between the rows does, so that each output's outer track runs beside the same length of its
+own half's gate. The cell is about 50 by 50 um (2,479 um2) with the standby footers, of which the
+two tails take 38%. Its own configuration (``signoff run signoff/postamp.toml``, the sign-off of
+commit b5cb6d1, 2026-12-22 06:36 to 06:58 UTC) passed DRC and LVS, caught the planted missing via by
+LVS, and gave a differential gain at 1 MHz of 13.5 to 16.3 dB over the four corners, lowest at
+ss_hot (at least 12 dB is required). The extraction holds 336 fF of wiring capacitance, most of it
+on ``vss``, the footers' source plates and the tails' gate rows.
 
 The bias pair is a 3 by 3 array of 25u/1u units of five fingers, with ``xn1`` at the centre and
 the eight ``xn2`` units around it, and each row ends in a one-finger dummy with every terminal on
@@ -535,11 +534,11 @@ themselves did (0.245 nA in ``xnk``, 288 nA in ``xps``, settling 0 us). The deck
 other four schematics, so the same file runs in the channel's configuration and in
 ``signoff/bias.toml``, where only the bias is extracted.
 
-Its own configuration (``signoff run signoff/bias.toml``, the clean-clone sign-off of commit cb2a452, 2026-12-21 20:35 to 20:55 UTC) passed DRC and LVS and
-ran the start-up testbench on the extracted cell at the four corners, with supply ramps of 1 us
-and 100 us. The bias settled within 2% of its final current at most 0.066 us
-after the supply reached 90% (at most 1 us is required). Where it had settled before the supply
-reached 90%, the testbench gives 0.
+Its own configuration (``signoff run signoff/bias.toml``, the sign-off of commit b5cb6d1, 2026-12-22
+06:36 to 06:58 UTC) passed DRC and LVS and ran the start-up testbench on the extracted cell at the
+four corners, with supply ramps of 1 us and 100 us. The bias settled within 2% of its final current
+at most 0.065 us after the supply reached 90% (at most 1 us is required). Where it had settled
+before the supply reached 90%, the testbench gives 0.
 
 .. list-table:: Bias settling after the supply reaches 90%, extracted cell (same run)
    :header-rows: 1
@@ -551,10 +550,10 @@ reached 90%, the testbench gives 0.
      - 0
      - 0
    * - ss_hot
-     - 0.066
+     - 0.065
      - 0
    * - ss_cold
-     - 0.063
+     - 0.062
      - 0
    * - ff_cold
      - 0
@@ -578,7 +577,7 @@ emitter count, so the PDK's self-heating is on in every one of them, as it is in
 The ``matched`` testbench (``scripts/matched_caps.tcl``) sums the extracted capacitance of each
 matched net, and project rows hold the second net of each pair within 5% of the first.
 
-.. list-table:: Extracted capacitance of the matched nets (``matched`` bench, the clean-clone sign-off of commit cb2a452, 2026-12-21 20:35 to 20:55 UTC)
+.. list-table:: Extracted capacitance of the matched nets (``matched`` bench, the sign-off of commit b5cb6d1, 2026-12-22 06:36 to 06:58 UTC)
    :header-rows: 1
 
    * - Pair
@@ -588,7 +587,7 @@ matched net, and project rows hold the second net of each pair within 5% of the 
    * - ``out``, ``rout`` (TIA)
      - 53.9
      - 54.0
-     - 1.0008
+     - 1.0007
    * - ``base``, ``rbase`` (TIA)
      - 38.1
      - 38.1
@@ -734,12 +733,12 @@ gate pads, because separate pads that close break M1.b. The inverter sits at the
 ``inp`` and ``inn`` enter on metal4 at the bottom edge, ``vbn`` on metal3 at the left edge, and
 ``out`` leaves on metal3 at the right edge. The block is about 1,068 um2.
 
-Drawn, the discriminator is slower than its schematic, because each of ``left`` and ``right``
-now carries about 24 fF of wiring, half of it to ``vdd``. Its own configuration
-(``signoff run signoff/discriminator.toml``, the clean-clone sign-off of commit cb2a452, 2026-12-21 20:35 to 20:55 UTC) passed DRC and LVS and met its delay
-row at every corner and both supply ends.
+Drawn, the discriminator is slower than its schematic, because each of ``left`` and ``right`` now
+carries about 24 fF of wiring, half of it to ``vdd``. Its own configuration (``signoff run
+signoff/discriminator.toml``, the sign-off of commit b5cb6d1, 2026-12-22 06:36 to 06:58 UTC) passed
+DRC and LVS and met its delay row at every corner and both supply ends.
 
-.. list-table:: Discriminator rising delay for a 0.6 V differential step through 1.2 kOhm (extracted with the standby switch, the clean-clone sign-off of commit cb2a452, 2026-12-21 20:35 to 20:55 UTC; schematic, commit 8b27de4 without the wire estimates and the switch)
+.. list-table:: Discriminator rising delay for a 0.6 V differential step through 1.2 kOhm (extracted with the standby switch, the sign-off of commit b5cb6d1, 2026-12-22 06:36 to 06:58 UTC; schematic, commit 8b27de4 without the wire estimates and the switch)
    :header-rows: 1
 
    * - Corner
@@ -800,7 +799,8 @@ The threshold is trimmed at one temperature and then moves with it, because the 
 calibrates the extracted channel at tt and 27 C with the logic acting, holds the code it found,
 and takes the rising trip point on the 10 uA/us ramp again at 27, 37 and 70 C, each with the
 detector's dark current for its temperature (0.24, 0.34 and 1 uA). The run at commit 5b0dd20
-(2026-12-21 20:16 to 20:20 UTC, ``build/drift``) ended on code 20 and gave:
+(2026-12-21 20:16 to 20:20 UTC, ``build/drift``), before the present reference steering and
+not repeated since, ended on code 20 and gave:
 
 .. list-table:: Trip point with the code of a 27 C calibration held
    :header-rows: 1
@@ -874,7 +874,7 @@ nu = f_rms exp(-u^2 / 2 sigma^2), with sigma and f_rms from the model's ``.noise
 discriminator input from 1 kHz to 1 GHz and u the calibrated firing level. This is an estimate,
 because ngspice's devices are silent in transient.
 
-.. list-table:: Model fit (the ``model`` testbench in the clean-clone ``.ci/run`` of commit cb2a452, 2026-12-21 20:35 to 20:55 UTC; all five blocks extracted)
+.. list-table:: Model fit (the ``model`` testbench in the sign-off of commit b5cb6d1, 2026-12-22 06:36 to 06:58 UTC; all five blocks extracted)
    :header-rows: 1
 
    * - Figure
@@ -896,17 +896,17 @@ because ngspice's devices are silent in transient.
      - 15.1, 829
      - 13.5, 786
      - 14.2, 799
-     - 16.3, 907
+     - 16.3, 895
    * - Bandwidth, model and channel (MHz)
      - 337, 355
      - 278, 285
      - 280, 282
-     - 404, 435
+     - 403, 435
    * - Model bandwidth against the channel's (%)
      - -5.2
      - -2.4
      - -0.7
-     - -7.1
+     - -7.4
    * - DC trip point at mid-scale code, model and channel (uA)
      - 9.578, 9.563
      - 8.942, 8.951
@@ -951,23 +951,23 @@ because ngspice's devices are silent in transient.
      - 110, 573
      - 107, 532
      - 97, 535
-     - 112, 604
+     - 111, 603
    * - Firing level over the noise sigma
      - 90
      - 92
      - 102
-     - 89
+     - 90
    * - False counts, log10 of the rate in 1/s (estimate)
      - -1759
      - -1830
      - -2249
-     - -1719
+     - -1731
 
 The noise form (white plus f^2) is fitted from 5 to 300 MHz, so it leaves out the replica
 filter's bump and the flicker noise below a few MHz. Over the specification's band that costs
 1.7 to 2.6% of the rms. Most of the noise at the discriminator lies above 200 MHz, where the
 f^2 term dominates, so sigma there is 2.4 to 2.9 times the input noise over the specification's
-band. The firing level is still 89 sigma or more at every corner, so false counts from the
+band. The firing level is still 89.5 sigma or more at every corner, so false counts from the
 channel's own noise are not a concern.
 
 The long records run on the tt card of a ``signoff sim signoff/fait.toml model --corner tt``
@@ -1124,14 +1124,14 @@ code stays 10000. The reset test in Icarus starts with ``rst_n`` and ``standby``
 once half way through a calibration, and checks on every falling clock edge in standby that the
 logic is held at its start.
 
-Every case passed in the ``logic`` testbench of the clean-clone sign-off of commit cb2a452 (2026-12-21 20:35 to 20:55 UTC), with no failed check and no
-unknown output. The flow in the same run (208 cells, ``standby`` constrained with ``rst_n`` as
-an asynchronous input) gave a setup slack of 3.41 ns (slow) and 3.77 ns (fast), a hold slack of
-0.344 ns (slow) and 0.112 ns (fast), and no violation. Its KLayout DRC runs on one thread, with
-the deck's ``--density_thr`` held to one as well. The flow also gives the logic's leakage from
-the kit's Liberty for the standby figure: 47 nA at the typical Liberty (1.2 V, 25 C) and 201 nA
-at the hottest (slow, 1.35 V, 125 C), an estimate that no transient of the channel can see,
-because d_cosim draws no supply current.
+Every case passed in the ``logic`` testbench of the sign-off of commit b5cb6d1 (2026-12-22 06:36 to
+06:58 UTC), with no failed check and no unknown output. The flow in the same run (208 cells,
+``standby`` constrained with ``rst_n`` as an asynchronous input) gave a setup slack of 3.41 ns
+(slow) and 3.77 ns (fast), a hold slack of 0.344 ns (slow) and 0.112 ns (fast), and no violation.
+Its KLayout DRC runs on one thread, with the deck's ``--density_thr`` held to one as well. The flow
+also gives the logic's leakage from the kit's Liberty for the standby figure: 47 nA at the typical
+Liberty (1.2 V, 25 C) and 201 nA at the hottest (slow, 1.35 V, 125 C), an estimate that no transient
+of the channel can see, because d_cosim draws no supply current.
 
 A planted slip in the RTL (``tests/faults/cal_last_trial_skipped.patch``, the search ending one
 bit early) must make the logic testbench fail. In the same run it gave 105 failed checks.
@@ -1201,12 +1201,13 @@ of 1000 calibrations off at 3 Mcps and 200 of 1000 at 10 Mcps, and a run of the 
 of either search raised ``cal_fail``, because a healthy offset leaves the search well inside the
 code range.
 
-The transistor-level channel was calibrated the same way at ss_hot, with the detector's 1 uA of
-dark current as a seeded Poisson train of single-photon pulses at 4.76 Mcps and no DC part. The
-train stops when ``ready`` rises, so that the trimmed ramp meets the threshold and not a pulse
-(``dark_pulses`` bench, ``scripts/dark_pulses.tcl``, row ``trip_trimmed_dark_pulses``). In the clean-clone sign-off of commit cb2a452, 2026-12-21 20:35 to 20:55 UTC,
-the three trains put 30, 26 and 28 pulses ahead of ``ready``, each calibration ended on code 22,
-and the trimmed trip points were 9.974, 9.974 and 9.976 uA, within 0.03 uA of 10 uA.
+The transistor-level channel was calibrated the same way at ss_hot, with the detector's 1 uA of dark
+current as a seeded Poisson train of single-photon pulses at 4.76 Mcps and no DC part. The train
+stops when ``ready`` rises, so that the trimmed ramp meets the threshold and not a pulse
+(``dark_pulses`` bench, ``scripts/dark_pulses.tcl``, row ``trip_trimmed_dark_pulses``). In the
+sign-off of commit b5cb6d1, 2026-12-22 06:36 to 06:58 UTC, the three trains put 30, 26 and 28 pulses
+ahead of ``ready``, each calibration ended on code 22, and the trimmed trip points were 9.972, 9.971
+and 9.972 uA, within 0.03 uA of 10 uA.
 
 Changes from the capsule front-end
 ----------------------------------

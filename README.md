@@ -49,9 +49,9 @@ what changed and why.
 
 ## Results
 
-Figures from the sign-off in `.ci/run` on a clean clone of commit cb2a452, 2026-12-21 20:35 to
-20:55 UTC (`make check`, 20.1 minutes on 8 cores, reports in `build/signoff/*/report.json`),
-which ended in SIGNOFF PASS for the channel and for each of the five drawn blocks. Every analog
+Figures from the sign-off of commit b5cb6d1, 2026-12-22 06:36 to 06:58 UTC (`make signoff` in
+its working tree, 22.3 minutes on 8 cores, reports in `build/signoff/*/report.json`), which
+ended in SIGNOFF PASS for the channel and for each of the five drawn blocks. Every analog
 block is drawn, so every channel row ran on the five extracted netlists (capacitance only, the
 parallel fingers of each device merged again by `make extracted`), with only the runs between
 blocks estimated and the logic's buffers as the PDK's cell netlists. signoff's report words the
@@ -67,16 +67,18 @@ seeds where the row has them. The datasheet lists every row of that run.
 | TIA phase margin | at least 50 deg | 67.3 deg | ff_cold | 67.3 to 75.7 | extracted channel |
 | Replica TIA phase margin | at least 50 deg | 82.3 deg | ff_cold | 82.3 to 86.1 | extracted channel |
 | Input-referred noise, 1 kHz to 200 MHz | at most 120 nA rms (stretch 80) | 45.6 nA rms | ss_hot | 37.8 to 45.6 | extracted channel, .noise |
-| Trip point after calibration, less 10 uA, with a dark pulse in every trial | within 1 uA | -0.31 uA | ss_hot, seed 9 | -0.31 to +0.13 | extracted channel, logic acting |
-| Trip point after calibration under the detector's dark current as single-photon pulses (4.76 Mcps, three seeded trains), less 10 uA | within 1 uA | -0.026 uA | ss_hot, train 1 | -0.026 to -0.025 | extracted channel, logic acting |
-| Trip point before calibration, less 10 uA | reported (stretch row within 1 uA, missed) | +2.83 uA | ff_cold, seed 2 | -1.98 to +2.83 | extracted channel |
+| Trip point after calibration, less 10 uA, with a dark pulse in every trial and 0.3 pF on `iref` | within 1 uA | +0.21 uA | ss_hot, seed 1 | -0.10 to +0.21 | extracted channel, logic acting |
+| Trip point after calibration under the detector's dark current as single-photon pulses (4.76 Mcps, three seeded trains), less 10 uA | within 1 uA | -0.029 uA | ss_hot, train 2 | -0.029 to -0.028 | extracted channel, logic acting |
+| Trip point before calibration, less 10 uA | reported (stretch row within 1 uA, missed) | +2.60 uA | ff_cold, seed 8 | -1.78 to +2.60 | extracted channel |
 | Counts of twenty 20 uA pulses | exactly 20 | 20 | every corner | 20 | extracted channel, logic acting |
 | Counts of ten 5 uA pulses | none | 0 | every corner | 0 | extracted channel, logic acting |
 | Miscounts (function), at tt and at every corner | none | 0 | every corner | 0 | extracted channel, logic acting |
-| Power at tt | at most 9 mW | 2.92 mW | tt | | extracted channel |
+| Power at tt | at most 9 mW | 2.90 mW | tt | | extracted channel |
 | Bias settling after the supply reaches 90% (1 and 100 us ramps) | at most 5 us | 0.05 us | ss_hot, 1 us ramp | 0 to 0.05 | extracted channel |
 | Supply current in standby, tt (project row) | at most 1 uA | 0.049 uA | tt | | extracted channel, transient |
 | Supply current in standby, every corner and ff at 70 C and 1.32 V (project rows) | at most 5 uA | 0.92 uA | ff, 70 C, 1.32 V | 0.008 to 0.069 at the corners | extracted channel, transient |
+| TIA output's overshoot when the reference turns on through 0.3 pF on `iref` (project row) | at most 2% | 0.40% | ff_cold | 0.10 to 0.40 | extracted channel |
+| TIA output's step at the logic's sample against its settled step (project row) | within 1% | +0.24% | ff_cold | +0.10 to +0.24 | extracted channel |
 | Counts after a standby during counting and the wake's calibration (project row) | 20 and 0 | 20 and 0 | every corner | | extracted channel, logic acting |
 | Rising edges on `count` from standby rising to the wake's `ready` (project row) | none | 0 | every corner | | extracted channel, logic acting |
 | From `standby` falling to `ready`, less the cold start's time (project row) | at most 1 us | -0.008 us | tt | -0.008 at every corner | extracted channel, logic acting |
@@ -92,25 +94,26 @@ LVS matched and one row on that block alone, simulated on Magic's extraction as 
 
 | Block | Configuration | Area (um2) | Own row, worst of the four corners |
 |---|---|---|---|
-| TIA cell | `signoff/tia.toml` | 22,441 | loop phase margin with the detector, pad and post-amplifier load, 66.7 deg (at least 50) |
+| TIA cell | `signoff/tia.toml` | 22,031 | loop phase margin with the detector, pad and post-amplifier load, 66.7 deg (at least 50) |
 | Post-amplifier | `signoff/postamp.toml` | 2,479 | differential gain at 1 MHz, 13.5 dB (at least 12) |
-| Bias | `signoff/bias.toml` | 3,085 | settling from 1 and 100 us supply ramps, 0.066 us (at most 1) |
+| Bias | `signoff/bias.toml` | 3,085 | settling from 1 and 100 us supply ramps, 0.065 us (at most 1) |
 | Trim DAC | `signoff/trim_dac.toml` | 2,030 | post-amplifier output settled after the MSB code step, 2.53 ns (at most 160) |
 | Discriminator | `signoff/discriminator.toml` | 1,068 | rising delay at 1.08 and 1.32 V, 1.56 ns (at most 2) |
-| Channel | | 31,104 (the five blocks) | |
+| Channel | | 30,694 (the five blocks) | |
 
 Every layout script stops before it writes its GDS when a matched group's centroid is off by
 more than the tolerance it states; all of them printed 0.0000 um in the run, except the DAC's
 half-unit cell, which sits one row pitch (4.34 um) from the centre by design. `make layout`
-wrote 8 EXTBlock shapes into the TIA, 4 into the post-amplifier and 1 into the bias, one over
+wrote 7 EXTBlock shapes into the TIA, 4 into the post-amplifier and 1 into the bias, one over
 each rppd of their schematics.
 
 The planted faults were all caught in the same run: the discriminator's cross-coupled loads
 copied from its diodes, in the schematic and the drawn block (row `discriminator_hysteresis`,
 0.57 mV), eight of the trim DAC's sixteen MSB units cut, in the schematic and the drawn array
 (row `dac_msb_step_hot_low_supply`, -2.89 uA), the calibration search ending one bit early
-(row `logic_bench`, 105 failed checks), the TIA's `goff` divider without its standby switch, in
-the schematic and the drawn block (row `standby_current`, 10.8 uA), a via left out of the
+(row `logic_bench`, 105 failed checks), the TIA's `vbl` pull-up left out of the schematic and
+the drawn block (row `standby_current`, 4.56 uA), the npn diode of the steering's dummy left
+out of both (row `reference_overshoot`, 1688% at ff_cold), a via left out of the
 post-amplifier's layout (LVS), and a DAC unit source wired to the wrong bit's tail (LVS: bit 3
 with 7 units, bit 4 with 17).
 
@@ -125,13 +128,13 @@ capacitances of the matched nets (`rout` and `out`, `rbase` and `base`, `s1n` an
 DAC's `ion` and `iop`, the discriminator's `right` and `left` and `inn` and `inp`) within 2.7%
 of each other (5% allowed); the feedback resistor's 4kT/Rf at 10 to 13% of the input noise at
 1 MHz, and a lone rppd within 0.1% of 4kT/R; bias settled within 0.05 us, well inside the
-logic's 2.56 us start wait, and the replica reference within 0.03 mV of its settled value at
+logic's 2.56 us start wait, and the replica reference within 0.06 mV of its settled value at
 the first calibration trial; 20 and 0 counts at the hot low-supply crossing; start-up device at
 0.4 nA or less once the bias is up; discriminator output levels within 0.1 V of the rails from
 1.08 to 1.32 V, hysteresis 89 to 106 mV and a rising delay of 1.40 ns at most; the model's
-DC trip point within 0.015 uA of the channel's, its bandwidth 0.7 to 7.1% below the channel's
+DC trip point within 0.015 uA of the channel's, its bandwidth 0.7 to 7.4% below the channel's
 and its input noise 1.7 to 2.6% below the block runs' (at most 0.2 uA, 10% and 10%); and after a
-wake the bias settled within 0.24 us of standby falling and the replica reference within 0.03 mV
+wake the bias settled within 0.24 us of standby falling and the replica reference within 0.06 mV
 of its settled value at the wake's first trial. The logic's leakage, an estimate from the
 kit's Liberty that the transient cannot see, is 47 nA at the typical Liberty and 201 nA at the
 hottest (slow, 1.35 V, 125 C), so the standby current with the logic stays under 0.1 uA at tt
@@ -172,10 +175,11 @@ second.
 The block testbenches were run once at eight crossings of the supply, temperature and process
 ranges on the channel with all five blocks extracted and merged (`make crossings` at commit
 cb3f7a2, 2026-12-21 18:40 to 19:00 UTC; [doc/crossings.rst](doc/crossings.rst)), and met every
-row there; that was before standby and the seven windows, and the crossings were not run again
-since. The calibration record above runs on the logic testbench's fixed tt card, and the s-curve
+row there; that was before standby, the seven windows and the present reference steering, and
+the crossings were not run again since. The calibration record above runs on the logic testbench's fixed tt card, and the s-curve
 and pile-up records ran at commit 897d501 on a model fitted to the channel of that revision;
-neither was run again on the five extracted blocks. Rows still open would stand
+neither was run again on the five extracted blocks. The drift record above ran before the
+present reference steering and was not run again; its code is held with the reference parked. Rows still open would stand
 in [signoff/pending](signoff/pending), which CI prints; it is empty, as every block of the
 specification is built and every row met. The untrimmed trip-point row is a stretch row,
 printed as missed and gating nothing.

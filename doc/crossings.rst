@@ -49,13 +49,16 @@ fs_hot                 87.8      331    74.5   44.0   0.27    -0.06, -0.21   0.3
 Every row of the channel's configuration was met at every crossing. Counts are large and small
 pulses counted at the nominal sample, and each of the 32 count runs (nominal, the two mismatch
 samples and the hot low-supply move of each crossing) counted 20 and 0 with no extra count. The
-replica phase margin was 82 deg or more, the step across the DAC's MSB 0.48 uA at most
-(0.49 uA with mismatch), the discriminator's hysteresis 89 to 106 mV and its rising
-delay 1.39 ns at most, the bias settled within 0.41 us of the supply reaching 90%, the start-up
-device carried 5.3 nA at most, and ``ref`` was within 0.03 mV of its settled value at the first
-calibration trial. The trip point before calibration ranged from -0.9 uA to +5.5 uA
-(ss_fastpass_hot_lv), inside the DAC's range (code 0 trips at 12.1 uA or more and code 31 with
-the half-unit cell moved at 5.7 uA or less at every crossing).
+replica phase margin was 82 deg or more, the step across the DAC's MSB 0.48 uA at most (0.49 uA with
+mismatch), the discriminator's hysteresis 89 to 106 mV and its rising delay 1.39 ns at most, the
+bias settled within 0.41 us of the supply reaching 90%, the start-up device carried 5.3 nA at most,
+and ``ref`` was within 0.03 mV of its settled value at the first calibration trial. The trip point
+before calibration ranged from -0.9 uA to +5.5 uA (ss_fastpass_hot_lv), inside the DAC's range. The
+``dac`` testbench's range is where the post-amplifier's output crosses zero, at 12.1 uA or more at
+code 0 and at 5.7 uA or less at code 31 with the half-unit cell moved, at every crossing. The
+channel fires half the discriminator's hysteresis higher, 1.6 to 2.2 uA at the input at the four
+corners (``model`` testbench of the sign-off of commit b5cb6d1), so by that rule code 31 with the
+half-unit cell moved fires near 8 uA at the crossing where it crosses zero at 5.7 uA.
 
 An earlier full run on Magic's netlists, with every finger its own device (commit 80ec95d,
 2026-12-21 16:13 to 17:07 UTC, 54 minutes), also met every row, with trip errors within

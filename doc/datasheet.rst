@@ -96,8 +96,20 @@ trial. A search that ends at 00000 tries 00000 again, and fails if that fires an
 discriminator stuck high, or an offset past that end of the range). A search that ends at 11111
 tries 11111 again with the half-unit cell already moved, and fails unless that fires and is
 confirmed (an open reference, or an offset past the other end). If it fires, the threshold is
-within half a step of 10 uA and the channel is released. A healthy channel ends well inside the
-range, because code 11111 trips near 4 uA and code 00000 above 12 uA.
+within half a step of 10 uA and the channel is released.
+
+The ``dac`` testbench gives the code range as the input currents at which the post-amplifier's
+output crosses zero. At the four corners that is 11.9 to 15.4 uA at code 00000 and 3.0 to 5.0 uA at
+code 11111 with the half-unit cell moved (sign-off of commit b5cb6d1). The channel fires, and the
+calibration reads its trials, half the discriminator's hysteresis above the zero crossing, which is
+1.6 to 2.2 uA at the input (``model`` testbench, same run). Nominally, code 00000 therefore fires at
+13.5 uA or more and code 11111 with the half-unit cell moved at 6.7 uA or less, which leaves at
+least 3.3 uA on either side of 10 uA for the channel's offsets at these corners, and the 40
+calibrations of the trip testbench (ten mismatch seeds a corner) all released the channel with its
+trip point within 0.21 uA of 10 uA. The margin is smaller at the hot crossings of the ranges, where
+code 11111 with the half-unit cell moved crossed zero at up to 5.7 uA (``doc/crossings.rst``, two
+mismatch samples each), so by the same rule it fires near 8 uA there and leaves about 2 uA against
+a high offset.
 
 After the last trial the reference stays off for 8 more cycles with ``dark`` high, which covers
 the discriminator's release and the small kick that the reference's turn-off gives it. Then
@@ -307,7 +319,8 @@ Ports
      - Detector, through its pad
    * - ``iref``
      - input
-     - 10 uA reference current, sourced into the pin, used during calibration only
+     - 10 uA reference current, sourced into the pin through a pad of up to 0.3 pF, used during
+       calibration only
    * - ``clk``
      - input
      - 50 MHz calibration clock

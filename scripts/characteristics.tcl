@@ -13,6 +13,8 @@ proc fail {message} {
 # extraction of that block as it is
 set sources {
     rppd_noise                    "lone rppd, PDK model"
+    dac_reaches_above             "extracted channel, post-amplifier zero crossing"
+    dac_reaches_below             "extracted channel, post-amplifier zero crossing"
     discriminator_low             "merged extracted discriminator, bench bias"
     discriminator_high            "merged extracted discriminator, bench bias"
     discriminator_hysteresis      "merged extracted discriminator, bench bias"

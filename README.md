@@ -38,7 +38,7 @@ what changed and why.
 |---|---|---|
 | `vdd`, `vss` | supply | 1.08 to 1.32 V |
 | `in` | input | Detector, through its pad |
-| `iref` | input | 10 uA reference current, used during calibration only |
+| `iref` | input | 10 uA reference current, through a pad of up to 0.3 pF, used during calibration only |
 | `clk` | input | 50 MHz calibration clock |
 | `rst_n` | input | Power-on reset, low until the supply is up |
 | `standby` | input | High to turn every analog current off; the calibration runs again when it falls. The system stops `clk` and the reference while it is high |
@@ -117,32 +117,31 @@ out of both (row `reference_overshoot`, 1688% at ff_cold), a via left out of the
 post-amplifier's layout (LVS), and a DAC unit source wired to the wrong bit's tail (LVS: bit 3
 with 7 units, bit 4 with 17).
 
-The project adds rows of its own, all met in the same run: `count` held low from the reset
-release until `ready` (no edge at any corner); trim DAC step 0.29 to 0.35 uA (at most 0.6), and
-0.42 uA at ff_cold moved to 70 C and 1.08 V, the crossing where it is largest; code 0 trips at
-11.90 uA or more and code 31 at 4.99 uA or less; first post-amplifier tail at 0.22 V or more
-above its standby footer at the trip point, and the first stage's common-mode gain 0.12 to 0.13
-(at most 0.2, which it
+The project adds rows of its own, all met in the same run: `count` held low from the reset release
+until `ready` (no edge at any corner); trim DAC step 0.29 to 0.35 uA (at most 0.6), and 0.42 uA at
+ff_cold moved to 70 C and 1.08 V, the crossing where it is largest; the post-amplifier's output
+crossing zero at 11.90 uA or more at code 0 and at 4.99 uA or less at code 31 with the half-unit
+cell moved, where the channel fires half the discriminator's hysteresis higher (1.6 to 2.2 uA at the
+input, from the model testbench); first post-amplifier tail at 0.22 V or more above its standby
+footer at the trip point, and the first stage's common-mode gain 0.12 to 0.13 (at most 0.2, which it
 passes only with its tail in saturation), also at the hot low-supply crossing; the extracted
-capacitances of the matched nets (`rout` and `out`, `rbase` and `base`, `s1n` and `s1p`, the
-DAC's `ion` and `iop`, the discriminator's `right` and `left` and `inn` and `inp`) within 2.7%
-of each other (5% allowed); the feedback resistor's 4kT/Rf at 10 to 13% of the input noise at
-1 MHz, and a lone rppd within 0.1% of 4kT/R; bias settled within 0.05 us, well inside the
-logic's 2.56 us start wait, and the replica reference within 0.06 mV of its settled value at
-the first calibration trial; 20 and 0 counts at the hot low-supply crossing; start-up device at
-0.4 nA or less once the bias is up; discriminator output levels within 0.1 V of the rails from
-1.08 to 1.32 V, hysteresis 89 to 106 mV and a rising delay of 1.40 ns at most; the model's
-DC trip point within 0.015 uA of the channel's, its bandwidth 0.7 to 7.4% below the channel's
-and its input noise 1.7 to 2.6% below the block runs' (at most 0.2 uA, 10% and 10%); and after a
-wake the bias settled within 0.24 us of standby falling and the replica reference within 0.06 mV
-of its settled value at the wake's first trial. The logic's leakage, an estimate from the
-kit's Liberty that the transient cannot see, is 47 nA at the typical Liberty and 201 nA at the
-hottest (slow, 1.35 V, 125 C), so the standby current with the logic stays under 0.1 uA at tt
-and about 1.1 uA at the hot fast crossing. The figures hold with `clk` stopped in standby; a
-running 50 MHz clock would draw about 115 uA in the logic (the flow's `report_power` estimate).
-The plots
-in `doc/zt.png`, `doc/noise.png` and `doc/counts.png` are drawn by `make plots` from the
-waveforms of the same run.
+capacitances of the matched nets (`rout` and `out`, `rbase` and `base`, `s1n` and `s1p`, the DAC's
+`ion` and `iop`, the discriminator's `right` and `left` and `inn` and `inp`) within 2.7% of each
+other (5% allowed); the feedback resistor's 4kT/Rf at 10 to 13% of the input noise at 1 MHz, and a
+lone rppd within 0.1% of 4kT/R; bias settled within 0.05 us, well inside the logic's 2.56 us start
+wait, and the replica reference within 0.06 mV of its settled value at the first calibration trial;
+20 and 0 counts at the hot low-supply crossing; start-up device at 0.4 nA or less once the bias is
+up; discriminator output levels within 0.1 V of the rails from 1.08 to 1.32 V, hysteresis 89 to 106
+mV and a rising delay of 1.40 ns at most; the model's DC trip point within 0.015 uA of the
+channel's, its bandwidth 0.7 to 7.4% below the channel's and its input noise 1.7 to 2.6% below the
+block runs' (at most 0.2 uA, 10% and 10%); and after a wake the bias settled within 0.24 us of
+standby falling and the replica reference within 0.06 mV of its settled value at the wake's first
+trial. The logic's leakage, an estimate from the kit's Liberty that the transient cannot see, is 47
+nA at the typical Liberty and 201 nA at the hottest (slow, 1.35 V, 125 C), so the standby current
+with the logic stays under 0.1 uA at tt and about 1.1 uA at the hot fast crossing. The figures hold
+with `clk` stopped in standby; a running 50 MHz clock would draw about 115 uA in the logic (the
+flow's `report_power` estimate). The plots in `doc/zt.png`, `doc/noise.png` and `doc/counts.png` are
+drawn by `make plots` from the waveforms of the same run.
 
 Every trip run calibrates with a dark pulse (20 uA, 1 ns rise, 10 ns decay) in the first
 reference window of every trial, timed from the logic's sample to be still high there, so each

@@ -400,10 +400,10 @@ and which testbench and row show that it holds.
        draws about 50 uA.
      - high
      - A PMOS in series with the divider, off in standby (the divider has since gone, R35);
-       ``vbl`` pulled to the supply, ``vbt``
-       to ground; the bias's gates pulled to their off rails and its start-up held off. The
-       system stops ``clk`` in standby, which the datasheet states with the figure, and the
-       flow prints the logic's Liberty leakage as an estimate.
+       ``vbl`` pulled to the supply, ``vbt`` to ground; the bias's gates pulled to their off
+       rails and its start-up held off. The system stops ``clk`` in standby, which the
+       datasheet states with the figure, and the flow prints the logic's Liberty leakage as an
+       estimate.
      - Bench ``startup``, rows ``standby_current``, ``standby_current_corners`` and
        ``standby_current_hot_fast``; the planted fault ``vbl_pullup_left_out`` (caught by
        ``standby_current``); bench ``flow`` (``leakage_typ_na``, ``leakage_hot_na``,
@@ -467,7 +467,7 @@ and which testbench and row show that it holds.
        ``postamp_tail_headroom`` (now the tail's own drain-source voltage above its footer).
    * - R35
      - With 0.3 pF on ``iref``, each turn-on discharged the parked pin into ``in``, and
-       calibration ended 1.2 to 2.3 uA high.
+       calibration ended 1.22 to 1.55 uA high at tt.
      - high
      - The off switch is driven low when parked, so the pin follows ``dum`` or ``in``.
      - Bench ``steering``; ``trip_error`` with the pad.
